@@ -1,0 +1,261 @@
+#!/usr/bin/env python3
+"""Lock measurement of the divide-by-2 ILFD (architecture, "Benches", "Lock measurement"; DR12).
+
+From the differential output v = v(OUTP) - v(OUTN) of an ngspice transient:
+
+  t_k      rising zero crossings of v, linearly interpolated between samples
+  theta_k  = pi * f_in * t_k                 phase against half the input frequency
+             taken modulo pi (180 deg: a swapped output pair is the same lock), then unwrapped
+  line     theta(t) = a + b t, least squares over the last `window` output cycles, i.e. the
+           last window + 1 crossings (32 cycles = 33 crossings by default)
+  drift    |b| * (t_last - t_first)           in degrees, across the window
+  resid    max |theta_k - line(t_k)|          in degrees, over the window
+  locked   drift <= 2 deg and resid <= 3 deg, and none of the errors below
+
+Errors (never a lock; locked = False and the reason): fewer crossings after EN than the window
+needs; a period between successive crossings of the window off by more than 20% from 2 / f_in
+(earlier gaps, during wake-up, are not errors: they count as out for the wake time);
+a waveform whose last sample is earlier than tstop minus a tolerance; 'aborted' or 'timestep
+too small' in the ngspice log (case-insensitive).
+
+Wake time (ns, from t_en): the time of the last crossing after t_en whose phase is more than
+10 deg (mod 180) from the final phase (the line's value at the window's last crossing, one
+reference for all crossings), minus t_en. Missing cycles count as out: a crossing after
+t_en whose period from the previous crossing (also after t_en) is off by more than 20% is out.
+When every crossing after t_en is within 10 deg, the wake time is the first crossing after t_en
+minus t_en. When not locked the wake time is None (the CLI prints a sentinel only if asked).
+
+numpy only (>= 1.21 for unwrap's period). The CLI prints "name = number" lines for the benches.
+"""
+
+import argparse
+import sys
+
+import numpy as np
+
+LOCK_DRIFT_DEG = 2.0     # architecture: drift across the window <= 2 deg
+LOCK_RESID_DEG = 3.0     # architecture: worst residual from the line <= 3 deg
+WAKE_BAND_DEG = 10.0     # specification: within 10 deg (mod 180) of the final phase
+PERIOD_TOL = 0.20        # a period off by more than 20% from 2 / f_in is a gap
+LOG_ERRORS = ("aborted", "timestep too small")
+
+
+def stop_tolerance(tstop):
+    """Allowed shortfall of the last sample: the smaller of 1 ps and 0.1% of tstop.
+
+    ngspice ends a transient on tstop itself (wrdata's last time equals tstop as printed), so
+    the tolerance only absorbs rounding of the printed time."""
+    return min(1e-12, 1e-3 * tstop)
+
+
+def rising_crossings(t, v):
+    """Times where v goes from < 0 to >= 0, linearly interpolated between the two samples."""
+    i = np.nonzero((v[:-1] < 0.0) & (v[1:] >= 0.0))[0]
+    v0, v1 = v[i], v[i + 1]
+    return t[i] + (t[i + 1] - t[i]) * (-v0) / (v1 - v0)
+
+
+def phase_mod180_deg(tk, f_in):
+    """theta_k = pi f_in t_k taken modulo pi, in degrees in [0, 180).
+
+    pi f_in t / pi = f_in t half-turns; only its fraction is kept (this keeps the digits that
+    matter when f_in t is in the hundreds)."""
+    return 180.0 * np.mod(f_in * tk, 1.0)
+
+
+def dist_mod180_deg(a, b):
+    """Distance between phases a and b (degrees) on the 180-degree circle, in [0, 90]."""
+    d = np.mod(np.asarray(a) - b, 180.0)
+    return np.minimum(d, 180.0 - d)
+
+
+def log_errors(log_text):
+    """The error words found in the ngspice log, case-insensitive."""
+    low = (log_text or "").lower()
+    return [w for w in LOG_ERRORS if w in low]
+
+
+def fit(t, v, f_in, tstop, t_en=0.0, log_text="", window=32):
+    """Judge lock from a differential output waveform.
+
+    t, v: sample times (s) and v(OUTP) - v(OUTN) (V); f_in: injection frequency (Hz);
+    tstop: the run's stop time (s); t_en: time EN rose (s); log_text: the ngspice log;
+    window: output cycles in the fit (window + 1 crossings).
+
+    Returns a dict: locked (bool), reason (str, '' when locked), drift_deg, resid_deg,
+    wake_ns, fout_hz, phase_deg (final phase mod 180, the line's value at the window's last
+    crossing), n_cross (crossings after t_en). Figures that cannot be computed are None;
+    wake_ns is None whenever not locked. Raises ValueError on malformed input.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise ValueError("t and v must be 1-D arrays of equal length >= 2")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("waveform holds a non-finite value")
+    if np.any(np.diff(t) < 0.0):
+        raise ValueError("time is not non-decreasing")
+    if not (f_in > 0.0 and tstop > 0.0):
+        raise ValueError("f_in and tstop must be positive")
+    if int(window) != window or window < 2:
+        raise ValueError("window must be an integer >= 2")
+    window = int(window)
+
+    out = dict(locked=False, reason="", drift_deg=None, resid_deg=None, wake_ns=None,
+               fout_hz=None, phase_deg=None, n_cross=0)
+    reasons = []
+
+    for w in log_errors(log_text):
+        reasons.append("ngspice log says '%s'" % w)
+    tol = stop_tolerance(tstop)
+    if t[-1] < tstop - tol:
+        reasons.append("waveform stops short of tstop (last sample %.6g s, tstop %.6g s)"
+                       % (t[-1], tstop))
+
+    tk = rising_crossings(t, v)
+    tk = tk[tk > t_en]                     # the divider's output only: crossings after EN
+    out["n_cross"] = int(tk.size)
+    t_nom = 2.0 / f_in                     # nominal output period
+    if tk.size < window + 1:
+        reasons.append("only %d rising crossings after EN, the window needs %d (%d cycles)"
+                       % (tk.size, window + 1, window))
+        out["reason"] = "; ".join(reasons)
+        return out
+
+    # The window: the last `window` cycles = the last window + 1 crossings.
+    tw = tk[-(window + 1):]
+    per = np.diff(tw)
+    off = np.abs(per / t_nom - 1.0)
+    if np.any(off > PERIOD_TOL):
+        j = int(np.argmax(off))
+        reasons.append("gap in the crossings: period %.4g ps at %.4g ns is %.1f%% off 2/f_in"
+                       % (per[j] * 1e12, tw[j + 1] * 1e9, 100.0 * (per[j] / t_nom - 1.0)))
+
+    th = np.degrees(np.unwrap(np.radians(phase_mod180_deg(tw, f_in)), period=np.pi))
+    tc = tw - tw.mean()                    # centred time keeps the fit well conditioned
+    b, a = np.polyfit(tc, th, 1)
+    line = a + b * tc
+    span = tw[-1] - tw[0]
+    drift = abs(b) * span
+    resid = float(np.max(np.abs(th - line)))
+    # Final phase: the line's value at the end of the window (its last crossing), mod 180.
+    final = float(np.mod(a + b * tc[-1], 180.0))
+    out.update(drift_deg=float(drift), resid_deg=resid, fout_hz=float(window / span),
+               phase_deg=final)
+    if drift > LOCK_DRIFT_DEG:
+        reasons.append("drift %.3f deg across the window > %.1f" % (drift, LOCK_DRIFT_DEG))
+    if resid > LOCK_RESID_DEG:
+        reasons.append("residual %.3f deg > %.1f" % (resid, LOCK_RESID_DEG))
+
+    if reasons:
+        out["reason"] = "; ".join(reasons)
+        return out
+
+    # Wake time against the final phase (the line at the window's end, not at each crossing).
+    d = dist_mod180_deg(phase_mod180_deg(tk, f_in), final)
+    is_out = d > WAKE_BAND_DEG
+    # Missing cycles: a period off by > 20% between two crossings after EN puts the later out.
+    is_out[1:] |= np.abs(np.diff(tk) / t_nom - 1.0) > PERIOD_TOL
+    idx = np.nonzero(is_out)[0]
+    t_wake = tk[idx[-1]] if idx.size else tk[0]
+    out.update(locked=True, wake_ns=float((t_wake - t_en) * 1e9))
+    return out
+
+
+def load_wrdata(path):
+    """Read an ngspice wrdata file: (time, value) or (time, a, time, b) per line.
+
+    Returns (t, v) with v = value, or a - b for four columns. Lines that do not parse as
+    numbers are skipped only before the first data line (headers, e.g. wr_vecnames or '#');
+    blank lines only after the last. Any other unparsed line raises ValueError."""
+    rows = []
+    ncol = None
+    blank_at = None
+    with open(path, "r") as fh:
+        for n, line in enumerate(fh, 1):
+            s = line.strip()
+            if not s:
+                if rows and blank_at is None:
+                    blank_at = n
+                continue
+            try:
+                vals = [float(x) for x in s.split()]
+            except ValueError:
+                vals = None
+            if vals is None:
+                if rows:
+                    raise ValueError("%s:%d: unparsed line in the data: %r" % (path, n, s[:60]))
+                continue
+            if blank_at is not None:
+                raise ValueError("%s:%d: data after a blank line at %d (a second data set?)"
+                                 % (path, n, blank_at))
+            if ncol is None:
+                if len(vals) not in (2, 4):
+                    raise ValueError("%s:%d: %d columns; expected 2 (time, v) or 4 "
+                                     "(time, a, time, b)" % (path, n, len(vals)))
+                ncol = len(vals)
+            elif len(vals) != ncol:
+                raise ValueError("%s:%d: %d columns, earlier lines have %d"
+                                 % (path, n, len(vals), ncol))
+            rows.append(vals)
+    if len(rows) < 2:
+        raise ValueError("%s: fewer than 2 data lines" % path)
+    a = np.array(rows)
+    if ncol == 2:
+        return a[:, 0], a[:, 1]
+    if not np.allclose(a[:, 0], a[:, 2], rtol=1e-9, atol=0.0):
+        raise ValueError("%s: the two time columns differ" % path)
+    return a[:, 0], a[:, 1] - a[:, 3]
+
+
+def report_lines(res, prefix="", sentinel=None):
+    """The CLI's lines: NAME_locked, NAME_wake_ns (when locked, or the sentinel if one is
+    given), NAME_drift_deg, NAME_resid_deg, NAME_fout_ghz, NAME_phase_deg (each only when it
+    could be computed) and NAME_reason: ... (no '=') when not locked."""
+    p = prefix
+    lines = ["%slocked = %d" % (p, 1 if res["locked"] else 0)]
+    if res["locked"]:
+        lines.append("%swake_ns = %.4f" % (p, res["wake_ns"]))
+    elif sentinel is not None:
+        lines.append("%swake_ns = %g" % (p, sentinel))
+    if res["drift_deg"] is not None:
+        lines.append("%sdrift_deg = %.4f" % (p, res["drift_deg"]))
+        lines.append("%sresid_deg = %.4f" % (p, res["resid_deg"]))
+        lines.append("%sfout_ghz = %.6f" % (p, res["fout_hz"] * 1e-9))
+        lines.append("%sphase_deg = %.3f" % (p, res["phase_deg"]))
+    if not res["locked"]:
+        lines.append("%sreason: %s" % (p, res["reason"].replace("=", " ")))
+    return lines
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="Judge divide-by-2 lock from an ngspice wrdata file.")
+    ap.add_argument("--data", required=True, help="wrdata file: time v(outp)-v(outn), or v(outp) v(outn)")
+    ap.add_argument("--fin", required=True, type=float, help="injection frequency, Hz")
+    ap.add_argument("--tstop", required=True, type=float, help="the run's stop time, s")
+    ap.add_argument("--ten", type=float, default=0.0, help="time EN rose, s")
+    ap.add_argument("--log", help="ngspice log file")
+    ap.add_argument("--prefix", default="", help="prefix of the printed names, e.g. lo_")
+    ap.add_argument("--window", type=int, default=32, help="output cycles in the fit")
+    ap.add_argument("--sentinel", type=float,
+                    help="print NAME_wake_ns = SENTINEL when not locked (default: no line)")
+    args = ap.parse_args(argv)
+    if not (args.fin > 0 and args.tstop > 0 and args.window >= 2):
+        ap.error("--fin and --tstop must be positive, --window >= 2")
+    try:
+        t, v = load_wrdata(args.data)
+        log_text = ""
+        if args.log:
+            with open(args.log, "r", errors="replace") as fh:
+                log_text = fh.read()
+        res = fit(t, v, args.fin, args.tstop, t_en=args.ten, log_text=log_text,
+                  window=args.window)
+    except (OSError, ValueError) as e:
+        print("lockfit: error: %s" % e, file=sys.stderr)
+        return 2
+    print("\n".join(report_lines(res, args.prefix, args.sentinel)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,320 @@
+"""Tests of the lock measurement benches/lockfit.py (architecture "Lock measurement"; DR12).
+
+Inputs are in tests/cases/, made by tests/cases/make_cases.py (synthetic tones, fixed seed)."""
+
+import importlib.util
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+CASES = os.path.join(HERE, "cases")
+SCRIPT = os.path.join(ROOT, "benches", "lockfit.py")
+
+
+def _load(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+lockfit = _load("lockfit", SCRIPT)
+cases = _load("make_cases", os.path.join(CASES, "make_cases.py"))
+
+F_IN = cases.F_IN
+TSTOP = cases.TSTOP
+T_EN = cases.T_EN
+P_OUT_NS = 2.0 / F_IN * 1e9            # output period, 0.4098 ns
+
+# Tolerances, from the cases' own numbers:
+# - phase noise per crossing: SIGMA / A_FINAL = 1 mV / 0.7 V = 1.43 mrad = 0.082 deg rms.
+# - the fitted drift's noise: 0.082 deg * sqrt(12 / 33) = 0.05 deg rms (line over 33 points).
+# - wake: the decisive crossings sit 1.9 and 0.3 deg (locked), 0.7 and 1.3 deg (swapped) from
+#   the 10 deg band (make_cases.py prints them), many noise sigmas, so the noiseless crossing
+#   is the one found; its time moves by 0.082 deg / 360 deg * 410 ps = 0.1 ps of noise and
+#   the 20 ps linear interpolation adds well under 1 ps: 0.01 ns is ample.
+DRIFT_TOL_DEG = 0.15                   # 3 sigma of the fitted drift
+PHASE_TOL_DEG = 0.3                    # final phase, a few sigma of one line value
+WAKE_TOL_NS = 0.01
+
+
+def load_case(name):
+    return lockfit.load_wrdata(os.path.join(CASES, name))
+
+
+def read(name):
+    with open(os.path.join(CASES, name)) as fh:
+        return fh.read()
+
+
+def run_fit(name, tstop=TSTOP, log=""):
+    t, v = load_case(name)
+    return lockfit.fit(t, v, F_IN, tstop, t_en=T_EN, log_text=log)
+
+
+def cli(*args):
+    p = subprocess.run([sys.executable, SCRIPT] + list(args), capture_output=True, text=True)
+    figs, reason = {}, None
+    for line in p.stdout.splitlines():
+        if "=" in line:
+            k, x = line.split("=")
+            figs[k.strip()] = float(x)
+        elif ": " in line:
+            reason = line.split(": ", 1)[1]
+    return p.returncode, figs, reason, p
+
+
+# --- the cases are what the generator makes --------------------------------------------------
+
+def test_cases_match_generator(tmp_path):
+    cases.write_cases(str(tmp_path))
+    for name in ("tone_locked.txt", "tone_drift_1mhz.txt", "tone_swapped.txt",
+                 "tone_truncated_30ns.txt"):
+        t0, v0 = load_case(name)
+        t1, v1 = lockfit.load_wrdata(str(tmp_path / name))
+        assert t0.shape == t1.shape
+        assert np.allclose(t0, t1, rtol=1e-7, atol=0) and np.allclose(v0, v1, rtol=0, atol=2e-7)
+    for name in ("log_clean.txt", "log_aborted.txt", "log_timestep.txt"):
+        assert (tmp_path / name).read_text() == read(name)
+
+
+def test_cases_are_small():
+    total = sum(os.path.getsize(os.path.join(CASES, f)) for f in os.listdir(CASES))
+    assert total < 400e3
+
+
+# --- 1. locked tone -----------------------------------------------------------------------
+
+def test_locked_tone():
+    r = run_fit("tone_locked.txt", log=read("log_clean.txt"))
+    assert r["locked"] and r["reason"] == ""
+    assert r["drift_deg"] < DRIFT_TOL_DEG and r["resid_deg"] < 0.5
+    assert abs(r["fout_hz"] / (F_IN / 2) - 1) < 1e-5
+    assert abs(lockfit.dist_mod180_deg(r["phase_deg"], cases.THETA_F)) < PHASE_TOL_DEG
+    want, _, _ = cases.expected_wake_ns()
+    assert abs(r["wake_ns"] - want) < WAKE_TOL_NS
+    # The found crossing is the last one out: within one output period before the phase
+    # enters the 10 deg band (T_SETTLE = tau ln(70/10) = 3.89 ns after EN).
+    ts = cases.T_SETTLE * 1e9
+    assert ts - P_OUT_NS - WAKE_TOL_NS < r["wake_ns"] <= ts + WAKE_TOL_NS
+
+
+# --- 2. drifting tone ---------------------------------------------------------------------
+
+def test_drift_1mhz_expected_figure():
+    # Against half the input a 1 MHz offset turns the phase 360 deg * 1 MHz per second; over
+    # 32 output cycles (32 / 2.441 GHz = 13.1 ns): 360 * 1e6 * 32 / 2.441e9 = 4.72 deg,
+    # more than the 2 deg limit, so the architecture's 1 MHz case is one that must fail.
+    f = F_IN / 2 + cases.F_DRIFT
+    drift = 360.0 * cases.F_DRIFT * 32 / f
+    assert drift == pytest.approx(4.7196, abs=1e-3)
+    assert drift > lockfit.LOCK_DRIFT_DEG
+
+
+def test_drift_1mhz_not_locked():
+    r = run_fit("tone_drift_1mhz.txt")
+    want = 360.0 * cases.F_DRIFT * 32 / (F_IN / 2 + cases.F_DRIFT)
+    assert not r["locked"] and "drift" in r["reason"]
+    assert abs(r["drift_deg"] - want) < DRIFT_TOL_DEG
+    assert r["resid_deg"] < 0.5        # a straight phase ramp: it is the drift that fails
+    assert r["wake_ns"] is None
+    assert abs(r["fout_hz"] - (F_IN / 2 + cases.F_DRIFT)) < 0.2e6
+
+
+# --- 3. swapped output pair ---------------------------------------------------------------
+
+def test_swapped_pair():
+    r0 = run_fit("tone_locked.txt")
+    r1 = run_fit("tone_swapped.txt")
+    assert r1["locked"]
+    assert lockfit.dist_mod180_deg(r1["phase_deg"], r0["phase_deg"]) < 0.2
+    # Same wake: the swapped pair's rising crossings are the other's falling ones, so its
+    # last crossing out of the band is half an output period from the first's (never more).
+    want, _, _ = cases.expected_wake_ns(swapped=True)
+    assert abs(r1["wake_ns"] - want) < WAKE_TOL_NS
+    assert abs(r1["wake_ns"] - r0["wake_ns"]) <= P_OUT_NS / 2 + WAKE_TOL_NS
+
+
+# --- 4. truncated waveform (DR12) ---------------------------------------------------------
+
+def test_truncated_not_locked():
+    r = run_fit("tone_truncated_30ns.txt")
+    assert not r["locked"] and "stops short" in r["reason"]
+    assert r["wake_ns"] is None
+
+
+def test_truncated_would_lock_without_tstop_check():
+    # DR12's failing case: the 30 ns of the cut run still hold 32 settled cycles; only the
+    # tstop check stops it being judged locked.
+    r = run_fit("tone_truncated_30ns.txt", tstop=30e-9)
+    assert r["locked"]
+
+
+def test_stop_tolerance():
+    t, v = load_case("tone_locked.txt")
+    assert lockfit.fit(t, v, F_IN, TSTOP + 0.9e-12, t_en=T_EN)["locked"]
+    r = lockfit.fit(t, v, F_IN, TSTOP + 1.1e-12, t_en=T_EN)
+    assert not r["locked"] and "stops short" in r["reason"]
+
+
+# --- 5. ngspice log errors ----------------------------------------------------------------
+
+@pytest.mark.parametrize("log,word", [("log_aborted.txt", "aborted"),
+                                      ("log_timestep.txt", "timestep too small")])
+def test_log_errors(log, word):
+    r = run_fit("tone_locked.txt", log=read(log))
+    assert not r["locked"] and word in r["reason"]
+    assert r["wake_ns"] is None
+
+
+def test_log_case_insensitive():
+    t, v = load_case("tone_locked.txt")
+    for text in ("TRAN SIMULATION(S) ABORTED", "timeStep Too Small"):
+        assert not lockfit.fit(t, v, F_IN, TSTOP, t_en=T_EN, log_text=text)["locked"]
+
+
+# --- other errors: too few crossings, a gap -------------------------------------------------
+
+def test_too_few_crossings():
+    t, v = load_case("tone_locked.txt")
+    r = lockfit.fit(t, v, F_IN, TSTOP, t_en=TSTOP - 31 * P_OUT_NS * 1e-9)
+    assert not r["locked"] and "crossings" in r["reason"] and r["drift_deg"] is None
+
+
+def _lose_cycle(t, v, t_at):
+    """Hold v below zero for one output period from t_at: one rising crossing goes missing."""
+    v = v.copy()
+    sel = (t >= t_at) & (t < t_at + 2.0 / F_IN)
+    v[sel] = -abs(v[sel]) - 1e-3
+    return v
+
+
+def test_gap_in_window_not_locked():
+    t, v = load_case("tone_locked.txt")
+    r = lockfit.fit(t, _lose_cycle(t, v, 35e-9), F_IN, TSTOP, t_en=T_EN)
+    assert not r["locked"] and "gap" in r["reason"]
+
+
+def test_gap_after_en_counts_as_out():
+    # A missing cycle at 12 ns, settled in phase but before the window (the last 32 cycles
+    # start at 26.9 ns): the crossing after the gap is out, so wake moves there.
+    t, v = load_case("tone_locked.txt")
+    r = lockfit.fit(t, _lose_cycle(t, v, 12e-9), F_IN, TSTOP, t_en=T_EN)
+    assert r["locked"]
+    assert 11.0 < r["wake_ns"] < 11.0 + 2 * P_OUT_NS + WAKE_TOL_NS
+
+
+def test_all_in_band_wake_is_first_crossing():
+    # A tone in phase all along (crossings before EN are ignored): wake = first crossing
+    # after EN minus t_en.
+    t = np.linspace(0, TSTOP, 8001)
+    v = np.sin(np.pi * F_IN * t - 0.3)
+    r = lockfit.fit(t, v, F_IN, TSTOP, t_en=T_EN)
+    first = lockfit.rising_crossings(t, v)
+    first = first[first > T_EN][0]
+    assert 0 < first - T_EN < P_OUT_NS * 1e-9
+    assert r["locked"] and r["wake_ns"] == pytest.approx((first - T_EN) * 1e9)
+
+
+def test_crossing_interpolation():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([-1.0, 3.0, -2.0, 2.0])
+    assert np.allclose(lockfit.rising_crossings(t, v), [0.25, 2.5])
+
+
+# --- loader ---------------------------------------------------------------------------------
+
+def test_loader_four_columns(tmp_path):
+    t, v = load_case("tone_locked.txt")
+    p = tmp_path / "four.txt"
+    with open(p, "w") as fh:
+        fh.write(" time            v(outp)         time            v(outn)\n")
+        for ti, vi in zip(t, v):
+            fh.write(" %.8e %.8e %.8e %.8e \n" % (ti, 0.9 + vi / 2, ti, 0.9 - vi / 2))
+    t4, v4 = lockfit.load_wrdata(str(p))
+    assert np.allclose(t4, t) and np.allclose(v4, v, atol=1e-7)
+    r = lockfit.fit(t4, v4, F_IN, TSTOP, t_en=T_EN)
+    assert r["locked"]
+
+
+@pytest.mark.parametrize("body", [
+    "0 1\n1e-9 2\n# a comment in the data\n2e-9 3\n",
+    "0 1\n1e-9 2\nnan? 3\n",
+    "0 1\n1e-9 2\n\n2e-9 3\n",
+    "0 1 2\n1e-9 2 3\n",
+    "0 1 0 2\n1e-9 2 1e-9\n",
+    "0 1 0 2\n1e-9 2 2e-9 1\n",
+    "# only a header\n",
+])
+def test_loader_rejects(tmp_path, body):
+    p = tmp_path / "bad.txt"
+    p.write_text(body)
+    with pytest.raises(ValueError):
+        lockfit.load_wrdata(str(p))
+
+
+def test_loader_header_and_trailing_blank(tmp_path):
+    p = tmp_path / "ok.txt"
+    p.write_text("# head\n time v(x)\n0 1\n1e-9 -2\n\n\n")
+    t, v = lockfit.load_wrdata(str(p))
+    assert list(t) == [0.0, 1e-9] and list(v) == [1.0, -2.0]
+
+
+def test_fit_rejects_bad_arrays():
+    with pytest.raises(ValueError):
+        lockfit.fit([0, 2e-9, 1e-9], [0, 1, -1], F_IN, TSTOP)
+    with pytest.raises(ValueError):
+        lockfit.fit([0, 1e-9], [0, float("nan")], F_IN, TSTOP)
+
+
+# --- CLI ------------------------------------------------------------------------------------
+
+COMMON = ["--fin", "4.88e9", "--tstop", "40e-9", "--ten", "1e-9"]
+
+
+def test_cli_locked():
+    rc, f, reason, p = cli("--data", os.path.join(CASES, "tone_locked.txt"), *COMMON,
+                           "--log", os.path.join(CASES, "log_clean.txt"), "--prefix", "lo_")
+    assert rc == 0 and reason is None
+    assert f["lo_locked"] == 1
+    want, _, _ = cases.expected_wake_ns()
+    assert abs(f["lo_wake_ns"] - want) < WAKE_TOL_NS
+    assert f["lo_drift_deg"] < DRIFT_TOL_DEG and f["lo_resid_deg"] < 0.5
+    assert f["lo_fout_ghz"] == pytest.approx(2.44, abs=1e-4)
+
+
+def test_cli_drift_prints_reason():
+    rc, f, reason, p = cli("--data", os.path.join(CASES, "tone_drift_1mhz.txt"), *COMMON,
+                           "--prefix", "d_")
+    assert rc == 0 and f["d_locked"] == 0 and "d_wake_ns" not in f
+    assert "drift" in reason
+    assert "d_reason: " in p.stdout and "=" not in p.stdout.split("d_reason:")[1]
+    assert f["d_drift_deg"] == pytest.approx(4.72, abs=DRIFT_TOL_DEG)
+
+
+def test_cli_sentinel_only_when_asked():
+    rc, f, reason, p = cli("--data", os.path.join(CASES, "tone_truncated_30ns.txt"), *COMMON,
+                           "--sentinel", "1e3")
+    assert rc == 0 and f["locked"] == 0 and f["wake_ns"] == 1e3 and "stops short" in reason
+
+
+def test_cli_log_aborted():
+    rc, f, reason, p = cli("--data", os.path.join(CASES, "tone_locked.txt"), *COMMON,
+                           "--log", os.path.join(CASES, "log_aborted.txt"))
+    assert rc == 0 and f["locked"] == 0 and "aborted" in reason
+
+
+def test_cli_bad_usage_and_unreadable(tmp_path):
+    assert cli("--data", os.path.join(CASES, "tone_locked.txt"))[0] == 2    # no --fin
+    assert cli("--data", str(tmp_path / "missing.txt"), *COMMON)[0] == 2
+    bad = tmp_path / "bad.txt"
+    bad.write_text("0 1\n1e-9 x\n")
+    assert cli("--data", str(bad), *COMMON)[0] == 2
+    assert cli("--data", os.path.join(CASES, "tone_locked.txt"), *COMMON,
+               "--log", str(tmp_path / "missing.log"))[0] == 2
