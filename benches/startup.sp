@@ -1,0 +1,147 @@
+startup: free-running start-up of lewlock-divider, the four tank codes in turn
+* Specification, "Binding rows", free-running start-up; architecture, "Benches"; DR3, DR4, DR11.
+* No injection (INJP, INJN on 50 Ohm each to VSS). EN = 1 at the DC point. The DC point holds a
+* 1 mV imbalance across TP-TN (100 uA through the primary coil's 10 Ohm), removed in 10 ps at
+* t = 0: the seed of the start-up. Each code runs 40 ns; the frequency is taken from ten output
+* periods of v(TP) - v(TN) in the last 10 ns, and only if the swing has grown (>= 0.2 Vpp).
+* Every measure is reset before each code (a failed .meas keeps its old value).
+* Prints: fosc_c0_ghz .. fosc_c3_ghz, step_01_pct, step_12_pct, step_23_pct (f_k / f_k+1 - 1),
+* stress_v: the largest voltage across any two terminals of the bank switches, the core pairs
+* and the injection devices over all four runs (DR4, second review case 1: at most 1.95 V).
+.include ../spice/coils.spice
+.include ../spice/lewlock.spice
+.include ../build/ctrl/lewlock_ctrl.spice
+.include ../build/xschem/negres.spice
+.include ../build/xschem/capbank.spice
+.include ../build/xschem/inj.spice
+.include ../build/xschem/tail.spice
+.include ../build/xschem/buf.spice
+
+Vdd vdd 0 {vdd}
+Iref 0 iref 20u
+Ven en 0 {vdd}
+Vc0 code0 0 0
+Vc1 code1 0 0
+Rip injp 0 50
+Rin injn 0 50
+Xdut vdd 0 injp injn iref en code0 code1 outp outn tp tn lewlock
+Col1 outp 0 50f
+Col2 outn 0 50f
+Iimb tn tp pwl(0 100u 10p 0)
+
+.control
+set num_threads=1
+save tp tn xdut.vt xdut.sw0 xdut.sw1 xdut.sw2 xdut.xbank.a0 xdut.xbank.b0 xdut.xbank.a1
++ xdut.xbank.b1 xdut.xbank.a2 xdut.xbank.b2 xdut.secp xdut.secn xdut.xinj.gn xdut.xinj.gp
++ xdut.xinj.xa xdut.xinj.xb
+let vh = 1.8
+let stress = 0
+let f = vector(4)
+let code = 0
+while code lt 4
+  let c0 = vh*(code eq 1 or code eq 3)
+  let c1 = vh*(code ge 2)
+  alter vc0 dc = $&c0
+  alter vc1 dc = $&c1
+  tran 5p 40n
+  let vd = v(tp) - v(tn)
+  let per = -1
+  let pp = -1
+  meas tran pp pp vd from=30n to=40n
+  meas tran per trig vd val=0 rise=1 td=30n targ vd val=0 rise=11 td=30n
+  if (per gt 0) and (pp ge 0.2)
+    let f[code] = 10/per/1e9
+  else
+    let f[code] = -1
+  end
+  let s1 = vecmax(abs(v(xdut.xbank.a0) - v(xdut.sw0)))
+  let s2 = vecmax(abs(v(xdut.xbank.b0) - v(xdut.sw0)))
+  let s3 = vecmax(abs(v(xdut.xbank.a1) - v(xdut.sw1)))
+  let s4 = vecmax(abs(v(xdut.xbank.b1) - v(xdut.sw1)))
+  let s5 = vecmax(abs(v(xdut.xbank.a2) - v(xdut.sw2)))
+  let s6 = vecmax(abs(v(xdut.xbank.b2) - v(xdut.sw2)))
+  let s7 = vecmax(abs(v(xdut.xbank.a0)))
+  let s8 = vecmax(abs(v(xdut.xbank.b0)))
+  let s9 = vecmax(abs(v(xdut.xbank.a0) - v(xdut.xbank.b0)))
+  let s10 = vecmax(abs(v(tp) - v(tn)))
+  let s11 = vecmax(abs(v(xdut.vt) - v(tp)))
+  let s12 = vecmax(abs(v(xdut.vt) - v(tn)))
+  let s13 = vecmax(abs(v(tp)))
+  let s14 = vecmax(abs(v(tn)))
+  let s15 = vecmax(abs(v(tp) - v(xdut.xinj.gp)))
+  let s16 = vecmax(abs(v(tn) - v(xdut.xinj.gp)))
+  let s17 = vecmax(abs(v(xdut.xinj.gn) - v(xdut.xinj.xa)))
+  let s18 = vecmax(abs(v(xdut.xinj.gn) - v(tp)))
+  let s19 = vecmax(abs(v(xdut.xinj.gn) - v(tn)))
+  let s20 = vecmax(abs(v(xdut.xinj.xa) - v(xdut.xinj.gp)))
+  let s21 = vecmax(abs(v(xdut.xbank.a1)))
+  let s22 = vecmax(abs(v(xdut.xbank.a2)))
+  let sv = vector(22)
+  let sv[0] = s1
+  let sv[1] = s2
+  let sv[2] = s3
+  let sv[3] = s4
+  let sv[4] = s5
+  let sv[5] = s6
+  let sv[6] = s7
+  let sv[7] = s8
+  let sv[8] = s9
+  let sv[9] = s10
+  let sv[10] = s11
+  let sv[11] = s12
+  let sv[12] = s13
+  let sv[13] = s14
+  let sv[14] = s15
+  let sv[15] = s16
+  let sv[16] = s17
+  let sv[17] = s18
+  let sv[18] = s19
+  let sv[19] = s20
+  let sv[20] = s21
+  let sv[21] = s22
+  let sm = vecmax(sv)
+  if sm gt stress
+    let stress = sm
+  end
+  let code = code + 1
+end
+* A code that did not grow prints no frequency, and no step that uses it.
+let fk = f[0]
+if fk gt 0
+  echo "fosc_c0_ghz = $&fk"
+else
+  echo "no oscillation, code 0"
+end
+let fk = f[1]
+if fk gt 0
+  echo "fosc_c1_ghz = $&fk"
+else
+  echo "no oscillation, code 1"
+end
+let fk = f[2]
+if fk gt 0
+  echo "fosc_c2_ghz = $&fk"
+else
+  echo "no oscillation, code 2"
+end
+let fk = f[3]
+if fk gt 0
+  echo "fosc_c3_ghz = $&fk"
+else
+  echo "no oscillation, code 3"
+end
+if (f[0] gt 0) and (f[1] gt 0)
+  let st = 100*(f[0]/f[1] - 1)
+  echo "step_01_pct = $&st"
+end
+if (f[1] gt 0) and (f[2] gt 0)
+  let st = 100*(f[1]/f[2] - 1)
+  echo "step_12_pct = $&st"
+end
+if (f[2] gt 0) and (f[3] gt 0)
+  let st = 100*(f[2]/f[3] - 1)
+  echo "step_23_pct = $&st"
+end
+echo "stress_v = $&stress"
+.endc
+.end
