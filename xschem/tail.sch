@@ -117,33 +117,39 @@ C {lab_pin.sym} 1380 700 0 0 {name=l65 lab=BOOST}
 C {lab_pin.sym} 1420 730 0 0 {name=l66 lab=BOOSTB}
 C {lab_pin.sym} 1420 700 0 0 {name=l67 lab=VDD}
 T {} 1460 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -500 0 0 {name=M16 W=340 L=0.25 nf=68 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -500 0 0 {name=M16 W=350 L=0.25 nf=70 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -530 0 0 {name=l68 lab=VDD}
 C {lab_pin.sym} 2080 -500 0 0 {name=l69 lab=TG}
 C {lab_pin.sym} 2120 -470 0 0 {name=l70 lab=VT}
 C {lab_pin.sym} 2120 -500 0 0 {name=l71 lab=VDD}
-T {M16 tail, 68 fingers of 5/0.25: 2.0 mA at tt with VT 1.45 V (~x100 of M5 less CLM); L 0.25: Vov ~0.15 V keeps it saturated at 0.26 V Vsd (ss, 1.71 V) with ~0.6 pF of gate; L 0.35 triples the wake charge} 2160 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -300 0 0 {name=M17 W=2.65 L=0.25 nf=1 mult=5 model=pfet_01v8 spiceprefix=X}
+T {M16 tail, 70 fingers of 5/0.25: 2.0 mA at tt with VT 1.45 V (~x100 of M5 less CLM); L 0.25: Vov ~0.15 V keeps it saturated at 0.26 V Vsd (ss, 1.71 V) with ~0.6 pF of gate; L 0.35 triples the wake charge} 2160 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -300 0 0 {name=M17 W=2.7 L=0.25 nf=1 mult=5 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -330 0 0 {name=l72 lab=VDD}
 C {lab_pin.sym} 2080 -300 0 0 {name=l73 lab=PG}
 C {lab_pin.sym} 2120 -270 0 0 {name=l74 lab=IBN}
 C {lab_pin.sym} 2120 -300 0 0 {name=l75 lab=VDD}
-T {M17 IBN mirror, 5 units (2.65 um: +6% for CLM) of M5: 100 uA running} 2160 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -100 0 0 {name=M18 W=2.5 L=0.25 nf=1 mult=35 model=pfet_01v8 spiceprefix=X}
+T {M17 IBN mirror, 5 units (2.7 um: +8% for the Vsd difference to M5) of M5: 100 uA running} 2160 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -100 0 0 {name=M18 W=2.5 L=0.25 nf=1 mult=41 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -130 0 0 {name=l76 lab=VDD}
-C {lab_pin.sym} 2080 -100 0 0 {name=l77 lab=PG}
-C {lab_pin.sym} 2120 -70 0 0 {name=l78 lab=ni7}
+C {lab_pin.sym} 2080 -100 0 0 {name=l77 lab=PGB}
+C {lab_pin.sym} 2120 -70 0 0 {name=l78 lab=IBN}
 C {lab_pin.sym} 2120 -100 0 0 {name=l79 lab=VDD}
-T {M18 IBN boost, 35 units of M5: +700 uA while BOOST (8x IBN)} 2160 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 100 0 0 {name=M19 W=10 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 70 0 0 {name=l80 lab=ni7}
-C {lab_pin.sym} 2080 100 0 0 {name=l81 lab=BOOSTB}
-C {lab_pin.sym} 2120 130 0 0 {name=l82 lab=IBN}
-C {lab_pin.sym} 2120 100 0 0 {name=l83 lab=VDD}
-T {M19 BOOST switch in M18 drain (drain side: its drop only eats M18 Vsd headroom)} 2160 80 0 0 0.2 0.2 {}
+T {M18 IBN boost, 41 units of M5 (35 + 6 for its 0.4 V Vsd against 1.1 V in M5): +700 uA while BOOST (8x IBN); gate-switched so it keeps its full Vsd (the IBN load sits at ~1.4 V at 800 uA)} 2160 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 100 0 0 {name=M19 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 70 0 0 {name=l80 lab=PGB}
+C {lab_pin.sym} 2080 100 0 0 {name=l81 lab=BOOST}
+C {lab_pin.sym} 2120 130 0 0 {name=l82 lab=PG}
+C {lab_pin.sym} 2120 100 0 0 {name=l83 lab=VSS}
+T {M19 passes PG to the M18 gates while BOOST: 4/0.15 for ~0.2 pF of gate; NMOS only, off before M21 turns on} 2160 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 500 0 0 {name=M21 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 470 0 0 {name=l84 lab=VDD}
+C {lab_pin.sym} 2080 500 0 0 {name=l85 lab=BOOST}
+C {lab_pin.sym} 2120 530 0 0 {name=l86 lab=PGB}
+C {lab_pin.sym} 2120 500 0 0 {name=l87 lab=VDD}
+T {M21 holds the M18 gates at VDD when BOOST = 0; minimum size} 2160 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 300 0 0 {name=M20 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 270 0 0 {name=l84 lab=IBN}
-C {lab_pin.sym} 2080 300 0 0 {name=l85 lab=ENB}
-C {lab_pin.sym} 2120 330 0 0 {name=l86 lab=VSS}
-C {lab_pin.sym} 2120 300 0 0 {name=l87 lab=VSS}
+C {lab_pin.sym} 2120 270 0 0 {name=l88 lab=IBN}
+C {lab_pin.sym} 2080 300 0 0 {name=l89 lab=ENB}
+C {lab_pin.sym} 2120 330 0 0 {name=l90 lab=VSS}
+C {lab_pin.sym} 2120 300 0 0 {name=l91 lab=VSS}
 T {M20 holds IBN at VSS when EN = 0 (ENB high); minimum size} 2160 280 0 0 0.2 0.2 {}
