@@ -49,3 +49,29 @@ build/models_tt.spice:
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------------------------------------
+# The two README commands.
+# main: the whole divider at tt on transistors with the logic: code pick, band-edge wake-up
+# runs, locked at 4.88 GHz; prints its figures (runs in build/lock).
+main: all
+	$(PYTHON) benches/lock.py
+
+# test: build, the lock measurement's tests, and sign-off of every configuration in signoff/
+# (only SIGNOFF PASS, its last line, is signed off; SIGNOFF OPEN exits 0 with all that failed
+# on signoff/pending).
+test: all
+	$(PYTHON) -m pytest -q tests
+	@set -e; for c in signoff/*.toml; do \
+	  case $$c in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$c"; signoff run $$c; done
+
+# Design benches (not rows); each prints what it shows.
+tank: all
+	cd benches/design && ngspice -b tank_ac.sp
+tailwake: netlists
+	cd benches/design && ngspice -b tail_wake.sp
+buf-check: netlists
+	cd benches/design && ngspice -b buf_check.sp
+ctrl-tran: ctrl
+	cd benches/design && ngspice -b ctrl_tran.sp
