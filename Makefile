@@ -75,3 +75,5 @@ buf-check: netlists
 	cd benches/design && ngspice -b buf_check.sp
 ctrl-tran: ctrl
 	cd benches/design && ngspice -b ctrl_tran.sp
+dcop: all
+	cd benches/design && ngspice -b dcop.sp

@@ -1,0 +1,81 @@
+# lewlock-divider
+
+lewlock-divider is a divide-by-2 injection-locked frequency divider (ILFD) IP on SKY130 for a
+duty-cycled 2.4 GHz low-power radio. It follows a 4.8 GHz VCO, locks across 4.76 to 5.00 GHz at
+-10 dBm injection from a 100 Ohm differential source, gives a CMOS differential output at
+2.38-2.50 GHz into 50 fF per side, and wakes locked within 20 ns of EN. Its tank is a pair of
+magnetically coupled coils with a switched MIM capacitor bank on the secondary (2-bit code), a
+complementary cross-coupled core, series NMOS/PMOS injection pairs with a common-mode-referred
+bias, a gated PMOS tail mirror with a wake boost, and a CMOS output buffer.
+
+This is the first cut (issue "The whole divider as first-cut transistors"): every block as
+transistors at typical, the logic as kit cells, not yet tuned over corners, not drawn.
+
+## Block diagram
+
+```
+ IREF 20 uA -->[tail: NMOS diode, gated mirror, PMOS diode + boost, PMOS tail]-- VT 2 mA
+ VDD               ^ ENA ENB BOOST               | IBN 100 uA (injection bias)
+ EN ------>[ctrl ]-+                       [negres: PMOS x-pair on VT, NMOS x-pair to VSS]
+ CODE[1:0]>[kit  ]--> SW[2:0], SWB[2:0]        TP o------L1 10 nH------o TN   coils (model, Q = 8)
+           [cells]        |                    |      Cp (MIM)          |
+                          |                    |         k = 0.7        |
+                          +-----> [capbank: 3 units on SECP-L2 8 nH/SECC-SECN, SECC = VSS]
+ INJP/INJN (100 ohm diff) --Cc--> [inj: two series NMOS/PMOS pairs across TP-TN]
+                     TP, TN --> [buf: self-biased, tapered, NOR with ENB] --> OUTP/OUTN (50 fF)
+```
+
+## Results (tt unless said; first cut, schematic with estimated wire loads)
+
+| figure | value | limit | run |
+|---|---|---|---|
+| lock, one code covers 4.76 / 4.88 / 5.00 GHz at -10 dBm | 1 (code 2) | 1 | `make main` (benches/lock.py standalone, tt, 2026-12-22) |
+| wake-up at 4.76 / 5.00 GHz | 13.6 / 12.5 ns | <= 20 ns | same run |
+| output swing, differential | 3751 mVpp | >= 600 mVpp | same run |
+| supply power, locked at 4.88 GHz | 5.67 mW | <= 9 mW | same run |
+| lock at -16 dBm, 4.82 / 4.89 / 4.96 GHz (stretch) | 1 | 1 | same run |
+| half-width H from Adler (code 2), margins low / high | 4.3 %, 2.2 % / 1.5 % | - | same run |
+| free-running f0, codes 0-3 | 2.700 / 2.571 / 2.440 / 2.318 GHz | windows of the limits | `signoff run signoff/lewlock.toml`, startup at tt |
+| code steps | 5.0 / 5.3 / 5.3 % | 3.0-6.0 % (project rows) | same run |
+| stress_v | 1.837 V | <= 1.95 V (project row) | same run |
+| power-down current, ff_hot | 0.024 uA | <= 2 uA | `signoff sim signoff/lewlock.toml pd --corner ff_hot` |
+
+Other corners and the mismatch run: see the table that `signoff run` writes
+(build/signoff/lewlock/spec/table.md) and signoff/pending for every row not met yet.
+
+## Pins
+
+| pin | dir | what |
+|---|---|---|
+| VDD, VSS | supply | 1.71-1.89 V; one ground (the substrate) |
+| INJP, INJN | in | 100 Ohm differential source, AC-coupled inside; -10 dBm = 283 mV peak open-circuit |
+| IREF | in | 20 uA sourced into the pin, returned to VSS in every state |
+| EN | in | 1 run; 0 power-down with both outputs at VSS |
+| CODE0, CODE1 | in | tank code, 0 = highest frequency |
+| OUTP, OUTN | out | CMOS, 50 fF per side |
+| TP, TN | probe | tank nodes, brought out of the top subcircuit for the benches' probes and seed noise only |
+
+## Commands
+
+    make main     # the whole divider at tt: code pick, wake-up at both band edges, locked at 4.88 GHz
+    make test     # build from source, pytest, then `signoff run` on each configuration in signoff/
+
+`.ci/run` installs what CI uses (make from Debian, numpy and pytest from PyPI), checks for the
+tools of the machine image, runs `make test` and prints signoff/pending.
+Design benches: `make tank` (tank impedance, C_s, predicted H, loop gains per code), `make dcop`
+(DC point, secondary DC path, injection overdrives), `make tailwake` (tail current 2 ns after
+EN), `make buf-check`, `make ctrl-tran`.
+
+## Tools
+
+ngspice 45, xschem (netlists the leaves), Yosys with read_slang (synthesises rtl/lewlock_ctrl.sv
+to sky130_fd_sc_hd), Python 3 with numpy and pytest, GNU make, the sky130A kit under $PDK_ROOT,
+and `signoff`, the project's sign-off tool: only SIGNOFF PASS, the last line of `signoff run`,
+is signed off. SIGNOFF OPEN means that all that failed stands in signoff/pending.
+
+## Layout of the repository
+
+`xschem/` leaves (negres, capbank, inj, tail, buf), `spice/` top and coil model, `rtl/` control
+logic and its synthesis script, `benches/` (startup.sp, pd.sp, lock.py, lockfit.py, design/),
+`signoff/` (lewlock.toml, lewlock.limits.toml as locked, pending), `tests/` (cases/),
+`docs/` (review table, failure notes), `doc/` (design review cases).

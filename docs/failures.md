@@ -1,0 +1,66 @@
+# Design failures
+
+Each note: what failed, its cause, and the fix. Newest last within each block.
+
+## Core (negres, capbank, inj, coils)
+
+- **Injection pairs' PMOS of pair B on the wrong input.** Cause: pair B mirrored with its gates
+  swapped (NMOS on INJN), so the two pairs' conductance modulations cancelled and g1 was near
+  zero. Fix: both pairs take INJP on the NMOS gates and INJN on the PMOS gates.
+- **Injection bias never reached the replica.** Cause: the diode net in `inj` was labelled VBN
+  while the port was IBN, so the tail's current had nowhere to go and VBN sat at 0 V. Fix: the
+  diode net is the IBN port itself.
+- **VBN at 1.93 V, injection pairs always hard on.** Cause: M1 at 1 um took 100 uA at 1.0 V of
+  Vgs; the pairs' mean conductance g0 (3.4 mS) then ate most of the core's -G. Fix: M1 3 um,
+  M2 and M5 3 um so that XR follows the tank common mode (VBN 1.57 V, VBP 0.06 V at tt).
+- **Too little loop gain.** Cause: cross pairs of 20 um (N) and 80 um (P) gave -G = 5.5 mS
+  differential against 4.1 mS of tank and injection loss. Fix: 40 um NMOS, 100 um PMOS
+  (-G = 7.5 mS at tt; the budget of 2.5x the losses at ss_cold is not shown yet, docs/review.md).
+- **Codes too close and too low.** Cause: Cp 8.5 x 8.5 um and units of 8 x 8 um gave 2.58 to
+  2.33 GHz in 3.4 % steps. Fix: Cp 6.2 x 6.2 um, units 9.2 x 9.2 um: 2.69 to 2.31 GHz in about
+  5 % steps (startup bench, tt).
+- **Legacy fixed-width resistor cells missing.** Cause: the kit's res_high_po_0p35 symbol maps
+  to a subcircuit of the legacy rescap files, which the continuous models do not hold. Fix: the
+  generic res_high_po symbol with W = 0.35 um (or wider) and L.
+
+## Tail (first cut notes)
+
+- **8x boost too weak.** About 1 pC on the PMOS diode and tail gates against a 180 uA sink left
+  the tail at 34 % 2 ns after EN. Fix: boost raised to 32x (660 uA total sink).
+- **Boost diode lost its diode connection.** The boost current ran through a 2 um tie switch;
+  the diode fell into triode and the gate settled 16 mV low. Fix: the sink on the boost diode's
+  own drain, the tie switch 10 um.
+- **Boost mirror ratio off.** One wide 16-finger NMOS gave 18.1x instead of 16x. Fix: every
+  ratioed device built from one unit (the copies share one mismatch draw: pessimistic).
+- **IREF node kicked by the boost.** Switching the boost mirror lifted the IREF node by 100 mV,
+  which took 2 ns to recover with L = 0.5-1 um mirrors. Fix: mirrors 1/0.25 um.
+- **Bypass switch charge outlived the filter.** It left the tail gate 7 mV low for the filter's
+  70 ns. Fix: half-size dummy switches.
+- **IBN boost starved of headroom.** Source or drain switches cut the 8x IBN to 400-600 uA.
+  Fix: gate-switched boost devices (NMOS pass, pull-up to VDD).
+
+## Buffer (first cut notes)
+
+- **Standard-Vt input inverter dead at ss, -40 C.** 3 uA at its trip point and a gain of 1.2 at
+  2.44 GHz. Fix: lvt NMOS and lvt PMOS (L = 0.35 um) input stage.
+- **Second stage did not trip at the self-bias point.** Fix: stage 2 a scaled copy of stage 1
+  with the same header.
+- **Off lvt PMOS leaked 0.39 uA/um at ff, 85 C.** Fix: hvt header on stage 2, gated by ENB.
+- **Feedback gate at the wrong end turned swing into bias shift** (duty 27-43 %). Fix: the
+  transmission gate at the gate-node end of the feedback resistor.
+- **pfet_01v8_hvt at W = 5.4 or 6 um stops ngspice at ff, 85 C** (a model check, u0 < 0).
+  Fix: 8 and 12 um.
+- **Open: output duty 42 % at ss, -40 C, 1.71 V** with 0.3 V per side (the NOR and stage 2
+  slow down); the lock measurement uses rising crossings of the differential output only, so
+  the duty does not enter a row. Listed in docs/review.md as open work on the buffer.
+
+## Benches and flow
+
+- **Start-up loop never ran.** Cause: `>` and `<` in an ngspice control expression are
+  redirections. Fix: `gt`, `lt`, `ge`, `eq`.
+- **Noise run crashed the lock bench.** Cause: a one-point .noise leaves inoise_spectrum a
+  scalar, which cannot be indexed. Fix: read it whole.
+- **Lock bench saw only the tail.** Cause: the command bench named one cell, and signoff's
+  netlist held only that cell. Fix: the bench names all five leaves.
+- **Stress and step limits not judged.** Cause: a goal bounds only figures of the run's rows.
+  Fix: they are the project's own rows in signoff/lewlock.toml.
