@@ -40,8 +40,17 @@ transistors at typical, the logic as kit cells, not yet tuned over corners, not 
 | stress_v | 1.837 V | <= 1.95 V (project row) | same run |
 | power-down current, ff_hot | 0.024 uA | <= 2 uA | `signoff sim signoff/lewlock.toml pd --corner ff_hot` |
 
-Other corners and the mismatch run: see the table that `signoff run` writes
-(build/signoff/lewlock/spec/table.md) and signoff/pending for every row not met yet.
+Over corners and mismatch (`signoff run signoff/lewlock.toml`, 2026-12-22, schematic): the
+lock row holds at tt, ss_cold, ff_hot and in all eight mismatch samples, with code 2 everywhere;
+worst wake-up 14.9 ns (4.76 GHz, ss_cold); least swing 3417 mVpp (ss_cold); f0 of codes 0-3
+inside their windows at every corner; stress_v at most 1.930 V (ff_hot). Missed: the code
+steps 1-2 and 2-3 at ss_cold (6.28 %, 6.24 %, project rows of 3.0-6.0 %), in signoff/pending
+with every part not built yet. Smallest lock margin: 1.06 % of the band edge (code 2, 4.76 GHz,
+ss_cold), against a half-width H of 4.0 % there; the plan's floor of H >= 6 % is not met yet.
+
+Wall time (same run, 8 cores): the spec check took 867 s; `.ci/run` on a clean clone took 14 min 46 s (2026-12-22); one lock point (code pick, noise,
+four edge runs, centre, three -16 dBm runs) about 5 minutes on one core, a mismatch sample
+about 4; startup about 1 minute a corner; pd under a minute.
 
 ## Pins
 

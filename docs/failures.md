@@ -23,6 +23,11 @@ Each note: what failed, its cause, and the fix. Newest last within each block.
   to a subcircuit of the legacy rescap files, which the continuous models do not hold. Fix: the
   generic res_high_po symbol with W = 0.35 um (or wider) and L.
 
+- **Code steps over 6 % at ss_cold** (6.28 % and 6.24 %, signoff run). Cause: the units' share
+  of the tank capacitance grows at ss_cold. Tried: units 8.8 um (steps 5.2-5.7 % at ss_cold),
+  not taken, because it moves code 2 up against a 1.06 % low-edge lock margin at ss_cold.
+  Open: listed in signoff/pending until the lock is wider.
+
 ## Tail (first cut notes)
 
 - **8x boost too weak.** About 1 pC on the PMOS diode and tail gates against a 180 uA sink left
