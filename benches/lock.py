@@ -116,12 +116,10 @@ def run(e, name, deck):
     text = p.stdout + p.stderr
     with open(log, "w") as fh:
         fh.write(text)
-    if p.returncode != 0 or "rror" in "".join(
-            ln for ln in text.splitlines(True) if ln.lower().startswith("error")):
+    if p.returncode != 0 or any(ln.lower().startswith("error") for ln in text.splitlines()):
         raise SimError("%s: ngspice failed (exit %d), see %s" % (name, p.returncode, log))
-    for w in lockfit.LOG_ERRORS:
-        if w in text.lower():
-            raise SimError("%s: ngspice log says '%s' (%s)" % (name, w, log))
+    for w in lockfit.log_errors(text):
+        raise SimError("%s: ngspice log says '%s' (%s)" % (name, w, log))
     return text
 
 
