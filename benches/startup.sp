@@ -54,51 +54,29 @@ while code lt 4
   else
     let f[code] = -1
   end
-  let s1 = vecmax(abs(v(xdut.xbank.a0) - v(xdut.sw0)))
-  let s2 = vecmax(abs(v(xdut.xbank.b0) - v(xdut.sw0)))
-  let s3 = vecmax(abs(v(xdut.xbank.a1) - v(xdut.sw1)))
-  let s4 = vecmax(abs(v(xdut.xbank.b1) - v(xdut.sw1)))
-  let s5 = vecmax(abs(v(xdut.xbank.a2) - v(xdut.sw2)))
-  let s6 = vecmax(abs(v(xdut.xbank.b2) - v(xdut.sw2)))
-  let s7 = vecmax(abs(v(xdut.xbank.a0)))
-  let s8 = vecmax(abs(v(xdut.xbank.b0)))
-  let s9 = vecmax(abs(v(xdut.xbank.a0) - v(xdut.xbank.b0)))
-  let s10 = vecmax(abs(v(tp) - v(tn)))
-  let s11 = vecmax(abs(v(xdut.vt) - v(tp)))
-  let s12 = vecmax(abs(v(xdut.vt) - v(tn)))
-  let s13 = vecmax(abs(v(tp)))
-  let s14 = vecmax(abs(v(tn)))
-  let s15 = vecmax(abs(v(tp) - v(xdut.xinj.gp)))
-  let s16 = vecmax(abs(v(tn) - v(xdut.xinj.gp)))
-  let s17 = vecmax(abs(v(xdut.xinj.gn) - v(xdut.xinj.xa)))
-  let s18 = vecmax(abs(v(xdut.xinj.gn) - v(tp)))
-  let s19 = vecmax(abs(v(xdut.xinj.gn) - v(tn)))
-  let s20 = vecmax(abs(v(xdut.xinj.xa) - v(xdut.xinj.gp)))
-  let s21 = vecmax(abs(v(xdut.xbank.a1)))
-  let s22 = vecmax(abs(v(xdut.xbank.a2)))
   let sv = vector(22)
-  let sv[0] = s1
-  let sv[1] = s2
-  let sv[2] = s3
-  let sv[3] = s4
-  let sv[4] = s5
-  let sv[5] = s6
-  let sv[6] = s7
-  let sv[7] = s8
-  let sv[8] = s9
-  let sv[9] = s10
-  let sv[10] = s11
-  let sv[11] = s12
-  let sv[12] = s13
-  let sv[13] = s14
-  let sv[14] = s15
-  let sv[15] = s16
-  let sv[16] = s17
-  let sv[17] = s18
-  let sv[18] = s19
-  let sv[19] = s20
-  let sv[20] = s21
-  let sv[21] = s22
+  let sv[0] = vecmax(abs(v(xdut.xbank.a0) - v(xdut.sw0)))
+  let sv[1] = vecmax(abs(v(xdut.xbank.b0) - v(xdut.sw0)))
+  let sv[2] = vecmax(abs(v(xdut.xbank.a1) - v(xdut.sw1)))
+  let sv[3] = vecmax(abs(v(xdut.xbank.b1) - v(xdut.sw1)))
+  let sv[4] = vecmax(abs(v(xdut.xbank.a2) - v(xdut.sw2)))
+  let sv[5] = vecmax(abs(v(xdut.xbank.b2) - v(xdut.sw2)))
+  let sv[6] = vecmax(abs(v(xdut.xbank.a0)))
+  let sv[7] = vecmax(abs(v(xdut.xbank.b0)))
+  let sv[8] = vecmax(abs(v(xdut.xbank.a0) - v(xdut.xbank.b0)))
+  let sv[9] = vecmax(abs(v(tp) - v(tn)))
+  let sv[10] = vecmax(abs(v(xdut.vt) - v(tp)))
+  let sv[11] = vecmax(abs(v(xdut.vt) - v(tn)))
+  let sv[12] = vecmax(abs(v(tp)))
+  let sv[13] = vecmax(abs(v(tn)))
+  let sv[14] = vecmax(abs(v(tp) - v(xdut.xinj.gp)))
+  let sv[15] = vecmax(abs(v(tn) - v(xdut.xinj.gp)))
+  let sv[16] = vecmax(abs(v(xdut.xinj.gn) - v(xdut.xinj.xa)))
+  let sv[17] = vecmax(abs(v(xdut.xinj.gn) - v(tp)))
+  let sv[18] = vecmax(abs(v(xdut.xinj.gn) - v(tn)))
+  let sv[19] = vecmax(abs(v(xdut.xinj.xa) - v(xdut.xinj.gp)))
+  let sv[20] = vecmax(abs(v(xdut.xbank.a1)))
+  let sv[21] = vecmax(abs(v(xdut.xbank.a2)))
   let sm = vecmax(sv)
   if sm gt stress
     let stress = sm
