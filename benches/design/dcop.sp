@@ -3,27 +3,8 @@ dcop: DC point of the whole divider, EN = 1 (DR1, DR2)
 * through the centre tap, DR1), the tank common mode, VBN, VBP, and Vgs - Vt of each injection
 * device (Vsg - |Vt| for the PMOS; each must be > 0, DR2), Vt from the device's own operating
 * point.
-.include ../../build/models_tt.spice
-.param vdd=1.8
-.include ../../spice/coils.spice
-.include ../../spice/lewlock.spice
-.include ../../build/ctrl/lewlock_ctrl.spice
-.include ../../build/xschem/negres.spice
-.include ../../build/xschem/capbank.spice
-.include ../../build/xschem/inj.spice
-.include ../../build/xschem/tail.spice
-.include ../../build/xschem/buf.spice
+.include top_en1.inc
 
-Vdd vdd 0 {vdd}
-Iref 0 iref 20u
-Ven en 0 {vdd}
-Vc0 code0 0 0
-Vc1 code1 0 0
-Rip injp 0 50
-Rin injn 0 50
-Xdut vdd 0 injp injn iref en code0 code1 outp outn tp tn lewlock
-Col1 outp 0 50f
-Col2 outn 0 50f
 
 .control
 set num_threads=1

@@ -5,30 +5,12 @@ tank_ac: tank impedance across TP-TN per code, C_s, predicted H, loop gains (DR3
 * coil) gives the core's own admittance Yneg, so the tank's is Yt = Y - Yneg.
 * Per code it prints f0 (Im Y = 0), Rt = 1 / Re Yt at f0, C_s = (1/2) dB/dw at f0, the start-up
 * loop gain -Re Yneg / Re Yt at f0, and above 1.5 f0 the largest -Re Yneg / Re Yt where the
-* loop is near resonance (|Im Y| <= 0.2 Re Yt): the upper mode's loop gain (0 when none). Then g0 and g1 of the injection pairs at -10 dBm and
-* 4.88 GHz (two copies at +-5 mV across TP-TN, the difference over 10 mV cancels the gate feed-
-* through; each copy has 10 mV across it), and H = g1 / (4 w0 C_s) per code.
-.include ../../build/models_tt.spice
-.param vdd=1.8
-.include ../../spice/coils.spice
-.include ../../spice/lewlock.spice
-.include ../../build/ctrl/lewlock_ctrl.spice
-.include ../../build/xschem/negres.spice
-.include ../../build/xschem/capbank.spice
-.include ../../build/xschem/inj.spice
-.include ../../build/xschem/tail.spice
-.include ../../build/xschem/buf.spice
+* loop is near resonance (|Im Y| <= 0.2 Re Yt): the upper mode's loop gain (0 when none).
+* Then g0 and g1 of the injection pairs at -10 dBm and 4.88 GHz: two copies with +10 mV and
+* -10 mV across TP-TN; their current difference over 20 mV cancels the gate feedthrough.
+* Last, H = g1 / (4 w0 C_s) per code.
+.include top_en1.inc
 
-Vdd vdd 0 {vdd}
-Iref 0 iref 20u
-Ven en 0 {vdd}
-Vc0 code0 0 0
-Vc1 code1 0 0
-Rip injp 0 50
-Rin injn 0 50
-Xdut vdd 0 injp injn iref en code0 code1 outp outn tp tn lewlock
-Col1 outp 0 50f
-Col2 outn 0 50f
 Iac tn tp dc 0 ac 1
 * the core alone
 Itl 0 vt2 2m
@@ -38,14 +20,14 @@ Iac2 an ap dc 0 ac 1
 * injection pairs alone, -10 dBm at 4.88 GHz, 100 uA bias as from the tail
 Ibn1 0 ibn1 100u
 Ibn2 0 ibn2 100u
-Xi1 gp1 gn1 tp1 tn1 ibn1 0 vdd 0 vdd 0 inj
-Xi2 gp2 gn2 tp2 tn2 ibn2 0 vdd 0 vdd 0 inj
+Xi1 ip1 in1 tp1 tn1 ibn1 0 vdd 0 vdd 0 inj
+Xi2 ip2 in2 tp2 tn2 ibn2 0 vdd 0 vdd 0 inj
 Vsp sp 0 sin(0 0.1415 4.88e9)
 Vsn sn 0 sin(0 -0.1415 4.88e9)
-Rp1 sp gp1 50
-Rn1 sn gn1 50
-Rp2 sp gp2 50
-Rn2 sn gn2 50
+Rp1 sp ip1 50
+Rn1 sn in1 50
+Rp2 sp ip2 50
+Rn2 sn in2 50
 Vt1 tp1 0 0.725
 Vn1 tn1 0 0.715
 Vt2 tp2 0 0.715
