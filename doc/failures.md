@@ -15,7 +15,7 @@ Each note: what failed, its cause, and the fix. Newest last within each block.
   M2 and M5 3 um so that XR follows the tank common mode (VBN 1.57 V, VBP 0.06 V at tt).
 - **Too little loop gain.** Cause: cross pairs of 20 um (N) and 80 um (P) gave -G = 5.5 mS
   differential against 4.1 mS of tank and injection loss. Fix: 40 um NMOS, 100 um PMOS
-  (-G = 7.5 mS at tt; the budget of 2.5x the losses at ss_cold is not shown yet, docs/review.md).
+  (-G = 7.5 mS at tt; the budget of 2.5x the losses at ss_cold is not shown yet, the review table).
 - **Codes too close and too low.** Cause: Cp 8.5 x 8.5 um and units of 8 x 8 um gave 2.58 to
   2.33 GHz in 3.4 % steps. Fix: Cp 6.2 x 6.2 um, units 9.2 x 9.2 um: 2.69 to 2.31 GHz in about
   5 % steps (startup bench, tt).
@@ -57,7 +57,7 @@ Each note: what failed, its cause, and the fix. Newest last within each block.
   Fix: 8 and 12 um.
 - **Open: output duty 42 % at ss, -40 C, 1.71 V** with 0.3 V per side (the NOR and stage 2
   slow down); the lock measurement uses rising crossings of the differential output only, so
-  the duty does not enter a row. Listed in docs/review.md as open work on the buffer.
+  the duty does not enter a row. Listed in the review table as open work on the buffer.
 
 ## Benches and flow
 
