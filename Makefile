@@ -17,7 +17,7 @@ SPICEINIT   := build/spiceinit/.spiceinit
 # every recipe's ngspice reads the project's start-up file (below)
 export SPICE_USERINIT_DIR := $(abspath build/spiceinit)
 
-.PHONY: all netlists ctrl models main test tank dcop tailwake ctrl-tran buf-check clean
+.PHONY: all netlists ctrl models crossing-models main test tank dcop tailwake ctrl-tran buf-check clean
 
 all: netlists ctrl models
 
@@ -47,6 +47,13 @@ COMB        := $(PDK_ROOT)/sky130A/libs.tech/combined
 CORNER_tt      := tt nom nom 27 1.8
 CORNER_ss_cold := ss high high -40 1.71
 CORNER_ff_hot  := ff low low 85 1.89
+# Crossings (doc/crossings.md; design benches only, outside CI): fast transistors at the low
+# supply, and transistors against passives of the other side.
+CORNER_ff_hot_lv  := ff low low 85 1.71
+CORNER_ss_rclow   := ss low low -40 1.71
+CORNER_ff_rchigh  := ff high high 85 1.89
+CROSSINGS      := ss_cold ff_hot_lv ss_rclow ff_rchigh
+crossing-models: $(CROSSINGS:%=build/models_%.spice)
 build/models_%.spice:
 	@mkdir -p build
 	@set -- $(CORNER_$*); [ -n "$$1" ] || { echo "no corner $*"; exit 1; }; \
