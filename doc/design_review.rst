@@ -1,24 +1,248 @@
-Design review: cases that held for the plan
-============================================
+Design review table
+==================
 
-Cases from the second review of the plan ("Cases from a second review of the plan"), each
-entered here when it held for the plan, with what was run to show it and what was changed.
+Every finding of the design reviews of lewlock-divider: the review of the plan (DR1-DR12), the
+case of the second review of the plan (S1) and the review of the first cut (R1-R15). Each row
+gives the failing case, its severity, the fix (or the reason for none) and the test or run
+that covers it. Severity: *high* stops a binding row or voids a measurement; *medium* costs
+margin or hides a fault; *low* is a matter of record.
 
-Case 1: off capacitor switches biased at VDD
---------------------------------------------
+Runs named here: ``make tank``, ``make dcop``, ``make tailwake`` (design benches; the corner
+they ran at is named), ``python3 -m pytest tests``, ``signoff run signoff/lewlock.toml`` and
+``signoff run signoff/core.toml`` (the sign-off of {{RUN}}), and the crossings of
+``doc/crossings.md``.
 
-The plan biased the switch nodes of an off capacitor unit through 20 kOhm to SWB[k], which is
-VDD when the unit is off. The drains and sources of the off switch then sit at VDD with the
-gate at 0 V, and the secondary's swing adds to that: at 1.89 V little swing is left before a
-terminal pair passes the 1.95 V limit of the kit's 1.8 V devices. No row of the specification
-bounds this, so an overstressed part would pass sign-off.
+Review of the plan
+------------------
 
-Fix (xschem/capbank.sch): each switch node also has an equal 20 kOhm to VSS, so an off unit's
-nodes sit at VDD/2, an on unit's at 0 V, and with EN = 0 (SWB = 0) no current flows. With the
-secondary swinging about 0.35 V per side, the off switch keeps its junctions reverse-biased and
-its gate below threshold, and the largest terminal voltage stays under 1.95 V.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 25 7 25 18
 
-Shown by: the start-up bench prints stress_v, the largest voltage across any two terminals of
-the bank switches, the core pairs and the injection devices over the four codes; the project's
-own row ``stress`` in signoff/lewlock.toml holds it to at most 1.95 V at every corner. At tt
-the start-up run through signoff printed stress_v = 1.837 V.
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - The secondary has no DC path
+     - SECP, SECN touch only L2 and MIM plates: a singular operating point, or a charge that
+       kicks the start-up
+     - high
+     - L2 is two coupled halves with the centre tap SECC on VSS (spice/coils.spice)
+     - ``make dcop``: V(SECP) = V(SECN) = 0 V; every bench's operating point
+   * - DR2
+     - Injection pairs cannot conduct at rail-referred bias
+     - the tank common mode is about Vgs of the NMOS pair; a PMOS gate even at VSS gives
+       Vsg below the pfet_01v8 threshold: g1 = 0, no lock
+     - high
+     - bias referred to the tank common mode through replicas, VBN = V_CM + Vgs, VBP =
+       V_CM - Vsg (xschem/inj.sch); PMOS injection devices pfet_01v8_lvt
+     - ``make dcop`` at tt, ss_cold, ff_hot and the crossings: {{DR2}}
+   * - DR3
+     - The upper tank mode can win
+     - only parasitics on the primary: upper-mode impedance 0.6-2 kOhm at 8-14 GHz
+     - high
+     - fixed MIM Cp on the primary; each coil's loss as series and shunt R, Q = 16 each
+     - ``make tank``: {{DR3}}; start-up rows at every corner and crossing
+   * - DR4
+     - Off capacitor units turn on every cycle
+     - switch nodes at VSS swing below ground: the off switch conducts, code 0 pulled
+       towards code 1
+     - high
+     - switch nodes through 20 kOhm to SWB[k] and 20 kOhm to VSS (S1): an off unit's
+       nodes sit at VDD/2
+     - start-up rows ``stress`` and the code steps at every corner
+   * - DR5
+     - Lock range counted with the wrong Q
+     - Adler's Q is the phase-slope Q at TP-TN, which counts the secondary's stored energy:
+       3-4x optimistic
+     - high
+     - H = g1 / (4 w C_s) with C_s = (1/2) dB/dw printed per code; g1 sized from it
+     - ``make tank`` (C_s, predicted H); lock bench ``h_pct`` and ``margin_pct`` (R2, R5)
+   * - DR6
+     - Tail and injection bias cannot wake in 2 ns
+     - gates start at the rails; 20-100 uA into 0.4-3 pF slews for 15-50 ns
+     - high
+     - a wake boost: BOOST one-shot from kit delay cells, a diode at the same density and
+       32x current, filter resistor bypassed; the same for the injection replicas (R11)
+     - ``make tailwake`` at every corner; lock bench wake rows
+   * - DR7
+     - Code chosen by f0 alone picks a failing code
+     - codes 1 and 2 tie around 4.88 GHz at tt; lock ranges are lopsided
+     - medium
+     - both bracketing codes get the band-edge runs; the larger worse-edge margin is kept;
+       both are printed
+     - lock bench (``margin_low_pct_cK``, ``margin_high_pct_cK``)
+   * - DR8
+     - Frequency plan leaves gaps; MIM spread understated
+     - MIM area and edge spread +14.5/-13.4 %: some centre shifts have no code
+     - high
+     - code step and H set together (R2); windows +-10 %
+     - start-up rows at every corner; ``margin_pct`` rows; the datasheet's error budget
+       (not written yet, signoff/pending)
+   * - DR9
+     - CI time overruns
+     - one lock point is >= 400 ns of simulation
+     - medium
+     - code pick from 10 ns full-amplitude runs; no -16 dBm runs in mismatch samples;
+       extra noise draws only for the kept code
+     - the CI log's wall time of the test command ({{CITIME}})
+   * - DR10
+     - Model fit points use up the 15 %
+     - a line through -16 and -4 dBm reads 13 % low at -10 dBm
+     - medium
+     - H(A) to be fitted at -13 and -7 dBm
+     - not built yet: the model (signoff/pending)
+   * - DR11
+     - A planted capbank fault is not reliably caught
+     - with equal units and +-10 % windows, a unit on the wrong bit keeps each code inside
+       its window
+     - medium
+     - each code step printed; the project's rows ``step_01``, ``step_12``, ``step_23`` hold
+       3.0-6.0 % at every corner
+     - the planted fault ``capbank_wrong_bit`` (caught by ``step_12``)
+   * - DR12
+     - A truncated run is judged locked
+     - a run aborted at 30 of 40 ns still holds 32 settled cycles
+     - high
+     - the lock measurement requires the waveform to reach tstop and rejects 'aborted' and
+       'timestep too small' in the log
+     - ``pytest tests``: the truncated and aborted cases fail to lock
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 25 7 25 18
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - Off capacitor switches biased at VDD
+     - with the switch nodes at VDD and the gate at 0 V, the secondary's swing takes a
+       terminal pair past the 1.95 V of the kit's 1.8 V devices at 1.89 V, and no row bounds
+       it
+     - high
+     - each switch node also has 20 kOhm to VSS: an off unit's nodes sit at VDD/2, an on
+       unit's at 0 V, nothing flows with EN = 0
+     - start-up bench ``stress_v``, the project's row ``stress`` (at most 1.95 V at every
+       corner): {{S1}}
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 25 7 25 18
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The lock measurement calls a dying oscillation locked
+     - an output decaying to microvolts inside the fit window still crosses zero on time
+     - high
+     - {{R1}}
+     - ``pytest tests``: {{R1T}}
+   * - R2
+     - The lock is too narrow for the code step once the core is drawn
+     - H 3.96 % at ss_cold against code steps of 5-6.3 %: 42 % of the possible centre shifts
+       fall between codes
+     - high
+     - {{R2}}
+     - lock bench ``h_pct``, ``margin_pct`` and the project's rows ``margin`` and
+       ``margin_mismatch`` (at least 1.0 %) at every corner and sample, extracted: {{R2T}}
+   * - R3
+     - Most of the tank loss is the injection pairs' mean conductance
+     - ``make tank`` at tt: 4.4 mS across TP-TN, of which the pairs' g0 about 3.4 mS
+     - medium
+     - {{R3}}
+     - ``make tank`` prints g0 and g1 apart: {{R3T}}
+   * - R4
+     - The tank's device capacitance sits in slow PMOS
+     - core and injection PMOS are pfet_01v8_lvt at L >= 0.35 um while C_s is at its floor
+     - medium
+     - {{R4}}
+     - ``make tank``: C_s and predicted H against the lock bench's H
+   * - R5
+     - The gated margin rests on the free-running f0
+     - at ff_hot code 3 locks 5.00 GHz although 2 f0 = 4.71 GHz
+     - medium
+     - the kept code's locked phases at 4.76, 4.88 and 5.00 GHz give the centre, H and the
+       offset; ``margin_pct`` is its worse-edge margin
+     - lock bench; {{R5T}}
+   * - R6
+     - Wake-up margin is thin under mismatch
+     - mismatch sample 4 woke in 21.3 ns on one noise draw; the corner rows do not see it
+     - medium
+     - wake-up printed and judged in the samples; at the corners the worst of three draws
+       per edge
+     - the wake rows in the mismatch run: {{R6T}}
+   * - R7
+     - Size comments do not match the devices
+     - negres "W = 80 um" beside a 100 um device; capbank Cp "about twice the primary's
+       parasitics" at 77 fF
+     - low
+     - every size comment rewritten beside its device with its reason
+     - reading the schematics (done for every leaf in this revision)
+   * - R8
+     - The project does not stand alone
+     - comments cited the plan, a review by name, people and issues; the lock said "lead"
+     - low
+     - files cite only the project's own documents; the new lock copied in unchanged
+     - ``signoff lock``; reading
+   * - R9
+     - Two document folders
+     - doc/ and docs/
+     - low
+     - one doc/ folder; this table is the one review table
+     - the tree
+   * - R10
+     - "Output low when EN is low" has no figure
+     - the power-down bench saved the outputs but printed nothing about them
+     - medium
+     - {{R10}}
+     - the project's row ``pd_out_low``: {{R10T}}
+   * - R11
+     - The wake boost barely acts in the whole circuit
+     - BOOST from one nor2b_1 into 0.1 pF: the tail at 1 % of final 2 ns after EN at tt
+     - high
+     - {{R11}}
+     - ``make tailwake`` on the real logic netlist at every corner: {{R11T}}
+   * - R12
+     - Mirrors have no headroom at ss_cold
+     - 81 mV across the IBN mirror, 0.14 V across the tail device at ss_cold
+     - high
+     - {{R12}}
+     - ``make dcop`` at every corner and crossing: {{R12T}}
+   * - R13
+     - The lock bench's noise seed does nothing
+     - sign-off's ``.option seed`` overrides ``set rndseed``: six seeds gave one waveform
+     - medium
+     - the seed noise is a PWL current written from a seeded generator; ``.option seed`` is
+       left to the mismatch draw
+     - lock bench; {{R13T}}
+   * - R14
+     - The project's own runs lack the kit's ngspice settings
+     - ``make main`` ran without ``ngbehavior=hsa`` and ``ng_nomodcheck``
+     - medium
+     - the Makefile writes one start-up file (build/spiceinit/.spiceinit) and exports
+       SPICE_USERINIT_DIR to every recipe; model headers per corner equal sign-off's
+     - ``make main`` against ``signoff sim signoff/lewlock.toml lock --corner tt``: {{R14T}}
+   * - R15
+     - Power-down leaves out the reference current
+     - the IREF diode was always on: 20 uA with EN low
+     - high
+     - {{R15}}
+     - the project's row ``pd_total_current`` (VDD plus IREF, at most 2 uA at ff_hot):
+       {{R15T}}
