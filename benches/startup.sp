@@ -1,5 +1,6 @@
 startup: free-running start-up of lewlock-divider, the four tank codes in turn
-* Specification, "Binding rows", free-running start-up; architecture, "Benches"; DR3, DR4, DR11.
+* The free-running start-up row and the project's rows stress and step_* (DR3, DR4, DR11, S1 in
+* the review table).
 * No injection (INJP, INJN on 50 Ohm each to VSS). EN = 1 at the DC point. The DC point holds a
 * 1 mV imbalance across TP-TN (100 uA through the primary coil's 10 Ohm), removed in 10 ps at
 * t = 0: the seed of the start-up. Each code runs 40 ns; the frequency is taken from ten output
@@ -7,7 +8,7 @@ startup: free-running start-up of lewlock-divider, the four tank codes in turn
 * Every measure is reset before each code (a failed .meas keeps its old value).
 * Prints: fosc_c0_ghz .. fosc_c3_ghz, step_01_pct, step_12_pct, step_23_pct (f_k / f_k+1 - 1),
 * stress_v: the largest voltage across any two terminals of the bank switches, the core pairs
-* and the injection devices over all four runs (DR4, second review case 1: at most 1.95 V).
+* and the injection devices over all four runs (DR4, S1: at most 1.95 V).
 .include ../spice/coils.spice
 .include ../spice/lewlock.spice
 .include ../build/ctrl/lewlock_ctrl.spice

@@ -21,7 +21,7 @@ buf_check: buf leaf (xschem/buf.sch) - power, output swing, duty, tank load, bia
 
 .param vdd=1.8 amp=0.35 vcm=0.8 fin=2.44g
 .temp 27
-* typical corner of the full kit library; the lead switches this line to the sign-off header
+* typical corner of the full kit library; switch this line to another corner's model header to run there
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/xschem/buf.spice
 
