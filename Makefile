@@ -2,6 +2,7 @@
 #   make            netlists of the xschem leaves, the synthesised control logic, model files
 #   make main       the whole divider at tt: locked at 4.88 GHz, waking at both band edges
 #   make test       build, pytest, and `signoff run` whole on each configuration in signoff/
+#   make layout     the drawn core: build/layout/core.gds and its LVS schematic (signoff/core.toml)
 # Design benches (make targets, not rows): make tank, make dcop, make tailwake, make ctrl-tran,
 # make buf-check.
 
@@ -17,7 +18,7 @@ SPICEINIT   := build/spiceinit/.spiceinit
 # every recipe's ngspice reads the project's start-up file (below)
 export SPICE_USERINIT_DIR := $(abspath build/spiceinit)
 
-.PHONY: all netlists ctrl models main test tank dcop tailwake ctrl-tran buf-check clean
+.PHONY: all netlists ctrl models main test tank dcop tailwake ctrl-tran buf-check clean layout
 
 all: netlists ctrl models
 
@@ -99,3 +100,22 @@ ctrl-tran: ctrl
 	cd benches/design && ngspice -b ctrl_tran.sp
 dcop: all
 	cd benches/design && ngspice -b dcop.sp
+
+# ---------------------------------------------------------------------------------------------
+# layout: the drawn core (layout/core.tcl, Magic with the kit's device generators) and the
+# schematic that LVS compares it with: spice/core.spice over the four leaves' netlists, which
+# the script also reads for every device size.
+CORE_LEAVES := negres capbank inj tail
+MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/core.gds build/layout/core_lvs.spice
+
+build/layout/core.gds: layout/core.tcl spice/core.spice $(CORE_LEAVES:%=build/xschem/%.spice)
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/core.log 2>&1 \
+	  || { tail -20 build/layout/core.log; exit 1; }
+	@grep '^core.tcl:' build/layout/core.log
+	@test -s $@
+
+build/layout/core_lvs.spice: spice/core.spice $(CORE_LEAVES:%=build/xschem/%.spice)
+	@mkdir -p build/layout
+	cat $^ > $@

@@ -1,0 +1,515 @@
+# core.tcl: the drawn core of lewlock-divider (negres, capbank, inj, tail and their wires) in
+# Magic, with the sky130A kit's device generators. Writes build/layout/core.gds and core.mag.
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
+# (`make layout` runs it.) Every device and its size is read from the built leaf netlists
+# (build/xschem/*.spice) and their joins from spice/core.spice, so a change of W, L, nf or m in
+# a schematic needs no edit here; placement is computed from the generated devices' boxes.
+#
+# Floor plan, bottom to top: tail NMOS row, tail PMOS row, resistor row, core PMOS row, core
+# NMOS row (cross pairs, injection pairs, bank switches), MIM row (bank units above their
+# switches). Above each row lies a routing channel: every terminal rises on metal 2 (metal 4
+# from a MIM) to a metal-3 track of its net; nets in more than one channel, and every port,
+# join on a metal-4 spine column at the right edge, where the ports are labelled (the coil
+# ports TP, TN, SECP, SECN outermost). Each device has its own guard ring (substrate taps on
+# VSS around NMOS and resistors; n-well taps on the body net around PMOS, so the wells of VT,
+# XA, XB, XR and VDD stay apart).
+
+# ---------------------------------------------------------------------------------------------
+# The table: rows and the order of devices in each. LEAFINST.DEV is a device of a leaf instance
+# in spice/core.spice; DEV/k is unit k of a device split into equal units (fingers shared out);
+# DUM:LEAFINST.DEV is a dummy of that device's type and finger size, every terminal on its body.
+# A device of the netlists that no row names is appended to the row of its kind (DEFAULT_ROW).
+set ROWS {
+    tailn {Xtail.XM3/1 Xtail.XM0 Xtail.XM1 Xtail.XM3/2 Xtail.XM2 Xtail.XM4 Xtail.XM7
+           Xtail.XM10 Xtail.XM19 Xtail.XM12 Xtail.XM14 Xtail.XM20}
+    tailp {Xtail.XM6/1 Xtail.XM5 Xtail.XM17 Xtail.XM6/2 Xtail.XM18 Xtail.XM16 Xtail.XM8
+           Xtail.XM9 Xtail.XM11 Xtail.XM13 Xtail.XM15 Xtail.XM21}
+    res   {Xinj.XRGN Xinj.XRGP Xbank.XRAH0 Xbank.XRAL0 Xbank.XRBH0 Xbank.XRBL0
+           Xbank.XRAH1 Xbank.XRAL1 Xbank.XRBH1 Xbank.XRBL1
+           Xbank.XRAH2 Xbank.XRAL2 Xbank.XRBH2 Xbank.XRBL2 Xtail.XR1}
+    corep {DUM:Xneg.XMP1 Xneg.XMP1/1 Xneg.XMP2/1 Xneg.XMP2/2 Xneg.XMP1/2 DUM:Xneg.XMP1
+           Xinj.XMPA Xinj.XMPB Xinj.XM3}
+    coren {DUM:Xneg.XMN1 Xneg.XMN1/1 Xneg.XMN2/1 Xneg.XMN2/2 Xneg.XMN1/2 DUM:Xneg.XMN1
+           Xinj.XMNA Xinj.XMNB Xinj.XM1 Xinj.XM2 Xinj.XM5 Xinj.XM1B Xinj.XMSB1 Xinj.XM2B
+           Xinj.XMSB2 Xinj.XMOFFN Xinj.XMOFFP Xbank.XMS0 Xbank.XMS1 Xbank.XMS2}
+    caps  {Xbank.XCP Xbank.XCA0 Xbank.XCB0 Xbank.XCA1 Xbank.XCB1 Xbank.XCA2 Xbank.XCB2
+           Xinj.XCCN Xinj.XCCP Xinj.XCDN Xinj.XCDP}
+}
+set DEFAULT_ROW {nmos tailn pmos tailp res res cap caps}
+# fingers of a dummy (each side of a cross pair)
+set DUMMY_NF 2
+# spacings (um): between device boxes (keeps different wells 1.27 um apart), channel margins,
+# track pitch (metal 3, 0.4 wide), spine pitch (metal 4, 0.4 wide)
+set GAP 0.2
+set CH_MARGIN 1.6
+set TRACK_PITCH 0.8
+set SPINE_PITCH 1.0
+# spine order from the edge inwards: the coil ports outermost
+set EDGE_PORTS {TP TN SECP SECN}
+
+# ---------------------------------------------------------------------------------------------
+set ROOT [file normalize [file join [file dirname [info script]] ..]]
+set OUT  [file join $ROOT build layout]
+file mkdir $OUT
+cd $OUT
+
+# um <-> internal units (magscale 1 2: 0.005 um)
+proc U {um} { return [expr {int(round($um * 200.0))}] }
+
+# ---- SPICE: subcircuits of the leaves and of core ------------------------------------------
+proc read_spice {file} {
+    set f [open $file]; set text [read $f]; close $f
+    set lines {}
+    foreach l [split $text \n] {
+        set l [string trim $l]
+        if {$l eq "" || [string index $l 0] eq "*"} continue
+        if {[string index $l 0] eq "+"} {
+            lset lines end "[lindex $lines end] [string range $l 1 end]"
+        } else { lappend lines $l }
+    }
+    set subs [dict create]
+    set cur ""
+    foreach l $lines {
+        set lo [string tolower $l]
+        if {[string match ".subckt *" $lo]} {
+            set cur [lindex $l 1]
+            dict set subs $cur ports [lrange $l 2 end]
+            dict set subs $cur inst {}
+        } elseif {[string match ".ends*" $lo]} {
+            set cur ""
+        } elseif {$cur ne "" && [string match {[xX]*} $l]} {
+            set params [dict create]
+            foreach {all k v} [regexp -all -inline {(\w+)=('[^']*'|\S+)} $l] {
+                dict set params [string tolower $k] $v
+            }
+            regsub -all {\w+=('[^']*'|\S+)} $l "" head
+            set head [regexp -all -inline {\S+} $head]
+            set rec [dict create name [lindex $head 0] nodes [lrange $head 1 end-1] \
+                         model [lindex $head end] params $params]
+            dict with subs $cur { lappend inst $rec }
+        }
+    }
+    return $subs
+}
+
+set LEAVES [dict create]
+foreach leaf {negres capbank inj tail} {
+    set LEAVES [dict merge $LEAVES [read_spice [file join $ROOT build xschem $leaf.spice]]]
+}
+set CORE [dict get [read_spice [file join $ROOT spice core.spice]] core]
+set PORTS [dict get $CORE ports]
+
+# Flatten: DEVS(LEAFINST.DEV) = dict kind model w l nf nets
+array set DEVS {}
+set DEVORDER {}
+foreach ci [dict get $CORE inst] {
+    set iname [dict get $ci name]
+    set leaf [dict get $ci model]
+    set lports [dict get $LEAVES $leaf ports]
+    set map [dict create]
+    foreach p $lports n [dict get $ci nodes] { dict set map $p $n }
+    foreach d [dict get $LEAVES $leaf inst] {
+        set nets {}
+        foreach n [dict get $d nodes] {
+            if {[dict exists $map $n]} { lappend nets [dict get $map $n] } \
+            else { lappend nets "${iname}_$n" }
+        }
+        set model [dict get $d model]
+        set p [dict get $d params]
+        set m 1
+        foreach k {m mult} { if {[dict exists $p $k]} { set m [expr {$m * 1}] } }
+        if {[dict exists $p m]} { set m [dict get $p m] }
+        set key "$iname.[dict get $d name]"
+        if {[string match "*fet*" $model]} {
+            set nf [expr {[dict exists $p nf] ? [dict get $p nf] : 1}]
+            set W [dict get $p w]
+            set kind [expr {[string match "*pfet*" $model] ? "pmos" : "nmos"}]
+            set DEVS($key) [dict create kind $kind model $model w [expr {double($W) / $nf}] \
+                l [dict get $p l] nf [expr {$nf * $m}] nets $nets]
+        } elseif {[string match "*res_*" $model]} {
+            if {$m != 1} { error "$key: m = $m on a resistor is not drawn" }
+            set DEVS($key) [dict create kind res model $model w [dict get $p w] \
+                l [dict get $p l] nf 1 nets $nets]
+        } elseif {[string match "*cap_mim*" $model]} {
+            if {$m != 1} { error "$key: m = $m on a MIM is not drawn" }
+            set DEVS($key) [dict create kind cap model $model w [dict get $p w] \
+                l [dict get $p l] nf 1 nets $nets]
+        } else {
+            error "$key: no generator for $model"
+        }
+        lappend DEVORDER $key
+    }
+}
+
+# Rows: the table plus every device it leaves out
+set placed {}
+foreach {row items} $ROWS {
+    foreach it $items {
+        if {[string match "DUM:*" $it]} continue
+        set base [lindex [split $it /] 0]
+        if {![info exists DEVS($base)]} { error "table names $base, which the netlists lack" }
+        lappend placed $base
+    }
+}
+foreach key $DEVORDER {
+    if {[lsearch -exact $placed $key] < 0} {
+        set row [dict get $DEFAULT_ROW [dict get $DEVS($key) kind]]
+        dict lappend ROWS $row $key
+        puts "core.tcl: $key is in no row of the table; appended to row $row"
+    }
+}
+# units per split device
+array set NUNITS {}
+foreach {row items} $ROWS {
+    foreach it $items {
+        set parts [split $it /]
+        if {[llength $parts] == 2} {
+            set b [lindex $parts 0]; set k [lindex $parts 1]
+            if {![info exists NUNITS($b)] || $NUNITS($b) < $k} { set NUNITS($b) $k }
+        }
+    }
+}
+foreach b [array names NUNITS] {
+    set nf [dict get $DEVS($b) nf]
+    if {$nf % $NUNITS($b) != 0} { error "$b: nf = $nf does not split into $NUNITS($b) units" }
+}
+
+# ---- .mag geometry of a generated cell --------------------------------------------------------
+proc read_mag {cell} {
+    set f [open $cell.mag]; set text [read $f]; close $f
+    set g [dict create]
+    set layer ""
+    foreach l [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $l -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $l -> a b c d]} {
+            dict lappend g $layer [list $a $b $c $d]
+        }
+    }
+    return $g
+}
+proc extent {g} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    dict for {layer rects} $g {
+        if {$layer eq "checkpaint"} continue
+        foreach r $rects {
+            lassign $r a b c d
+            set x1 [expr {min($x1,$a)}]; set y1 [expr {min($y1,$b)}]
+            set x2 [expr {max($x2,$c)}]; set y2 [expr {max($y2,$d)}]
+        }
+    }
+    return [list [expr {int($x1)}] [expr {int($y1)}] [expr {int($x2)}] [expr {int($y2)}]]
+}
+proc cx {r} { return [expr {([lindex $r 0] + [lindex $r 2]) / 2}] }
+proc cy {r} { return [expr {([lindex $r 1] + [lindex $r 3]) / 2}] }
+
+# ---- painting -------------------------------------------------------------------------------
+proc rect {x1 y1 x2 y2 layer} {
+    box values [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
+    paint $layer
+}
+# via1 centred at x y, metal grown along y (fits a 0.23 um column of metal 1)
+proc via1 {x y} {
+    rect [expr {$x-26}] [expr {$y-26}] [expr {$x+26}] [expr {$y+26}] via1
+    rect [expr {$x-26}] [expr {$y-36}] [expr {$x+26}] [expr {$y+36}] metal1
+    rect [expr {$x-26}] [expr {$y-36}] [expr {$x+26}] [expr {$y+36}] metal2
+    return [list [expr {$x-26}] [expr {$y-26}] [expr {$x+26}] [expr {$y+26}]]
+}
+proc via2 {x y} {
+    rect [expr {$x-28}] [expr {$y-28}] [expr {$x+28}] [expr {$y+28}] via2
+    rect [expr {$x-28}] [expr {$y-38}] [expr {$x+28}] [expr {$y+38}] metal2
+    rect [expr {$x-38}] [expr {$y-33}] [expr {$x+38}] [expr {$y+33}] metal3
+}
+proc via3 {x y} {
+    rect [expr {$x-32}] [expr {$y-32}] [expr {$x+32}] [expr {$y+32}] via3
+    rect [expr {$x-33}] [expr {$y-33}] [expr {$x+33}] [expr {$y+33}] metal4
+    rect [expr {$x-42}] [expr {$y-32}] [expr {$x+42}] [expr {$y+32}] metal3
+}
+
+# STUBS: one list per row of {net layer x y}: a terminal that rises from (x, y) to its track
+set STUBS {}
+proc stub {net layer x y} { global STUBS; lappend STUBS [list $net $layer $x $y] }
+array set GATEVIA {}
+
+# ---- devices --------------------------------------------------------------------------------
+set NCELL 0
+
+proc params_for {d nf} {
+    set model [dict get $d model]
+    switch [dict get $d kind] {
+        nmos - pmos {
+            set p [sky130::${model}_defaults]
+            dict set p w [dict get $d w]; dict set p l [dict get $d l]; dict set p nf $nf
+            dict set p guard 1; dict set p viagb 100
+            return [list $model $p]
+        }
+        res {
+            set w [dict get $d w]
+            set tag [string map {. p} [format %.2f $w]]
+            set gname "sky130_fd_pr__res_high_po_${tag}"
+            if {[info commands sky130::${gname}_defaults] eq ""} { error "no generator $gname" }
+            set p [sky130::${gname}_defaults]
+            dict set p l [dict get $d l]; dict set p viagb 100
+            return [list $gname $p]
+        }
+        cap {
+            set p [sky130::${model}_defaults]
+            dict set p w [dict get $d w]; dict set p l [dict get $d l]
+            return [list $model $p]
+        }
+    }
+}
+
+# draw one device (or unit) with its left edge at x, bottom at y; return its right edge
+proc draw_device {inst d nf nets x y} {
+    global GATEVIA
+    lassign [params_for $d $nf] gname p
+    set kind [dict get $d kind]
+    # room on the left and right of the generated cell for the rising gate / body stubs
+    set side [dict get {nmos 140 pmos 140 res 140 cap 180} $kind]
+    set x0 [expr {$x + $side}]
+    box values $x0 $y $x0 $y
+    magic::gencell sky130::$gname $inst {*}$p
+    set def [instance list celldef $inst]
+    writeall force $def
+    set g [read_mag $def]
+    set e [extent $g]
+    # the instance was placed with its FIXED_BBOX corner at the box; move it so that its drawn
+    # extent starts at (x0, y)
+    select cell $inst
+    set ib [box values]
+    set fx [lindex $ib 0]; set fy [lindex $ib 1]
+    # box of a selected cell is its drawn bounding box: shift it to (x0, y)
+    move to $x0 $y
+    select clear
+    set ox [expr {$x0 - [lindex $e 0]}]
+    set oy [expr {$y - [lindex $e 1]}]
+    set xr [expr {$x0 + [lindex $e 2] - [lindex $e 0] + $side}]
+    set ytop [expr {$y + [lindex $e 3] - [lindex $e 1]}]
+    switch $kind {
+        nmos - pmos {
+            lassign $nets nd ng ns nb
+            set hw [expr {[U [dict get $d w]] / 2}]
+            set tap [expr {$kind eq "nmos" ? "psubdiffcont" : "nsubdiffcont"}]
+            set ring [dict get $g $tap]
+            set rb {}; set rl 1e9; set rr -1e9; set rby 1e9
+            foreach r $ring {
+                set rl [expr {min($rl,[lindex $r 0])}]; set rr [expr {max($rr,[lindex $r 2])}]
+                if {[lindex $r 1] < $rby} { set rby [lindex $r 1]; set rb $r }
+            }
+            set sd {}; set gt {}; set gb {}
+            foreach r [dict get $g viali] {
+                set c [cy $r]
+                if {abs($c) < $hw} { lappend sd $r } \
+                elseif {$c > $hw && [lindex $r 1] < [lindex $rb 1] * -1} { lappend gt $r } \
+                elseif {$c < -$hw && [lindex $r 1] > [lindex $rb 3]} { lappend gb $r }
+            }
+            set sd [lsort -integer -index 0 $sd]
+            # source / drain columns, drain first (the generator's left column), alternating
+            set i 0
+            foreach r $sd {
+                set x [expr {[cx $r] + $ox}]; set yy [expr {[cy $r] + $oy}]
+                via1 $x $yy
+                stub [expr {$i % 2 == 0 ? $nd : $ns}] metal2 $x $yy
+                incr i
+            }
+            # gate: straps on metal 1 through the top and the bottom poly contacts, to a via
+            # and a rising stub left of the ring
+            set xg [expr {[lindex $e 0] + $ox - 90}]
+            set vias {}
+            foreach row [list $gt $gb] {
+                if {[llength $row] == 0} continue
+                set px2 -1e9; set py1 [lindex $row 0 1]; set py2 [lindex $row 0 3]
+                foreach r $row { set px2 [expr {max($px2, [lindex $r 2])}] }
+                set y1 [expr {$py1 - 6 + $oy}]; set y2 [expr {$py2 + 6 + $oy}]
+                rect [expr {$xg - 36}] $y1 [expr {$px2 + 12 + $ox}] $y2 metal1
+                lappend vias [via1 $xg [expr {($y1 + $y2) / 2}]]
+            }
+            set GATEVIA($inst) $vias
+            set ylow 1e9
+            foreach v $vias { set ylow [expr {min($ylow, [cy $v])}] }
+            stub $ng metal2 $xg $ylow
+            # body: the ring's bottom side on metal 1, out to a via right of the ring
+            set xb [expr {[lindex $e 2] + $ox + 90}]
+            set y1 [expr {[lindex $rb 1] - 6 + $oy}]; set y2 [expr {[lindex $rb 3] + 6 + $oy}]
+            rect [expr {[cx $rb] + $ox}] $y1 [expr {$xb + 36}] $y2 metal1
+            via1 $xb [expr {($y1 + $y2) / 2}]
+            stub $nb metal2 $xb [expr {($y1 + $y2) / 2}]
+        }
+        res {
+            lassign $nets n1 n2 nb
+            set ends {}
+            foreach pc [dict get $g xpolycontact] {
+                set vx1 1e9; set vy1 1e9; set vx2 -1e9; set vy2 -1e9
+                foreach r [dict get $g viali] {
+                    if {[lindex $r 0] >= [lindex $pc 0] && [lindex $r 2] <= [lindex $pc 2] &&
+                        [lindex $r 1] >= [lindex $pc 1] && [lindex $r 3] <= [lindex $pc 3]} {
+                        set vx1 [expr {min($vx1,[lindex $r 0])}]; set vy1 [expr {min($vy1,[lindex $r 1])}]
+                        set vx2 [expr {max($vx2,[lindex $r 2])}]; set vy2 [expr {max($vy2,[lindex $r 3])}]
+                    }
+                }
+                lappend ends [list [expr {int($vx1)}] [expr {int($vy1)}] [expr {int($vx2)}] [expr {int($vy2)}]]
+            }
+            set ends [lsort -integer -index 1 $ends]
+            lassign $ends eb et
+            # top end: straight up
+            set x [expr {[cx $et] + $ox}]; set yy [expr {[cy $et] + $oy}]
+            via1 $x $yy
+            stub $n1 metal2 $x $yy
+            # bottom end: a jog on metal 2 to the right of the ring, then up
+            set x [expr {[cx $eb] + $ox}]; set yy [expr {[cy $eb] + $oy}]
+            via1 $x $yy
+            set xr2 [expr {[lindex $e 2] + $ox + 90}]
+            rect $x [expr {$yy - 26}] [expr {$xr2 + 26}] [expr {$yy + 26}] metal2
+            stub $n2 metal2 $xr2 $yy
+            # body: the ring's bottom side, out to a via left of the ring
+            set rb {}; set rby 1e9
+            foreach r [dict get $g psubdiffcont] { if {[lindex $r 1] < $rby} { set rby [lindex $r 1]; set rb $r } }
+            set xl [expr {[lindex $e 0] + $ox - 90}]
+            set y1 [expr {[lindex $rb 1] - 6 + $oy}]; set y2 [expr {[lindex $rb 3] + 6 + $oy}]
+            rect [expr {$xl - 36}] $y1 [expr {[cx $rb] + $ox}] $y2 metal1
+            via1 $xl [expr {($y1 + $y2) / 2}]
+            stub $nb metal2 $xl [expr {($y1 + $y2) / 2}]
+        }
+        cap {
+            # top plate (first node) on metal 4 over the MIM; bottom plate by the kit's via3 strip
+            lassign $nets ntop nbot
+            set mc [lindex [dict get $g mimcapcontact] 0]
+            stub $ntop metal4 [expr {[cx $mc] + $ox}] [expr {[cy $mc] + $oy}]
+            set vx1 1e9; set vy1 1e9; set vx2 -1e9; set vy2 -1e9
+            foreach r [dict get $g via3] {
+                set vx1 [expr {min($vx1,[lindex $r 0])}]; set vx2 [expr {max($vx2,[lindex $r 2])}]
+                set vy1 [expr {min($vy1,[lindex $r 1])}]; set vy2 [expr {max($vy2,[lindex $r 3])}]
+            }
+            stub $nbot metal4 [expr {int(($vx1 + $vx2) / 2) + $ox}] [expr {int(($vy1 + $vy2) / 2) + $oy}]
+        }
+    }
+    return [list $xr $ytop]
+}
+
+# ---- the cell -------------------------------------------------------------------------------
+foreach f [glob -nocomplain *.mag] { file delete $f }
+snap internal
+load core
+box values 0 0 0 0
+
+set CHANNELS {}   ;# list of {ytrack net xmin xmax} per channel
+set y 0
+set xmax_all 0
+foreach {row items} $ROWS {
+    set STUBS {}
+    set x 0
+    set ytop $y
+    foreach it $items {
+        if {[string match "DUM:*" $it]} {
+            set ref [string range $it 4 end]
+            set d $DEVS($ref)
+            set nb [lindex [dict get $d nets] 3]
+            set nets [list $nb $nb $nb $nb]
+            set inst "DUM[incr NCELL]_[string map {. _} $ref]"
+            set nf $DUMMY_NF
+        } else {
+            set parts [split $it /]
+            set base [lindex $parts 0]
+            set d $DEVS($base)
+            set nets [dict get $d nets]
+            set nf [dict get $d nf]
+            if {[llength $parts] == 2} { set nf [expr {$nf / $NUNITS($base)}] }
+            set inst [string map {. _ / _} $it]
+        }
+        lassign [draw_device $inst $d $nf $nets $x $y] xr yt
+        set x [expr {$xr + [U $GAP]}]
+        set ytop [expr {max($ytop, $yt)}]
+    }
+    set xmax_all [expr {max($xmax_all, $x)}]
+    # channel above the row: one metal-3 track per net, in order of first appearance from left
+    set nets {}
+    foreach s [lsort -integer -index 2 $STUBS] {
+        set n [lindex $s 0]
+        if {[lsearch -exact $nets $n] < 0} { lappend nets $n }
+    }
+    set yc [expr {$ytop + [U $CH_MARGIN]}]
+    set k 0
+    set chan {}
+    foreach n $nets {
+        set yt [expr {$yc + $k * [U $TRACK_PITCH]}]
+        set xa 1e9; set xb -1e9
+        foreach s $STUBS {
+            lassign $s sn layer sx sy
+            if {$sn ne $n} continue
+            set xa [expr {min($xa, $sx)}]; set xb [expr {max($xb, $sx)}]
+            if {$layer eq "metal2"} {
+                rect [expr {$sx - 26}] $sy [expr {$sx + 26}] $yt metal2
+                via2 $sx $yt
+            } else {
+                rect [expr {$sx - 40}] $sy [expr {$sx + 40}] $yt metal4
+                via3 $sx $yt
+            }
+        }
+        lappend chan [list $yt $n [expr {int($xa)}] [expr {int($xb)}]]
+        incr k
+    }
+    lappend CHANNELS $chan
+    set y [expr {$yc + $k * [U $TRACK_PITCH] + [U $CH_MARGIN]}]
+}
+set YTOP $y
+
+# ---- spine: nets in more than one channel, and every port ----------------------------------
+array set NCH {}
+foreach chan $CHANNELS {
+    foreach t $chan { set n [lindex $t 1]; incr NCH($n) }
+}
+set spine {}
+foreach n [lsort [array names NCH]] {
+    if {$NCH($n) > 1 || [lsearch -exact $PORTS $n] >= 0} {
+        if {[lsearch -exact $EDGE_PORTS $n] < 0} { lappend spine $n }
+    }
+}
+foreach n $EDGE_PORTS { if {[info exists NCH($n)]} { lappend spine $n } }
+foreach p $PORTS {
+    if {![info exists NCH($p)]} { error "port $p has no terminal in the drawn core" }
+}
+set xs0 [expr {$xmax_all + [U 2.0]}]
+array set COLX {}
+set i 0
+foreach n $spine { set COLX($n) [expr {$xs0 + $i * [U $SPINE_PITCH]}]; incr i }
+set XRIGHT [expr {$xs0 + $i * [U $SPINE_PITCH]}]
+
+# tracks: to the spine column, or between their own stubs
+array set YLO {}; array set YHI {}
+foreach chan $CHANNELS {
+    foreach t $chan {
+        lassign $t yt n xa xb
+        if {[info exists COLX($n)]} {
+            set xb [expr {max($xb, $COLX($n))}]
+            via3 $COLX($n) $yt
+            if {![info exists YLO($n)]} { set YLO($n) $yt; set YHI($n) $yt }
+            set YLO($n) [expr {min($YLO($n), $yt)}]; set YHI($n) [expr {max($YHI($n), $yt)}]
+        }
+        rect [expr {$xa - 40}] [expr {$yt - 40}] [expr {$xb + 40}] [expr {$yt + 40}] metal3
+    }
+}
+foreach n $spine {
+    set x $COLX($n)
+    # ports run to the top edge, where they are labelled
+    set yh [expr {[lsearch -exact $PORTS $n] >= 0 ? $YTOP : $YHI($n)}]
+    rect [expr {$x - 40}] [expr {$YLO($n) - 40}] [expr {$x + 40}] [expr {$yh + 40}] metal4
+    if {[lsearch -exact $PORTS $n] >= 0} {
+        box values [expr {$x - 40}] [expr {$yh - 120}] [expr {$x + 40}] [expr {$yh + 40}]
+        label $n c metal4
+    }
+}
+
+
+# ---- write ------------------------------------------------------------------------------------
+select top cell
+puts "core.tcl: core [expr {[lindex [box values] 2] / 200.0}] x [expr {[lindex [box values] 3] / 200.0}] um, [llength $DEVORDER] devices"
+writeall force
+cif ostyle gdsii
+gds write [file join $OUT core.gds]
+# Magic's full rules, for the log (signoff runs its own DRC on the GDS). Checked after the GDS
+# is written: the DRC style switches the CIF output style.
+drc style drc(full)
+drc check
+drc catchup
+puts "core.tcl: Magic DRC (full) errors: [drc list count total]"
+quit -noprompt
