@@ -6,13 +6,15 @@
 # a schematic needs no edit here; placement is computed from the generated devices' boxes.
 #
 # Floor plan, bottom to top: tail NMOS row, tail PMOS row, resistor row, core PMOS row, core
-# NMOS row (cross pairs, injection pairs, bank switches), MIM row (bank units above their
-# switches). Above each row lies a routing channel: every terminal rises on metal 2 (metal 4
-# from a MIM) to a metal-3 track of its net; nets in more than one channel, and every port,
-# join on a metal-4 spine column at the right edge, where the ports are labelled (the coil
-# ports TP, TN, SECP, SECN outermost). Each device has its own guard ring (substrate taps on
-# VSS around NMOS and resistors; n-well taps on the body net around PMOS, so the wells of VT,
-# XA, XB, XR and VDD stay apart).
+# NMOS row (cross pairs, injection pairs, bank switches), MIM row (Cp, then the bank units above
+# their switches, then the injection MIMs). Above each row lies a routing channel: every
+# terminal rises on metal 2 to a metal-3 track of its net; the MIM row's terminals fall on
+# metal 4 into the channel below it, the core NMOS one. The tank nodes take the lowest tracks.
+# Nets in more than one channel, and every port, join on a metal-4 spine column at the left
+# edge, where the ports are labelled (the coil ports TP, TN, SECP, SECN outermost, next to the
+# cross pairs and Cp). Each device has its own guard ring (substrate taps on VSS around NMOS and
+# resistors; n-well taps on the body net around PMOS, so the wells of VT, XA, XB, XR and VDD
+# stay apart). The cross pairs are split into two units each, ABBA, between dummies.
 
 # ---------------------------------------------------------------------------------------------
 # The table: rows and the order of devices in each. LEAFINST.DEV is a device of a leaf instance
@@ -30,12 +32,18 @@ set ROWS {
     corep {DUM:Xneg.XMP1 Xneg.XMP1/1 Xneg.XMP2/1 Xneg.XMP2/2 Xneg.XMP1/2 DUM:Xneg.XMP1
            Xinj.XMPA Xinj.XMPB Xinj.XM3}
     coren {DUM:Xneg.XMN1 Xneg.XMN1/1 Xneg.XMN2/1 Xneg.XMN2/2 Xneg.XMN1/2 DUM:Xneg.XMN1
-           Xinj.XMNA Xinj.XMNB Xinj.XM1 Xinj.XM2 Xinj.XM5 Xinj.XM1B Xinj.XMSB1 Xinj.XM2B
-           Xinj.XMSB2 Xinj.XMOFFN Xinj.XMOFFP Xbank.XMS0 Xbank.XMS1 Xbank.XMS2}
+           Xinj.XMNA Xinj.XMNB Xbank.XMS0 Xbank.XMS1 Xbank.XMS2 Xinj.XM1 Xinj.XM2 Xinj.XM5
+           Xinj.XM1B Xinj.XMSB1 Xinj.XM2B Xinj.XMSB2 Xinj.XMOFFN Xinj.XMOFFP}
     caps  {Xbank.XCP Xbank.XCA0 Xbank.XCB0 Xbank.XCA1 Xbank.XCB1 Xbank.XCA2 Xbank.XCB2
            Xinj.XCCN Xinj.XCCP Xinj.XCDN Xinj.XCDP}
 }
 set DEFAULT_ROW {nmos tailn pmos tailp res res cap caps}
+# rows whose terminals fall to the channel below them (the MIMs share the core NMOS channel)
+set DOWN_ROWS {caps}
+# nets on the lowest tracks of a channel (shortest stubs): the tank nodes
+set FIRST_NETS {TP TN}
+# a resistor longer than this (um) is drawn as equal straight pieces in series
+set RES_SEG 20.0
 # fingers of a dummy (each side of a cross pair)
 set DUMMY_NF 2
 # spacings (um): between device boxes (keeps different wells 1.27 um apart), channel margins,
@@ -44,7 +52,7 @@ set GAP 0.2
 set CH_MARGIN 1.6
 set TRACK_PITCH 0.8
 set SPINE_PITCH 1.0
-# spine order from the edge inwards: the coil ports outermost
+# spine order: the coil ports outermost, at the left edge
 set EDGE_PORTS {TP TN SECP SECN}
 
 # ---------------------------------------------------------------------------------------------
@@ -248,7 +256,8 @@ proc params_for {d nf} {
             set gname "sky130_fd_pr__res_high_po_${tag}"
             if {[info commands sky130::${gname}_defaults] eq ""} { error "no generator $gname" }
             set p [sky130::${gname}_defaults]
-            dict set p l [dict get $d l]; dict set p viagb 100
+            dict set p viagb 100
+            dict set p l [dict get $d l]
             return [list $gname $p]
         }
         cap {
@@ -392,53 +401,104 @@ snap internal
 load core
 box values 0 0 0 0
 
-set CHANNELS {}   ;# list of {ytrack net xmin xmax} per channel
-set y 0
-set xmax_all 0
-foreach {row items} $ROWS {
-    set STUBS {}
+# draw the devices of one row from x = 0 at height y; return its top
+proc draw_row {items y} {
+    global GAP
     set x 0
     set ytop $y
     foreach it $items {
-        if {[string match "DUM:*" $it]} {
-            set ref [string range $it 4 end]
-            set d $DEVS($ref)
-            set nb [lindex [dict get $d nets] 3]
-            set nets [list $nb $nb $nb $nb]
-            set inst "DUM[incr NCELL]_[string map {. _} $ref]"
-            set nf $DUMMY_NF
-        } else {
-            set parts [split $it /]
-            set base [lindex $parts 0]
-            set d $DEVS($base)
-            set nets [dict get $d nets]
-            set nf [dict get $d nf]
-            if {[llength $parts] == 2} { set nf [expr {$nf / $NUNITS($base)}] }
-            set inst [string map {. _ / _} $it]
+        foreach u [item_units $it] {
+            lassign $u inst d nf nets
+            lassign [draw_device $inst $d $nf $nets $x $y] xr yt
+            set x [expr {$xr + [U $GAP]}]
+            set ytop [expr {max($ytop, $yt)}]
         }
-        lassign [draw_device $inst $d $nf $nets $x $y] xr yt
-        set x [expr {$xr + [U $GAP]}]
-        set ytop [expr {max($ytop, $yt)}]
     }
-    set xmax_all [expr {max($xmax_all, $x)}]
-    # channel above the row: one metal-3 track per net, in order of first appearance from left
+    return $ytop
+}
+# a resistor longer than RES_SEG: equal straight pieces in series (LVS merges them)
+proc item_units {it} {
+    global RES_SEG
+    lassign [item_dev $it] inst d nf nets
+    if {[dict get $d kind] ne "res" || [dict get $d l] <= $RES_SEG} {
+        return [list [list $inst $d $nf $nets]]
+    }
+    set n [expr {int(ceil([dict get $d l] / $RES_SEG))}]
+    dict set d l [expr {[dict get $d l] / $n}]
+    lassign $nets n1 n2 nb
+    set units {}
+    for {set k 1} {$k <= $n} {incr k} {
+        set a [expr {$k == 1 ? $n1 : "${inst}_s[expr {$k - 1}]"}]
+        set b [expr {$k == $n ? $n2 : "${inst}_s$k"}]
+        lappend units [list "${inst}_$k" $d 1 [list $a $b $nb]]
+    }
+    return $units
+}
+# an item of the table: instance name, device, fingers, nets
+proc item_dev {it} {
+    global DEVS NUNITS NCELL DUMMY_NF
+    if {[string match "DUM:*" $it]} {
+        set ref [string range $it 4 end]
+        set d $DEVS($ref)
+        set nb [lindex [dict get $d nets] 3]
+        return [list "DUM[incr NCELL]_[string map {. _} $ref]" $d $DUMMY_NF [list $nb $nb $nb $nb]]
+    }
+    set parts [split $it /]
+    set base [lindex $parts 0]
+    set d $DEVS($base)
+    set nf [dict get $d nf]
+    if {[llength $parts] == 2} { set nf [expr {$nf / $NUNITS($base)}] }
+    return [list [string map {. _ / _} $it] $d $nf [dict get $d nets]]
+}
+
+set CHANNELS {}   ;# per channel, a list of {ytrack net xmin xmax}
+set rowlist [dict keys $ROWS]
+set y 0
+for {set r 0} {$r < [llength $rowlist]} {incr r} {
+    set row [lindex $rowlist $r]
+    if {[lsearch -exact $DOWN_ROWS $row] >= 0} continue
+    set STUBS {}
+    set ytop [draw_row [dict get $ROWS $row] $y]
+    set next [lindex $rowlist [expr {$r + 1}]]
+    set down [expr {$next ne "" && [lsearch -exact $DOWN_ROWS $next] >= 0}]
+    # the channel above the row: one metal-3 track per net, the tank nets first (shortest
+    # stubs), then in order of first appearance from the spine side
     set nets {}
+    foreach n $FIRST_NETS {
+        if {[lsearch -exact -index 0 $STUBS $n] >= 0} { lappend nets $n }
+    }
     foreach s [lsort -integer -index 2 $STUBS] {
         set n [lindex $s 0]
         if {[lsearch -exact $nets $n] < 0} { lappend nets $n }
     }
+    if {$down} {
+        foreach it [dict get $ROWS $next] {
+            foreach u [item_units $it] {
+                foreach n [lindex $u 3] {
+                    if {[lsearch -exact $nets $n] < 0} { lappend nets $n }
+                }
+            }
+        }
+    }
     set yc [expr {$ytop + [U $CH_MARGIN]}]
+    array unset YT
     set k 0
+    foreach n $nets { set YT($n) [expr {$yc + $k * [U $TRACK_PITCH]}]; incr k }
+    set y [expr {$yc + ($k - 1) * [U $TRACK_PITCH] + [U $CH_MARGIN]}]
+    # a row that comes down: drawn above the channel, its terminals fall to the tracks
+    if {$down} {
+        set y [expr {[draw_row [dict get $ROWS $next] $y] + [U $CH_MARGIN]}]
+    }
     set chan {}
     foreach n $nets {
-        set yt [expr {$yc + $k * [U $TRACK_PITCH]}]
+        set yt $YT($n)
         set xa 1e9; set xb -1e9
         foreach s $STUBS {
             lassign $s sn layer sx sy
             if {$sn ne $n} continue
             set xa [expr {min($xa, $sx)}]; set xb [expr {max($xb, $sx)}]
             if {$layer eq "metal2"} {
-                rect [expr {$sx - 26}] $sy [expr {$sx + 26}] $yt metal2
+                rect [expr {$sx - 20}] $sy [expr {$sx + 20}] $yt metal2
                 via2 $sx $yt
             } else {
                 rect [expr {$sx - 40}] $sy [expr {$sx + 40}] $yt metal4
@@ -446,10 +506,8 @@ foreach {row items} $ROWS {
             }
         }
         lappend chan [list $yt $n [expr {int($xa)}] [expr {int($xb)}]]
-        incr k
     }
     lappend CHANNELS $chan
-    set y [expr {$yc + $k * [U $TRACK_PITCH] + [U $CH_MARGIN]}]
 }
 set YTOP $y
 
@@ -468,11 +526,10 @@ foreach n $EDGE_PORTS { if {[info exists NCH($n)]} { lappend spine $n } }
 foreach p $PORTS {
     if {![info exists NCH($p)]} { error "port $p has no terminal in the drawn core" }
 }
-set xs0 [expr {$xmax_all + [U 2.0]}]
+# the spine lies left of the rows, the edge ports outermost
 array set COLX {}
 set i 0
-foreach n $spine { set COLX($n) [expr {$xs0 + $i * [U $SPINE_PITCH]}]; incr i }
-set XRIGHT [expr {$xs0 + $i * [U $SPINE_PITCH]}]
+foreach n $spine { set COLX($n) [expr {-[U 2.0] - $i * [U $SPINE_PITCH]}]; incr i }
 
 # tracks: to the spine column, or between their own stubs
 array set YLO {}; array set YHI {}
@@ -480,7 +537,7 @@ foreach chan $CHANNELS {
     foreach t $chan {
         lassign $t yt n xa xb
         if {[info exists COLX($n)]} {
-            set xb [expr {max($xb, $COLX($n))}]
+            set xa [expr {min($xa, $COLX($n))}]
             via3 $COLX($n) $yt
             if {![info exists YLO($n)]} { set YLO($n) $yt; set YHI($n) $yt }
             set YLO($n) [expr {min($YLO($n), $yt)}]; set YHI($n) [expr {max($YHI($n), $yt)}]
@@ -490,11 +547,11 @@ foreach chan $CHANNELS {
 }
 foreach n $spine {
     set x $COLX($n)
-    # ports run to the top edge, where they are labelled
-    set yh [expr {[lsearch -exact $PORTS $n] >= 0 ? $YTOP : $YHI($n)}]
+    # a port's column is labelled along its length (at least 2 um of metal 4)
+    set yh [expr {max($YHI($n), $YLO($n) + 400)}]
     rect [expr {$x - 40}] [expr {$YLO($n) - 40}] [expr {$x + 40}] [expr {$yh + 40}] metal4
     if {[lsearch -exact $PORTS $n] >= 0} {
-        box values [expr {$x - 40}] [expr {$yh - 120}] [expr {$x + 40}] [expr {$yh + 40}]
+        box values [expr {$x - 40}] [expr {$YLO($n) - 40}] [expr {$x + 40}] [expr {$yh + 40}]
         label $n c metal4
     }
 }
