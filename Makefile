@@ -116,6 +116,10 @@ build/layout/core.gds: layout/core.tcl spice/core.spice $(CORE_LEAVES:%=build/xs
 	@grep '^core.tcl:' build/layout/core.log
 	@test -s $@
 
+# The committed picture of the layout (KLayout, layout/png.py): remake it after a layout change.
+doc/core_layout.png: build/layout/core.gds layout/png.py
+	klayout -zz -rd gds=$< -rd png=$@ -r layout/png.py
+
 build/layout/core_lvs.spice: spice/core.spice $(CORE_LEAVES:%=build/xschem/%.spice)
 	@mkdir -p build/layout
 	cat $^ > $@
