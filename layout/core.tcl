@@ -44,14 +44,26 @@ set DOWN_ROWS {caps}
 set FIRST_NETS {TP TN}
 # a resistor longer than this (um) is drawn as equal straight pieces in series
 set RES_SEG 20.0
+# fingers at least this wide (um) join their drains and their sources on metal-3 straps
+set WSTRAP_MIN 1.6
 # fingers of a dummy (each side of a cross pair)
 set DUMMY_NF 2
-# spacings (um): between device boxes (keeps different wells 1.27 um apart), channel margins,
-# track pitch (metal 3, 0.4 wide), spine pitch (metal 4, 0.4 wide)
+# spacings (um): between device boxes (keeps different wells 1.27 um apart), from a row to its
+# channel's first track, from a channel's last track to the next row (a MIM's plate keeps 1.34
+# um from other metal 3), between tracks (metal 3) and between spine columns (metal 4)
 set GAP 0.2
+set CH_MARGIN_LOW 0.6
 set CH_MARGIN 1.6
-set TRACK_PITCH 0.8
-set SPINE_PITCH 1.0
+set TRACK_SPACE 0.4
+set SPINE_SPACE 0.6
+# widths (um) of tracks and spine columns; the supplies and the tail node (2 mA) get wide ones,
+# and rise from every STUB_EVERY-th column of a strap rather than from one
+set TRACK_W 0.4
+set SPINE_W 0.4
+set WIDE_NETS {VDD VSS VT}
+set TRACK_W_WIDE 1.2
+set SPINE_W_WIDE 2.0
+set STUB_EVERY 4
 # spine order: the coil ports outermost, at the left edge
 set EDGE_PORTS {TP TN SECP SECN}
 
@@ -313,13 +325,47 @@ proc draw_device {inst d nf nets x y} {
                 elseif {$c < -$hw && [lindex $r 1] > [lindex $rb 3]} { lappend gb $r }
             }
             set sd [lsort -integer -index 0 $sd]
-            # source / drain columns, drain first (the generator's left column), alternating
-            set i 0
-            foreach r $sd {
-                set x [expr {[cx $r] + $ox}]; set yy [expr {[cy $r] + $oy}]
-                via1 $x $yy
-                stub [expr {$i % 2 == 0 ? $nd : $ns}] metal2 $x $yy
-                incr i
+            # source / drain columns, drain first (the generator's left column), alternating.
+            # Wide fingers: the drains join on a metal-3 strap across the upper half, the
+            # sources on one across the lower half, and each strap rises by one stub from its
+            # middle column. Narrow fingers: every column rises by its own stub.
+            global WSTRAP_MIN
+            if {[llength $sd] > 2 && [dict get $d w] >= $WSTRAP_MIN} {
+                # strap height: up to 1.5 um, leaving 0.3 um between the two straps
+                set sh [expr {max(80, min(300, $hw - 60))}]
+                foreach net [list $nd $ns] first {0 1} sign {1 -1} {
+                    set cols {}
+                    for {set i $first} {$i < [llength $sd]} {incr i 2} { lappend cols [lindex $sd $i] }
+                    set ys [expr {[cy [lindex $cols 0]] + $oy + $sign * $hw / 2}]
+                    foreach r $cols {
+                        set x [expr {[cx $r] + $ox}]
+                        via1 $x $ys
+                        via2 $x $ys
+                    }
+                    set xa [expr {[cx [lindex $cols 0]] + $ox}]
+                    set xz [expr {[cx [lindex $cols end]] + $ox}]
+                    # at least 0.8 um long (metal-3 minimum area)
+                    set xm [expr {($xa + $xz) / 2}]
+                    rect [expr {min($xa - 38, $xm - 80)}] [expr {$ys - $sh / 2}] \
+                         [expr {max($xz + 38, $xm + 80)}] [expr {$ys + $sh / 2}] metal3
+                    global WIDE_NETS STUB_EVERY
+                    if {[lsearch -exact $WIDE_NETS $net] >= 0} {
+                        for {set i 0} {$i < [llength $cols]} {incr i $STUB_EVERY} {
+                            stub $net metal2 [expr {[cx [lindex $cols $i]] + $ox}] $ys
+                        }
+                    } else {
+                        set mid [lindex $cols [expr {[llength $cols] / 2}]]
+                        stub $net metal2 [expr {[cx $mid] + $ox}] $ys
+                    }
+                }
+            } else {
+                set i 0
+                foreach r $sd {
+                    set x [expr {[cx $r] + $ox}]; set yy [expr {[cy $r] + $oy}]
+                    via1 $x $yy
+                    stub [expr {$i % 2 == 0 ? $nd : $ns}] metal2 $x $yy
+                    incr i
+                }
             }
             # gate: straps on metal 1 through the top and the bottom poly contacts, to a via
             # and a rising stub left of the ring
@@ -451,6 +497,25 @@ proc item_dev {it} {
     return [list [string map {. _ / _} $it] $d $nf [dict get $d nets]]
 }
 
+# half width (internal units) of a net's track or spine column
+proc half_w {net what} {
+    global WIDE_NETS TRACK_W SPINE_W TRACK_W_WIDE SPINE_W_WIDE
+    set wide [expr {[lsearch -exact $WIDE_NETS $net] >= 0}]
+    if {$what eq "track"} { set w [expr {$wide ? $TRACK_W_WIDE : $TRACK_W}] } \
+    else { set w [expr {$wide ? $SPINE_W_WIDE : $SPINE_W}] }
+    return [expr {[U $w] / 2}]
+}
+# via3 array over the crossing of a track and a spine column
+proc via3_array {x y hx hy} {
+    set nx [expr {max(1, int(($hx * 2 - 64) / 120) + 1)}]
+    set ny [expr {max(1, int(($hy * 2 - 64) / 120) + 1)}]
+    for {set i 0} {$i < $nx} {incr i} {
+        for {set j 0} {$j < $ny} {incr j} {
+            via3 [expr {int(round($x + ($i - ($nx - 1) / 2.0) * 120))}] [expr {int(round($y + ($j - ($ny - 1) / 2.0) * 120))}]
+        }
+    }
+}
+
 set CHANNELS {}   ;# per channel, a list of {ytrack net xmin xmax}
 set rowlist [dict keys $ROWS]
 set y 0
@@ -480,11 +545,14 @@ for {set r 0} {$r < [llength $rowlist]} {incr r} {
             }
         }
     }
-    set yc [expr {$ytop + [U $CH_MARGIN]}]
     array unset YT
-    set k 0
-    foreach n $nets { set YT($n) [expr {$yc + $k * [U $TRACK_PITCH]}]; incr k }
-    set y [expr {$yc + ($k - 1) * [U $TRACK_PITCH] + [U $CH_MARGIN]}]
+    set yb [expr {$ytop + [U $CH_MARGIN_LOW]}]
+    foreach n $nets {
+        set h [half_w $n track]
+        set YT($n) [expr {$yb + $h}]
+        set yb [expr {$YT($n) + $h + [U $TRACK_SPACE]}]
+    }
+    set y [expr {$yb - [U $TRACK_SPACE] + [U $CH_MARGIN]}]
     # a row that comes down: drawn above the channel, its terminals fall to the tracks
     if {$down} {
         set y [expr {[draw_row [dict get $ROWS $next] $y] + [U $CH_MARGIN]}]
@@ -529,7 +597,12 @@ foreach p $PORTS {
 # the spine lies left of the rows, the edge ports outermost
 array set COLX {}
 set i 0
-foreach n $spine { set COLX($n) [expr {-[U 2.0] - $i * [U $SPINE_PITCH]}]; incr i }
+set xs [expr {-[U 2.0]}]
+foreach n $spine {
+    set h [half_w $n spine]
+    set COLX($n) [expr {$xs - $h}]
+    set xs [expr {$COLX($n) - $h - [U $SPINE_SPACE]}]
+}
 
 # tracks: to the spine column, or between their own stubs
 array set YLO {}; array set YHI {}
@@ -537,21 +610,24 @@ foreach chan $CHANNELS {
     foreach t $chan {
         lassign $t yt n xa xb
         if {[info exists COLX($n)]} {
-            set xa [expr {min($xa, $COLX($n))}]
-            via3 $COLX($n) $yt
+            set xa [expr {min($xa, $COLX($n) - [half_w $n spine] + 40)}]
+            via3_array $COLX($n) $yt [half_w $n spine] [half_w $n track]
             if {![info exists YLO($n)]} { set YLO($n) $yt; set YHI($n) $yt }
             set YLO($n) [expr {min($YLO($n), $yt)}]; set YHI($n) [expr {max($YHI($n), $yt)}]
         }
-        rect [expr {$xa - 40}] [expr {$yt - 40}] [expr {$xb + 40}] [expr {$yt + 40}] metal3
+        set h [half_w $n track]
+        rect [expr {$xa - 40}] [expr {$yt - $h}] [expr {$xb + 40}] [expr {$yt + $h}] metal3
     }
 }
 foreach n $spine {
     set x $COLX($n)
     # a port's column is labelled along its length (at least 2 um of metal 4)
     set yh [expr {max($YHI($n), $YLO($n) + 400)}]
-    rect [expr {$x - 40}] [expr {$YLO($n) - 40}] [expr {$x + 40}] [expr {$yh + 40}] metal4
+    set h [half_w $n spine]
+    set t [half_w $n track]
+    rect [expr {$x - $h}] [expr {$YLO($n) - $t}] [expr {$x + $h}] [expr {$yh + $t}] metal4
     if {[lsearch -exact $PORTS $n] >= 0} {
-        box values [expr {$x - 40}] [expr {$YLO($n) - 40}] [expr {$x + 40}] [expr {$yh + 40}]
+        box values [expr {$x - $h}] [expr {$YLO($n) - $t}] [expr {$x + $h}] [expr {$yh + $t}]
         label $n c metal4
     }
 }
