@@ -191,7 +191,8 @@ foreach {row items} $ROWS {
 }
 foreach b [array names NUNITS] {
     set nf [dict get $DEVS($b) nf]
-    if {$nf % $NUNITS($b) != 0} { error "$b: nf = $nf does not split into $NUNITS($b) units" }
+    if {$nf < $NUNITS($b)} { error "$b: nf = $nf is fewer than its $NUNITS($b) units in the table" }
+    if {$nf % $NUNITS($b) != 0} { puts "core.tcl: $b: nf = $nf shared unevenly over $NUNITS($b) units" }
 }
 
 # ---- .mag geometry of a generated cell --------------------------------------------------------
@@ -493,7 +494,11 @@ proc item_dev {it} {
     set base [lindex $parts 0]
     set d $DEVS($base)
     set nf [dict get $d nf]
-    if {[llength $parts] == 2} { set nf [expr {$nf / $NUNITS($base)}] }
+    if {[llength $parts] == 2} {
+        # unit k of n: nf / n fingers, one more for the first nf % n units
+        set n $NUNITS($base); set k [lindex $parts 1]
+        set nf [expr {$nf / $n + ($k <= $nf % $n ? 1 : 0)}]
+    }
     return [list [string map {. _ / _} $it] $d $nf [dict get $d nets]]
 }
 
