@@ -281,6 +281,23 @@ proc params_for {d nf} {
     }
 }
 
+# A cell of its own for each device, drawn by the kit's generator (sky130::*_draw), as
+# magic::gencell does; gencell names a cell by a 30-bit hash of its parameters and, where two
+# parameter sets hash alike, draws the second device into the first one's cell.
+proc gen_cell {gname params inst} {
+    set p [dict merge [sky130::${gname}_defaults] $params]
+    catch {set p [sky130::${gname}_check $p]}
+    set def "${gname}_$inst"
+    cellname create $def
+    pushstack $def
+    sky130::${gname}_draw $p
+    property library sky130
+    property gencell $gname
+    property parameters $p
+    popstack
+    return $def
+}
+
 # draw one device (or unit) with its left edge at x, bottom at y; return its right edge
 proc draw_device {inst d nf nets x y} {
     global GATEVIA
@@ -290,8 +307,10 @@ proc draw_device {inst d nf nets x y} {
     set side [dict get {nmos 140 pmos 140 res 140 cap 180} $kind]
     set x0 [expr {$x + $side}]
     box values $x0 $y $x0 $y
-    magic::gencell sky130::$gname $inst {*}$p
-    set def [instance list celldef $inst]
+    set def [gen_cell $gname $p $inst]
+    box values $x0 $y $x0 $y
+    getcell $def
+    identify $inst
     writeall force $def
     set g [read_mag $def]
     set e [extent $g]
