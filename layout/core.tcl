@@ -14,7 +14,13 @@
 # edge, where the ports are labelled (the coil ports TP, TN, SECP, SECN outermost, next to the
 # cross pairs and Cp). Each device has its own guard ring (substrate taps on VSS around NMOS and
 # resistors; n-well taps on the body net around PMOS, so the wells of VT, XA, XB, XR and VDD
-# stay apart). The cross pairs are split into two units each, ABBA, between dummies.
+# stay apart). The cross pairs are split into two units each, ABBA, between dummies, and the
+# injection pairs flank them, pair A on one side and pair B on the other, mirrored about the
+# pairs' centre line (the TP-TN axis). The tail mirror is common-centroid: the tail device and
+# the boost mirror are split in halves around their reference diode (PMOS), the boost reference
+# in halves around the IREF diode and its mirror (NMOS). Wide fingers join their drains and
+# sources on metal-3 straps across the fingers and rise by one stub each (the tank nodes) or
+# by one every STUB_EVERY columns (the supplies and VT, on wide tracks).
 
 # ---------------------------------------------------------------------------------------------
 # The table: rows and the order of devices in each. LEAFINST.DEV is a device of a leaf instance
@@ -24,15 +30,15 @@
 set ROWS {
     tailn {Xtail.XM3/1 Xtail.XM0 Xtail.XM1 Xtail.XM3/2 Xtail.XM2 Xtail.XM4 Xtail.XM7
            Xtail.XM10 Xtail.XM19 Xtail.XM12 Xtail.XM14 Xtail.XM20}
-    tailp {Xtail.XM6/1 Xtail.XM5 Xtail.XM17 Xtail.XM6/2 Xtail.XM18 Xtail.XM16 Xtail.XM8
-           Xtail.XM9 Xtail.XM11 Xtail.XM13 Xtail.XM15 Xtail.XM21}
+    tailp {Xtail.XM16/1 Xtail.XM6/1 Xtail.XM5 Xtail.XM17 Xtail.XM6/2 Xtail.XM16/2 Xtail.XM18
+           Xtail.XM8 Xtail.XM9 Xtail.XM11 Xtail.XM13 Xtail.XM15 Xtail.XM21}
     res   {Xinj.XRGN Xinj.XRGP Xbank.XRAH0 Xbank.XRAL0 Xbank.XRBH0 Xbank.XRBL0
            Xbank.XRAH1 Xbank.XRAL1 Xbank.XRBH1 Xbank.XRBL1
            Xbank.XRAH2 Xbank.XRAL2 Xbank.XRBH2 Xbank.XRBL2 Xtail.XR1}
-    corep {DUM:Xneg.XMP1 Xneg.XMP1/1 Xneg.XMP2/1 Xneg.XMP2/2 Xneg.XMP1/2 DUM:Xneg.XMP1
-           Xinj.XMPA Xinj.XMPB Xinj.XM3}
-    coren {DUM:Xneg.XMN1 Xneg.XMN1/1 Xneg.XMN2/1 Xneg.XMN2/2 Xneg.XMN1/2 DUM:Xneg.XMN1
-           Xinj.XMNA Xinj.XMNB Xbank.XMS0 Xbank.XMS1 Xbank.XMS2 Xinj.XM1 Xinj.XM2 Xinj.XM5
+    corep {Xinj.XMPA DUM:Xneg.XMP1 Xneg.XMP1/1 Xneg.XMP2/1 Xneg.XMP2/2 Xneg.XMP1/2
+           DUM:Xneg.XMP1 Xinj.XMPB Xinj.XM3}
+    coren {Xinj.XMNA DUM:Xneg.XMN1 Xneg.XMN1/1 Xneg.XMN2/1 Xneg.XMN2/2 Xneg.XMN1/2
+           DUM:Xneg.XMN1 Xinj.XMNB Xbank.XMS0 Xbank.XMS1 Xbank.XMS2 Xinj.XM1 Xinj.XM2 Xinj.XM5
            Xinj.XM1B Xinj.XMSB1 Xinj.XM2B Xinj.XMSB2 Xinj.XMOFFN Xinj.XMOFFP}
     caps  {Xbank.XCP Xbank.XCA0 Xbank.XCB0 Xbank.XCA1 Xbank.XCB1 Xbank.XCA2 Xbank.XCB2
            Xinj.XCCN Xinj.XCCP Xinj.XCDN Xinj.XCDP}
@@ -553,7 +559,10 @@ for {set r 0} {$r < [llength $rowlist]} {incr r} {
     # the channel above the row: one metal-3 track per net, the tank nets first (shortest
     # stubs), then in order of first appearance from the spine side
     set nets {}
-    foreach n $FIRST_NETS {
+    # the tank nets take turns on the lowest track, channel by channel, to balance TP and TN
+    set first $FIRST_NETS
+    if {[llength $CHANNELS] % 2} { set first [lreverse $first] }
+    foreach n $first {
         if {[lsearch -exact -index 0 $STUBS $n] >= 0} { lappend nets $n }
     }
     foreach s [lsort -integer -index 2 $STUBS] {
