@@ -69,3 +69,30 @@ Each note: what failed, its cause, and the fix. Newest last within each block.
   netlist held only that cell. Fix: the bench names all five leaves.
 - **Stress and step limits not judged.** Cause: a goal bounds only figures of the run's rows.
   Fix: they are the project's own rows in signoff/lewlock.toml.
+
+## Layout (core)
+
+- **Every high-po resistor extracted as res_generic_po.** Cause: the layout script ran Magic's
+  DRC before `gds write`; the DRC style switches the CIF output style, so the GDS lost the RPM
+  implant (86/20). Fix: write the GDS first, with `cif ostyle gdsii`, then run the DRC.
+- **MIMs 0.2 um apart: capm.11 and metal-3 spacing errors.** Cause: the MIMs were packed like
+  transistors. Fix: 0.9 um beside each MIM, and 1.6 um from a channel's last track to the MIM
+  row (a MIM keeps 1.34 um from unrelated metal 3).
+- **The 100 um tail resistor as a snake extracted 96.36 um long** (LVS compares resistor
+  length within 1 %). Cause: Magic counts each bend of the generator's snake short. Fix: long
+  resistors are straight pieces of at most 20 um in series; LVS merges series resistors.
+- **Tank nodes at 263 / 276 fF of wiring in the first cut** (budget about 100 fF). Cause:
+  every source and drain finger rose on its own stub past its neighbours, the spine sat at the
+  far edge of the widest row, and the ports ran to the top. Fix: the spine at the edge next to
+  the cross pairs, the MIM row on the core NMOS channel, metal-3 straps across wide fingers
+  with one stub per net, tracks 0.6 um above their row, the tank nets taking turns on the
+  lowest track: 124.7 / 125.4 fF (Magic, capacitance only). Open: still over the budget.
+- **After a resize, two devices were drawn into one cell** (368 DRC errors, ports shorted).
+  Cause: magic::gencell names a cell by a 30-bit hash of its parameter values and draws into
+  an existing cell of that name; {w 6.0, nf 2} and {w 5, nf 6} hash alike. Fix: each device
+  in a cell of its own name, drawn by the kit's generator procedure as gencell does.
+- **Open: the tail current leaves 2.0 mA +-15 % over corners** (core_dc, extracted core:
+  1.41 mA at ss_cold, 2.00 mA at tt, 2.37 mA at ff_hot; the schematic gives 1.42 / 2.35 mA).
+  Cause: the tail PMOS works at the PMOS pair's headroom, not as a mirror: VT sits at 1.56 V
+  of 1.71 V at ss_cold (0.15 V across the tail device), 1.41 V at tt. Not a layout fault; it
+  waits on the tail's resize.
