@@ -668,7 +668,8 @@ foreach n $spine {
 
 # ---- write ------------------------------------------------------------------------------------
 select top cell
-puts "core.tcl: core [expr {[lindex [box values] 2] / 200.0}] x [expr {[lindex [box values] 3] / 200.0}] um, [llength $DEVORDER] devices"
+lassign [box values] bx1 by1 bx2 by2
+puts "core.tcl: core [expr {($bx2 - $bx1) / 200.0}] x [expr {($by2 - $by1) / 200.0}] um, [llength $DEVORDER] devices"
 writeall force
 cif ostyle gdsii
 gds write [file join $OUT core.gds]
