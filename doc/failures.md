@@ -96,3 +96,10 @@ Each note: what failed, its cause, and the fix. Newest last within each block.
   Cause: the tail PMOS works at the PMOS pair's headroom, not as a mirror: VT sits at 1.56 V
   of 1.71 V at ss_cold (0.15 V across the tail device), 1.41 V at tt. Not a layout fault; it
   waits on the tail's resize.
+- **Open: with the drawn core the tank runs 11-14 % low** (tt, a free-running run of the top
+  with the extracted core in place of the four leaves and their estimated wire loads: codes
+  0-3 at 2.315 / 2.243 / 2.175 / 2.113 GHz against 2.700 / 2.571 / 2.440 / 2.318 GHz on the
+  schematic; steps 3.2 / 3.1 / 2.9 %). Cause: the core's wiring and finger capacitance, about
+  125 fF on each tank node (31 fF of it between TP and TN) against the 20 fF estimated, and
+  50-60 fF on SECP and SECN; without the tank nodes' share code 0 runs at 2.539 GHz. Fix: not
+  in the layout alone; Cp and the bank units must be re-sized against the extracted core.
