@@ -1,0 +1,682 @@
+# core.tcl: the drawn core of lewlock-divider (negres, capbank, inj, tail and their wires) in
+# Magic, with the sky130A kit's device generators. Writes build/layout/core.gds and core.mag.
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
+# (`make layout` runs it.) Every device and its size is read from the built leaf netlists
+# (build/xschem/*.spice) and their joins from spice/core.spice, so a change of W, L, nf or m in
+# a schematic needs no edit here; placement is computed from the generated devices' boxes.
+#
+# Floor plan, bottom to top: tail NMOS row, tail PMOS row, resistor row, core PMOS row, core
+# NMOS row (cross pairs, injection pairs, bank switches), MIM row (Cp, then the bank units above
+# their switches, then the injection MIMs). Above each row lies a routing channel: every
+# terminal rises on metal 2 to a metal-3 track of its net; the MIM row's terminals fall on
+# metal 4 into the channel below it, the core NMOS one. The tank nodes take the lowest tracks.
+# Nets in more than one channel, and every port, join on a metal-4 spine column at the left
+# edge, where the ports are labelled (the coil ports TP, TN, SECP, SECN outermost, next to the
+# cross pairs and Cp). Each device has its own guard ring (substrate taps on VSS around NMOS and
+# resistors; n-well taps on the body net around PMOS, so the wells of VT, XA, XB, XR and VDD
+# stay apart). The cross pairs are split into two units each, ABBA, between dummies, and the
+# injection pairs flank them, pair A on one side and pair B on the other, mirrored about the
+# pairs' centre line (the TP-TN axis). The tail mirror is common-centroid: the tail device and
+# the boost mirror are split in halves around their reference diode (PMOS), the boost reference
+# in halves around the IREF diode and its mirror (NMOS). Wide fingers join their drains and
+# sources on metal-3 straps across the fingers and rise by one stub each (the tank nodes) or
+# by one every STUB_EVERY columns (the supplies and VT, on wide tracks).
+
+# ---------------------------------------------------------------------------------------------
+# The table: rows and the order of devices in each. LEAFINST.DEV is a device of a leaf instance
+# in spice/core.spice; DEV/k is unit k of a device split into equal units (fingers shared out);
+# DUM:LEAFINST.DEV is a dummy of that device's type and finger size, every terminal on its body.
+# A device of the netlists that no row names is appended to the row of its kind (DEFAULT_ROW).
+set ROWS {
+    tailn {Xtail.XM3/1 Xtail.XM0 Xtail.XM1 Xtail.XM3/2 Xtail.XM2 Xtail.XM4 Xtail.XM7
+           Xtail.XM10 Xtail.XM19 Xtail.XM12 Xtail.XM14 Xtail.XM20}
+    tailp {Xtail.XM16/1 Xtail.XM6/1 Xtail.XM5 Xtail.XM17 Xtail.XM6/2 Xtail.XM16/2 Xtail.XM18
+           Xtail.XM8 Xtail.XM9 Xtail.XM11 Xtail.XM13 Xtail.XM15 Xtail.XM21}
+    res   {Xinj.XRGN Xinj.XRGP Xbank.XRAH0 Xbank.XRAL0 Xbank.XRBH0 Xbank.XRBL0
+           Xbank.XRAH1 Xbank.XRAL1 Xbank.XRBH1 Xbank.XRBL1
+           Xbank.XRAH2 Xbank.XRAL2 Xbank.XRBH2 Xbank.XRBL2 Xtail.XR1}
+    corep {Xinj.XMPA DUM:Xneg.XMP1 Xneg.XMP1/1 Xneg.XMP2/1 Xneg.XMP2/2 Xneg.XMP1/2
+           DUM:Xneg.XMP1 Xinj.XMPB Xinj.XM3}
+    coren {Xinj.XMNA DUM:Xneg.XMN1 Xneg.XMN1/1 Xneg.XMN2/1 Xneg.XMN2/2 Xneg.XMN1/2
+           DUM:Xneg.XMN1 Xinj.XMNB Xbank.XMS0 Xbank.XMS1 Xbank.XMS2 Xinj.XM1 Xinj.XM2 Xinj.XM5
+           Xinj.XM1B Xinj.XMSB1 Xinj.XM2B Xinj.XMSB2 Xinj.XMOFFN Xinj.XMOFFP}
+    caps  {Xbank.XCP Xbank.XCA0 Xbank.XCB0 Xbank.XCA1 Xbank.XCB1 Xbank.XCA2 Xbank.XCB2
+           Xinj.XCCN Xinj.XCCP Xinj.XCDN Xinj.XCDP}
+}
+set DEFAULT_ROW {nmos tailn pmos tailp res res cap caps}
+# rows whose terminals fall to the channel below them (the MIMs share the core NMOS channel)
+set DOWN_ROWS {caps}
+# nets on the lowest tracks of a channel (shortest stubs): the tank nodes
+set FIRST_NETS {TP TN}
+# a resistor longer than this (um) is drawn as equal straight pieces in series
+set RES_SEG 20.0
+# fingers at least this wide (um) join their drains and their sources on metal-3 straps
+set WSTRAP_MIN 1.6
+# fingers of a dummy (each side of a cross pair)
+set DUMMY_NF 2
+# spacings (um): between device boxes (keeps different wells 1.27 um apart), from a row to its
+# channel's first track, from a channel's last track to the next row (a MIM's plate keeps 1.34
+# um from other metal 3), between tracks (metal 3) and between spine columns (metal 4)
+set GAP 0.2
+set CH_MARGIN_LOW 0.6
+set CH_MARGIN 1.6
+set TRACK_SPACE 0.4
+set SPINE_SPACE 0.6
+# widths (um) of tracks and spine columns; the supplies and the tail node (2 mA) get wide ones,
+# and rise from every STUB_EVERY-th column of a strap rather than from one
+set TRACK_W 0.4
+set SPINE_W 0.4
+set WIDE_NETS {VDD VSS VT}
+set TRACK_W_WIDE 1.2
+set SPINE_W_WIDE 2.0
+set STUB_EVERY 4
+# spine order: the coil ports outermost, at the left edge
+set EDGE_PORTS {TP TN SECP SECN}
+
+# ---------------------------------------------------------------------------------------------
+set ROOT [file normalize [file join [file dirname [info script]] ..]]
+set OUT  [file join $ROOT build layout]
+file mkdir $OUT
+cd $OUT
+
+# um <-> internal units (magscale 1 2: 0.005 um)
+proc U {um} { return [expr {int(round($um * 200.0))}] }
+
+# ---- SPICE: subcircuits of the leaves and of core ------------------------------------------
+proc read_spice {file} {
+    set f [open $file]; set text [read $f]; close $f
+    set lines {}
+    foreach l [split $text \n] {
+        set l [string trim $l]
+        if {$l eq "" || [string index $l 0] eq "*"} continue
+        if {[string index $l 0] eq "+"} {
+            lset lines end "[lindex $lines end] [string range $l 1 end]"
+        } else { lappend lines $l }
+    }
+    set subs [dict create]
+    set cur ""
+    foreach l $lines {
+        set lo [string tolower $l]
+        if {[string match ".subckt *" $lo]} {
+            set cur [lindex $l 1]
+            dict set subs $cur ports [lrange $l 2 end]
+            dict set subs $cur inst {}
+        } elseif {[string match ".ends*" $lo]} {
+            set cur ""
+        } elseif {$cur ne "" && [string match {[xX]*} $l]} {
+            set params [dict create]
+            foreach {all k v} [regexp -all -inline {(\w+)=('[^']*'|\S+)} $l] {
+                dict set params [string tolower $k] $v
+            }
+            regsub -all {\w+=('[^']*'|\S+)} $l "" head
+            set head [regexp -all -inline {\S+} $head]
+            set rec [dict create name [lindex $head 0] nodes [lrange $head 1 end-1] \
+                         model [lindex $head end] params $params]
+            dict with subs $cur { lappend inst $rec }
+        }
+    }
+    return $subs
+}
+
+set LEAVES [dict create]
+foreach leaf {negres capbank inj tail} {
+    set LEAVES [dict merge $LEAVES [read_spice [file join $ROOT build xschem $leaf.spice]]]
+}
+set CORE [dict get [read_spice [file join $ROOT spice core.spice]] core]
+set PORTS [dict get $CORE ports]
+
+# Flatten: DEVS(LEAFINST.DEV) = dict kind model w l nf nets
+array set DEVS {}
+set DEVORDER {}
+foreach ci [dict get $CORE inst] {
+    set iname [dict get $ci name]
+    set leaf [dict get $ci model]
+    set lports [dict get $LEAVES $leaf ports]
+    set map [dict create]
+    foreach p $lports n [dict get $ci nodes] { dict set map $p $n }
+    foreach d [dict get $LEAVES $leaf inst] {
+        set nets {}
+        foreach n [dict get $d nodes] {
+            if {[dict exists $map $n]} { lappend nets [dict get $map $n] } \
+            else { lappend nets "${iname}_$n" }
+        }
+        set model [dict get $d model]
+        set p [dict get $d params]
+        set m 1
+        foreach k {m mult} { if {[dict exists $p $k]} { set m [expr {$m * 1}] } }
+        if {[dict exists $p m]} { set m [dict get $p m] }
+        set key "$iname.[dict get $d name]"
+        if {[string match "*fet*" $model]} {
+            set nf [expr {[dict exists $p nf] ? [dict get $p nf] : 1}]
+            set W [dict get $p w]
+            set kind [expr {[string match "*pfet*" $model] ? "pmos" : "nmos"}]
+            set DEVS($key) [dict create kind $kind model $model w [expr {double($W) / $nf}] \
+                l [dict get $p l] nf [expr {$nf * $m}] nets $nets]
+        } elseif {[string match "*res_*" $model]} {
+            if {$m != 1} { error "$key: m = $m on a resistor is not drawn" }
+            set DEVS($key) [dict create kind res model $model w [dict get $p w] \
+                l [dict get $p l] nf 1 nets $nets]
+        } elseif {[string match "*cap_mim*" $model]} {
+            if {$m != 1} { error "$key: m = $m on a MIM is not drawn" }
+            set DEVS($key) [dict create kind cap model $model w [dict get $p w] \
+                l [dict get $p l] nf 1 nets $nets]
+        } else {
+            error "$key: no generator for $model"
+        }
+        lappend DEVORDER $key
+    }
+}
+
+# Rows: the table plus every device it leaves out
+set placed {}
+foreach {row items} $ROWS {
+    foreach it $items {
+        if {[string match "DUM:*" $it]} continue
+        set base [lindex [split $it /] 0]
+        if {![info exists DEVS($base)]} { error "table names $base, which the netlists lack" }
+        lappend placed $base
+    }
+}
+foreach key $DEVORDER {
+    if {[lsearch -exact $placed $key] < 0} {
+        set row [dict get $DEFAULT_ROW [dict get $DEVS($key) kind]]
+        dict lappend ROWS $row $key
+        puts "core.tcl: $key is in no row of the table; appended to row $row"
+    }
+}
+# units per split device
+array set NUNITS {}
+foreach {row items} $ROWS {
+    foreach it $items {
+        set parts [split $it /]
+        if {[llength $parts] == 2} {
+            set b [lindex $parts 0]; set k [lindex $parts 1]
+            if {![info exists NUNITS($b)] || $NUNITS($b) < $k} { set NUNITS($b) $k }
+        }
+    }
+}
+foreach b [array names NUNITS] {
+    set nf [dict get $DEVS($b) nf]
+    if {$nf < $NUNITS($b)} { error "$b: nf = $nf is fewer than its $NUNITS($b) units in the table" }
+    if {$nf % $NUNITS($b) != 0} { puts "core.tcl: $b: nf = $nf shared unevenly over $NUNITS($b) units" }
+}
+
+# ---- .mag geometry of a generated cell --------------------------------------------------------
+proc read_mag {cell} {
+    set f [open $cell.mag]; set text [read $f]; close $f
+    set g [dict create]
+    set layer ""
+    foreach l [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $l -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $l -> a b c d]} {
+            dict lappend g $layer [list $a $b $c $d]
+        }
+    }
+    return $g
+}
+proc extent {g} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    dict for {layer rects} $g {
+        if {$layer eq "checkpaint"} continue
+        foreach r $rects {
+            lassign $r a b c d
+            set x1 [expr {min($x1,$a)}]; set y1 [expr {min($y1,$b)}]
+            set x2 [expr {max($x2,$c)}]; set y2 [expr {max($y2,$d)}]
+        }
+    }
+    return [list [expr {int($x1)}] [expr {int($y1)}] [expr {int($x2)}] [expr {int($y2)}]]
+}
+proc cx {r} { return [expr {([lindex $r 0] + [lindex $r 2]) / 2}] }
+proc cy {r} { return [expr {([lindex $r 1] + [lindex $r 3]) / 2}] }
+
+# ---- painting -------------------------------------------------------------------------------
+proc rect {x1 y1 x2 y2 layer} {
+    box values [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
+    paint $layer
+}
+# via1 centred at x y, metal grown along y (fits a 0.23 um column of metal 1)
+proc via1 {x y} {
+    rect [expr {$x-26}] [expr {$y-26}] [expr {$x+26}] [expr {$y+26}] via1
+    rect [expr {$x-26}] [expr {$y-36}] [expr {$x+26}] [expr {$y+36}] metal1
+    rect [expr {$x-26}] [expr {$y-36}] [expr {$x+26}] [expr {$y+36}] metal2
+    return [list [expr {$x-26}] [expr {$y-26}] [expr {$x+26}] [expr {$y+26}]]
+}
+proc via2 {x y} {
+    rect [expr {$x-28}] [expr {$y-28}] [expr {$x+28}] [expr {$y+28}] via2
+    rect [expr {$x-28}] [expr {$y-38}] [expr {$x+28}] [expr {$y+38}] metal2
+    rect [expr {$x-38}] [expr {$y-33}] [expr {$x+38}] [expr {$y+33}] metal3
+}
+proc via3 {x y} {
+    rect [expr {$x-32}] [expr {$y-32}] [expr {$x+32}] [expr {$y+32}] via3
+    rect [expr {$x-33}] [expr {$y-33}] [expr {$x+33}] [expr {$y+33}] metal4
+    rect [expr {$x-42}] [expr {$y-32}] [expr {$x+42}] [expr {$y+32}] metal3
+}
+
+# STUBS: one list per row of {net layer x y}: a terminal that rises from (x, y) to its track
+set STUBS {}
+proc stub {net layer x y} { global STUBS; lappend STUBS [list $net $layer $x $y] }
+array set GATEVIA {}
+
+# ---- devices --------------------------------------------------------------------------------
+set NCELL 0
+
+proc params_for {d nf} {
+    set model [dict get $d model]
+    switch [dict get $d kind] {
+        nmos - pmos {
+            set p [sky130::${model}_defaults]
+            dict set p w [dict get $d w]; dict set p l [dict get $d l]; dict set p nf $nf
+            dict set p guard 1; dict set p viagb 100
+            return [list $model $p]
+        }
+        res {
+            set w [dict get $d w]
+            set tag [string map {. p} [format %.2f $w]]
+            set gname "sky130_fd_pr__res_high_po_${tag}"
+            if {[info commands sky130::${gname}_defaults] eq ""} { error "no generator $gname" }
+            set p [sky130::${gname}_defaults]
+            dict set p viagb 100
+            dict set p l [dict get $d l]
+            return [list $gname $p]
+        }
+        cap {
+            set p [sky130::${model}_defaults]
+            dict set p w [dict get $d w]; dict set p l [dict get $d l]
+            return [list $model $p]
+        }
+    }
+}
+
+# A cell of its own for each device, drawn by the kit's generator (sky130::*_draw), as
+# magic::gencell does; gencell names a cell by a 30-bit hash of its parameters and, where two
+# parameter sets hash alike, draws the second device into the first one's cell.
+proc gen_cell {gname params inst} {
+    set p [dict merge [sky130::${gname}_defaults] $params]
+    catch {set p [sky130::${gname}_check $p]}
+    set def "${gname}_$inst"
+    cellname create $def
+    pushstack $def
+    sky130::${gname}_draw $p
+    property library sky130
+    property gencell $gname
+    property parameters $p
+    popstack
+    return $def
+}
+
+# draw one device (or unit) with its left edge at x, bottom at y; return its right edge
+proc draw_device {inst d nf nets x y} {
+    global GATEVIA
+    lassign [params_for $d $nf] gname p
+    set kind [dict get $d kind]
+    # room on the left and right of the generated cell for the rising gate / body stubs
+    set side [dict get {nmos 140 pmos 140 res 140 cap 180} $kind]
+    set x0 [expr {$x + $side}]
+    box values $x0 $y $x0 $y
+    set def [gen_cell $gname $p $inst]
+    box values $x0 $y $x0 $y
+    getcell $def
+    identify $inst
+    writeall force $def
+    set g [read_mag $def]
+    set e [extent $g]
+    # the instance was placed with its FIXED_BBOX corner at the box; move it so that its drawn
+    # extent starts at (x0, y)
+    select cell $inst
+    set ib [box values]
+    set fx [lindex $ib 0]; set fy [lindex $ib 1]
+    # box of a selected cell is its drawn bounding box: shift it to (x0, y)
+    move to $x0 $y
+    select clear
+    set ox [expr {$x0 - [lindex $e 0]}]
+    set oy [expr {$y - [lindex $e 1]}]
+    set xr [expr {$x0 + [lindex $e 2] - [lindex $e 0] + $side}]
+    set ytop [expr {$y + [lindex $e 3] - [lindex $e 1]}]
+    switch $kind {
+        nmos - pmos {
+            lassign $nets nd ng ns nb
+            set hw [expr {[U [dict get $d w]] / 2}]
+            set tap [expr {$kind eq "nmos" ? "psubdiffcont" : "nsubdiffcont"}]
+            set ring [dict get $g $tap]
+            set rb {}; set rl 1e9; set rr -1e9; set rby 1e9
+            foreach r $ring {
+                set rl [expr {min($rl,[lindex $r 0])}]; set rr [expr {max($rr,[lindex $r 2])}]
+                if {[lindex $r 1] < $rby} { set rby [lindex $r 1]; set rb $r }
+            }
+            set sd {}; set gt {}; set gb {}
+            foreach r [dict get $g viali] {
+                set c [cy $r]
+                if {abs($c) < $hw} { lappend sd $r } \
+                elseif {$c > $hw && [lindex $r 1] < [lindex $rb 1] * -1} { lappend gt $r } \
+                elseif {$c < -$hw && [lindex $r 1] > [lindex $rb 3]} { lappend gb $r }
+            }
+            set sd [lsort -integer -index 0 $sd]
+            # source / drain columns, drain first (the generator's left column), alternating.
+            # Wide fingers: the drains join on a metal-3 strap across the upper half, the
+            # sources on one across the lower half, and each strap rises by one stub from its
+            # middle column. Narrow fingers: every column rises by its own stub.
+            global WSTRAP_MIN
+            if {[llength $sd] > 2 && [dict get $d w] >= $WSTRAP_MIN} {
+                # strap height: up to 1.5 um, leaving 0.3 um between the two straps
+                set sh [expr {max(80, min(300, $hw - 60))}]
+                foreach net [list $nd $ns] first {0 1} sign {1 -1} {
+                    set cols {}
+                    for {set i $first} {$i < [llength $sd]} {incr i 2} { lappend cols [lindex $sd $i] }
+                    set ys [expr {[cy [lindex $cols 0]] + $oy + $sign * $hw / 2}]
+                    foreach r $cols {
+                        set x [expr {[cx $r] + $ox}]
+                        via1 $x $ys
+                        via2 $x $ys
+                    }
+                    set xa [expr {[cx [lindex $cols 0]] + $ox}]
+                    set xz [expr {[cx [lindex $cols end]] + $ox}]
+                    # at least 0.8 um long (metal-3 minimum area)
+                    set xm [expr {($xa + $xz) / 2}]
+                    rect [expr {min($xa - 38, $xm - 80)}] [expr {$ys - $sh / 2}] \
+                         [expr {max($xz + 38, $xm + 80)}] [expr {$ys + $sh / 2}] metal3
+                    global WIDE_NETS STUB_EVERY
+                    if {[lsearch -exact $WIDE_NETS $net] >= 0} {
+                        for {set i 0} {$i < [llength $cols]} {incr i $STUB_EVERY} {
+                            stub $net metal2 [expr {[cx [lindex $cols $i]] + $ox}] $ys
+                        }
+                    } else {
+                        set mid [lindex $cols [expr {[llength $cols] / 2}]]
+                        stub $net metal2 [expr {[cx $mid] + $ox}] $ys
+                    }
+                }
+            } else {
+                set i 0
+                foreach r $sd {
+                    set x [expr {[cx $r] + $ox}]; set yy [expr {[cy $r] + $oy}]
+                    via1 $x $yy
+                    stub [expr {$i % 2 == 0 ? $nd : $ns}] metal2 $x $yy
+                    incr i
+                }
+            }
+            # gate: straps on metal 1 through the top and the bottom poly contacts, to a via
+            # and a rising stub left of the ring
+            set xg [expr {[lindex $e 0] + $ox - 90}]
+            set vias {}
+            foreach row [list $gt $gb] {
+                if {[llength $row] == 0} continue
+                set px2 -1e9; set py1 [lindex $row 0 1]; set py2 [lindex $row 0 3]
+                foreach r $row { set px2 [expr {max($px2, [lindex $r 2])}] }
+                set y1 [expr {$py1 - 6 + $oy}]; set y2 [expr {$py2 + 6 + $oy}]
+                rect [expr {$xg - 36}] $y1 [expr {$px2 + 12 + $ox}] $y2 metal1
+                lappend vias [via1 $xg [expr {($y1 + $y2) / 2}]]
+            }
+            set GATEVIA($inst) $vias
+            set ylow 1e9
+            foreach v $vias { set ylow [expr {min($ylow, [cy $v])}] }
+            stub $ng metal2 $xg $ylow
+            # body: the ring's bottom side on metal 1, out to a via right of the ring
+            set xb [expr {[lindex $e 2] + $ox + 90}]
+            set y1 [expr {[lindex $rb 1] - 6 + $oy}]; set y2 [expr {[lindex $rb 3] + 6 + $oy}]
+            rect [expr {[cx $rb] + $ox}] $y1 [expr {$xb + 36}] $y2 metal1
+            via1 $xb [expr {($y1 + $y2) / 2}]
+            stub $nb metal2 $xb [expr {($y1 + $y2) / 2}]
+        }
+        res {
+            lassign $nets n1 n2 nb
+            set ends {}
+            foreach pc [dict get $g xpolycontact] {
+                set vx1 1e9; set vy1 1e9; set vx2 -1e9; set vy2 -1e9
+                foreach r [dict get $g viali] {
+                    if {[lindex $r 0] >= [lindex $pc 0] && [lindex $r 2] <= [lindex $pc 2] &&
+                        [lindex $r 1] >= [lindex $pc 1] && [lindex $r 3] <= [lindex $pc 3]} {
+                        set vx1 [expr {min($vx1,[lindex $r 0])}]; set vy1 [expr {min($vy1,[lindex $r 1])}]
+                        set vx2 [expr {max($vx2,[lindex $r 2])}]; set vy2 [expr {max($vy2,[lindex $r 3])}]
+                    }
+                }
+                lappend ends [list [expr {int($vx1)}] [expr {int($vy1)}] [expr {int($vx2)}] [expr {int($vy2)}]]
+            }
+            set ends [lsort -integer -index 1 $ends]
+            lassign $ends eb et
+            # top end: straight up
+            set x [expr {[cx $et] + $ox}]; set yy [expr {[cy $et] + $oy}]
+            via1 $x $yy
+            stub $n1 metal2 $x $yy
+            # bottom end: a jog on metal 2 to the right of the ring, then up
+            set x [expr {[cx $eb] + $ox}]; set yy [expr {[cy $eb] + $oy}]
+            via1 $x $yy
+            set xr2 [expr {[lindex $e 2] + $ox + 90}]
+            rect $x [expr {$yy - 26}] [expr {$xr2 + 26}] [expr {$yy + 26}] metal2
+            stub $n2 metal2 $xr2 $yy
+            # body: the ring's bottom side, out to a via left of the ring
+            set rb {}; set rby 1e9
+            foreach r [dict get $g psubdiffcont] { if {[lindex $r 1] < $rby} { set rby [lindex $r 1]; set rb $r } }
+            set xl [expr {[lindex $e 0] + $ox - 90}]
+            set y1 [expr {[lindex $rb 1] - 6 + $oy}]; set y2 [expr {[lindex $rb 3] + 6 + $oy}]
+            rect [expr {$xl - 36}] $y1 [expr {[cx $rb] + $ox}] $y2 metal1
+            via1 $xl [expr {($y1 + $y2) / 2}]
+            stub $nb metal2 $xl [expr {($y1 + $y2) / 2}]
+        }
+        cap {
+            # top plate (first node) on metal 4 over the MIM; bottom plate by the kit's via3 strip
+            lassign $nets ntop nbot
+            set mc [lindex [dict get $g mimcapcontact] 0]
+            stub $ntop metal4 [expr {[cx $mc] + $ox}] [expr {[cy $mc] + $oy}]
+            set vx1 1e9; set vy1 1e9; set vx2 -1e9; set vy2 -1e9
+            foreach r [dict get $g via3] {
+                set vx1 [expr {min($vx1,[lindex $r 0])}]; set vx2 [expr {max($vx2,[lindex $r 2])}]
+                set vy1 [expr {min($vy1,[lindex $r 1])}]; set vy2 [expr {max($vy2,[lindex $r 3])}]
+            }
+            stub $nbot metal4 [expr {int(($vx1 + $vx2) / 2) + $ox}] [expr {int(($vy1 + $vy2) / 2) + $oy}]
+        }
+    }
+    return [list $xr $ytop]
+}
+
+# ---- the cell -------------------------------------------------------------------------------
+foreach f [glob -nocomplain *.mag] { file delete $f }
+snap internal
+load core
+box values 0 0 0 0
+
+# draw the devices of one row from x = 0 at height y; return its top
+proc draw_row {items y} {
+    global GAP
+    set x 0
+    set ytop $y
+    foreach it $items {
+        foreach u [item_units $it] {
+            lassign $u inst d nf nets
+            lassign [draw_device $inst $d $nf $nets $x $y] xr yt
+            set x [expr {$xr + [U $GAP]}]
+            set ytop [expr {max($ytop, $yt)}]
+        }
+    }
+    return $ytop
+}
+# a resistor longer than RES_SEG: equal straight pieces in series (LVS merges them)
+proc item_units {it} {
+    global RES_SEG
+    lassign [item_dev $it] inst d nf nets
+    if {[dict get $d kind] ne "res" || [dict get $d l] <= $RES_SEG} {
+        return [list [list $inst $d $nf $nets]]
+    }
+    set n [expr {int(ceil([dict get $d l] / $RES_SEG))}]
+    dict set d l [expr {[dict get $d l] / $n}]
+    lassign $nets n1 n2 nb
+    set units {}
+    for {set k 1} {$k <= $n} {incr k} {
+        set a [expr {$k == 1 ? $n1 : "${inst}_s[expr {$k - 1}]"}]
+        set b [expr {$k == $n ? $n2 : "${inst}_s$k"}]
+        lappend units [list "${inst}_$k" $d 1 [list $a $b $nb]]
+    }
+    return $units
+}
+# an item of the table: instance name, device, fingers, nets
+proc item_dev {it} {
+    global DEVS NUNITS NCELL DUMMY_NF
+    if {[string match "DUM:*" $it]} {
+        set ref [string range $it 4 end]
+        set d $DEVS($ref)
+        set nb [lindex [dict get $d nets] 3]
+        return [list "DUM[incr NCELL]_[string map {. _} $ref]" $d $DUMMY_NF [list $nb $nb $nb $nb]]
+    }
+    set parts [split $it /]
+    set base [lindex $parts 0]
+    set d $DEVS($base)
+    set nf [dict get $d nf]
+    if {[llength $parts] == 2} {
+        # unit k of n: nf / n fingers, one more for the first nf % n units
+        set n $NUNITS($base); set k [lindex $parts 1]
+        set nf [expr {$nf / $n + ($k <= $nf % $n ? 1 : 0)}]
+    }
+    return [list [string map {. _ / _} $it] $d $nf [dict get $d nets]]
+}
+
+# half width (internal units) of a net's track or spine column
+proc half_w {net what} {
+    global WIDE_NETS TRACK_W SPINE_W TRACK_W_WIDE SPINE_W_WIDE
+    set wide [expr {[lsearch -exact $WIDE_NETS $net] >= 0}]
+    if {$what eq "track"} { set w [expr {$wide ? $TRACK_W_WIDE : $TRACK_W}] } \
+    else { set w [expr {$wide ? $SPINE_W_WIDE : $SPINE_W}] }
+    return [expr {[U $w] / 2}]
+}
+# via3 array over the crossing of a track and a spine column
+proc via3_array {x y hx hy} {
+    set nx [expr {max(1, int(($hx * 2 - 64) / 120) + 1)}]
+    set ny [expr {max(1, int(($hy * 2 - 64) / 120) + 1)}]
+    for {set i 0} {$i < $nx} {incr i} {
+        for {set j 0} {$j < $ny} {incr j} {
+            via3 [expr {int(round($x + ($i - ($nx - 1) / 2.0) * 120))}] [expr {int(round($y + ($j - ($ny - 1) / 2.0) * 120))}]
+        }
+    }
+}
+
+set CHANNELS {}   ;# per channel, a list of {ytrack net xmin xmax}
+set rowlist [dict keys $ROWS]
+set y 0
+for {set r 0} {$r < [llength $rowlist]} {incr r} {
+    set row [lindex $rowlist $r]
+    if {[lsearch -exact $DOWN_ROWS $row] >= 0} continue
+    set STUBS {}
+    set ytop [draw_row [dict get $ROWS $row] $y]
+    set next [lindex $rowlist [expr {$r + 1}]]
+    set down [expr {$next ne "" && [lsearch -exact $DOWN_ROWS $next] >= 0}]
+    # the channel above the row: one metal-3 track per net, the tank nets first (shortest
+    # stubs), then in order of first appearance from the spine side
+    set nets {}
+    # the tank nets take turns on the lowest track, channel by channel, to balance TP and TN
+    set first $FIRST_NETS
+    if {[llength $CHANNELS] % 2} { set first [lreverse $first] }
+    foreach n $first {
+        if {[lsearch -exact -index 0 $STUBS $n] >= 0} { lappend nets $n }
+    }
+    foreach s [lsort -integer -index 2 $STUBS] {
+        set n [lindex $s 0]
+        if {[lsearch -exact $nets $n] < 0} { lappend nets $n }
+    }
+    if {$down} {
+        foreach it [dict get $ROWS $next] {
+            foreach u [item_units $it] {
+                foreach n [lindex $u 3] {
+                    if {[lsearch -exact $nets $n] < 0} { lappend nets $n }
+                }
+            }
+        }
+    }
+    array unset YT
+    set yb [expr {$ytop + [U $CH_MARGIN_LOW]}]
+    foreach n $nets {
+        set h [half_w $n track]
+        set YT($n) [expr {$yb + $h}]
+        set yb [expr {$YT($n) + $h + [U $TRACK_SPACE]}]
+    }
+    set y [expr {$yb - [U $TRACK_SPACE] + [U $CH_MARGIN]}]
+    # a row that comes down: drawn above the channel, its terminals fall to the tracks
+    if {$down} {
+        set y [expr {[draw_row [dict get $ROWS $next] $y] + [U $CH_MARGIN]}]
+    }
+    set chan {}
+    foreach n $nets {
+        set yt $YT($n)
+        set xa 1e9; set xb -1e9
+        foreach s $STUBS {
+            lassign $s sn layer sx sy
+            if {$sn ne $n} continue
+            set xa [expr {min($xa, $sx)}]; set xb [expr {max($xb, $sx)}]
+            if {$layer eq "metal2"} {
+                rect [expr {$sx - 20}] $sy [expr {$sx + 20}] $yt metal2
+                via2 $sx $yt
+            } else {
+                rect [expr {$sx - 40}] $sy [expr {$sx + 40}] $yt metal4
+                via3 $sx $yt
+            }
+        }
+        lappend chan [list $yt $n [expr {int($xa)}] [expr {int($xb)}]]
+    }
+    lappend CHANNELS $chan
+}
+set YTOP $y
+
+# ---- spine: nets in more than one channel, and every port ----------------------------------
+array set NCH {}
+foreach chan $CHANNELS {
+    foreach t $chan { set n [lindex $t 1]; incr NCH($n) }
+}
+set spine {}
+foreach n [lsort [array names NCH]] {
+    if {$NCH($n) > 1 || [lsearch -exact $PORTS $n] >= 0} {
+        if {[lsearch -exact $EDGE_PORTS $n] < 0} { lappend spine $n }
+    }
+}
+foreach n $EDGE_PORTS { if {[info exists NCH($n)]} { lappend spine $n } }
+foreach p $PORTS {
+    if {![info exists NCH($p)]} { error "port $p has no terminal in the drawn core" }
+}
+# the spine lies left of the rows, the edge ports outermost
+array set COLX {}
+set i 0
+set xs [expr {-[U 2.0]}]
+foreach n $spine {
+    set h [half_w $n spine]
+    set COLX($n) [expr {$xs - $h}]
+    set xs [expr {$COLX($n) - $h - [U $SPINE_SPACE]}]
+}
+
+# tracks: to the spine column, or between their own stubs
+array set YLO {}; array set YHI {}
+foreach chan $CHANNELS {
+    foreach t $chan {
+        lassign $t yt n xa xb
+        if {[info exists COLX($n)]} {
+            set xa [expr {min($xa, $COLX($n) - [half_w $n spine] + 40)}]
+            via3_array $COLX($n) $yt [half_w $n spine] [half_w $n track]
+            if {![info exists YLO($n)]} { set YLO($n) $yt; set YHI($n) $yt }
+            set YLO($n) [expr {min($YLO($n), $yt)}]; set YHI($n) [expr {max($YHI($n), $yt)}]
+        }
+        set h [half_w $n track]
+        rect [expr {$xa - 40}] [expr {$yt - $h}] [expr {$xb + 40}] [expr {$yt + $h}] metal3
+    }
+}
+foreach n $spine {
+    set x $COLX($n)
+    # a port's column is labelled along its length (at least 2 um of metal 4)
+    set yh [expr {max($YHI($n), $YLO($n) + 400)}]
+    set h [half_w $n spine]
+    set t [half_w $n track]
+    rect [expr {$x - $h}] [expr {$YLO($n) - $t}] [expr {$x + $h}] [expr {$yh + $t}] metal4
+    if {[lsearch -exact $PORTS $n] >= 0} {
+        box values [expr {$x - $h}] [expr {$YLO($n) - $t}] [expr {$x + $h}] [expr {$yh + $t}]
+        label $n c metal4
+    }
+}
+
+
+# ---- write ------------------------------------------------------------------------------------
+select top cell
+lassign [box values] bx1 by1 bx2 by2
+puts "core.tcl: core [expr {($bx2 - $bx1) / 200.0}] x [expr {($by2 - $by1) / 200.0}] um, [llength $DEVORDER] devices"
+writeall force
+cif ostyle gdsii
+gds write [file join $OUT core.gds]
+# Magic's full rules, for the log (signoff runs its own DRC on the GDS). Checked after the GDS
+# is written: the DRC style switches the CIF output style.
+drc style drc(full)
+drc check
+drc catchup
+puts "core.tcl: Magic DRC (full) errors: [drc list count total]"
+quit -noprompt
