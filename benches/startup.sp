@@ -12,10 +12,7 @@ startup: free-running start-up of lewlock-divider, the four tank codes in turn
 .include ../spice/coils.spice
 .include ../spice/lewlock.spice
 .include ../build/ctrl/lewlock_ctrl.spice
-.include ../build/xschem/negres.spice
-.include ../build/xschem/capbank.spice
-.include ../build/xschem/inj.spice
-.include ../build/xschem/tail.spice
+.include ../build/layout/core_lvs.spice
 .include ../build/xschem/buf.spice
 
 Vdd vdd 0 {vdd}
@@ -32,9 +29,10 @@ Iimb tn tp pwl(0 100u 10p 0)
 
 .control
 set num_threads=1
-save tp tn xdut.vt xdut.sw0 xdut.sw1 xdut.sw2 xdut.xbank.a0 xdut.xbank.b0 xdut.xbank.a1
-+ xdut.xbank.b1 xdut.xbank.a2 xdut.xbank.b2 xdut.secp xdut.secn xdut.xinj.gn xdut.xinj.gp
-+ xdut.xinj.xa xdut.xinj.xb
+save tp tn xdut.tpc xdut.tnc xdut.xcore.vt xdut.sw0 xdut.sw1 xdut.sw2 xdut.secpc xdut.secnc
++ xdut.xcore.xbank.a0 xdut.xcore.xbank.b0 xdut.xcore.xbank.a1 xdut.xcore.xbank.b1
++ xdut.xcore.xbank.a2 xdut.xcore.xbank.b2 xdut.xcore.xinj.gn xdut.xcore.xinj.gp
++ xdut.xcore.xinj.xa xdut.xcore.xinj.xb
 let vh = 1.8
 let stress = 0
 let f = vector(4)
@@ -56,28 +54,28 @@ while code lt 4
     let f[code] = -1
   end
   let sv = vector(22)
-  let sv[0] = vecmax(abs(v(xdut.xbank.a0) - v(xdut.sw0)))
-  let sv[1] = vecmax(abs(v(xdut.xbank.b0) - v(xdut.sw0)))
-  let sv[2] = vecmax(abs(v(xdut.xbank.a1) - v(xdut.sw1)))
-  let sv[3] = vecmax(abs(v(xdut.xbank.b1) - v(xdut.sw1)))
-  let sv[4] = vecmax(abs(v(xdut.xbank.a2) - v(xdut.sw2)))
-  let sv[5] = vecmax(abs(v(xdut.xbank.b2) - v(xdut.sw2)))
-  let sv[6] = vecmax(abs(v(xdut.xbank.a0)))
-  let sv[7] = vecmax(abs(v(xdut.xbank.b0)))
-  let sv[8] = vecmax(abs(v(xdut.xbank.a0) - v(xdut.xbank.b0)))
-  let sv[9] = vecmax(abs(v(tp) - v(tn)))
-  let sv[10] = vecmax(abs(v(xdut.vt) - v(tp)))
-  let sv[11] = vecmax(abs(v(xdut.vt) - v(tn)))
-  let sv[12] = vecmax(abs(v(tp)))
-  let sv[13] = vecmax(abs(v(tn)))
-  let sv[14] = vecmax(abs(v(tp) - v(xdut.xinj.gp)))
-  let sv[15] = vecmax(abs(v(tn) - v(xdut.xinj.gp)))
-  let sv[16] = vecmax(abs(v(xdut.xinj.gn) - v(xdut.xinj.xa)))
-  let sv[17] = vecmax(abs(v(xdut.xinj.gn) - v(tp)))
-  let sv[18] = vecmax(abs(v(xdut.xinj.gn) - v(tn)))
-  let sv[19] = vecmax(abs(v(xdut.xinj.xa) - v(xdut.xinj.gp)))
-  let sv[20] = vecmax(abs(v(xdut.xbank.a1)))
-  let sv[21] = vecmax(abs(v(xdut.xbank.a2)))
+  let sv[0] = vecmax(abs(v(xdut.xcore.xbank.a0) - v(xdut.sw0)))
+  let sv[1] = vecmax(abs(v(xdut.xcore.xbank.b0) - v(xdut.sw0)))
+  let sv[2] = vecmax(abs(v(xdut.xcore.xbank.a1) - v(xdut.sw1)))
+  let sv[3] = vecmax(abs(v(xdut.xcore.xbank.b1) - v(xdut.sw1)))
+  let sv[4] = vecmax(abs(v(xdut.xcore.xbank.a2) - v(xdut.sw2)))
+  let sv[5] = vecmax(abs(v(xdut.xcore.xbank.b2) - v(xdut.sw2)))
+  let sv[6] = vecmax(abs(v(xdut.xcore.xbank.a0)))
+  let sv[7] = vecmax(abs(v(xdut.xcore.xbank.b0)))
+  let sv[8] = vecmax(abs(v(xdut.xcore.xbank.a0) - v(xdut.xcore.xbank.b0)))
+  let sv[9] = vecmax(abs(v(xdut.tpc) - v(xdut.tnc)))
+  let sv[10] = vecmax(abs(v(xdut.xcore.vt) - v(xdut.tpc)))
+  let sv[11] = vecmax(abs(v(xdut.xcore.vt) - v(xdut.tnc)))
+  let sv[12] = vecmax(abs(v(xdut.tpc)))
+  let sv[13] = vecmax(abs(v(xdut.tnc)))
+  let sv[14] = vecmax(abs(v(xdut.tpc) - v(xdut.xcore.xinj.gp)))
+  let sv[15] = vecmax(abs(v(xdut.tnc) - v(xdut.xcore.xinj.gp)))
+  let sv[16] = vecmax(abs(v(xdut.xcore.xinj.gn) - v(xdut.xcore.xinj.xa)))
+  let sv[17] = vecmax(abs(v(xdut.xcore.xinj.gn) - v(xdut.tpc)))
+  let sv[18] = vecmax(abs(v(xdut.xcore.xinj.gn) - v(xdut.tnc)))
+  let sv[19] = vecmax(abs(v(xdut.xcore.xinj.xa) - v(xdut.xcore.xinj.gp)))
+  let sv[20] = vecmax(abs(v(xdut.xcore.xbank.a1)))
+  let sv[21] = vecmax(abs(v(xdut.xcore.xbank.a2)))
   let sm = vecmax(sv)
   if sm gt stress
     let stress = sm
