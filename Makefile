@@ -18,7 +18,7 @@ SPICEINIT   := build/spiceinit/.spiceinit
 # every recipe's ngspice reads the project's start-up file (below)
 export SPICE_USERINIT_DIR := $(abspath build/spiceinit)
 
-.PHONY: all netlists ctrl models crossing-models main test tank dcop tailwake ctrl-tran buf-check clean layout
+.PHONY: all netlists ctrl models crossing-models main test tank dcop tailwake ctrl-tran buf-check clean layout netcap
 
 all: netlists ctrl models layout
 
@@ -130,3 +130,10 @@ doc/core_layout.png: build/layout/core.gds layout/png.py
 build/layout/core_lvs.spice: spice/core.spice $(CORE_LEAVES:%=build/xschem/%.spice)
 	@mkdir -p build/layout
 	cat $^ > $@
+
+# The wiring capacitance per net of the extracted core (layout/netcap.py): the tank nets, the
+# secondary, the injection gates and IBN. Reads build/extracted/core.spice, which
+# `signoff extract signoff/core.toml` writes after `make layout`.
+netcap:
+	@test -s build/extracted/core.spice || { echo "run make layout and signoff extract signoff/core.toml first"; exit 1; }
+	$(PYTHON) layout/netcap.py build/extracted/core.spice

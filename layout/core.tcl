@@ -9,18 +9,24 @@
 # NMOS row (cross pairs, injection pairs, bank switches), MIM row (Cp, then the bank units above
 # their switches, then the injection MIMs). Above each row lies a routing channel: every
 # terminal rises on metal 2 to a metal-3 track of its net; the MIM row's terminals fall on
-# metal 4 into the channel below it, the core NMOS one. The tank nodes take the lowest tracks.
-# Nets in more than one channel, and every port, join on a metal-4 spine column at the left
-# edge, where the ports are labelled (the coil ports TP, TN, SECP, SECN outermost, next to the
-# cross pairs and Cp). Each device has its own guard ring (substrate taps on VSS around NMOS and
-# resistors; n-well taps on the body net around PMOS, so the wells of VT, XA, XB, XR and VDD
-# stay apart). The cross pairs are split into two units each, ABBA, between dummies, and the
+# metal 4 into the channel below it, the core NMOS one.
+# The tank nets TP and TN never use the tracks: the tank cluster (the cross pairs and the
+# injection pairs at the left end of the core rows, and Cp at the left end of the MIM row) joins
+# each tank net on one metal-4 bus per row, right over the tank devices' straps (TP's band at
+# three quarters of the row's narrowest tank finger, TN's at one quarter, so each strap meets its
+# bus by a via stack), and the two rows and Cp on one metal-5 join per net at the cluster's left
+# edge, where TP and TN are labelled (the coils come in at that edge). Tank devices with an even
+# finger count keep their drains off the outer columns. Other nets in more than one channel, and
+# the other ports, join on a metal-4 spine column at the left edge, where those ports are
+# labelled (SECP, SECN outermost; their tracks keep SPREAD_SPACE from their neighbours).
+# Each device has its own guard ring (substrate taps on VSS around NMOS and resistors; n-well
+# taps on the body net around PMOS, so the wells of VT, XA, XB, XR and VDD stay apart). The cross pairs are split into two units each, ABBA, between dummies, and the
 # injection pairs flank them, pair A on one side and pair B on the other, mirrored about the
 # pairs' centre line (the TP-TN axis). The tail mirror is common-centroid: the tail device and
 # the boost mirror are split in halves around their reference diode (PMOS), the boost reference
 # in halves around the IREF diode and its mirror (NMOS). Wide fingers join their drains and
-# sources on metal-3 straps across the fingers and rise by one stub each (the tank nodes) or
-# by one every STUB_EVERY columns (the supplies and VT, on wide tracks).
+# sources on metal-3 straps across the fingers and rise by one stub each, or by one every
+# STUB_EVERY columns (the supplies and VT, on wide tracks), or meet their tank bus (TP, TN).
 
 # ---------------------------------------------------------------------------------------------
 # The table: rows and the order of devices in each. LEAFINST.DEV is a device of a leaf instance
@@ -46,8 +52,16 @@ set ROWS {
 set DEFAULT_ROW {nmos tailn pmos tailp res res cap caps}
 # rows whose terminals fall to the channel below them (the MIMs share the core NMOS channel)
 set DOWN_ROWS {caps}
-# nets on the lowest tracks of a channel (shortest stubs): the tank nodes
+# nets on the lowest tracks of a channel (shortest stubs), if they have tracks
 set FIRST_NETS {TP TN}
+# the tank nets: joined on metal-4 buses over their rows and metal-5 joins, never on the tracks
+set TANK_NETS {TP TN}
+# widths (um) of a tank bus (metal 4) and a join (metal 5, at least 1.6)
+set BUS_W 0.4
+# nets whose tracks keep SPREAD_SPACE (um) from their neighbours: the secondary
+set SPREAD_NETS {SECP SECN}
+set SPREAD_SPACE 2.0
+set JOIN_W 1.6
 # a resistor longer than this (um) is drawn as equal straight pieces in series
 set RES_SEG 20.0
 # fingers at least this wide (um) join their drains and their sources on metal-3 straps
@@ -71,7 +85,7 @@ set TRACK_W_WIDE 1.2
 set SPINE_W_WIDE 2.0
 set STUB_EVERY 4
 # spine order: the coil ports outermost, at the left edge
-set EDGE_PORTS {TP TN SECP SECN}
+set EDGE_PORTS {SECP SECN}
 
 # ---------------------------------------------------------------------------------------------
 set ROOT [file normalize [file join [file dirname [info script]] ..]]
@@ -256,6 +270,20 @@ proc via3 {x y} {
 set STUBS {}
 proc stub {net layer x y} { global STUBS; lappend STUBS [list $net $layer $x $y] }
 array set GATEVIA {}
+# The tank cluster: a tank net (TP, TN) joins its devices' straps and gates in a row on a
+# metal-4 bus over the row (BUSTAP: net x y), and the rows and Cp on a metal-5 join at the
+# cluster's left edge (JOINTAP: net x y, Cp's plates), where its port is labelled.
+set BUSTAP {}
+set JOINTAP {}
+set TANK_W 0
+proc bustap {net x y} { global BUSTAP; lappend BUSTAP [list $net $x $y] }
+proc jointap {net x y} { global JOINTAP; lappend JOINTAP [list $net $x $y] }
+# the two bands of a row's tank devices, from their diffusion's bottom edge: TP at three
+# quarters, TN at one quarter of the row's narrowest tank finger
+proc tank_bands {ybot} {
+    global TANK_W
+    return [dict create TP [expr {$ybot + 3 * $TANK_W / 4}] TN [expr {$ybot + $TANK_W / 4}]]
+}
 
 # ---- devices --------------------------------------------------------------------------------
 set NCELL 0
@@ -351,22 +379,52 @@ proc draw_device {inst d nf nets x y} {
                 elseif {$c < -$hw && [lindex $r 1] > [lindex $rb 3]} { lappend gb $r }
             }
             set sd [lsort -integer -index 0 $sd]
+            set yc [expr {[cy [lindex $sd 0]] + $oy}]
             # source / drain columns, drain first (the generator's left column), alternating.
             # Wide fingers: the drains join on a metal-3 strap across the upper half, the
             # sources on one across the lower half, and each strap rises by one stub from its
             # middle column. Narrow fingers: every column rises by its own stub.
-            global WSTRAP_MIN
+            global WSTRAP_MIN TANK_NETS TANK_W
+            set tank [expr {[lsearch -exact $TANK_NETS $nd] >= 0 || [lsearch -exact $TANK_NETS $ns] >= 0}]
+            if {$tank && !([llength $sd] > 2 && [dict get $d w] >= $WSTRAP_MIN)} {
+                error "$inst: a tank device needs wide fingers (w >= $WSTRAP_MIN um, nf >= 2)"
+            }
             if {[llength $sd] > 2 && [dict get $d w] >= $WSTRAP_MIN} {
                 # strap height: up to 1.5 um, leaving 0.3 um between the two straps
                 set sh [expr {max(80, min(300, $hw - 60))}]
-                foreach net [list $nd $ns] first {0 1} sign {1 -1} {
+                set yc [expr {[cy [lindex $sd 0]] + $oy}]
+                set yst [list [expr {$yc + $hw / 2}] [expr {$yc - $hw / 2}]]
+                if {$tank} {
+                    # tank devices: the straps lie in the row's two bands (TP above, TN below, the
+                    # same heights for every tank device of the row), a tank net's strap under its
+                    # metal-4 bus
+                    set bands [tank_bands [expr {$yc - $hw}]]
+                    set sh [expr {max(80, min(300, $TANK_W / 2 - 100))}]
+                    set yst {}
+                    set free [dict values $bands]
+                    foreach net [list $nd $ns] {
+                        if {[dict exists $bands $net]} {
+                            lappend yst [dict get $bands $net]
+                            set free [lsearch -all -inline -exact -not $free [dict get $bands $net]]
+                        } else { lappend yst "" }
+                    }
+                    foreach k {0 1} { if {[lindex $yst $k] eq ""} { lset yst $k [lindex $free 0]; set free [lrange $free 1 end] } }
+                }
+                # a tank device with an even finger count keeps its drain off the outer columns
+                # (sources outside: fewer drain columns, none beside the ring)
+                set firsts {0 1}
+                if {$tank && [llength $sd] % 2 == 1} { set firsts {1 0} }
+                foreach net [list $nd $ns] first $firsts ys $yst {
                     set cols {}
                     for {set i $first} {$i < [llength $sd]} {incr i 2} { lappend cols [lindex $sd $i] }
-                    set ys [expr {[cy [lindex $cols 0]] + $oy + $sign * $hw / 2}]
                     foreach r $cols {
                         set x [expr {[cx $r] + $ox}]
                         via1 $x $ys
                         via2 $x $ys
+                        if {[lsearch -exact $TANK_NETS $net] >= 0} {
+                            via3 $x $ys
+                            bustap $net $x $ys
+                        }
                     }
                     set xa [expr {[cx [lindex $cols 0]] + $ox}]
                     set xz [expr {[cx [lindex $cols end]] + $ox}]
@@ -375,7 +433,9 @@ proc draw_device {inst d nf nets x y} {
                     rect [expr {min($xa - 38, $xm - 80)}] [expr {$ys - $sh / 2}] \
                          [expr {max($xz + 38, $xm + 80)}] [expr {$ys + $sh / 2}] metal3
                     global WIDE_NETS STUB_EVERY
-                    if {[lsearch -exact $WIDE_NETS $net] >= 0} {
+                    if {[lsearch -exact $TANK_NETS $net] >= 0} {
+                        # joined by its bus, no stub
+                    } elseif {[lsearch -exact $WIDE_NETS $net] >= 0} {
                         for {set i 0} {$i < [llength $cols]} {incr i $STUB_EVERY} {
                             stub $net metal2 [expr {[cx [lindex $cols $i]] + $ox}] $ys
                         }
@@ -406,9 +466,19 @@ proc draw_device {inst d nf nets x y} {
                 lappend vias [via1 $xg [expr {($y1 + $y2) / 2}]]
             }
             set GATEVIA($inst) $vias
-            set ylow 1e9
-            foreach v $vias { set ylow [expr {min($ylow, [cy $v])}] }
-            stub $ng metal2 $xg $ylow
+            set ylow 1e9; set yhigh -1e9
+            foreach v $vias { set ylow [expr {min($ylow, [cy $v])}]; set yhigh [expr {max($yhigh, [cy $v])}] }
+            if {[lsearch -exact $TANK_NETS $ng] >= 0} {
+                # a tank gate: metal 2 between its two straps' vias, up to its bus in its band
+                set yb [dict get [tank_bands [expr {$yc - $hw}]] $ng]
+                rect [expr {$xg - 26}] $ylow [expr {$xg + 26}] $yhigh metal2
+                via2 $xg $yb
+                rect [expr {$xg - 50}] [expr {$yb - 50}] [expr {$xg + 50}] [expr {$yb + 50}] metal3
+                via3 $xg $yb
+                bustap $ng $xg $yb
+            } else {
+                stub $ng metal2 $xg $ylow
+            }
             # body: the ring's bottom side on metal 1, out to a via right of the ring
             set xb [expr {[lindex $e 2] + $ox + 90}]
             set y1 [expr {[lindex $rb 1] - 6 + $oy}]; set y2 [expr {[lindex $rb 3] + 6 + $oy}]
@@ -454,14 +524,29 @@ proc draw_device {inst d nf nets x y} {
         cap {
             # top plate (first node) on metal 4 over the MIM; bottom plate by the kit's via3 strip
             lassign $nets ntop nbot
+            global TANK_NETS
             set mc [lindex [dict get $g mimcapcontact] 0]
-            stub $ntop metal4 [expr {[cx $mc] + $ox}] [expr {[cy $mc] + $oy}]
             set vx1 1e9; set vy1 1e9; set vx2 -1e9; set vy2 -1e9
             foreach r [dict get $g via3] {
                 set vx1 [expr {min($vx1,[lindex $r 0])}]; set vx2 [expr {max($vx2,[lindex $r 2])}]
                 set vy1 [expr {min($vy1,[lindex $r 1])}]; set vy2 [expr {max($vy2,[lindex $r 3])}]
             }
-            stub $nbot metal4 [expr {int(($vx1 + $vx2) / 2) + $ox}] [expr {int(($vy1 + $vy2) / 2) + $oy}]
+            if {[lsearch -exact $TANK_NETS $ntop] >= 0 && [lsearch -exact $TANK_NETS $nbot] >= 0} {
+                # Cp between the tank nets: each plate to a via4 pad for its metal-5 join, the top
+                # plate by metal 4 out past the MIM's left edge, the bottom plate's via3 strip
+                # widened on its right
+                set ym [expr {[cy $mc] + $oy}]
+                set xl [expr {[lindex $e 0] + $ox - 118 - 40}]
+                rect [expr {$xl}] [expr {$ym - 118}] [expr {[lindex $mc 0] + $ox + 20}] [expr {$ym + 118}] metal4
+                jointap $ntop $xl $ym
+                set xs [expr {int($vx1) + $ox - 16 + 118}]
+                set ys [expr {int(($vy1 + $vy2) / 2) + $oy}]
+                rect [expr {$xs - 118}] [expr {$ys - 118}] [expr {$xs + 118}] [expr {$ys + 118}] metal4
+                jointap $nbot $xs $ys
+            } else {
+                stub $ntop metal4 [expr {[cx $mc] + $ox}] [expr {[cy $mc] + $oy}]
+                stub $nbot metal4 [expr {int(($vx1 + $vx2) / 2) + $ox}] [expr {int(($vy1 + $vy2) / 2) + $oy}]
+            }
         }
     }
     return [list $xr $ytop]
@@ -475,7 +560,15 @@ box values 0 0 0 0
 
 # draw the devices of one row from x = 0 at height y; return its top
 proc draw_row {items y} {
-    global GAP
+    global GAP TANK_W TANK_NETS
+    # the narrowest finger of the row's tank devices sets its two bands
+    set TANK_W 1e9
+    foreach it $items {
+        lassign [item_dev $it] inst d nf nets
+        if {[dict get $d kind] in {nmos pmos} && ([lindex $nets 0] in $TANK_NETS || [lindex $nets 2] in $TANK_NETS)} {
+            set TANK_W [expr {min($TANK_W, [U [dict get $d w]])}]
+        }
+    }
     set x 0
     set ytop $y
     foreach it $items {
@@ -573,6 +666,7 @@ for {set r 0} {$r < [llength $rowlist]} {incr r} {
         foreach it [dict get $ROWS $next] {
             foreach u [item_units $it] {
                 foreach n [lindex $u 3] {
+                    if {[lsearch -exact $TANK_NETS $n] >= 0} continue
                     if {[lsearch -exact $nets $n] < 0} { lappend nets $n }
                 }
             }
@@ -582,8 +676,12 @@ for {set r 0} {$r < [llength $rowlist]} {incr r} {
     set yb [expr {$ytop + [U $CH_MARGIN_LOW]}]
     foreach n $nets {
         set h [half_w $n track]
+        # the secondary's nets keep SPREAD_SPACE from their neighbours (SECP-SECN coupling)
+        set sp [expr {[lsearch -exact $SPREAD_NETS $n] >= 0 ? [U $SPREAD_SPACE] : [U $TRACK_SPACE]}]
+        if {$n ne [lindex $nets 0]} { set yb [expr {$yb - [U $TRACK_SPACE] + max($sp, $prevsp)}] }
         set YT($n) [expr {$yb + $h}]
         set yb [expr {$YT($n) + $h + [U $TRACK_SPACE]}]
+        set prevsp $sp
     }
     set y [expr {$yb - [U $TRACK_SPACE] + [U $CH_MARGIN]}]
     # a row that comes down: drawn above the channel, its terminals fall to the tracks
@@ -625,7 +723,7 @@ foreach n [lsort [array names NCH]] {
 }
 foreach n $EDGE_PORTS { if {[info exists NCH($n)]} { lappend spine $n } }
 foreach p $PORTS {
-    if {![info exists NCH($p)]} { error "port $p has no terminal in the drawn core" }
+    if {![info exists NCH($p)] && [lsearch -exact $TANK_NETS $p] < 0} { error "port $p has no terminal in the drawn core" }
 }
 # the spine lies left of the rows, the edge ports outermost
 array set COLX {}
@@ -665,6 +763,39 @@ foreach n $spine {
     }
 }
 
+# ---- tank buses and joins -------------------------------------------------------------------
+proc via4 {x y} {
+    rect [expr {$x-118}] [expr {$y-118}] [expr {$x+118}] [expr {$y+118}] via4
+    rect [expr {$x-118}] [expr {$y-118}] [expr {$x+118}] [expr {$y+118}] metal4
+    rect [expr {$x-160}] [expr {$y-160}] [expr {$x+160}] [expr {$y+160}] metal5
+}
+foreach n $TANK_NETS {
+    set joins [lsearch -all -inline -exact -index 0 $JOINTAP $n]
+    if {[llength $joins] != 1} { error "tank net $n: [llength $joins] Cp plates, one expected" }
+    lassign [lindex $joins 0] - xj yj
+    # the buses: one per row (a height of its own), reaching the join
+    array unset BX1; array unset BX2
+    foreach t [lsearch -all -inline -exact -index 0 $BUSTAP $n] {
+        lassign $t - x y
+        if {![info exists BX1($y)]} { set BX1($y) $xj; set BX2($y) $xj }
+        set BX1($y) [expr {min($BX1($y), $x)}]; set BX2($y) [expr {max($BX2($y), $x)}]
+    }
+    set ylo $yj; set yhi $yj
+    set hb [expr {[U $BUS_W] / 2}]
+    foreach y [array names BX1] {
+        rect [expr {$BX1($y) - 40}] [expr {$y - $hb}] [expr {$BX2($y) + 40}] [expr {$y + $hb}] metal4
+        via4 $xj $y
+        set ylo [expr {min($ylo, $y)}]; set yhi [expr {max($yhi, $y)}]
+        puts "core.tcl: $n bus at y = [expr {$y / 200.0}] um, [expr {($BX2($y) - $BX1($y)) / 200.0}] um long"
+    }
+    if {[array size BX1] != 2} { puts "core.tcl: $n has [array size BX1] bus heights (two rows expected)" }
+    via4 $xj $yj
+    set hj [expr {[U $JOIN_W] / 2}]
+    rect [expr {$xj - $hj}] [expr {$ylo - 160}] [expr {$xj + $hj}] [expr {$yhi + 160}] metal5
+    box values [expr {$xj - $hj}] [expr {$ylo - 160}] [expr {$xj + $hj}] [expr {$yhi + 160}]
+    label $n c metal5
+    puts "core.tcl: $n join [expr {($yhi - $ylo) / 200.0}] um on metal 5"
+}
 
 # ---- write ------------------------------------------------------------------------------------
 select top cell
