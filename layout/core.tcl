@@ -56,6 +56,8 @@ set DOWN_ROWS {caps}
 set FIRST_NETS {TP TN}
 # the tank nets: joined on metal-4 buses over their rows and metal-5 joins, never on the tracks
 set TANK_NETS {TP TN}
+# the tank bands' distance (um) from the tank devices' centre line
+set TANK_BAND 1.0
 # widths (um) of a tank bus (metal 4) and a join (metal 5, at least 1.6)
 set BUS_W 0.4
 # nets whose tracks keep SPREAD_SPACE (um) from their neighbours: the secondary
@@ -278,11 +280,17 @@ set JOINTAP {}
 set TANK_W 0
 proc bustap {net x y} { global BUSTAP; lappend BUSTAP [list $net $x $y] }
 proc jointap {net x y} { global JOINTAP; lappend JOINTAP [list $net $x $y] }
-# the two bands of a row's tank devices, from their diffusion's bottom edge: TP at three
-# quarters, TN at one quarter of the row's narrowest tank finger
-proc tank_bands {ybot} {
-    global TANK_W
-    return [dict create TP [expr {$ybot + 3 * $TANK_W / 4}] TN [expr {$ybot + $TANK_W / 4}]]
+# the two bands of a row's tank devices (centred on one line): TP at TANK_BAND above their
+# centre, TN at TANK_BAND below
+proc tank_bands {yc} {
+    global TANK_BAND
+    return [dict create TP [expr {$yc + [U $TANK_BAND]}] TN [expr {$yc - [U $TANK_BAND]}]]
+}
+# metal-1 cover (per cent) of a tank finger's source and drain columns: enough to reach both
+# bands; li1 carries the rest (less sidewall capacitance between drain and source columns)
+proc tank_cover {w} {
+    global TANK_BAND
+    return [expr {min(100, max(50, int(ceil(100.0 * ($TANK_BAND + 0.25) / ($w / 2.0)))))}]
 }
 
 # ---- devices --------------------------------------------------------------------------------
@@ -334,9 +342,15 @@ proc gen_cell {gname params inst} {
 
 # draw one device (or unit) with its left edge at x, bottom at y; return its right edge
 proc draw_device {inst d nf nets x y} {
-    global GATEVIA
+    global GATEVIA TANK_NETS TANK_W TANK_BAND
     lassign [params_for $d $nf] gname p
     set kind [dict get $d kind]
+    if {$kind in {nmos pmos} && ([lindex $nets 0] in $TANK_NETS || [lindex $nets 2] in $TANK_NETS)} {
+        set cov [tank_cover [dict get $d w]]
+        dict set p viasrc $cov; dict set p viadrn $cov
+        # centred on the row's widest tank device
+        set y [expr {$y + ($TANK_W - [U [dict get $d w]]) / 2}]
+    }
     # room on the left and right of the generated cell for the rising gate / body stubs
     set side [dict get {nmos 140 pmos 140 res 140 cap 180} $kind]
     set x0 [expr {$x + $side}]
@@ -398,8 +412,8 @@ proc draw_device {inst d nf nets x y} {
                     # tank devices: the straps lie in the row's two bands (TP above, TN below, the
                     # same heights for every tank device of the row), a tank net's strap under its
                     # metal-4 bus
-                    set bands [tank_bands [expr {$yc - $hw}]]
-                    set sh [expr {max(80, min(300, $TANK_W / 2 - 100))}]
+                    set bands [tank_bands $yc]
+                    set sh [expr {max(80, min(300, 2 * [U $TANK_BAND] - 100))}]
                     set yst {}
                     set free [dict values $bands]
                     foreach net [list $nd $ns] {
@@ -470,7 +484,7 @@ proc draw_device {inst d nf nets x y} {
             foreach v $vias { set ylow [expr {min($ylow, [cy $v])}]; set yhigh [expr {max($yhigh, [cy $v])}] }
             if {[lsearch -exact $TANK_NETS $ng] >= 0} {
                 # a tank gate: metal 2 between its two straps' vias, up to its bus in its band
-                set yb [dict get [tank_bands [expr {$yc - $hw}]] $ng]
+                set yb [dict get [tank_bands $yc] $ng]
                 rect [expr {$xg - 26}] $ylow [expr {$xg + 26}] $yhigh metal2
                 via2 $xg $yb
                 rect [expr {$xg - 50}] [expr {$yb - 50}] [expr {$xg + 50}] [expr {$yb + 50}] metal3
@@ -561,12 +575,12 @@ box values 0 0 0 0
 # draw the devices of one row from x = 0 at height y; return its top
 proc draw_row {items y} {
     global GAP TANK_W TANK_NETS
-    # the narrowest finger of the row's tank devices sets its two bands
-    set TANK_W 1e9
+    # the widest finger of the row's tank devices: the others are centred on its centre line
+    set TANK_W 0
     foreach it $items {
         lassign [item_dev $it] inst d nf nets
         if {[dict get $d kind] in {nmos pmos} && ([lindex $nets 0] in $TANK_NETS || [lindex $nets 2] in $TANK_NETS)} {
-            set TANK_W [expr {min($TANK_W, [U [dict get $d w]])}]
+            set TANK_W [expr {max($TANK_W, [U [dict get $d w]])}]
         }
     }
     set x 0
