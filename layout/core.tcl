@@ -43,10 +43,10 @@ set ROWS {
            Xbank.XRAH2 Xbank.XRAL2 Xbank.XRBH2 Xbank.XRBL2 Xtail.XR1}
     corep {Xinj.XMPA DUM:Xneg.XMP1 Xneg.XMP1/1 Xneg.XMP2/1 Xneg.XMP2/2 Xneg.XMP1/2
            DUM:Xneg.XMP1 Xinj.XMPB Xinj.XM3}
-    coren {Xinj.XMNA DUM:Xneg.XMN1 Xneg.XMN1/1 Xneg.XMN2/1 Xneg.XMN2/2 Xneg.XMN1/2
+    coren {Xbank.XCP Xinj.XMNA DUM:Xneg.XMN1 Xneg.XMN1/1 Xneg.XMN2/1 Xneg.XMN2/2 Xneg.XMN1/2
            DUM:Xneg.XMN1 Xinj.XMNB Xbank.XMS0 Xbank.XMS1 Xbank.XMS2 Xinj.XM1 Xinj.XM2 Xinj.XM5
            Xinj.XM1B Xinj.XMSB1 Xinj.XM2B Xinj.XMSB2 Xinj.XMOFFN Xinj.XMOFFP}
-    caps  {Xbank.XCP Xbank.XCA0 Xbank.XCB0 Xbank.XCA1 Xbank.XCB1 Xbank.XCA2 Xbank.XCB2
+    caps  {Xbank.XCA0 Xbank.XCB0 Xbank.XCA1 Xbank.XCB1 Xbank.XCA2 Xbank.XCB2
            Xinj.XCCN Xinj.XCCP Xinj.XCDN Xinj.XCDP}
 }
 set DEFAULT_ROW {nmos tailn pmos tailp res res cap caps}
@@ -277,6 +277,7 @@ array set GATEVIA {}
 # cluster's left edge (JOINTAP: net x y, Cp's plates), where its port is labelled.
 set BUSTAP {}
 set JOINTAP {}
+set CPREC {}
 set TANK_W 0
 proc bustap {net x y} { global BUSTAP; lappend BUSTAP [list $net $x $y] }
 proc jointap {net x y} { global JOINTAP; lappend JOINTAP [list $net $x $y] }
@@ -413,6 +414,8 @@ proc draw_device {inst d nf nets x y} {
                     # same heights for every tank device of the row), a tank net's strap under its
                     # metal-4 bus
                     set bands [tank_bands $yc]
+                    global ROW_YC
+                    set ROW_YC $yc
                     set sh [expr {max(80, min(300, 2 * [U $TANK_BAND] - 100))}]
                     set yst {}
                     set free [dict values $bands]
@@ -546,17 +549,13 @@ proc draw_device {inst d nf nets x y} {
                 set vy1 [expr {min($vy1,[lindex $r 1])}]; set vy2 [expr {max($vy2,[lindex $r 3])}]
             }
             if {[lsearch -exact $TANK_NETS $ntop] >= 0 && [lsearch -exact $TANK_NETS $nbot] >= 0} {
-                # Cp between the tank nets: each plate to a via4 pad for its metal-5 join, the top
-                # plate by metal 4 out past the MIM's left edge, the bottom plate's via3 strip
-                # widened on its right
-                set ym [expr {[cy $mc] + $oy}]
-                set xl [expr {[lindex $e 0] + $ox - 118 - 40}]
-                rect [expr {$xl}] [expr {$ym - 118}] [expr {[lindex $mc 0] + $ox + 20}] [expr {$ym + 118}] metal4
-                jointap $ntop $xl $ym
-                set xs [expr {int($vx1) + $ox - 16 + 118}]
-                set ys [expr {int(($vy1 + $vy2) / 2) + $oy}]
-                rect [expr {$xs - 118}] [expr {$ys - 118}] [expr {$xs + 118}] [expr {$ys + 118}] metal4
-                jointap $nbot $xs $ys
+                # Cp between the tank nets, in a tank row: centred on the row's centre line and
+                # joined after the row (tank_cap)
+                global CPREC
+                if {$ntop ne "TP" || $nbot ne "TN"} { error "$inst: Cp's plates are TP (top), TN" }
+                set CPREC [dict create inst $inst ox $ox oy $oy mc $mc \
+                    strip [list [expr {int($vx1) - 16}] [expr {int($vy1) - 16}] [expr {int($vx2) + 16}] [expr {int($vy2) + 16}]] \
+                    e $e]
             } else {
                 stub $ntop metal4 [expr {[cx $mc] + $ox}] [expr {[cy $mc] + $oy}]
                 stub $nbot metal4 [expr {int(($vx1 + $vx2) / 2) + $ox}] [expr {int(($vy1 + $vy2) / 2) + $oy}]
@@ -593,7 +592,29 @@ proc draw_row {items y} {
             set ytop [expr {max($ytop, $yt)}]
         }
     }
+    global CPREC ROW_YC
+    if {[dict exists $CPREC inst] && ![dict exists $CPREC yc]} {
+        set ytop [expr {max($ytop, [tank_cap])}]
+    }
     return $ytop
+}
+# Cp in a tank row: moved up onto the row's centre line; returns its top. Its TN plate joins the
+# row's TN bus at the kit's via3 strip (the plate's right side); its TP plate reaches the TP
+# join left of the MIM, which hops over the MIM on metal 5 to the row's TP bus (tank joins).
+proc tank_cap {} {
+    global CPREC ROW_YC
+    if {![info exists ROW_YC]} { error "Cp is in a row without tank devices" }
+    dict with CPREC {
+        set dy [expr {$ROW_YC - ([cy $mc] + $oy)}]
+        select cell $inst
+        lassign [box values] bx by
+        move to $bx [expr {$by + $dy}]
+        select clear
+        set oy [expr {$oy + $dy}]
+        set top [expr {[lindex $e 3] + $oy}]
+    }
+    dict set CPREC yc $ROW_YC
+    return $top
 }
 # a resistor longer than RES_SEG: equal straight pieces in series (LVS merges them)
 proc item_units {it} {
@@ -783,32 +804,63 @@ proc via4 {x y} {
     rect [expr {$x-118}] [expr {$y-118}] [expr {$x+118}] [expr {$y+118}] metal4
     rect [expr {$x-160}] [expr {$y-160}] [expr {$x+160}] [expr {$y+160}] metal5
 }
+# Cp: TP's via4 pad left of the MIM at the TP band; TN's via4 pad beside the strip's lower end
+if {![dict exists $CPREC yc]} { error "Cp (TP to TN) is not in a tank row" }
+dict with CPREC {
+    # (no via4 on the top plate: a via may not partly overlap a subcell's contact; metal 4 out
+    # past the MIM's left edge instead)
+    set ytp [expr {[dict get $CPREC yc] + [U $TANK_BAND]}]
+    set xtp [expr {[lindex $e 0] + $ox - 118 - 40}]
+    rect [expr {$xtp - 118}] [expr {$ytp - 118}] [expr {[lindex $mc 0] + $ox + 20}] [expr {$ytp + 118}] metal4
+    lassign $strip s1 s2 s3 s4
+    # (the pad overlaps the strip's metal 4 right of its via3, not the via3: a contact of a subcell
+    # may not be partly overlapped)
+    set xtn [expr {$s3 - 16 + $ox + 118}]
+    set ytn [expr {$s2 + $oy + 118}]
+    set xstrip [expr {($s1 + $s3) / 2 + $ox}]
+    # the TP bus of Cp's row ends right of the strip (0.3 um from it), with a via4 for the hop
+    set xhop [expr {$s3 + $ox + 60 + 118}]
+}
+set ycap [dict get $CPREC yc]
+rect [expr {$xtn - 118}] [expr {$ytn - 118}] [expr {$xtn + 118}] [expr {$ytn + 118}] metal4
+set hj [expr {[U $JOIN_W] / 2}]
+set hb [expr {[U $BUS_W] / 2}]
 foreach n $TANK_NETS {
-    set joins [lsearch -all -inline -exact -index 0 $JOINTAP $n]
-    if {[llength $joins] != 1} { error "tank net $n: [llength $joins] Cp plates, one expected" }
-    lassign [lindex $joins 0] - xj yj
-    # the buses: one per row (a height of its own), reaching the join
+    if {$n eq "TP"} { set xj $xtp; set yj $ytp } else { set xj $xtn; set yj $ytn }
+    set ycapbus [dict get [tank_bands $ycap] $n]
     array unset BX1; array unset BX2
     foreach t [lsearch -all -inline -exact -index 0 $BUSTAP $n] {
         lassign $t - x y
-        if {![info exists BX1($y)]} { set BX1($y) $xj; set BX2($y) $xj }
+        if {![info exists BX1($y)]} { set BX1($y) $x; set BX2($y) $x }
         set BX1($y) [expr {min($BX1($y), $x)}]; set BX2($y) [expr {max($BX2($y), $x)}]
     }
+    if {![info exists BX1($ycapbus)]} { error "tank net $n has no bus in Cp's row" }
     set ylo $yj; set yhi $yj
-    set hb [expr {[U $BUS_W] / 2}]
     foreach y [array names BX1] {
+        if {$y == $ycapbus} {
+            # Cp's row: TN runs into the strip; TP stops short of it, at the hop's via4
+            if {$n eq "TN"} { set BX1($y) [expr {min($BX1($y), $xstrip)}] } \
+            else { set BX1($y) [expr {min($BX1($y), $xhop)}]; via4 $xhop $y }
+        } else {
+            # another row: the bus reaches its join
+            set BX1($y) [expr {min($BX1($y), $xj)}]; set BX2($y) [expr {max($BX2($y), $xj)}]
+            via4 $xj $y
+            set ylo [expr {min($ylo, $y)}]; set yhi [expr {max($yhi, $y)}]
+        }
         rect [expr {$BX1($y) - 40}] [expr {$y - $hb}] [expr {$BX2($y) + 40}] [expr {$y + $hb}] metal4
-        via4 $xj $y
-        set ylo [expr {min($ylo, $y)}]; set yhi [expr {max($yhi, $y)}]
         puts "core.tcl: $n bus at y = [expr {$y / 200.0}] um, [expr {($BX2($y) - $BX1($y)) / 200.0}] um long"
     }
-    if {[array size BX1] != 2} { puts "core.tcl: $n has [array size BX1] bus heights (two rows expected)" }
     via4 $xj $yj
-    set hj [expr {[U $JOIN_W] / 2}]
     rect [expr {$xj - $hj}] [expr {$ylo - 160}] [expr {$xj + $hj}] [expr {$yhi + 160}] metal5
+    set len [expr {$yhi - $ylo}]
+    if {$n eq "TP"} {
+        # the hop over the strip to the TP bus of Cp's row
+        rect [expr {$xj - 160}] [expr {$ytp - $hj}] [expr {$xhop + 160}] [expr {$ytp + $hj}] metal5
+        set len [expr {$len + $xhop - $xj}]
+    }
     box values [expr {$xj - $hj}] [expr {$ylo - 160}] [expr {$xj + $hj}] [expr {$yhi + 160}]
     label $n c metal5
-    puts "core.tcl: $n join [expr {($yhi - $ylo) / 200.0}] um on metal 5"
+    puts "core.tcl: $n join [expr {$len / 200.0}] um on metal 5"
 }
 
 # ---- write ------------------------------------------------------------------------------------
