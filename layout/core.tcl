@@ -38,20 +38,21 @@ set ROWS {
            Xtail.XM10 Xtail.XM19 Xtail.XM12 Xtail.XM14 Xtail.XM20}
     tailp {Xtail.XM16/1 Xtail.XM6/1 Xtail.XM5 Xtail.XM17 Xtail.XM6/2 Xtail.XM16/2 Xtail.XM18
            Xtail.XM8 Xtail.XM9 Xtail.XM11 Xtail.XM13 Xtail.XM15 Xtail.XM21}
-    res   {Xinj.XRGN Xinj.XRGP Xbank.XRAH0 Xbank.XRAL0 Xbank.XRBH0 Xbank.XRBL0
-           Xbank.XRAH1 Xbank.XRAL1 Xbank.XRBH1 Xbank.XRBL1
-           Xbank.XRAH2 Xbank.XRAL2 Xbank.XRBH2 Xbank.XRBL2 Xtail.XR1}
+    res   {Xinj.XRGN Xinj.XRGP Xtail.XR1}
     corep {Xinj.XMPA DUM:Xneg.XMP1 Xneg.XMP1/1 Xneg.XMP2/1 Xneg.XMP2/2 Xneg.XMP1/2
            DUM:Xneg.XMP1 Xinj.XMPB Xinj.XM3}
     coren {Xbank.XCP Xinj.XMNA DUM:Xneg.XMN1 Xneg.XMN1/1 Xneg.XMN2/1 Xneg.XMN2/2 Xneg.XMN1/2
-           DUM:Xneg.XMN1 Xinj.XMNB Xbank.XMS0 Xbank.XMS1 Xbank.XMS2 Xinj.XM1 Xinj.XM2 Xinj.XM5
+           DUM:Xneg.XMN1 Xinj.XMNB Xinj.XM1 Xinj.XM2 Xinj.XM5
            Xinj.XM1B Xinj.XMSB1 Xinj.XM2B Xinj.XMSB2 Xinj.XMOFFN Xinj.XMOFFP}
-    caps  {Xbank.XCA0 Xbank.XCB0 Xbank.XCA1 Xbank.XCB1 Xbank.XCA2 Xbank.XCB2
-           Xinj.XCCN Xinj.XCCP Xinj.XCDN Xinj.XCDP}
+    injcaps {Xinj.XCCN Xinj.XCCP Xinj.XCDN Xinj.XCDP}
+    bank  {Xbank.XRAH0 Xbank.XRAL0 Xbank.XMS0 Xbank.XRBH0 Xbank.XRBL0
+           Xbank.XRAH1 Xbank.XRAL1 Xbank.XMS1 Xbank.XRBH1 Xbank.XRBL1
+           Xbank.XRAH2 Xbank.XRAL2 Xbank.XMS2 Xbank.XRBH2 Xbank.XRBL2}
+    caps  {Xbank.XCA0 Xbank.XCB0 Xbank.XCA1 Xbank.XCB1 Xbank.XCA2 Xbank.XCB2}
 }
 set DEFAULT_ROW {nmos tailn pmos tailp res res cap caps}
 # rows whose terminals fall to the channel below them (the MIMs share the core NMOS channel)
-set DOWN_ROWS {caps}
+set DOWN_ROWS {injcaps caps}
 # nets on the lowest tracks of a channel (shortest stubs), if they have tracks
 set FIRST_NETS {TP TN}
 # the tank nets: joined on metal-4 buses over their rows and metal-5 joins, never on the tracks
@@ -64,6 +65,8 @@ set BUS_W 0.4
 set SPREAD_NETS {SECP SECN}
 set SPREAD_SPACE 2.0
 set JOIN_W 1.6
+# a resistor's end on one of these nets is its bottom end, which rises by a longer stub
+set LOW_END_NETS {VSS VDD SWB0 SWB1 SWB2}
 # a resistor longer than this (um) is drawn as equal straight pieces in series
 set RES_SEG 20.0
 # fingers at least this wide (um) join their drains and their sources on metal-3 straps
@@ -505,6 +508,11 @@ proc draw_device {inst d nf nets x y} {
         }
         res {
             lassign $nets n1 n2 nb
+            # a supply or control net takes the bottom end (the long stub), the other the top
+            global LOW_END_NETS
+            if {[lsearch -exact $LOW_END_NETS $n1] >= 0 && [lsearch -exact $LOW_END_NETS $n2] < 0} {
+                lassign [list $n2 $n1] n1 n2
+            }
             set ends {}
             foreach pc [dict get $g xpolycontact] {
                 set vx1 1e9; set vy1 1e9; set vx2 -1e9; set vy2 -1e9
