@@ -602,18 +602,20 @@ proc draw_row {items y} {
     }
     global CPREC ROW_YC
     if {[dict exists $CPREC inst] && ![dict exists $CPREC yc]} {
-        set ytop [expr {max($ytop, [tank_cap])}]
+        set ytop [expr {max($ytop, [tank_cap $y])}]
     }
     return $ytop
 }
-# Cp in a tank row: moved up onto the row's centre line; returns its top. Its TN plate joins the
+# Cp in a tank row (bottom at ybot): moved up onto the row's centre line, or only as far as
+# the row's bottom where it is taller than the row's devices; returns its top. Its TN plate joins the
 # row's TN bus at the kit's via3 strip (the plate's right side); its TP plate reaches the TP
 # join left of the MIM, which hops over the MIM on metal 5 to the row's TP bus (tank joins).
-proc tank_cap {} {
+proc tank_cap {ybot} {
     global CPREC ROW_YC
     if {![info exists ROW_YC]} { error "Cp is in a row without tank devices" }
     dict with CPREC {
         set dy [expr {$ROW_YC - ([cy $mc] + $oy)}]
+        set dy [expr {max($dy, $ybot - ([lindex $e 1] + $oy))}]
         select cell $inst
         lassign [box values] bx by
         move to $bx [expr {$by + $dy}]
@@ -824,13 +826,14 @@ dict with CPREC {
     # (the pad overlaps the strip's metal 4 right of its via3, not the via3: a contact of a subcell
     # may not be partly overlapped)
     set xtn [expr {$s3 - 16 + $ox + 118}]
-    set ytn [expr {$s2 + $oy + 118}]
+    # (low enough for 1.6 um of metal 5 below TP's hop)
+    set ytn [expr {min($s2 + $oy + 118, $ytp - [U $JOIN_W] / 2 - 160 - [U 1.6])}]
     set xstrip [expr {($s1 + $s3) / 2 + $ox}]
     # the TP bus of Cp's row ends right of the strip (0.3 um from it), with a via4 for the hop
     set xhop [expr {$s3 + $ox + 60 + 118}]
 }
 set ycap [dict get $CPREC yc]
-rect [expr {$xtn - 118}] [expr {$ytn - 118}] [expr {$xtn + 118}] [expr {$ytn + 118}] metal4
+rect [expr {$xtn - 118}] [expr {$ytn - 118}] [expr {$xtn + 118}] [expr {max($ytn, [lindex [dict get $CPREC strip] 1] + [dict get $CPREC oy]) + 118}] metal4
 set hj [expr {[U $JOIN_W] / 2}]
 set hb [expr {[U $BUS_W] / 2}]
 foreach n $TANK_NETS {
