@@ -6,22 +6,29 @@
 # a schematic needs no edit here; placement is computed from the generated devices' boxes.
 #
 # Floor plan, bottom to top: tail NMOS row, tail PMOS row, resistor row, core PMOS row, core
-# NMOS row (cross pairs, injection pairs, bank switches), MIM row (Cp, then the bank units above
-# their switches, then the injection MIMs). Above each row lies a routing channel: every
-# terminal rises on metal 2 to a metal-3 track of its net; the MIM row's terminals fall on
-# metal 4 into the channel below it, the core NMOS one.
+# NMOS row (Cp, cross pairs, injection pairs, injection bias), the injection MIMs' row, the
+# bank row (each switch between its bias resistors), the bank units' row. Above each row lies a
+# routing channel: every terminal rises on metal 2 to a metal-3 track of its net; a MIM row's
+# terminals fall on metal 4 into the channel below it (the injection MIMs into the core NMOS
+# channel, the bank units into the bank's), so a unit's bottom plate, switch and resistors
+# share short tracks.
 # The tank nets TP and TN never use the tracks: the tank cluster (the cross pairs and the
-# injection pairs at the left end of the core rows, and Cp at the left end of the MIM row) joins
-# each tank net on one metal-4 bus per row, right over the tank devices' straps (TP's band at
-# three quarters of the row's narrowest tank finger, TN's at one quarter, so each strap meets its
-# bus by a via stack), and the two rows and Cp on one metal-5 join per net at the cluster's left
-# edge, where TP and TN are labelled (the coils come in at that edge). Tank devices with an even
-# finger count keep their drains off the outer columns. Other nets in more than one channel, and
+# injection pairs at the left end of the core rows, Cp at the left end of the NMOS one) joins
+# each tank net on one metal-4 bus per row, right over the tank devices' straps (TP's band
+# TANK_BAND above the devices' centre line, TN's as far below, so each strap meets its bus by a
+# via stack), and the two rows on one metal-5 join per net at the cluster's left edge, where TP
+# and TN are labelled (the coils come in at that edge). Cp's bottom plate (TN) meets the NMOS
+# row's TN bus at the kit's via3 strip; its top plate (TP) meets the TP join, which hops over
+# the MIM on metal 5 to the row's TP bus.
+# Tank devices are centred on one line, carry metal 1 on half of each source and drain column
+# (li1 the rest; less sidewall capacitance between drain and source), and with an even finger
+# count keep their drains off the outer columns. Other nets in more than one channel, and
 # the other ports, join on a metal-4 spine column at the left edge, where those ports are
 # labelled (SECP, SECN outermost; their tracks keep SPREAD_SPACE from their neighbours).
 # Each device has its own guard ring (substrate taps on VSS around NMOS and resistors; n-well
-# taps on the body net around PMOS, so the wells of VT, XA, XB, XR and VDD stay apart). The cross pairs are split into two units each, ABBA, between dummies, and the
-# injection pairs flank them, pair A on one side and pair B on the other, mirrored about the
+# taps on the body net around PMOS, so the wells of VT, XA, XB, XR and VDD stay apart). The
+# cross pairs are split into two units each, ABBA, between dummies, and the injection pairs
+# flank them, pair A on one side and pair B on the other, mirrored about the
 # pairs' centre line (the TP-TN axis). The tail mirror is common-centroid: the tail device and
 # the boost mirror are split in halves around their reference diode (PMOS), the boost reference
 # in halves around the IREF diode and its mirror (NMOS). Wide fingers join their drains and
@@ -290,8 +297,9 @@ proc tank_bands {yc} {
     global TANK_BAND
     return [dict create TP [expr {$yc + [U $TANK_BAND]}] TN [expr {$yc - [U $TANK_BAND]}]]
 }
-# metal-1 cover (per cent) of a tank finger's source and drain columns: enough to reach both
-# bands; li1 carries the rest (less sidewall capacitance between drain and source columns)
+# metal-1 cover (per cent) of a tank finger's source and drain columns, centred: enough to reach
+# both bands and at least half (li1, 12 Ohm/sq, carries the rest: 50 % adds about 7 Ohm to a
+# 10 um finger's source or drain); less sidewall capacitance between drain and source columns
 proc tank_cover {w} {
     global TANK_BAND
     return [expr {min(100, max(50, int(ceil(100.0 * ($TANK_BAND + 0.25) / ($w / 2.0)))))}]
