@@ -24,7 +24,8 @@
 # (li1 the rest; less sidewall capacitance between drain and source), and with an even finger
 # count keep their drains off the outer columns. Other nets in more than one channel, and
 # the other ports, join on a metal-4 spine column at the left edge, where those ports are
-# labelled (SECP, SECN outermost; their tracks keep SPREAD_SPACE from their neighbours).
+# labelled (SECP, SECN outermost). The nets of SPREAD_NETS keep SPREAD_SPACE from their
+# neighbours on tracks and spine.
 # Each device has its own guard ring (substrate taps on VSS around NMOS and resistors; n-well
 # taps on the body net around PMOS, so the wells of VT, XA, XB, XR and VDD stay apart). The
 # cross pairs are split into two units each, ABBA, between dummies, and the injection pairs
@@ -68,8 +69,9 @@ set TANK_NETS {TP TN}
 set TANK_BAND 1.0
 # widths (um) of a tank bus (metal 4) and a join (metal 5, at least 1.6)
 set BUS_W 0.4
-# nets whose tracks keep SPREAD_SPACE (um) from their neighbours: the secondary
-set SPREAD_NETS {SECP SECN}
+# nets whose tracks and spine columns keep SPREAD_SPACE (um) from their neighbours: the
+# secondary, the injection gates and their bias
+set SPREAD_NETS {SECP SECN Xinj_GN Xinj_GP IBN}
 set SPREAD_SPACE 2.0
 set JOIN_W 1.6
 # a resistor's end on one of these nets is its bottom end, which rises by a longer stub
@@ -729,7 +731,7 @@ for {set r 0} {$r < [llength $rowlist]} {incr r} {
     set yb [expr {$ytop + [U $CH_MARGIN_LOW]}]
     foreach n $nets {
         set h [half_w $n track]
-        # the secondary's nets keep SPREAD_SPACE from their neighbours (SECP-SECN coupling)
+        # SPREAD_NETS keep SPREAD_SPACE from their neighbours
         set sp [expr {[lsearch -exact $SPREAD_NETS $n] >= 0 ? [U $SPREAD_SPACE] : [U $TRACK_SPACE]}]
         if {$n ne [lindex $nets 0]} { set yb [expr {$yb - [U $TRACK_SPACE] + max($sp, $prevsp)}] }
         set YT($n) [expr {$yb + $h}]
@@ -782,10 +784,14 @@ foreach p $PORTS {
 array set COLX {}
 set i 0
 set xs [expr {-[U 2.0]}]
+set prevsp 0
 foreach n $spine {
     set h [half_w $n spine]
+    set sp [expr {[lsearch -exact $SPREAD_NETS $n] >= 0 ? [U $SPREAD_SPACE] : [U $SPINE_SPACE]}]
+    if {$n ne [lindex $spine 0]} { set xs [expr {$xs + [U $SPINE_SPACE] - max($sp, $prevsp)}] }
     set COLX($n) [expr {$xs - $h}]
     set xs [expr {$COLX($n) - $h - [U $SPINE_SPACE]}]
+    set prevsp $sp
 }
 
 # tracks: to the spine column, or between their own stubs
