@@ -6,14 +6,17 @@
 (`make netcap` runs it after `signoff extract signoff/core.toml`.) Sums, for each net, the
 extracted wiring capacitors (Magic's C elements; device junctions and gates are in the device
 models, not here) to ground and to every other net, and prints the tank nets and the nets that
-load them: TP, TN (with their TP-TN coupling), SECP, SECN, the injection gates GN and GP, IBN.
+load them: TP, TN (with their TP-TN coupling), SECP, SECN, the bank units' inner nodes A0, B0
+(in series with a unit and an off switch: they set the code-0 frequency), the injection gates
+GN and GP, IBN. A MIM unit's top plate (metal 4) over its own bottom plate comes out as a
+coupling of its two nets, in parallel with the unit: SECP-A and SECN-B 8.3 fF per 9.2 um unit.
 -a prints every net. A coupling capacitance counts in full on each of its two nets.
 """
 import re
 import sys
 from collections import defaultdict
 
-SHOWN = ["TP", "TN", "SECP", "SECN", "xinj_gn", "xinj_gp", "ibn"]
+SHOWN = ["TP", "TN", "SECP", "SECN", "xbank_a0", "xbank_b0", "xinj_gn", "xinj_gp", "ibn"]
 GROUND = {"VSS", "0", "GND"}
 
 

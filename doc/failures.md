@@ -103,3 +103,43 @@ Each note: what failed, its cause, and the fix. Newest last within each block.
   125 fF on each tank node (31 fF of it between TP and TN) against the 20 fF estimated, and
   50-60 fF on SECP and SECN; without the tank nodes' share code 0 runs at 2.539 GHz. Fix: not
   in the layout alone; Cp and the bank units must be re-sized against the extracted core.
+
+## Layout (core), second round: the tank wiring
+
+- **Tank nodes at 125 fF of wiring, 31 fF of it between TP and TN** (Magic, capacitance only;
+  `make netcap`). Cause: TP and TN rose from every tank device on metal-2 stubs to metal-3
+  tracks in two channels, 0.4 um from each other and from the other nets' tracks, and met on
+  the left-edge spine; Cp sat above the whole core NMOS channel. Fix: a tank cluster. Each tank
+  net has one metal-4 bus per core row, right over its devices' straps (each strap meets it by a
+  via stack, each tank gate by its own column), TP's band 1 um above the devices' common centre
+  line and TN's 1 um below; the rows join on one metal-5 line per net at the cluster's left edge,
+  where TP and TN are labelled; Cp stands at the left end of the NMOS row on the buses. Tank
+  fingers carry metal 1 on half of their source and drain columns (li1 the rest: 83 -> 72 fF),
+  and even finger counts keep their drains off the outer columns. TP/TN 71.8 / 69.9 fF, 16.0 fF
+  between them. Still open against the ~40 fF aimed at: about 42 fF of each lies inside the
+  generated devices (li1 and metal-1 sidewalls between source and drain columns, columns to
+  gates and well, Cp's own plates), a floor for this device style; the cluster's own wiring is
+  about 29 fF.
+- **Via4 on Cp's top plate: Magic "can't overlap those layers"** (a contact of a subcell may
+  not be partly overlapped by another contact, here mimcapcontact by via4; likewise a via4 pad
+  over the kit's via3 strip). Fix: the top plate reaches its via4 by metal 4 out past the MIM's
+  left edge; the bottom plate's pad sits beside the strip's via3, on its metal 4 only.
+- **A smaller Cp (4 um) put TN's via4 pad 0.9 um under TP's metal-5 hop** (met5.2). Fix: the
+  pad is placed at least 1.6 um of metal 5 below the hop, and a Cp taller than its row's
+  devices stands on the row's bottom instead of its centre line (tried with resized netlists:
+  Cp 4 and 10 um, cross pairs 120/48 um, injection pairs 21/44 um; DRC 0, LVS match).
+- **Bank units' inner nodes at 64-70 fF, 18 fF of it across the off switch** (A0-B0), which
+  cost code 0 about 110 MHz (AC check below: 2.590 -> 2.701 GHz with those capacitors removed).
+  Cause: the bias resistors sat in the resistor row, so A and B ran on the spine and across two
+  channels. Fix: a bank row (each switch between its four resistors) under the units' row, the
+  injection MIMs in a row of their own over the core NMOS channel: A/B 23-27 fF, 7 fF across
+  the switch.
+- **SECP and SECN on neighbouring tracks** (11.4 fF between them over 52 um). Fix: their tracks,
+  and the tracks and spine columns of GN, GP and IBN, keep 2 um from their neighbours: SECP/SECN
+  38.0 / 45.4 fF, of which 25 fF each are the units' own top plates over their bottom plates
+  (Magic reports them as wiring, in parallel with each unit).
+- **Open: the tank still runs 5-7 % low with the drawn core** (tt, AC across TP-TN of the top
+  with the extracted core in place of the four leaves and their estimated loads, f0 where
+  Im Y = 0; a check deck, not a row): codes 0-3 at 2.489 / 2.389 / 2.291 / 2.198 GHz against
+  2.317 / 2.246 / 2.176 / 2.113 GHz with the first round's core and 2.672 / 2.546 / 2.422 /
+  2.303 GHz on the schematic. Cp and the bank units must be sized against the extracted core.
