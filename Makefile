@@ -2,7 +2,8 @@
 #   make            netlists of the xschem leaves, the synthesised control logic, model files
 #   make main       the whole divider at tt: locked at 4.88 GHz, waking at both band edges
 #   make test       build, pytest, and `signoff run` whole on each configuration in signoff/
-#   make layout     the drawn core: build/layout/core.gds and its LVS schematic (signoff/core.toml)
+#   make layout     the drawn core: build/layout/core.gds and its LVS schematic (signoff/core.toml);
+#                   make netcap prints its wiring capacitance per net after signoff extract
 # Design benches (make targets, not rows): make tank, make dcop, make tailwake, make ctrl-tran,
 # make buf-check.
 
