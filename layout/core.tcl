@@ -6,21 +6,35 @@
 # a schematic needs no edit here; placement is computed from the generated devices' boxes.
 #
 # Floor plan, bottom to top: tail NMOS row, tail PMOS row, resistor row, core PMOS row, core
-# NMOS row (cross pairs, injection pairs, bank switches), MIM row (Cp, then the bank units above
-# their switches, then the injection MIMs). Above each row lies a routing channel: every
-# terminal rises on metal 2 to a metal-3 track of its net; the MIM row's terminals fall on
-# metal 4 into the channel below it, the core NMOS one. The tank nodes take the lowest tracks.
-# Nets in more than one channel, and every port, join on a metal-4 spine column at the left
-# edge, where the ports are labelled (the coil ports TP, TN, SECP, SECN outermost, next to the
-# cross pairs and Cp). Each device has its own guard ring (substrate taps on VSS around NMOS and
-# resistors; n-well taps on the body net around PMOS, so the wells of VT, XA, XB, XR and VDD
-# stay apart). The cross pairs are split into two units each, ABBA, between dummies, and the
-# injection pairs flank them, pair A on one side and pair B on the other, mirrored about the
+# NMOS row (Cp, cross pairs, injection pairs, injection bias), the injection MIMs' row, the
+# bank row (each switch between its bias resistors), the bank units' row. Above each row lies a
+# routing channel: every terminal rises on metal 2 to a metal-3 track of its net; a MIM row's
+# terminals fall on metal 4 into the channel below it (the injection MIMs into the core NMOS
+# channel, the bank units into the bank's), so a unit's bottom plate, switch and resistors
+# share short tracks.
+# The tank nets TP and TN never use the tracks: the tank cluster (the cross pairs and the
+# injection pairs at the left end of the core rows, Cp at the left end of the NMOS one) joins
+# each tank net on one metal-4 bus per row, right over the tank devices' straps (TP's band
+# TANK_BAND above the devices' centre line, TN's as far below, so each strap meets its bus by a
+# via stack), and the two rows on one metal-5 join per net at the cluster's left edge, where TP
+# and TN are labelled (the coils come in at that edge). Cp's bottom plate (TN) meets the NMOS
+# row's TN bus at the kit's via3 strip; its top plate (TP) meets the TP join, which hops over
+# the MIM on metal 5 to the row's TP bus.
+# Tank devices are centred on one line, carry metal 1 on half of each source and drain column
+# (li1 the rest; less sidewall capacitance between drain and source), and with an even finger
+# count keep their drains off the outer columns. Other nets in more than one channel, and
+# the other ports, join on a metal-4 spine column at the left edge, where those ports are
+# labelled (SECP, SECN outermost). The nets of SPREAD_NETS keep SPREAD_SPACE from their
+# neighbours on tracks and spine.
+# Each device has its own guard ring (substrate taps on VSS around NMOS and resistors; n-well
+# taps on the body net around PMOS, so the wells of VT, XA, XB, XR and VDD stay apart). The
+# cross pairs are split into two units each, ABBA, between dummies, and the injection pairs
+# flank them, pair A on one side and pair B on the other, mirrored about the
 # pairs' centre line (the TP-TN axis). The tail mirror is common-centroid: the tail device and
 # the boost mirror are split in halves around their reference diode (PMOS), the boost reference
 # in halves around the IREF diode and its mirror (NMOS). Wide fingers join their drains and
-# sources on metal-3 straps across the fingers and rise by one stub each (the tank nodes) or
-# by one every STUB_EVERY columns (the supplies and VT, on wide tracks).
+# sources on metal-3 straps across the fingers and rise by one stub each, or by one every
+# STUB_EVERY columns (the supplies and VT, on wide tracks), or meet their tank bus (TP, TN).
 
 # ---------------------------------------------------------------------------------------------
 # The table: rows and the order of devices in each. LEAFINST.DEV is a device of a leaf instance
@@ -32,22 +46,36 @@ set ROWS {
            Xtail.XM10 Xtail.XM19 Xtail.XM12 Xtail.XM14 Xtail.XM20}
     tailp {Xtail.XM16/1 Xtail.XM6/1 Xtail.XM5 Xtail.XM17 Xtail.XM6/2 Xtail.XM16/2 Xtail.XM18
            Xtail.XM8 Xtail.XM9 Xtail.XM11 Xtail.XM13 Xtail.XM15 Xtail.XM21}
-    res   {Xinj.XRGN Xinj.XRGP Xbank.XRAH0 Xbank.XRAL0 Xbank.XRBH0 Xbank.XRBL0
-           Xbank.XRAH1 Xbank.XRAL1 Xbank.XRBH1 Xbank.XRBL1
-           Xbank.XRAH2 Xbank.XRAL2 Xbank.XRBH2 Xbank.XRBL2 Xtail.XR1}
+    res   {Xinj.XRGN Xinj.XRGP Xtail.XR1}
     corep {Xinj.XMPA DUM:Xneg.XMP1 Xneg.XMP1/1 Xneg.XMP2/1 Xneg.XMP2/2 Xneg.XMP1/2
            DUM:Xneg.XMP1 Xinj.XMPB Xinj.XM3}
-    coren {Xinj.XMNA DUM:Xneg.XMN1 Xneg.XMN1/1 Xneg.XMN2/1 Xneg.XMN2/2 Xneg.XMN1/2
-           DUM:Xneg.XMN1 Xinj.XMNB Xbank.XMS0 Xbank.XMS1 Xbank.XMS2 Xinj.XM1 Xinj.XM2 Xinj.XM5
+    coren {Xbank.XCP Xinj.XMNA DUM:Xneg.XMN1 Xneg.XMN1/1 Xneg.XMN2/1 Xneg.XMN2/2 Xneg.XMN1/2
+           DUM:Xneg.XMN1 Xinj.XMNB Xinj.XM1 Xinj.XM2 Xinj.XM5
            Xinj.XM1B Xinj.XMSB1 Xinj.XM2B Xinj.XMSB2 Xinj.XMOFFN Xinj.XMOFFP}
-    caps  {Xbank.XCP Xbank.XCA0 Xbank.XCB0 Xbank.XCA1 Xbank.XCB1 Xbank.XCA2 Xbank.XCB2
-           Xinj.XCCN Xinj.XCCP Xinj.XCDN Xinj.XCDP}
+    injcaps {Xinj.XCCN Xinj.XCCP Xinj.XCDN Xinj.XCDP}
+    bank  {Xbank.XRAH0 Xbank.XRAL0 Xbank.XMS0 Xbank.XRBH0 Xbank.XRBL0
+           Xbank.XRAH1 Xbank.XRAL1 Xbank.XMS1 Xbank.XRBH1 Xbank.XRBL1
+           Xbank.XRAH2 Xbank.XRAL2 Xbank.XMS2 Xbank.XRBH2 Xbank.XRBL2}
+    caps  {Xbank.XCA0 Xbank.XCB0 Xbank.XCA1 Xbank.XCB1 Xbank.XCA2 Xbank.XCB2}
 }
 set DEFAULT_ROW {nmos tailn pmos tailp res res cap caps}
 # rows whose terminals fall to the channel below them (the MIMs share the core NMOS channel)
-set DOWN_ROWS {caps}
-# nets on the lowest tracks of a channel (shortest stubs): the tank nodes
+set DOWN_ROWS {injcaps caps}
+# nets on the lowest tracks of a channel (shortest stubs), if they have tracks
 set FIRST_NETS {TP TN}
+# the tank nets: joined on metal-4 buses over their rows and metal-5 joins, never on the tracks
+set TANK_NETS {TP TN}
+# the tank bands' distance (um) from the tank devices' centre line
+set TANK_BAND 1.0
+# widths (um) of a tank bus (metal 4) and a join (metal 5, at least 1.6)
+set BUS_W 0.4
+# nets whose tracks and spine columns keep SPREAD_SPACE (um) from their neighbours: the
+# secondary, the injection gates and their bias
+set SPREAD_NETS {SECP SECN Xinj_GN Xinj_GP IBN}
+set SPREAD_SPACE 2.0
+set JOIN_W 1.6
+# a resistor's end on one of these nets is its bottom end, which rises by a longer stub
+set LOW_END_NETS {VSS VDD SWB0 SWB1 SWB2}
 # a resistor longer than this (um) is drawn as equal straight pieces in series
 set RES_SEG 20.0
 # fingers at least this wide (um) join their drains and their sources on metal-3 straps
@@ -71,7 +99,7 @@ set TRACK_W_WIDE 1.2
 set SPINE_W_WIDE 2.0
 set STUB_EVERY 4
 # spine order: the coil ports outermost, at the left edge
-set EDGE_PORTS {TP TN SECP SECN}
+set EDGE_PORTS {SECP SECN}
 
 # ---------------------------------------------------------------------------------------------
 set ROOT [file normalize [file join [file dirname [info script]] ..]]
@@ -256,6 +284,28 @@ proc via3 {x y} {
 set STUBS {}
 proc stub {net layer x y} { global STUBS; lappend STUBS [list $net $layer $x $y] }
 array set GATEVIA {}
+# The tank cluster: a tank net (TP, TN) joins its devices' straps and gates in a row on a
+# metal-4 bus over the row (BUSTAP: net x y), and the rows and Cp on a metal-5 join at the
+# cluster's left edge (JOINTAP: net x y, Cp's plates), where its port is labelled.
+set BUSTAP {}
+set JOINTAP {}
+set CPREC {}
+set TANK_W 0
+proc bustap {net x y} { global BUSTAP; lappend BUSTAP [list $net $x $y] }
+proc jointap {net x y} { global JOINTAP; lappend JOINTAP [list $net $x $y] }
+# the two bands of a row's tank devices (centred on one line): TP at TANK_BAND above their
+# centre, TN at TANK_BAND below
+proc tank_bands {yc} {
+    global TANK_BAND
+    return [dict create TP [expr {$yc + [U $TANK_BAND]}] TN [expr {$yc - [U $TANK_BAND]}]]
+}
+# metal-1 cover (per cent) of a tank finger's source and drain columns, centred: enough to reach
+# both bands and at least half (li1, 12 Ohm/sq, carries the rest: 50 % adds about 7 Ohm to a
+# 10 um finger's source or drain); less sidewall capacitance between drain and source columns
+proc tank_cover {w} {
+    global TANK_BAND
+    return [expr {min(100, max(50, int(ceil(100.0 * ($TANK_BAND + 0.25) / ($w / 2.0)))))}]
+}
 
 # ---- devices --------------------------------------------------------------------------------
 set NCELL 0
@@ -306,9 +356,15 @@ proc gen_cell {gname params inst} {
 
 # draw one device (or unit) with its left edge at x, bottom at y; return its right edge
 proc draw_device {inst d nf nets x y} {
-    global GATEVIA
+    global GATEVIA TANK_NETS TANK_W TANK_BAND
     lassign [params_for $d $nf] gname p
     set kind [dict get $d kind]
+    if {$kind in {nmos pmos} && ([lindex $nets 0] in $TANK_NETS || [lindex $nets 2] in $TANK_NETS)} {
+        set cov [tank_cover [dict get $d w]]
+        dict set p viasrc $cov; dict set p viadrn $cov
+        # centred on the row's widest tank device
+        set y [expr {$y + ($TANK_W - [U [dict get $d w]]) / 2}]
+    }
     # room on the left and right of the generated cell for the rising gate / body stubs
     set side [dict get {nmos 140 pmos 140 res 140 cap 180} $kind]
     set x0 [expr {$x + $side}]
@@ -351,22 +407,54 @@ proc draw_device {inst d nf nets x y} {
                 elseif {$c < -$hw && [lindex $r 1] > [lindex $rb 3]} { lappend gb $r }
             }
             set sd [lsort -integer -index 0 $sd]
+            set yc [expr {[cy [lindex $sd 0]] + $oy}]
             # source / drain columns, drain first (the generator's left column), alternating.
             # Wide fingers: the drains join on a metal-3 strap across the upper half, the
             # sources on one across the lower half, and each strap rises by one stub from its
             # middle column. Narrow fingers: every column rises by its own stub.
-            global WSTRAP_MIN
+            global WSTRAP_MIN TANK_NETS TANK_W
+            set tank [expr {[lsearch -exact $TANK_NETS $nd] >= 0 || [lsearch -exact $TANK_NETS $ns] >= 0}]
+            if {$tank && !([llength $sd] > 2 && [dict get $d w] >= $WSTRAP_MIN)} {
+                error "$inst: a tank device needs wide fingers (w >= $WSTRAP_MIN um, nf >= 2)"
+            }
             if {[llength $sd] > 2 && [dict get $d w] >= $WSTRAP_MIN} {
                 # strap height: up to 1.5 um, leaving 0.3 um between the two straps
                 set sh [expr {max(80, min(300, $hw - 60))}]
-                foreach net [list $nd $ns] first {0 1} sign {1 -1} {
+                set yc [expr {[cy [lindex $sd 0]] + $oy}]
+                set yst [list [expr {$yc + $hw / 2}] [expr {$yc - $hw / 2}]]
+                if {$tank} {
+                    # tank devices: the straps lie in the row's two bands (TP above, TN below, the
+                    # same heights for every tank device of the row), a tank net's strap under its
+                    # metal-4 bus
+                    set bands [tank_bands $yc]
+                    global ROW_YC
+                    set ROW_YC $yc
+                    set sh [expr {max(80, min(300, 2 * [U $TANK_BAND] - 100))}]
+                    set yst {}
+                    set free [dict values $bands]
+                    foreach net [list $nd $ns] {
+                        if {[dict exists $bands $net]} {
+                            lappend yst [dict get $bands $net]
+                            set free [lsearch -all -inline -exact -not $free [dict get $bands $net]]
+                        } else { lappend yst "" }
+                    }
+                    foreach k {0 1} { if {[lindex $yst $k] eq ""} { lset yst $k [lindex $free 0]; set free [lrange $free 1 end] } }
+                }
+                # a tank device with an even finger count keeps its drain off the outer columns
+                # (sources outside: fewer drain columns, none beside the ring)
+                set firsts {0 1}
+                if {$tank && [llength $sd] % 2 == 1} { set firsts {1 0} }
+                foreach net [list $nd $ns] first $firsts ys $yst {
                     set cols {}
                     for {set i $first} {$i < [llength $sd]} {incr i 2} { lappend cols [lindex $sd $i] }
-                    set ys [expr {[cy [lindex $cols 0]] + $oy + $sign * $hw / 2}]
                     foreach r $cols {
                         set x [expr {[cx $r] + $ox}]
                         via1 $x $ys
                         via2 $x $ys
+                        if {[lsearch -exact $TANK_NETS $net] >= 0} {
+                            via3 $x $ys
+                            bustap $net $x $ys
+                        }
                     }
                     set xa [expr {[cx [lindex $cols 0]] + $ox}]
                     set xz [expr {[cx [lindex $cols end]] + $ox}]
@@ -375,7 +463,9 @@ proc draw_device {inst d nf nets x y} {
                     rect [expr {min($xa - 38, $xm - 80)}] [expr {$ys - $sh / 2}] \
                          [expr {max($xz + 38, $xm + 80)}] [expr {$ys + $sh / 2}] metal3
                     global WIDE_NETS STUB_EVERY
-                    if {[lsearch -exact $WIDE_NETS $net] >= 0} {
+                    if {[lsearch -exact $TANK_NETS $net] >= 0} {
+                        # joined by its bus, no stub
+                    } elseif {[lsearch -exact $WIDE_NETS $net] >= 0} {
                         for {set i 0} {$i < [llength $cols]} {incr i $STUB_EVERY} {
                             stub $net metal2 [expr {[cx [lindex $cols $i]] + $ox}] $ys
                         }
@@ -406,9 +496,19 @@ proc draw_device {inst d nf nets x y} {
                 lappend vias [via1 $xg [expr {($y1 + $y2) / 2}]]
             }
             set GATEVIA($inst) $vias
-            set ylow 1e9
-            foreach v $vias { set ylow [expr {min($ylow, [cy $v])}] }
-            stub $ng metal2 $xg $ylow
+            set ylow 1e9; set yhigh -1e9
+            foreach v $vias { set ylow [expr {min($ylow, [cy $v])}]; set yhigh [expr {max($yhigh, [cy $v])}] }
+            if {[lsearch -exact $TANK_NETS $ng] >= 0} {
+                # a tank gate: metal 2 between its two straps' vias, up to its bus in its band
+                set yb [dict get [tank_bands $yc] $ng]
+                rect [expr {$xg - 26}] $ylow [expr {$xg + 26}] $yhigh metal2
+                via2 $xg $yb
+                rect [expr {$xg - 50}] [expr {$yb - 50}] [expr {$xg + 50}] [expr {$yb + 50}] metal3
+                via3 $xg $yb
+                bustap $ng $xg $yb
+            } else {
+                stub $ng metal2 $xg $ylow
+            }
             # body: the ring's bottom side on metal 1, out to a via right of the ring
             set xb [expr {[lindex $e 2] + $ox + 90}]
             set y1 [expr {[lindex $rb 1] - 6 + $oy}]; set y2 [expr {[lindex $rb 3] + 6 + $oy}]
@@ -418,6 +518,11 @@ proc draw_device {inst d nf nets x y} {
         }
         res {
             lassign $nets n1 n2 nb
+            # a supply or control net takes the bottom end (the long stub), the other the top
+            global LOW_END_NETS
+            if {[lsearch -exact $LOW_END_NETS $n1] >= 0 && [lsearch -exact $LOW_END_NETS $n2] < 0} {
+                lassign [list $n2 $n1] n1 n2
+            }
             set ends {}
             foreach pc [dict get $g xpolycontact] {
                 set vx1 1e9; set vy1 1e9; set vx2 -1e9; set vy2 -1e9
@@ -454,14 +559,25 @@ proc draw_device {inst d nf nets x y} {
         cap {
             # top plate (first node) on metal 4 over the MIM; bottom plate by the kit's via3 strip
             lassign $nets ntop nbot
+            global TANK_NETS
             set mc [lindex [dict get $g mimcapcontact] 0]
-            stub $ntop metal4 [expr {[cx $mc] + $ox}] [expr {[cy $mc] + $oy}]
             set vx1 1e9; set vy1 1e9; set vx2 -1e9; set vy2 -1e9
             foreach r [dict get $g via3] {
                 set vx1 [expr {min($vx1,[lindex $r 0])}]; set vx2 [expr {max($vx2,[lindex $r 2])}]
                 set vy1 [expr {min($vy1,[lindex $r 1])}]; set vy2 [expr {max($vy2,[lindex $r 3])}]
             }
-            stub $nbot metal4 [expr {int(($vx1 + $vx2) / 2) + $ox}] [expr {int(($vy1 + $vy2) / 2) + $oy}]
+            if {[lsearch -exact $TANK_NETS $ntop] >= 0 && [lsearch -exact $TANK_NETS $nbot] >= 0} {
+                # Cp between the tank nets, in a tank row: centred on the row's centre line and
+                # joined after the row (tank_cap)
+                global CPREC
+                if {$ntop ne "TP" || $nbot ne "TN"} { error "$inst: Cp's plates are TP (top), TN" }
+                set CPREC [dict create inst $inst ox $ox oy $oy mc $mc \
+                    strip [list [expr {int($vx1) - 16}] [expr {int($vy1) - 16}] [expr {int($vx2) + 16}] [expr {int($vy2) + 16}]] \
+                    e $e]
+            } else {
+                stub $ntop metal4 [expr {[cx $mc] + $ox}] [expr {[cy $mc] + $oy}]
+                stub $nbot metal4 [expr {int(($vx1 + $vx2) / 2) + $ox}] [expr {int(($vy1 + $vy2) / 2) + $oy}]
+            }
         }
     }
     return [list $xr $ytop]
@@ -475,7 +591,15 @@ box values 0 0 0 0
 
 # draw the devices of one row from x = 0 at height y; return its top
 proc draw_row {items y} {
-    global GAP
+    global GAP TANK_W TANK_NETS
+    # the widest finger of the row's tank devices: the others are centred on its centre line
+    set TANK_W 0
+    foreach it $items {
+        lassign [item_dev $it] inst d nf nets
+        if {[dict get $d kind] in {nmos pmos} && ([lindex $nets 0] in $TANK_NETS || [lindex $nets 2] in $TANK_NETS)} {
+            set TANK_W [expr {max($TANK_W, [U [dict get $d w]])}]
+        }
+    }
     set x 0
     set ytop $y
     foreach it $items {
@@ -486,7 +610,31 @@ proc draw_row {items y} {
             set ytop [expr {max($ytop, $yt)}]
         }
     }
+    global CPREC ROW_YC
+    if {[dict exists $CPREC inst] && ![dict exists $CPREC yc]} {
+        set ytop [expr {max($ytop, [tank_cap $y])}]
+    }
     return $ytop
+}
+# Cp in a tank row (bottom at ybot): moved up onto the row's centre line, or only as far as
+# the row's bottom where it is taller than the row's devices; returns its top. Its TN plate joins the
+# row's TN bus at the kit's via3 strip (the plate's right side); its TP plate reaches the TP
+# join left of the MIM, which hops over the MIM on metal 5 to the row's TP bus (tank joins).
+proc tank_cap {ybot} {
+    global CPREC ROW_YC
+    if {![info exists ROW_YC]} { error "Cp is in a row without tank devices" }
+    dict with CPREC {
+        set dy [expr {$ROW_YC - ([cy $mc] + $oy)}]
+        set dy [expr {max($dy, $ybot - ([lindex $e 1] + $oy))}]
+        select cell $inst
+        lassign [box values] bx by
+        move to $bx [expr {$by + $dy}]
+        select clear
+        set oy [expr {$oy + $dy}]
+        set top [expr {[lindex $e 3] + $oy}]
+    }
+    dict set CPREC yc $ROW_YC
+    return $top
 }
 # a resistor longer than RES_SEG: equal straight pieces in series (LVS merges them)
 proc item_units {it} {
@@ -573,6 +721,7 @@ for {set r 0} {$r < [llength $rowlist]} {incr r} {
         foreach it [dict get $ROWS $next] {
             foreach u [item_units $it] {
                 foreach n [lindex $u 3] {
+                    if {[lsearch -exact $TANK_NETS $n] >= 0} continue
                     if {[lsearch -exact $nets $n] < 0} { lappend nets $n }
                 }
             }
@@ -582,8 +731,12 @@ for {set r 0} {$r < [llength $rowlist]} {incr r} {
     set yb [expr {$ytop + [U $CH_MARGIN_LOW]}]
     foreach n $nets {
         set h [half_w $n track]
+        # SPREAD_NETS keep SPREAD_SPACE from their neighbours
+        set sp [expr {[lsearch -exact $SPREAD_NETS $n] >= 0 ? [U $SPREAD_SPACE] : [U $TRACK_SPACE]}]
+        if {$n ne [lindex $nets 0]} { set yb [expr {$yb - [U $TRACK_SPACE] + max($sp, $prevsp)}] }
         set YT($n) [expr {$yb + $h}]
         set yb [expr {$YT($n) + $h + [U $TRACK_SPACE]}]
+        set prevsp $sp
     }
     set y [expr {$yb - [U $TRACK_SPACE] + [U $CH_MARGIN]}]
     # a row that comes down: drawn above the channel, its terminals fall to the tracks
@@ -625,16 +778,20 @@ foreach n [lsort [array names NCH]] {
 }
 foreach n $EDGE_PORTS { if {[info exists NCH($n)]} { lappend spine $n } }
 foreach p $PORTS {
-    if {![info exists NCH($p)]} { error "port $p has no terminal in the drawn core" }
+    if {![info exists NCH($p)] && [lsearch -exact $TANK_NETS $p] < 0} { error "port $p has no terminal in the drawn core" }
 }
 # the spine lies left of the rows, the edge ports outermost
 array set COLX {}
 set i 0
 set xs [expr {-[U 2.0]}]
+set prevsp 0
 foreach n $spine {
     set h [half_w $n spine]
+    set sp [expr {[lsearch -exact $SPREAD_NETS $n] >= 0 ? [U $SPREAD_SPACE] : [U $SPINE_SPACE]}]
+    if {$n ne [lindex $spine 0]} { set xs [expr {$xs + [U $SPINE_SPACE] - max($sp, $prevsp)}] }
     set COLX($n) [expr {$xs - $h}]
     set xs [expr {$COLX($n) - $h - [U $SPINE_SPACE]}]
+    set prevsp $sp
 }
 
 # tracks: to the spine column, or between their own stubs
@@ -665,6 +822,71 @@ foreach n $spine {
     }
 }
 
+# ---- tank buses and joins -------------------------------------------------------------------
+proc via4 {x y} {
+    rect [expr {$x-118}] [expr {$y-118}] [expr {$x+118}] [expr {$y+118}] via4
+    rect [expr {$x-118}] [expr {$y-118}] [expr {$x+118}] [expr {$y+118}] metal4
+    rect [expr {$x-160}] [expr {$y-160}] [expr {$x+160}] [expr {$y+160}] metal5
+}
+# Cp: TP's via4 pad left of the MIM at the TP band; TN's via4 pad beside the strip's lower end
+if {![dict exists $CPREC yc]} { error "Cp (TP to TN) is not in a tank row" }
+dict with CPREC {
+    # (no via4 on the top plate: a via may not partly overlap a subcell's contact; metal 4 out
+    # past the MIM's left edge instead)
+    set ytp [expr {[dict get $CPREC yc] + [U $TANK_BAND]}]
+    set xtp [expr {[lindex $e 0] + $ox - 118 - 40}]
+    rect [expr {$xtp - 118}] [expr {$ytp - 118}] [expr {[lindex $mc 0] + $ox + 20}] [expr {$ytp + 118}] metal4
+    lassign $strip s1 s2 s3 s4
+    # (the pad overlaps the strip's metal 4 right of its via3, not the via3: a contact of a subcell
+    # may not be partly overlapped)
+    set xtn [expr {$s3 - 16 + $ox + 118}]
+    # (low enough for 1.6 um of metal 5 below TP's hop)
+    set ytn [expr {min($s2 + $oy + 118, $ytp - [U $JOIN_W] / 2 - 160 - [U 1.6])}]
+    set xstrip [expr {($s1 + $s3) / 2 + $ox}]
+    # the TP bus of Cp's row ends right of the strip (0.3 um from it), with a via4 for the hop
+    set xhop [expr {$s3 + $ox + 60 + 118}]
+}
+set ycap [dict get $CPREC yc]
+rect [expr {$xtn - 118}] [expr {$ytn - 118}] [expr {$xtn + 118}] [expr {max($ytn, [lindex [dict get $CPREC strip] 1] + [dict get $CPREC oy]) + 118}] metal4
+set hj [expr {[U $JOIN_W] / 2}]
+set hb [expr {[U $BUS_W] / 2}]
+foreach n $TANK_NETS {
+    if {$n eq "TP"} { set xj $xtp; set yj $ytp } else { set xj $xtn; set yj $ytn }
+    set ycapbus [dict get [tank_bands $ycap] $n]
+    array unset BX1; array unset BX2
+    foreach t [lsearch -all -inline -exact -index 0 $BUSTAP $n] {
+        lassign $t - x y
+        if {![info exists BX1($y)]} { set BX1($y) $x; set BX2($y) $x }
+        set BX1($y) [expr {min($BX1($y), $x)}]; set BX2($y) [expr {max($BX2($y), $x)}]
+    }
+    if {![info exists BX1($ycapbus)]} { error "tank net $n has no bus in Cp's row" }
+    set ylo $yj; set yhi $yj
+    foreach y [array names BX1] {
+        if {$y == $ycapbus} {
+            # Cp's row: TN runs into the strip; TP stops short of it, at the hop's via4
+            if {$n eq "TN"} { set BX1($y) [expr {min($BX1($y), $xstrip)}] } \
+            else { set BX1($y) [expr {min($BX1($y), $xhop)}]; via4 $xhop $y }
+        } else {
+            # another row: the bus reaches its join
+            set BX1($y) [expr {min($BX1($y), $xj)}]; set BX2($y) [expr {max($BX2($y), $xj)}]
+            via4 $xj $y
+            set ylo [expr {min($ylo, $y)}]; set yhi [expr {max($yhi, $y)}]
+        }
+        rect [expr {$BX1($y) - 40}] [expr {$y - $hb}] [expr {$BX2($y) + 40}] [expr {$y + $hb}] metal4
+        puts "core.tcl: $n bus at y = [expr {$y / 200.0}] um, [expr {($BX2($y) - $BX1($y)) / 200.0}] um long"
+    }
+    via4 $xj $yj
+    rect [expr {$xj - $hj}] [expr {$ylo - 160}] [expr {$xj + $hj}] [expr {$yhi + 160}] metal5
+    set len [expr {$yhi - $ylo}]
+    if {$n eq "TP"} {
+        # the hop over the strip to the TP bus of Cp's row
+        rect [expr {$xj - 160}] [expr {$ytp - $hj}] [expr {$xhop + 160}] [expr {$ytp + $hj}] metal5
+        set len [expr {$len + $xhop - $xj}]
+    }
+    box values [expr {$xj - $hj}] [expr {$ylo - 160}] [expr {$xj + $hj}] [expr {$yhi + 160}]
+    label $n c metal5
+    puts "core.tcl: $n join [expr {$len / 200.0}] um on metal 5"
+}
 
 # ---- write ------------------------------------------------------------------------------------
 select top cell
