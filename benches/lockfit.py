@@ -10,7 +10,19 @@ From the differential output v = v(OUTP) - v(OUTN) of an ngspice transient:
            last window + 1 crossings (32 cycles = 33 crossings by default)
   drift    |b| * (t_last - t_first)           in degrees, across the window
   resid    max |theta_k - line(t_k)|          in degrees, over the window
-  locked   drift <= 2 deg and resid <= 3 deg, and none of the errors below
+  swing    peak-to-peak of v within each output cycle of the window (between successive
+           crossings), the smallest of them: min_pp_v
+  locked   drift <= 2 deg and resid <= 3 deg, min_pp_v >= the amplitude floor (below), and
+           none of the errors below
+
+Amplitude floor (R1): 0.30 V peak-to-peak differential in every cycle of the window. A dying
+oscillation still crosses zero on time while its amplitude decays to microvolts; the floor
+refuses it. 0.30 V is half the specification's least output swing (600 mVpp): a locked output
+that is merely compressed (at a slow corner, in a mismatch sample) stays well above it and still
+meets or nearly meets the swing row, which judges swing on its own; below half of it the buffer
+is no longer giving a CMOS output and the zero crossings are set by whatever small signal is
+left, not by a running oscillator. The floor is in volts, not a fraction of VDD, because the
+specification's swing limit is in volts at every supply. Set min_pp to 0 to turn it off.
 
 Errors (never a lock; locked = False and the reason): fewer crossings after EN than the window
 needs; a period between successive crossings of the window off by more than 20% from 2 / f_in
@@ -37,6 +49,7 @@ LOCK_DRIFT_DEG = 2.0     # architecture: drift across the window <= 2 deg
 LOCK_RESID_DEG = 3.0     # architecture: worst residual from the line <= 3 deg
 WAKE_BAND_DEG = 10.0     # specification: within 10 deg (mod 180) of the final phase
 PERIOD_TOL = 0.20        # a period off by more than 20% from 2 / f_in is a gap
+MIN_PP_V = 0.30          # amplitude floor: differential peak-to-peak in each window cycle (R1)
 LOG_ERRORS = ("aborted", "timestep too small")
 
 
@@ -75,16 +88,28 @@ def log_errors(log_text):
     return [w for w in LOG_ERRORS if w in low]
 
 
-def fit(t, v, f_in, tstop, t_en=0.0, log_text="", window=32):
+def cycle_pp(t, v, tw):
+    """Peak-to-peak of v over the samples of each interval [tw[j], tw[j+1]] (one per cycle)."""
+    i = np.searchsorted(t, tw)
+    pp = np.empty(tw.size - 1)
+    for j in range(tw.size - 1):
+        seg = v[max(i[j] - 1, 0):min(i[j + 1] + 1, v.size)]
+        pp[j] = seg.max() - seg.min()
+    return pp
+
+
+def fit(t, v, f_in, tstop, t_en=0.0, log_text="", window=32, min_pp=MIN_PP_V):
     """Judge lock from a differential output waveform.
 
     t, v: sample times (s) and v(OUTP) - v(OUTN) (V); f_in: injection frequency (Hz);
     tstop: the run's stop time (s); t_en: time EN rose (s); log_text: the ngspice log;
-    window: output cycles in the fit (window + 1 crossings).
+    window: output cycles in the fit (window + 1 crossings); min_pp: amplitude floor (V), the
+    smallest peak-to-peak of v in any window cycle that still counts as locked (0: no floor).
 
     Returns a dict: locked (bool), reason (str, '' when locked), drift_deg, resid_deg,
     wake_ns, fout_hz, phase_deg (final phase mod 180, the line's value at the window's last
-    crossing), n_cross (crossings after t_en). Figures that cannot be computed are None;
+    crossing), min_pp_v (smallest peak-to-peak of a window cycle), n_cross (crossings after
+    t_en). Figures that cannot be computed are None;
     wake_ns is None whenever not locked. Raises ValueError on malformed input.
     """
     t = np.asarray(t, dtype=float)
@@ -99,10 +124,12 @@ def fit(t, v, f_in, tstop, t_en=0.0, log_text="", window=32):
         raise ValueError("f_in and tstop must be positive")
     if int(window) != window or window < 2:
         raise ValueError("window must be an integer >= 2")
+    if not min_pp >= 0.0:
+        raise ValueError("min_pp must be >= 0")
     window = int(window)
 
     out = dict(locked=False, reason="", drift_deg=None, resid_deg=None, wake_ns=None,
-               fout_hz=None, phase_deg=None, n_cross=0)
+               fout_hz=None, phase_deg=None, min_pp_v=None, n_cross=0)
     reasons = []
 
     for w in log_errors(log_text):
@@ -140,8 +167,12 @@ def fit(t, v, f_in, tstop, t_en=0.0, log_text="", window=32):
     resid = float(np.max(np.abs(th - line)))
     # Final phase: the line's value at the end of the window (its last crossing), mod 180.
     final = float(np.mod(a + b * tc[-1], 180.0))
+    pp_min = float(np.min(cycle_pp(t, v, tw)))
     out.update(drift_deg=float(drift), resid_deg=resid, fout_hz=float(window / span),
-               phase_deg=final)
+               phase_deg=final, min_pp_v=pp_min)
+    if pp_min < min_pp:
+        reasons.append("amplitude %.4g mVpp in a window cycle < floor %.4g mVpp"
+                       % (pp_min * 1e3, min_pp * 1e3))
     if drift > LOCK_DRIFT_DEG:
         reasons.append("drift %.3f deg across the window > %.1f" % (drift, LOCK_DRIFT_DEG))
     if resid > LOCK_RESID_DEG:
@@ -223,6 +254,7 @@ def report_lines(res, prefix="", sentinel=None):
         lines.append("%sresid_deg = %.4f" % (p, res["resid_deg"]))
         lines.append("%sfout_ghz = %.6f" % (p, res["fout_hz"] * 1e-9))
         lines.append("%sphase_deg = %.3f" % (p, res["phase_deg"]))
+        lines.append("%smin_pp_mv = %.4g" % (p, res["min_pp_v"] * 1e3))
     if not res["locked"]:
         lines.append("%sreason: %s" % (p, res["reason"].replace("=", " ")))
     return lines
@@ -237,11 +269,13 @@ def main(argv=None):
     ap.add_argument("--log", help="ngspice log file")
     ap.add_argument("--prefix", default="", help="prefix of the printed names, e.g. lo_")
     ap.add_argument("--window", type=int, default=32, help="output cycles in the fit")
+    ap.add_argument("--min-pp", type=float, default=MIN_PP_V,
+                    help="amplitude floor, V peak-to-peak in each window cycle (0: none)")
     ap.add_argument("--sentinel", type=float,
                     help="print NAME_wake_ns = SENTINEL when not locked (default: no line)")
     args = ap.parse_args(argv)
-    if not (args.fin > 0 and args.tstop > 0 and args.window >= 2):
-        ap.error("--fin and --tstop must be positive, --window >= 2")
+    if not (args.fin > 0 and args.tstop > 0 and args.window >= 2 and args.min_pp >= 0):
+        ap.error("--fin and --tstop must be positive, --window >= 2, --min-pp >= 0")
     try:
         t, v = load_wrdata(args.data)
         log_text = ""
@@ -249,7 +283,7 @@ def main(argv=None):
             with open(args.log, "r", errors="replace") as fh:
                 log_text = fh.read()
         res = fit(t, v, args.fin, args.tstop, t_en=args.ten, log_text=log_text,
-                  window=args.window)
+                  window=args.window, min_pp=args.min_pp)
     except (OSError, ValueError) as e:
         print("lockfit: error: %s" % e, file=sys.stderr)
         return 2

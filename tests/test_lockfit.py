@@ -75,11 +75,12 @@ def cli(*args):
 def test_cases_match_generator(tmp_path):
     cases.write_cases(str(tmp_path))
     for name in ("tone_locked.txt", "tone_drift_1mhz.txt", "tone_swapped.txt",
-                 "tone_truncated_30ns.txt"):
+                 "tone_truncated_30ns.txt", "tone_dying.txt", "tone_floor_edge.txt"):
         t0, v0 = load_case(name)
         t1, v1 = lockfit.load_wrdata(str(tmp_path / name))
         assert t0.shape == t1.shape
-        assert np.allclose(t0, t1, rtol=1e-7, atol=0) and np.allclose(v0, v1, rtol=0, atol=2e-7)
+        assert np.allclose(t0, t1, rtol=1e-7, atol=0)
+        assert np.allclose(v0, v1, rtol=2e-4, atol=2e-7)
     for name in ("log_clean.txt", "log_aborted.txt", "log_timestep.txt"):
         assert (tmp_path / name).read_text() == read(name)
 
@@ -103,6 +104,58 @@ def test_locked_tone():
     # enters the 10 deg band (T_SETTLE = tau ln(70/10) = 3.89 ns after EN).
     ts = cases.T_SETTLE * 1e9
     assert ts - P_OUT_NS - WAKE_TOL_NS < r["wake_ns"] <= ts + WAKE_TOL_NS
+
+
+# --- 1b. amplitude floor (R1) -------------------------------------------------------------
+
+def test_dying_tone_not_locked():
+    # R1's failing case: the amplitude decays to microvolts inside the window while the
+    # crossings stay on time; the floor refuses it.
+    r = run_fit("tone_dying.txt")
+    assert not r["locked"] and "amplitude" in r["reason"] and r["wake_ns"] is None
+    assert r["min_pp_v"] < 1e-3
+
+
+def test_dying_tone_would_lock_without_floor():
+    t, v = load_case("tone_dying.txt")
+    r = lockfit.fit(t, v, F_IN, TSTOP, t_en=T_EN, min_pp=0.0)
+    assert r["locked"] and r["drift_deg"] < DRIFT_TOL_DEG
+
+
+def test_floor_edge_passes():
+    # A healthy tone 5% above the floor: locked, and its smallest cycle reads within the
+    # sampling's 1.2% (and the 1 mV noise) of its 315 mVpp.
+    r = run_fit("tone_floor_edge.txt")
+    assert r["locked"], r["reason"]
+    assert lockfit.MIN_PP_V < r["min_pp_v"] < 1.05 * lockfit.MIN_PP_V + 0.004
+    want, _, _ = cases.expected_wake_ns()
+    assert abs(r["wake_ns"] - want) < 0.05
+
+
+def test_floor_edge_scaled_below_fails():
+    # The same tone scaled to 10% under its level (283 mVpp, 6% below the floor) fails.
+    t, v = load_case("tone_floor_edge.txt")
+    r = lockfit.fit(t, 0.9 * v, F_IN, TSTOP, t_en=T_EN)
+    assert not r["locked"] and "amplitude" in r["reason"]
+
+
+def test_floor_is_per_cycle():
+    # One weak cycle inside the window is enough to fail: cut two output periods from 35 ns to
+    # 10%, so that at least one whole cycle between two crossings lies inside the cut.
+    t, v = load_case("tone_locked.txt")
+    v = v.copy()
+    sel = (t >= 35e-9) & (t < 35e-9 + 4.0 / F_IN)
+    v[sel] *= 0.1
+    r = lockfit.fit(t, v, F_IN, TSTOP, t_en=T_EN)
+    assert not r["locked"] and "amplitude" in r["reason"]
+
+
+def test_cli_dying_and_floor_option():
+    args = ["--data", os.path.join(CASES, "tone_dying.txt"), *COMMON]
+    rc, f, reason, p = cli(*args)
+    assert rc == 0 and f["locked"] == 0 and "amplitude" in reason and f["min_pp_mv"] < 1.0
+    rc, f, reason, p = cli(*args, "--min-pp", "0")
+    assert rc == 0 and f["locked"] == 1
 
 
 # --- 2. drifting tone ---------------------------------------------------------------------

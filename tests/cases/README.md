@@ -11,6 +11,8 @@ them into a temporary folder and compare.
 | `tone_drift_1mhz.txt` | the same envelope at f_in/2 + 1 MHz | not locked: drift 4.72 deg over 32 cycles |
 | `tone_swapped.txt` | `tone_locked.txt` negated | locked, phase equal mod 180, wake within half an output period |
 | `tone_truncated_30ns.txt` | `tone_locked.txt` cut at 30 ns; the run's tstop is 40 ns | not locked: stops short |
+| `tone_dying.txt` | the locked tone's phase, its envelope falling from 20 ns with tau 1.5 ns (about 1 uV at 40 ns), noise scaled with the envelope so the crossings stay on time | not locked: amplitude under the 300 mVpp floor (R1); locked if the floor is turned off |
+| `tone_floor_edge.txt` | the locked tone at 315 mVpp differential (5% above the floor), 1 mV rms noise | locked; scaled by 0.9 not locked |
 | `log_clean.txt` | excerpt of a clean ngspice 45 batch log | no error |
 | `log_aborted.txt` | ngspice log holding `tran simulation(s) aborted` | not locked |
 | `log_timestep.txt` | ngspice log holding `doAnalyses: TRAN:  Timestep too small; ...` | not locked |
