@@ -13,15 +13,15 @@ C {iopin.sym} -400 -400 0 0 {name=p6 lab=IBN}
 C {iopin.sym} -400 -360 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -400 -320 0 0 {name=p8 lab=VSS}
 T {tail: tail current source of the lewlock-divider core (2.0 mA into VT at tt) and the injection bias current IBN} -400 -800 0 0 0.4 0.4 {}
-T {IREF 20 uA -> M0 (always on) -> M1 (gated by ENA) -> PMOS diode M5 on PG -> R1 filter -> TG -> tail M16 -> VT} -400 -760 0 0 0.3 0.3 {}
+T {IREF 20 uA -> M0 (source switched by ENA through M22) -> M1 (gated by ENA) -> PMOS diode M5 on PG -> R1 filter -> TG -> tail M16 -> VT} -400 -760 0 0 0.3 0.3 {}
 T {BOOST: 32x sink M3/M4 into a 32x diode M6 tied to PG by M7, same density as M5 (same Vsg), R1 bypassed by M10/M11} -400 -730 0 0 0.3 0.3 {}
-T {EN = 0: M8/M9 pull PG and TG to VDD (tail and IBN mirrors off), M20 holds IBN at VSS; only M0 conducts (IREF to VSS)} -400 -700 0 0 0.3 0.3 {}
+T {EN = 0: M8/M9 pull PG and TG to VDD (tail and IBN mirrors off), M20 holds IBN at VSS; M22 opens the IREF diode, so the IREF pin draws no current (R15)} -400 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -500 0 0 {name=M0 W=1 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -530 0 0 {name=l1 lab=IREF}
 C {lab_pin.sym} -20 -500 0 0 {name=l2 lab=IREF}
-C {lab_pin.sym} 20 -470 0 0 {name=l3 lab=VSS}
+C {lab_pin.sym} 20 -470 0 0 {name=l3 lab=IRS}
 C {lab_pin.sym} 20 -500 0 0 {name=l4 lab=VSS}
-T {M0 IREF diode, always on: W/L 1/0.25 puts 20 uA at Vgs ~0.89 V; short L keeps the IREF node C small so it recovers in <1 ns from the boost switching kick} 60 -520 0 0 0.2 0.2 {}
+T {M0 IREF diode, on while EN (source switch M22): W/L 1/0.25 puts 20 uA at Vgs ~0.89 V; short L keeps the IREF node C small so it recovers in <1 ns from the boost switching kick. With EN = 0 the source current of the pin pulls IREF to its compliance (VDD at most)} 60 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=M1 W=1 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l5 lab=n1}
 C {lab_pin.sym} -20 -300 0 0 {name=l6 lab=IREF}
@@ -105,13 +105,13 @@ C {lab_pin.sym} 1380 300 0 0 {name=l57 lab=BOOST}
 C {lab_pin.sym} 1420 330 0 0 {name=l58 lab=TG}
 C {lab_pin.sym} 1420 300 0 0 {name=l59 lab=VDD}
 T {M13 dummy for M11: half its width} 1460 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 500 0 0 {name=M14 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 500 0 0 {name=M14 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 470 0 0 {name=l60 lab=BOOSTB}
 C {lab_pin.sym} 1380 500 0 0 {name=l61 lab=BOOST}
 C {lab_pin.sym} 1420 530 0 0 {name=l62 lab=VSS}
 C {lab_pin.sym} 1420 500 0 0 {name=l63 lab=VSS}
-T {M14/M15 BOOSTB inverter, minimum devices (drives ~30 fF of switch gates)} 1460 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 700 0 0 {name=M15 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {M14/M15 BOOSTB inverter, 2/4 um (R11): drives ~30 fF of switch gates (M11, M12) in ~50 ps, so the R1 bypass opens and closes with BOOST} 1460 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 700 0 0 {name=M15 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 670 0 0 {name=l64 lab=VDD}
 C {lab_pin.sym} 1380 700 0 0 {name=l65 lab=BOOST}
 C {lab_pin.sym} 1420 730 0 0 {name=l66 lab=BOOSTB}
@@ -153,3 +153,9 @@ C {lab_pin.sym} 2080 300 0 0 {name=l89 lab=ENB}
 C {lab_pin.sym} 2120 330 0 0 {name=l90 lab=VSS}
 C {lab_pin.sym} 2120 300 0 0 {name=l91 lab=VSS}
 T {M20 holds IBN at VSS when EN = 0 (ENB high); minimum size} 2160 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=M22 W=8 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 470 0 0 {name=l92 lab=IRS}
+C {lab_pin.sym} -20 500 0 0 {name=l93 lab=ENA}
+C {lab_pin.sym} 20 530 0 0 {name=l94 lab=VSS}
+C {lab_pin.sym} 20 500 0 0 {name=l95 lab=VSS}
+T {M22 IREF switch in the M0 diode's source (R15): EN = 0 opens the only path from the IREF pin, so the pin draws no current; 8/0.15 drops ~1 mV at 20 uA (~1% on the mirrors, whose sources sit at VSS); in the source, not the drain, so the gates of M0, M1, M3 sit at the source's compliance while EN = 0 and fall to their level through M0 in ~0.2 ns after EN instead of charging up from VSS at 20 uA} 60 480 0 0 0.2 0.2 {}
