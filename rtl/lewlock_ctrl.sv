@@ -17,7 +17,7 @@ module lewlock_ctrl (
     input  logic CODE1,  // tank code, MSB
     output logic ENA,    // enable, true: gates the bias mirrors on
     output logic ENB,    // enable, complement: power-down switches (tail to VDD, buffer NOR)
-    output logic BOOST,  // fast-start precharge pulse for tail and injection bias (DR6)
+    output logic BOOST,  // fast-start precharge pulse for tail and injection bias (DR6), buf_8
     output logic SW0,    // capbank unit 0 switch on (code >= 1)
     output logic SW1,    // capbank unit 1 switch on (code >= 2)
     output logic SW2,    // capbank unit 2 switch on (code = 3)
@@ -76,6 +76,18 @@ module lewlock_ctrl (
     );
   end
 
-  assign BOOST = EN & ~dly[NDLY];
+  // The one-shot's gate drives a kit buffer sized for BOOST's load (R11): the switch gates in
+  // the tail (M4, M7, M10, M13, M19, M21 and the BOOSTB inverter) and the injection bias
+  // (MSB1, MSB2), about 0.1 pF. A nor2b_1 alone took 2.2 ns (tt) and 3.3 ns (ss_cold) to 90 %,
+  // longer than the wake boost has; buf_8 drives 0.1 pF in well under 0.2 ns. Kept (black box
+  // + keep) so synthesis cannot fold it away as a plain wire.
+  logic boost_g;
+  assign boost_g = EN & ~dly[NDLY];
+
+  (* keep *)
+  sky130_fd_sc_hd__buf_8 u_boost_buf (
+      .A(boost_g),
+      .X(BOOST)
+  );
 
 endmodule

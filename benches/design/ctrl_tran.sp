@@ -1,12 +1,14 @@
 ctrl_tran: lewlock_ctrl (kit cells at transistor level) - levels per code, BOOST one-shot, idle current
 * Drives EN and the code through every state with EN = 0 (code 0-3 and an unknown code at
 * mid-supply), then EN = 1 with codes 0-3, EN falling, and a second EN rise. Each output
-* carries 10 fF (a gate-sized load; the capbank switch drives go through ~20 kOhm).
+* carries 10 fF (a gate-sized load; the capbank switch drives go through ~20 kOhm), except
+* BOOST: 100 fF, the switch gates it drives in the tail and the injection bias (R11).
 * Prints "name = number":
 *   boost_ns, boost2_ns      BOOST width after the first and the second EN rise (2-6 ns)
 *   boost_peak_v             BOOST high level in the first pulse (should reach VDD)
 *   boost_off_max_v          highest BOOST in the 4 ns after EN falls (must stay low)
 *   ena_delay_ps, enb_delay_ps, boost_delay_ps, sw_delay_ps   EN rise to output (50 %)
+*   boost_rise_ps            BOOST 10-90 % rise time into its 100 fF
 *   <out>_c<k>_v             output level, EN = 1, code k
 *   en0_c<k>_dev_v           EN = 0, code k (k = x: both code pins at VDD/2): largest
 *                            distance of any output from its rail (ENB = VDD, others 0)
@@ -35,7 +37,7 @@ Xdut en code0 code1 ena enb boost sw0 sw1 sw2 swb0 swb1 swb2 vdd 0 lewlock_ctrl
 
 Cena  ena  0 10f
 Cenb  enb  0 10f
-Cbst  boost 0 10f
+Cbst  boost 0 100f
 Csw0  sw0  0 10f
 Csw1  sw1  0 10f
 Csw2  sw2  0 10f
@@ -71,10 +73,15 @@ let ena_delay_ps = d_ena*1e12
 let enb_delay_ps = d_enb*1e12
 let boost_delay_ps = d_bst*1e12
 let sw_delay_ps = d_sw*1e12
+let v10 = 0.1*v(vdd)[0]
+let v90 = 0.9*v(vdd)[0]
+meas tran brise trig v(boost) val=$&v10 rise=1 targ v(boost) val=$&v90 rise=1
+let boost_rise_ps = brise*1e12
 echo "ena_delay_ps = $&ena_delay_ps"
 echo "enb_delay_ps = $&enb_delay_ps"
 echo "boost_delay_ps = $&boost_delay_ps"
 echo "sw_delay_ps = $&sw_delay_ps"
+echo "boost_rise_ps = $&boost_rise_ps"
 
 * Idle supply current, EN = 0 (low since 56 ns), mean over the last ns.
 meas tran iavg avg vdd#branch from=65n to=66n

@@ -1,78 +1,77 @@
-tail_wake: tail leaf - wake of the tail current and of IBN after EN rises, and idle current
-* Run 1 (wake): EN rises at 5 ns (50 ps edge), BOOST high 5.1-8.5 ns (the ctrl one-shot),
-*   40 ns. Tail current is the current out of VT into the core stand-in; IBN the current out of
-*   IBN into the injection-bias stand-in.
-* Run 2 (idle): EN = 0 throughout, 20 ns; VDD current averaged over the last ns.
-* Loads:
-*   VT:  0.72 kOhm to VSS (sits at 1.44 V at 2.0 mA, as the core's cross-coupled pairs do)
-*        plus 1 pF (core sources and wiring).
-*   IBN: diode-connected nfet_01v8_lvt W=2 L=0.15 to VSS plus 0.4 pF (injection bias input).
-* IREF: 20 uA from its own source into IREF, returned to VSS; it never passes through Vdd, so
-*   the Vdd current below excludes it.
-* Prints "name = number":
-*   itail_ma       tail current at 30 ns (final)
-*   itail_2ns_pct  tail current at EN + 2 ns (7 ns) as % of final
-*   ibn_ua         IBN at 30 ns (final)
-*   ibn_2ns_pct    IBN at EN + 2 ns as % of final (BOOST is still high then: ~800 % by design)
-*   idd_off_ua     Vdd current with EN = 0, mean over 19-20 ns
-* Corner: tt, VDD 1.8 V, 27 C here. For ss / ff edit the .lib section, .temp and vdd in a copy.
-
-.param vdd=1.8
-.param en_hi={vdd}
-.temp 27
-* typical-corner models (the sign-off header replaces this line)
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../build/xschem/tail.spice
-
-Vdd vdd 0 {vdd}
-Iref 0 iref 20u
-
-* en_hi = vdd for the wake run, 0 for the idle run (BOOST follows EN: 0 whenever EN = 0)
-Vena ena 0 PWL(0 0 5n 0 5.05n {en_hi})
-Venb enb 0 PWL(0 {vdd} 5n {vdd} 5.05n {vdd-en_hi})
-Vbst boost 0 PWL(0 0 5.1n 0 5.15n {en_hi} 8.5n {en_hi} 8.55n 0)
-
-Xdut iref ena enb boost vt ibn vdd 0 tail
-
-* VT load: core stand-in
-Vmt vt vtl 0
-Rcore vtl 0 720
-Ccore vtl 0 1p
-* IBN load: injection-bias stand-in
-Vmi ibn ibnl 0
-XMd ibnl ibnl 0 0 sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cib ibnl 0 0.4p
-
+tail_wake: wake of the tail current and of IBN after EN rises, in the whole divider
+* The whole divider (tail_wake.inc: spice/lewlock.spice with the logic's kit-cell netlist, so
+* BOOST comes from the synthesised one-shot and drives its real load), at tt, ss_cold and
+* ff_hot in turn (build/models_<corner>.spice: the same model files, temperature and vdd as
+* sign-off's header; `make models` writes them). EN rises at 2 ns with -10 dBm at 4.88 GHz on
+* the injection inputs, code 2; IREF from a PMOS mirror with real compliance; 40 ns.
+* Currents are the drain currents of the tail's devices (kit subcircuit instances):
+*   tail  = M16's drain current (into VT, the core's PMOS pair)
+*   IBN   = M17 + M18 drain currents (into the injection bias)
+* Prints "name = number" per corner (suffix _tt, _ss_cold, _ff_hot):
+*   itail_ma          final tail current (mean over 38-40 ns)
+*   itail_2ns_pct     tail current 2 ns after EN (mean over one output period, 1.8-2.2 ns
+*                     after EN, so the core's ripple averages out) as % of final; target
+*                     within 10 % of final (90-110)
+*   ibn_ua            final IBN current; ibn_2ns_pct: IBN current 2 ns after EN, % of final
+*                     (while BOOST is still high it carries the boost current by design)
+*   vibn_2ns_pct      IBN node voltage 2 ns after EN, % of final
+*   vibn_settle_ns    last time after EN that v(IBN) is more than 5 % off its final value
+*   boost_90_ns       BOOST at 90 % of VDD, from EN; boost_ns: BOOST's width at 50 %
 .control
 set num_threads=1
-save i(Vmt) i(Vmi) i(Vdd) v(vt)
-
-* --- run 1: wake ---
-tran 10p 40n
-linearize i(Vmt) i(Vmi)
-* uniform 10 ps grid: index = t / 10 ps
-let it = i(Vmt)
-let ib = i(Vmi)
-let itail_fin = it[3000]
-let itail_ma = itail_fin*1e3
-let itail_2ns_pct = 100*it[700]/itail_fin
-let ibn_fin = ib[3000]
-let ibn_ua = ibn_fin*1e6
-let ibn_2ns_pct = 100*ib[700]/ibn_fin
-echo "itail_ma = $&itail_ma"
-echo "itail_2ns_pct = $&itail_2ns_pct"
-echo "ibn_ua = $&ibn_ua"
-echo "ibn_2ns_pct = $&ibn_2ns_pct"
-
-* --- run 2: idle, EN = 0 ---
-alterparam en_hi=0
-reset
-save i(Vdd)
-tran 10p 20n
-linearize i(Vdd)
-let idd = -i(Vdd)
-let idd_off_ua = mean(idd[1900,2000])*1e6
-
-echo "idd_off_ua = $&idd_off_ua"
+* (ngspice ends a variable's name at a dot only in some places, so the loop runs over the model
+* files' paths and names the corner from a counter.)
+let k = 0
+foreach m ../../build/models_tt.spice ../../build/models_ss_cold.spice ../../build/models_ff_hot.spice
+  set c = tt
+  if k eq 1
+    set c = ss_cold
+  end
+  if k eq 2
+    set c = ff_hot
+  end
+  let k = k + 1
+  circbyline * tail_wake at $c
+  circbyline .include $m
+  circbyline .include tail_wake.inc
+  circbyline .end
+  save xdut.boost xdut.ibn en vdd @m.xdut.xtail.xm16.msky130_fd_pr__pfet_01v8[id] @m.xdut.xtail.xm17.msky130_fd_pr__pfet_01v8[id] @m.xdut.xtail.xm18.msky130_fd_pr__pfet_01v8[id]
+  tran 5p 40n
+  let it = -@m.xdut.xtail.xm16.msky130_fd_pr__pfet_01v8[id]
+  let ib = -(@m.xdut.xtail.xm17.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xtail.xm18.msky130_fd_pr__pfet_01v8[id])
+  let vb = v(xdut.ibn)
+  let vd = v(vdd)[0]
+  meas tran itf avg it from=38n to=40n
+  meas tran it2 avg it from=3.8n to=4.2n
+  meas tran ibf avg ib from=38n to=40n
+  meas tran ib2 avg ib from=3.8n to=4.2n
+  meas tran vbf avg vb from=38n to=40n
+  meas tran vb2 avg vb from=3.8n to=4.2n
+  let b90 = 0.9*vd
+  let b50 = 0.5*vd
+  meas tran tb90 when v(xdut.boost)=$&b90 rise=1
+  meas tran tbw trig v(xdut.boost) val=$&b50 rise=1 targ v(xdut.boost) val=$&b50 fall=1
+  let itail_ma = itf*1e3
+  let itail_2ns_pct = 100*it2/itf
+  let ibn_ua = ibf*1e6
+  let ibn_2ns_pct = 100*ib2/ibf
+  let vibn_2ns_pct = 100*vb2/vbf
+  let boost_90_ns = (tb90 - 2.025n)*1e9
+  let boost_ns = tbw*1e9
+  * settle: last sample after EN with |v(IBN) - final| > 5 % of final
+  let off = abs(vb - vbf) gt 0.05*vbf
+  let tk = time*off
+  let tset = (vecmax(tk) - 2.025n)*1e9
+  echo "itail_ma_$c = $&itail_ma"
+  echo "itail_2ns_pct_$c = $&itail_2ns_pct"
+  echo "ibn_ua_$c = $&ibn_ua"
+  echo "ibn_2ns_pct_$c = $&ibn_2ns_pct"
+  echo "vibn_2ns_pct_$c = $&vibn_2ns_pct"
+  echo "vibn_settle_ns_$c = $&tset"
+  echo "boost_90_ns_$c = $&boost_90_ns"
+  echo "boost_ns_$c = $&boost_ns"
+  destroy all
+  remcirc
+end
 .endc
 .end
