@@ -3,29 +3,45 @@
 
 A command bench: it writes its own ngspice decks, each including $SIGNOFF_HEADER (models,
 corner) and $SIGNOFF_NETLIST (the leaves), and the levels above them (coils, top, the control
-logic's kit cells). Without signoff (make main) it uses build/models_tt.spice and the leaves in
-build/xschem/ at tt, 1.8 V, 27 C.
+logic's kit cells). Without signoff (make main) it uses build/models_<corner>.spice (corner from
+the environment variable LEWLOCK_CORNER: tt, the default, ss_cold or ff_hot; each file sets
+.temp and .param vdd, and the bench takes its supply from it) and the leaves in build/xschem/.
+IREF is fed by a PMOS mirror on its own supply (20 uA with real compliance): with EN = 0 the
+pin draws no current (R15), so an ideal current source would have nowhere to go.
 
 Runs, all from the project's own circuit, with the logic at transistor level:
   1. code pick: per code a 10 ns free-running run, EN = 1 from the DC point, started at full
      amplitude by a 7 mA current in the primary coil at t = 0 (the coil current of a 1.1 V
      swing at 2.4 GHz); f0 from the output's zero crossings after 5 ns.
   2. noise: a .noise run at the DC point of each bracketing code gives the tank's input-referred
-     current noise density at f0; the seed of every wake-up run is a trrandom current across
-     TP-TN of that density (fixed seed), never a larger kick.
+     current noise density at f0; the seed of every wake-up run is a PWL current across TP-TN
+     of that density, white samples every 5 ps from numpy's seeded generator, never a larger
+     kick (R13: trrandom cannot be reseeded under sign-off's `.option seed`, which sets the
+     mismatch draw and is never changed here). The generator's seed is (4242, draw, sample):
+     draw counts the noise draws of one run, sample is SIGNOFF_SEED (0 at a corner).
   3. the two codes whose 2 f0 bracket 4.88 GHz: EN-rise runs at 4.76 and 5.00 GHz, -10 dBm
      (283 mV peak open-circuit from 100 Ohm differential); each judged by benches/lockfit.py;
-     the code with the larger worse-edge margin is kept (DR7).
+     the code that locks more edges is kept; where both lock both edges, the one with the larger
+     three-phase worse-edge margin (below; its 4.88 GHz run is made for both) (DR7).
   4. the kept code at 4.88 GHz: lock, output swing, supply power.
+  4b. at a corner (SIGNOFF_SEED unset), two more noise draws of the kept code's two band-edge
+     runs: the wake-up time of each edge is the worst of the three draws, and an edge locks only
+     if every draw locks (R6, R13). A mismatch sample makes one draw.
   5. -16 dBm at 4.82, 4.89, 4.96 GHz with the kept code, unless SIGNOFF_SEED is set (a
      mismatch sample).
-Margins (per code, percent of the band edge, positive inside the lock range): from the
-free-running centre fc = 2 f0 and the two locked phases, Adler's sin(theta_i + phi0) =
-(f_i - fc) / (H fc) is solved for the half-width H and the unknown phase offset phi0 (stable
-branch, |theta + phi0| < 90 deg); margin_low = (f_lo - fc (1 - H)) / f_lo, margin_high =
-(fc (1 + H) - f_hi) / f_hi. An edge that does not lock has no margin printed.
+Margins (percent of the band edge, positive inside the lock range; R5): the locked phases at
+4.76, 4.88 and 5.00 GHz (theta_i, twice the tank's phase against half the input, from TP-TN so
+that the buffer's delay does not tilt them) give the centre fc, the half-width H and the phase
+offset phi0 of Adler's sin(theta_i + phi0) = (f_i - fc) / (H fc): three equations, three
+unknowns, on the stable branch (|theta_i + phi0| < 90 deg). margin_low = (f_lo - fc (1 - H)) /
+f_lo, margin_high = (fc (1 + H) - f_hi) / f_hi; margin_pct is the worse of the two. Checked once
+against bisected edges by benches/design/edges.py (make edges).
+The two-phase figures of each bracketing code (centre 2 f0 from the code pick) are printed as
+well, with the suffix _cK.
 Prints "name = number": band_locked, code, wake_ns_low, wake_ns_high, swing_mvpp, supply_mw,
-band16_locked (not in mismatch samples), fosc_cK_ghz, margin_low_pct_cK, margin_high_pct_cK.
+margin_pct, h_pct, margin_low_pct, margin_high_pct, fc_ghz (three-phase, kept code), band16_locked
+(not in mismatch samples), fosc_cK_ghz, h_pct_cK, margin_low_pct_cK, margin_high_pct_cK.
+margin_pct = -100 when the kept code does not lock all three points or no stable solution exists.
 A circuit that does not lock prints band_locked = 0 and wake times of the whole run (40 ns);
 the bench exits non-zero only when a simulation fails.
 """
@@ -49,34 +65,52 @@ A16 = A10 * 10 ** (-6 / 20)
 T_EN = 1e-9               # EN rises at 1 ns (50 ps edge)
 T_RUN = 40e-9             # each wake-up run lasts 40 ns after EN
 T_PICK = 10e-9
-TS_NOISE = 5e-12          # trrandom sample period
+TS_NOISE = 5e-12          # noise sample period (PWL corners every 5 ps)
 SEED_BASE = 4242
+N_DRAWS = 3               # noise draws of the kept code's edge runs at a corner (R6)
 
 
 class SimError(Exception):
     pass
 
 
+def corner_models(corner):
+    """build/models_<corner>.spice and the supply it sets (.param vdd=...)."""
+    path = os.path.join(ROOT, "build", "models_%s.spice" % corner)
+    if not os.path.isfile(path):
+        raise SystemExit("lock: no %s (run make models; corners tt, ss_cold, ff_hot)" % path)
+    vdd = None
+    with open(path) as fh:
+        for ln in fh:
+            if ln.lower().startswith(".param vdd="):
+                vdd = float(ln.split("=", 1)[1])
+    if vdd is None:
+        raise SystemExit("lock: %s sets no vdd" % path)
+    return path, vdd
+
+
 def env():
     e = dict(
         header=os.environ.get("SIGNOFF_HEADER"),
         netlist=os.environ.get("SIGNOFF_NETLIST"),
-        rundir=os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "lock"),
-        vdd=float(os.environ.get("SIGNOFF_VDD", "1.8")),
-        temp=os.environ.get("SIGNOFF_TEMP", "27"),
+        rundir=os.environ.get("SIGNOFF_DIR"),
         seed=os.environ.get("SIGNOFF_SEED"),
+        models=None,
     )
+    if e["header"]:
+        e["vdd"] = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    else:
+        corner = os.environ.get("LEWLOCK_CORNER", "tt")
+        e["models"], e["vdd"] = corner_models(corner)
+        e["rundir"] = e["rundir"] or os.path.join(ROOT, "build", "lock_%s" % corner)
+    e["rundir"] = e["rundir"] or os.path.join(ROOT, "build", "lock")
     os.makedirs(e["rundir"], exist_ok=True)
     return e
 
 
 def includes(e):
     lines = []
-    if e["header"]:
-        lines.append(".include %s" % e["header"])
-    else:
-        lines.append(".include %s/build/models_tt.spice" % ROOT)
-        lines.append(".temp %s" % e["temp"])
+    lines.append(".include %s" % (e["header"] or e["models"]))
     if e["netlist"]:
         lines.append(".include %s" % e["netlist"])
     else:
@@ -93,7 +127,11 @@ def circuit(e, code, fin, amp, en_pwl):
     c1 = e["vdd"] if code >= 2 else 0.0
     return """%s
 Vdd vdd 0 {vdd}
-Iref 0 iref 20u
+* IREF: 20 uA from a PMOS mirror on its own supply (real compliance; VDD at most with EN = 0)
+Vddr vddr 0 {vdd}
+Iset irg 0 20u
+XMr1 irg irg vddr vddr sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMr2 iref irg vddr vddr sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Ven en 0 %s
 Vc0 code0 0 %g
 Vc1 code1 0 %g
@@ -154,21 +192,37 @@ def noise_sigma(e, code, f0):
     raise SimError("%s: no input-referred noise in the log" % name)
 
 
-def wake_run(e, code, fin, amp, sigma, tag, seed):
-    """EN rises at T_EN with injection present; returns lockfit's result and the run's figures."""
+def noise_pwl(sigma, tstop, seed, draw):
+    """PWL text of a white current of standard deviation sigma, one sample every TS_NOISE.
+
+    numpy's generator seeded with (SEED_BASE, draw, sample): fixed for a given draw and
+    mismatch sample, different between draws (R13)."""
+    rng = np.random.default_rng([SEED_BASE, draw, seed])
+    n = int(math.ceil(tstop / TS_NOISE)) + 1
+    x = sigma * rng.standard_normal(n)
+    pts = ["%.4g %.5g" % (k * TS_NOISE, x[k]) for k in range(n)]
+    rows = [" ".join(pts[k:k + 8]) for k in range(0, n, 8)]
+    return "pwl(" + rows[0] + "\n" + "\n".join("+ " + r for r in rows[1:]) + ")"
+
+
+def wake_run(e, code, fin, amp, sigma, tag, draw=0):
+    """EN rises at T_EN with injection present; returns lockfit's result on the output, the
+    run's figures, and the tank's locked phase (deg, mod 180, from TP-TN; None if not locked)."""
     name = "run_%s" % tag
     data = os.path.join(e["rundir"], name + ".txt")
+    tank = os.path.join(e["rundir"], name + "_tank.txt")
     tstop = T_EN + T_RUN
     en = "pwl(0 0 %g 0 %g {vdd})" % (T_EN, T_EN + 50e-12)
+    seed = int(e["seed"]) if e["seed"] else 0
     deck = """lock run %s
 %s
-Inoise tp tn dc 0 trrandom(2 %g 0 %g 0)
+Inoise tp tn %s
 .control
 set num_threads=1
-set rndseed=%d
-save outp outn vdd#branch
+save outp outn tp tn vdd#branch
 tran 2p %g
 wrdata %s v(outp) v(outn)
+wrdata %s v(tp) v(tn)
 let vo = v(outp) - v(outn)
 meas tran opp pp vo from=%g to=%g
 meas tran ivdd avg vdd#branch from=%g to=%g
@@ -178,8 +232,8 @@ echo "run_swing_mvpp = $&swing"
 echo "run_supply_mw = $&pmw"
 .endc
 .end
-""" % (tag, circuit(e, code, fin, amp, en), TS_NOISE, sigma, seed, tstop, data,
-       tstop - 5e-9, tstop, tstop - 10e-9, tstop, e["vdd"])
+""" % (tag, circuit(e, code, fin, amp, en), noise_pwl(sigma, tstop, seed, draw), tstop, data,
+       tank, tstop - 5e-9, tstop, tstop - 10e-9, tstop, e["vdd"])
     text = run(e, name, deck)
     t, v = lockfit.load_wrdata(data)
     res = lockfit.fit(t, v, fin, tstop, t_en=T_EN, log_text=text)
@@ -188,7 +242,12 @@ echo "run_supply_mw = $&pmw"
         if ln.startswith("run_") and " = " in ln:
             k, val = ln.split(" = ")
             figs[k[4:]] = float(val)
-    return res, figs
+    phase = None
+    if res["locked"]:
+        tt, vt = lockfit.load_wrdata(tank)
+        rt = lockfit.fit(tt, vt, fin, tstop, t_en=T_EN, log_text=text, min_pp=0.0)
+        phase = rt["phase_deg"] if rt["locked"] else None
+    return res, figs, phase
 
 
 def adler_margins(fc, runs):
@@ -223,10 +282,83 @@ def adler_margins(fc, runs):
     return h, (fl - fc * (1 - h)) / fl, (fc * (1 + h) - fh) / fh
 
 
+def adler3(runs):
+    """Centre, half-width and margins from three locked phases (R5).
+
+    runs: {f_in: phase_deg} at three input frequencies (phase of the tank against half the
+    input, mod 180). theta_i = 2 phase_i (mod 360); on the stable branch theta rises with f_in
+    and all theta_i + phi0 lie in (-90, 90) deg. With x_i = sin(theta_i + phi0), Adler's law
+    f_i = fc + H fc x_i is a straight line in x: phi0 is the offset that puts the three points
+    on one line (found by a scan and bisection), then fc and H fc are its intercept and slope.
+    Returns dict(fc, h, m_low, m_high, phi0_deg) (fractions; fc in Hz), or None when no
+    stable solution exists."""
+    (f1, p1), (f2, p2), (f3, p3) = sorted(runs.items())
+    sols = []
+    for sign in (1.0, -1.0):
+        t1, t2, t3 = (sign * 2.0 * p for p in (p1, p2, p3))
+        d1 = (t2 - t1) % 360.0
+        d2 = (t3 - t2) % 360.0
+        if d1 + d2 >= 180.0 or d1 <= 0.0 or d2 <= 0.0:
+            continue
+
+        def xs(a):
+            return [math.sin(math.radians(a + d)) for d in (0.0, d1, d1 + d2)]
+
+        def g(a):                              # zero when the three points are collinear
+            x1, x2, x3 = xs(a)
+            return (f2 - f1) * (x3 - x2) - (f3 - f2) * (x2 - x1)
+
+        lo, hi = -90.0 + 1e-6, 90.0 - d1 - d2 - 1e-6   # a = theta_1 + phi0 on the branch
+        grid = np.linspace(lo, hi, 2001)
+        vals = [g(a) for a in grid]
+        for k in range(len(grid) - 1):
+            if vals[k] == 0.0 or vals[k] * vals[k + 1] < 0.0:
+                a, b = grid[k], grid[k + 1]
+                for _ in range(60):
+                    m = 0.5 * (a + b)
+                    if g(a) * g(m) <= 0.0:
+                        b = m
+                    else:
+                        a = m
+                a = 0.5 * (a + b)
+                x1, x2, x3 = xs(a)
+                slope = (f3 - f1) / (x3 - x1)          # H fc
+                fc = f1 - slope * x1
+                h = slope / fc
+                if h > 0.0:
+                    sols.append(dict(fc=fc, h=h, m_low=(f1 - fc * (1 - h)) / f1,
+                                     m_high=(fc * (1 + h) - f3) / f3,
+                                     phi0_deg=a - t1, spread=d1 + d2))
+    if not sols:
+        return None
+    return min(sols, key=lambda r: r["spread"])
+
+
+def edge_runs(e, code, sigma, draws):
+    """The two band-edge runs of one code for the given noise draws. Returns {f: (locked,
+    worst wake_ns or None, result of draw 0, tank phase of draw 0)}; an edge is locked only if
+    every draw locks."""
+    out = {}
+    for f, tag in ((F_LO, "lo"), (F_HI, "hi")):
+        locked, wake, first, ph0 = True, None, None, None
+        for d in draws:
+            res, _, ph = wake_run(e, code, f, A10, sigma, "c%d_%s_d%d" % (code, tag, d), d)
+            if first is None:
+                first, ph0 = res, ph
+            locked = locked and res["locked"]
+            if res["locked"]:
+                wake = res["wake_ns"] if wake is None else max(wake, res["wake_ns"])
+            print("c%d %.2f GHz draw %d: %s" % (code, f * 1e-9, d, "locked, wake %.3f ns"
+                                                % res["wake_ns"] if res["locked"] else
+                                                "not locked, " + res["reason"].replace("=", " ")))
+        out[f] = (locked, wake if locked else None, first, ph0)
+    return out
+
+
 def main():
     e = env()
     out = []
-    seed = SEED_BASE + (int(e["seed"]) if e["seed"] else 0)
+    mismatch = bool(e["seed"])
     try:
         f0 = {}
         for code in range(4):
@@ -242,49 +374,77 @@ def main():
         if not cand and f0:
             k = min(f0, key=lambda c: abs(2 * f0[c] - F_MID))
             cand = sorted({k, min(3, k + 1) if 2 * f0[k] > F_MID else max(0, k - 1)})
-        best = None
         results = {}
         for code in cand:
             sigma = noise_sigma(e, code, f0[code])
-            r = {}
-            for f, tag in ((F_LO, "lo"), (F_HI, "hi")):
-                r[f] = wake_run(e, code, f, A10, sigma, "c%d_%s" % (code, tag), seed)
-            results[code] = (sigma, r)
-            locked = {f: r[f][0]["locked"] for f in r}
-            marg = None
-            if all(locked.values()):
-                marg = adler_margins(2 * f0[code],
-                                     {f: r[f][0]["phase_deg"] for f in r})
-            if marg:
-                out.append("h_pct_c%d = %.3f" % (code, 100 * marg[0]))
-                out.append("margin_low_pct_c%d = %.3f" % (code, 100 * marg[1]))
-                out.append("margin_high_pct_c%d = %.3f" % (code, 100 * marg[2]))
-            for f in r:
-                print("c%d %.2f GHz: %s" % (code, f * 1e-9, "locked" if locked[f] else
-                                             "not locked, " + r[f][0]["reason"].replace("=", " ")))
-            score = (sum(locked.values()), min(marg[1], marg[2]) if marg else -1.0)
+            r = edge_runs(e, code, sigma, [0])
+            results[code] = dict(sigma=sigma, edges=r, mid=None, a3=None)
+            if r[F_LO][0] and r[F_HI][0]:
+                marg = adler_margins(2 * f0[code], {f: r[f][2]["phase_deg"] for f in r})
+                if marg:
+                    out.append("h_pct_c%d = %.3f" % (code, 100 * marg[0]))
+                    out.append("margin_low_pct_c%d = %.3f" % (code, 100 * marg[1]))
+                    out.append("margin_high_pct_c%d = %.3f" % (code, 100 * marg[2]))
+        # codes that lock both edges get their 4.88 GHz run, and the three-phase figure
+        for code in cand:
+            rc = results[code]
+            if rc["edges"][F_LO][0] and rc["edges"][F_HI][0]:
+                mid, figs, ph = wake_run(e, code, F_MID, A10, rc["sigma"], "c%d_mid" % code)
+                rc["mid"] = (mid, figs)
+                phases = {F_LO: rc["edges"][F_LO][3], F_MID: ph, F_HI: rc["edges"][F_HI][3]}
+                if mid["locked"] and None not in phases.values():
+                    rc["a3"] = adler3(phases)
+        best = None
+        for code in cand:
+            rc = results[code]
+            nlock = sum(1 for f in (F_LO, F_HI) if rc["edges"][f][0])
+            score = (nlock, min(rc["a3"]["m_low"], rc["a3"]["m_high"]) if rc["a3"] else -1.0)
             if best is None or score > best[0]:
                 best = (score, code)
         if best is None:
             out += ["band_locked = 0", "wake_ns_low = %g" % (T_RUN * 1e9),
-                    "wake_ns_high = %g" % (T_RUN * 1e9)]
+                    "wake_ns_high = %g" % (T_RUN * 1e9), "margin_pct = -100"]
             print("no code oscillated in the code pick")
         else:
             code = best[1]
-            sigma, r = results[code]
-            mid, figs = wake_run(e, code, F_MID, A10, sigma, "c%d_mid" % code, seed)
-            band = r[F_LO][0]["locked"] and r[F_HI][0]["locked"] and mid["locked"]
+            rc = results[code]
+            sigma = rc["sigma"]
+            if rc["mid"] is None:
+                rc["mid"] = wake_run(e, code, F_MID, A10, sigma, "c%d_mid" % code)[:2]
+            mid, figs = rc["mid"]
+            edges = rc["edges"]
+            if not mismatch:
+                # more noise draws of the kept code's edge runs: wake is the worst (R6, R13)
+                more = edge_runs(e, code, sigma, list(range(1, N_DRAWS)))
+                for f in (F_LO, F_HI):
+                    lk0, w0, r0, p0 = edges[f]
+                    lk1, w1, _, _ = more[f]
+                    lk = lk0 and lk1
+                    edges[f] = (lk, max(w0, w1) if lk else None, r0, p0)
+            band = edges[F_LO][0] and edges[F_HI][0] and mid["locked"]
             out.append("code = %d" % code)
             out.append("band_locked = %d" % (1 if band else 0))
+            out.append("noise_draws = %d" % (1 if mismatch else N_DRAWS))
             for f, nm in ((F_LO, "wake_ns_low"), (F_HI, "wake_ns_high")):
-                w = r[f][0]["wake_ns"]
+                w = edges[f][1]
                 out.append("%s = %.3f" % (nm, w if w is not None else T_RUN * 1e9))
             out.append("swing_mvpp = %.1f" % figs["swing_mvpp"])
             out.append("supply_mw = %.3f" % figs["supply_mw"])
-            if not e["seed"]:
+            a3 = rc["a3"]
+            if a3:
+                out.append("fc_ghz = %.4f" % (a3["fc"] * 1e-9))
+                out.append("h_pct = %.3f" % (100 * a3["h"]))
+                out.append("margin_low_pct = %.3f" % (100 * a3["m_low"]))
+                out.append("margin_high_pct = %.3f" % (100 * a3["m_high"]))
+                out.append("margin_pct = %.3f" % (100 * min(a3["m_low"], a3["m_high"])))
+            else:
+                out.append("margin_pct = -100")
+                print("no three-phase margin for code %d (an edge or 4.88 GHz not locked, or no "
+                      "stable Adler solution)" % code)
+            if not mismatch:
                 ok = True
                 for i, f in enumerate(F16):
-                    res, _ = wake_run(e, code, f, A16, sigma, "c%d_16_%d" % (code, i), seed)
+                    res = wake_run(e, code, f, A16, sigma, "c%d_16_%d" % (code, i))[0]
                     ok = ok and res["locked"]
                     print("-16 dBm %.2f GHz: %s" % (f * 1e-9, "locked" if res["locked"]
                                                     else "not locked"))
