@@ -99,3 +99,9 @@ ctrl-tran: ctrl
 	cd benches/design && ngspice -b ctrl_tran.sp
 dcop: all
 	cd benches/design && ngspice -b dcop.sp
+
+# Locking edges of one code at one corner, bisected to 0.15 %, against the lock bench's
+# three-phase figure (R5). LEWLOCK_CORNER=tt|ss_cold|ff_hot, EDGE_CODE=0..3 (default tt, 2).
+.PHONY: edges
+edges: all
+	$(PYTHON) benches/design/edges.py

@@ -1,0 +1,119 @@
+#!/usr/bin/env python3
+"""edges: bisected locking edges of one code at one corner, against the three-phase figure (R5).
+
+A design script (make edges), not a sign-off bench. For one tank code at one corner
+(LEWLOCK_CORNER = tt, ss_cold or ff_hot; EDGE_CODE, default 2) at -10 dBm:
+
+  1. the three-phase figure as the lock bench computes it: EN-rise runs at 4.76, 4.88 and
+     5.00 GHz (benches/lock.py's wake_run, noise draw 0), the tank's locked phases, and
+     Adler's law solved for fc, H and the margins (lock.adler3);
+  2. the locking edges bisected to 0.15 % of the input frequency: each trial is a 100 ns run
+     with EN = 1 from the DC point, the tank started at full amplitude by the code pick's 7 mA
+     kick, injection on from t = 0; locked when lockfit judges the last 32 output cycles
+     locked (drift <= 2 deg, residual <= 3 deg, swing floor). The lower edge is bracketed by
+     4.76 GHz (locked) and 8 % below it, the upper by 5.00 GHz and 8 % above it; the two
+     bisections run side by side (two ngspice runs at a time).
+
+A long run from full amplitude measures the static lock range (what Adler's H describes);
+the lock bench's 40 ns EN-rise runs also need the wake-up to finish, so they are stricter.
+Prints "name = number": f_low_ghz, f_high_ghz (bisected edges, the mid-point of the last
+bracket), bisect_margin_low_pct, bisect_margin_high_pct, bisect_h_pct (half the range over
+its centre), and the three-phase fc_ghz, h_pct, margin_low_pct, margin_high_pct.
+Runs in build/edges_<corner>_c<code>/.
+"""
+
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(os.path.dirname(HERE))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import lock      # noqa: E402
+import lockfit   # noqa: E402
+
+T_EDGE = 100e-9          # trial run length
+REL_TOL = 0.0015         # bisection stops when the bracket is below 0.15 % of f
+SPAN = 0.08              # outer bracket: 8 % beyond the band edge
+
+
+def trial(e, code, fin, tag):
+    """One edge trial: True when locked over the last 32 cycles of a 100 ns run."""
+    name = "edge_%s" % tag
+    data = os.path.join(e["rundir"], name + ".txt")
+    deck = ("edge trial %s\n%s\nIkick tn tp pwl(0 7m 10p 0)\n.control\nset num_threads=1\n"
+            "save outp outn\ntran 2p %g\nwrdata %s v(outp) v(outn)\n.endc\n.end\n" % (
+                tag, lock.circuit(e, code, fin, lock.A10, "dc {vdd}"), T_EDGE, data))
+    text = lock.run(e, name, deck)
+    t, v = lockfit.load_wrdata(data)
+    res = lockfit.fit(t, v, fin, T_EDGE, t_en=0.0, log_text=text)
+    print("  %.4f GHz: %s" % (fin * 1e-9, "locked" if res["locked"] else
+                               "not locked (%s)" % res["reason"].split(";")[0]), flush=True)
+    return res["locked"]
+
+
+def bisect(e, code, f_in, f_out, side):
+    """Edge between f_in (locked) and f_out (not locked)."""
+    if not trial(e, code, f_in, "%s_in" % side):
+        raise SystemExit("edges: %.3f GHz does not lock; no bracket" % (f_in * 1e-9))
+    k = 0
+    while trial(e, code, f_out, "%s_out%d" % (side, k)):
+        f_out += (f_out - f_in)            # still locked: widen the bracket
+        k += 1
+        if k > 3:
+            raise SystemExit("edges: no unlocked point found on the %s side" % side)
+    n = 0
+    while abs(f_out - f_in) / f_in > REL_TOL:
+        f_mid = 0.5 * (f_in + f_out)
+        if trial(e, code, f_mid, "%s_%d" % (side, n)):
+            f_in = f_mid
+        else:
+            f_out = f_mid
+        n += 1
+    return 0.5 * (f_in + f_out)
+
+
+def main():
+    code = int(os.environ.get("EDGE_CODE", "2"))
+    corner = os.environ.get("LEWLOCK_CORNER", "tt")
+    e = lock.env()
+    e["rundir"] = os.path.join(ROOT, "build", "edges_%s_c%d" % (corner, code))
+    os.makedirs(e["rundir"], exist_ok=True)
+    print("edges: code %d at %s, vdd %.2f V" % (code, corner, e["vdd"]), flush=True)
+    f0 = lock.pick_f0(e, code)
+    sigma = lock.noise_sigma(e, code, f0)
+    out = ["fosc_ghz = %.4f" % (f0 * 1e-9)]
+
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        # three-phase figure (three EN-rise runs, two at a time)
+        futs = {f: ex.submit(lock.wake_run, e, code, f, lock.A10, sigma, "p3_%d" % i)
+                for i, f in enumerate((lock.F_LO, lock.F_MID, lock.F_HI))}
+        phases = {}
+        for f, fu in futs.items():
+            res, _, ph = fu.result()
+            phases[f] = ph
+            print("three-phase run %.2f GHz: %s, tank phase %s" % (
+                f * 1e-9, "locked" if res["locked"] else "not locked",
+                "%.2f deg" % ph if ph is not None else "-"), flush=True)
+        a3 = lock.adler3(phases) if None not in phases.values() else None
+        if a3:
+            out += ["fc_ghz = %.4f" % (a3["fc"] * 1e-9), "h_pct = %.3f" % (100 * a3["h"]),
+                    "margin_low_pct = %.3f" % (100 * a3["m_low"]),
+                    "margin_high_pct = %.3f" % (100 * a3["m_high"])]
+        else:
+            out.append("three-phase: no solution")
+        lo = ex.submit(bisect, e, code, lock.F_LO, lock.F_LO * (1 - SPAN), "lo")
+        hi = ex.submit(bisect, e, code, lock.F_HI, lock.F_HI * (1 + SPAN), "hi")
+        f_lo, f_hi = lo.result(), hi.result()
+    fc_b = 0.5 * (f_lo + f_hi)
+    out += ["f_low_ghz = %.4f" % (f_lo * 1e-9), "f_high_ghz = %.4f" % (f_hi * 1e-9),
+            "bisect_centre_ghz = %.4f" % (fc_b * 1e-9),
+            "bisect_h_pct = %.3f" % (100 * (f_hi - f_lo) / 2 / fc_b),
+            "bisect_margin_low_pct = %.3f" % (100 * (lock.F_LO - f_lo) / lock.F_LO),
+            "bisect_margin_high_pct = %.3f" % (100 * (f_hi - lock.F_HI) / lock.F_HI)]
+    print("\n".join(out))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
