@@ -17,6 +17,10 @@ tail_wake: wake of the tail current and of IBN after EN rises, in the whole divi
 *   vibn_2ns_pct      IBN node voltage 2 ns after EN, % of final
 *   vibn_settle_ns    last time after EN that v(IBN) is more than 5 % off its final value
 *   boost_90_ns       BOOST at 90 % of VDD, from EN; boost_ns: BOOST's width at 50 %
+* The idle current is the power-down bench's (benches/pd.sp), with IREF counted.
+* Measured on 2026-12-22 (BOOST from a kit buf_8; R11): tail 2 ns after EN 117 % (tt),
+* 86 % (ss_cold), 124 % (ff_hot) of final: the target (within 10 %) is not met yet, see
+* doc/failures.md; BOOST at 90 % 0.41 / 0.58 / 0.33 ns after EN.
 .control
 set num_threads=1
 * (ngspice ends a variable's name at a dot only in some places, so the loop runs over the model
@@ -37,8 +41,8 @@ foreach m ../../build/models_tt.spice ../../build/models_ss_cold.spice ../../bui
   circbyline .end
   save xdut.boost xdut.ibn en vdd @m.xdut.xtail.xm16.msky130_fd_pr__pfet_01v8[id] @m.xdut.xtail.xm17.msky130_fd_pr__pfet_01v8[id] @m.xdut.xtail.xm18.msky130_fd_pr__pfet_01v8[id]
   tran 5p 40n
-  let it = -@m.xdut.xtail.xm16.msky130_fd_pr__pfet_01v8[id]
-  let ib = -(@m.xdut.xtail.xm17.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xtail.xm18.msky130_fd_pr__pfet_01v8[id])
+  let it = @m.xdut.xtail.xm16.msky130_fd_pr__pfet_01v8[id]
+  let ib = (@m.xdut.xtail.xm17.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xtail.xm18.msky130_fd_pr__pfet_01v8[id])
   let vb = v(xdut.ibn)
   let vd = v(vdd)[0]
   meas tran itf avg it from=38n to=40n
@@ -51,9 +55,9 @@ foreach m ../../build/models_tt.spice ../../build/models_ss_cold.spice ../../bui
   let b50 = 0.5*vd
   meas tran tb90 when v(xdut.boost)=$&b90 rise=1
   meas tran tbw trig v(xdut.boost) val=$&b50 rise=1 targ v(xdut.boost) val=$&b50 fall=1
-  let itail_ma = itf*1e3
+  let itail_ma = abs(itf)*1e3
   let itail_2ns_pct = 100*it2/itf
-  let ibn_ua = ibf*1e6
+  let ibn_ua = abs(ibf)*1e6
   let ibn_2ns_pct = 100*ib2/ibf
   let vibn_2ns_pct = 100*vb2/vbf
   let boost_90_ns = (tb90 - 2.025n)*1e9

@@ -30,11 +30,11 @@ transistors at typical, the logic as kit cells, not yet tuned over corners, not 
 | figure | value | limit | run |
 |---|---|---|---|
 | lock, one code covers 4.76 / 4.88 / 5.00 GHz at -10 dBm | 1 (code 2) | 1 | `make main` (benches/lock.py standalone, tt, 2026-12-22) |
-| wake-up at 4.76 / 5.00 GHz | 13.6 / 12.5 ns | <= 20 ns | same run |
-| output swing, differential | 3751 mVpp | >= 600 mVpp | same run |
-| supply power, locked at 4.88 GHz | 5.67 mW | <= 9 mW | same run |
+| wake-up at 4.76 / 5.00 GHz, worst of three noise draws | 4.72 / 4.52 ns | <= 20 ns | `make main` (tt, 2026-12-22, after R1, R5, R11, R13, R15) |
+| output swing, differential | 3732 mVpp | >= 600 mVpp | same run |
+| supply power, locked at 4.88 GHz | 6.33 mW | <= 9 mW | same run |
 | lock at -16 dBm, 4.82 / 4.89 / 4.96 GHz (stretch) | 1 | 1 | same run |
-| half-width H from Adler (code 2), margins low / high | 4.3 %, 2.2 % / 1.5 % | - | same run |
+| lock margin, three locked phases (code 2): fc, H, margins low / high | 4.879 GHz, 4.83 %, 2.46 % / 2.28 % | margin >= 1 % (project row) | same run |
 | free-running f0, codes 0-3 | 2.700 / 2.571 / 2.440 / 2.318 GHz | windows of the limits | `signoff run signoff/lewlock.toml`, startup at tt |
 | code steps | 5.0 / 5.3 / 5.3 % | 3.0-6.0 % (project rows) | same run |
 | stress_v | 1.837 V | <= 1.95 V (project row) | same run |
@@ -58,7 +58,7 @@ about 4; startup about 1 minute a corner; pd under a minute.
 |---|---|---|
 | VDD, VSS | supply | 1.71-1.89 V; one ground (the substrate) |
 | INJP, INJN | in | 100 Ohm differential source, AC-coupled inside; -10 dBm = 283 mV peak open-circuit |
-| IREF | in | 20 uA sourced into the pin, returned to VSS in every state |
+| IREF | in | 20 uA sourced into the pin, returned to VSS while EN = 1; no current with EN = 0 (the pin rises to the source's compliance) |
 | EN | in | 1 run; 0 power-down with both outputs at VSS |
 | CODE0, CODE1 | in | tank code, 0 = highest frequency |
 | OUTP, OUTN | out | CMOS, 50 fF per side |
@@ -66,14 +66,16 @@ about 4; startup about 1 minute a corner; pd under a minute.
 
 ## Commands
 
-    make main     # the whole divider at tt: code pick, wake-up at both band edges, locked at 4.88 GHz
+    make main     # the whole divider (LEWLOCK_CORNER=tt|ss_cold|ff_hot, default tt): code pick,
+                  # wake-up at both band edges, locked at 4.88 GHz
     make test     # build from source, pytest, then `signoff run` on each configuration in signoff/
 
 `.ci/run` installs what CI uses (make from Debian, numpy and pytest from PyPI), checks for the
 tools of the machine image, runs `make test` and prints signoff/pending.
 Design benches: `make tank` (tank impedance, C_s, predicted H, loop gains per code), `make dcop`
-(DC point, secondary DC path, injection overdrives), `make tailwake` (tail current 2 ns after
-EN), `make buf-check`, `make ctrl-tran`.
+(DC point, secondary DC path, injection overdrives), `make tailwake` (tail current and IBN 2 ns
+after EN in the whole divider, tt, ss_cold, ff_hot), `make buf-check`, `make ctrl-tran`,
+`make edges` (locking edges of one code bisected to 0.15 %, against the three-phase margin).
 
 ## Tools
 

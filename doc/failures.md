@@ -69,3 +69,41 @@ Each note: what failed, its cause, and the fix. Newest last within each block.
   netlist held only that cell. Fix: the bench names all five leaves.
 - **Stress and step limits not judged.** Cause: a goal bounds only figures of the run's rows.
   Fix: they are the project's own rows in signoff/lewlock.toml.
+- **A dying oscillation was judged locked (R1).** Cause: lockfit judged the crossing times
+  only; an output decaying to microvolts still crosses zero on time. Fix: a floor of 300 mVpp
+  differential (half the specification's least swing) in every cycle of the fit window, tested
+  with a dying tone (fails) and a tone 5 % above the floor (passes).
+- **Lock margin centred on the free-running frequency (R5).** Cause: the Adler fit used 2 f0
+  of the code pick as the centre; injection and the coupling network move the locked centre.
+  Fix: the locked phases at 4.76, 4.88 and 5.00 GHz give the centre, H and the phase offset;
+  checked against bisected edges (benches/design/edges.py).
+- **Noise seed had no effect under sign-off (R13).** Cause: sign-off's `.option seed` overrides
+  `set rndseed`, so trrandom drew the same noise for every seed. Fix: a PWL current written from
+  numpy's generator seeded by (base, draw, mismatch sample); `.option seed` is left alone. The
+  wake-up of each edge at a corner is the worst of three draws (R6).
+- **Ideal IREF source with the IREF switch open has no solution.** Cause: once the pin draws
+  no current with EN low (R15), an ideal 20 uA source has nowhere to go. Fix: the lock,
+  power-down and tail benches feed IREF from a PMOS mirror on its own supply (real
+  compliance: the pin rises to that supply at most).
+- **ngspice variable names run into a following dot.** `models_$c.spice` in a control loop
+  reads the variable `c.spice`; `${c}` and `{$c}` are not expanded inside circbyline. Fix:
+  the tail wake bench loops over the model files' paths and names the corner from a counter.
+
+## Tail wake (R11, R15)
+
+- **BOOST reached 90 % only 2.2 ns (tt) and 3.3 ns (ss_cold) after EN.** Cause: one nor2b_1
+  drove about 0.1 pF of switch gates in the tail and the injection bias. Fix: a kit buf_8 on
+  BOOST in the logic (0.34-0.58 ns to 90 % after EN at the three corners) and a 2/4 um BOOSTB
+  inverter in the tail.
+- **The IREF pin sank 20 uA with EN low (R15).** Cause: the IREF diode M0 was always on.
+  Fix: M22, a switch in M0's source gated by ENA; in the source, not the drain, so the mirror
+  gates sit at the source's compliance while asleep and come down through M0 after EN rather
+  than charging up from VSS at 20 uA.
+- **Open: tail current 2 ns after EN 117 % (tt), 86 % (ss_cold), 124 % (ff_hot) of final;
+  target within 10 %.** Cause: the IREF node starts at the source's compliance (VDD) and settles
+  through M0 alone (0.92 V against 0.89 V final at EN + 2 ns, tt), so the 32x boost sink draws
+  more than 640 uA and PG sits 30-40 mV under its level; at ss_cold the PG slew is still
+  running. With the reference settled (M22 held on, an experiment) the tail reads 81 / 58 /
+  91 %: the boost alone is too slow for 2 ns; a 48x boost gives 135 / 96 / 143 %. Next: a slew
+  phase whose level does not rest on the IREF node (a short strong pull-down of PG), then the
+  ratioed diode for the level.
