@@ -104,6 +104,9 @@ Each note: what failed, its cause, and the fix. Newest last within each block.
   through M0 alone (0.92 V against 0.89 V final at EN + 2 ns, tt), so the 32x boost sink draws
   more than 640 uA and PG sits 30-40 mV under its level; at ss_cold the PG slew is still
   running. With the reference settled (M22 held on, an experiment) the tail reads 81 / 58 /
-  91 %: the boost alone is too slow for 2 ns; a 48x boost gives 135 / 96 / 143 %. Next: a slew
+  91 %: the boost alone is too slow for 2 ns; a 48x boost gives 135 / 96 / 143 %; M0, M1, M3
+  at 0.6/0.15 um (2.8x less IREF node capacitance) with a 48x boost gives 106 / 89 / 107 % but
+  moves the final tail current by -12 % (tt) and -15 % (ss_cold) through M1's channel-length
+  modulation, so it was not taken. Next: a slew
   phase whose level does not rest on the IREF node (a short strong pull-down of PG), then the
   ratioed diode for the level.
