@@ -110,7 +110,7 @@ C {lab_pin.sym} 1420 470 0 0 {name=l60 lab=BOOSTB}
 C {lab_pin.sym} 1380 500 0 0 {name=l61 lab=BOOST}
 C {lab_pin.sym} 1420 530 0 0 {name=l62 lab=VSS}
 C {lab_pin.sym} 1420 500 0 0 {name=l63 lab=VSS}
-T {M14/M15 BOOSTB inverter, 2/4 um (R11): drives ~30 fF of switch gates (M11, M12) in ~50 ps, so the R1 bypass opens and closes with BOOST} 1460 480 0 0 0.2 0.2 {}
+T {M14/M15 BOOSTB inverter, 2/4 um (R11): drives ~30 fF of switch gates (M11, M12) with 50-70 ps edges (tt, ss_cold), so the R1 bypass opens and closes with BOOST} 1460 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 700 0 0 {name=M15 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 670 0 0 {name=l64 lab=VDD}
 C {lab_pin.sym} 1380 700 0 0 {name=l65 lab=BOOST}
@@ -158,4 +158,4 @@ C {lab_pin.sym} 20 470 0 0 {name=l92 lab=IRS}
 C {lab_pin.sym} -20 500 0 0 {name=l93 lab=ENA}
 C {lab_pin.sym} 20 530 0 0 {name=l94 lab=VSS}
 C {lab_pin.sym} 20 500 0 0 {name=l95 lab=VSS}
-T {M22 IREF switch in the M0 diode's source (R15): EN = 0 opens the only path from the IREF pin, so the pin draws no current; 8/0.15 drops ~1 mV at 20 uA (~1% on the mirrors, whose sources sit at VSS); in the source, not the drain, so the gates of M0, M1, M3 sit at the source's compliance while EN = 0 and fall to their level through M0 in ~0.2 ns after EN instead of charging up from VSS at 20 uA} 60 480 0 0 0.2 0.2 {}
+T {M22 IREF switch in the M0 diode's source (R15): EN = 0 opens the only path from the IREF pin, so the pin draws no current; 8/0.15 drops 2.1-2.2 mV at 20 uA (ss_cold, tt; about 1.5 % on the mirrors, whose sources sit at VSS); in the source, not the drain, so the gates of M0, M1, M3 sit at the source's compliance while EN = 0 and fall to their level through M0 in ~0.2 ns after EN instead of charging up from VSS at 20 uA} 60 480 0 0 0.2 0.2 {}
