@@ -50,7 +50,8 @@ ss_cold), against a half-width H of 4.0 % there; the plan's floor of H >= 6 % is
 
 Wall time (same run, 8 cores): the spec check took 867 s; `.ci/run` on a clean clone took 14 min 46 s (2026-12-22); one lock point (code pick, noise,
 four edge runs, centre, three -16 dBm runs) about 5 minutes on one core, a mismatch sample
-about 4; startup about 1 minute a corner; pd under a minute.
+about 4 (since R5, R6 and R13: a corner about 7 minutes, with two more noise draws of the kept
+code's edge runs; `signoff sim ... lock` with its eight samples about 13 minutes a corner); startup about 1 minute a corner; pd under a minute.
 
 ## Pins
 
