@@ -138,3 +138,9 @@ build/layout/core_lvs.spice: spice/core.spice $(CORE_LEAVES:%=build/xschem/%.spi
 netcap:
 	@test -s build/extracted/core.spice || { echo "run make layout and signoff extract signoff/core.toml first"; exit 1; }
 	$(PYTHON) layout/netcap.py build/extracted/core.spice
+
+# Locking edges of one code at one corner, bisected to 0.15 %, against the lock bench's
+# three-phase figure (R5). LEWLOCK_CORNER=tt|ss_cold|ff_hot, EDGE_CODE=0..3 (default tt, 2).
+.PHONY: edges
+edges: all
+	$(PYTHON) benches/design/edges.py
