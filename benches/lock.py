@@ -114,8 +114,9 @@ def includes(e):
     if e["netlist"]:
         lines.append(".include %s" % e["netlist"])
     else:
-        for c in ("negres", "capbank", "inj", "tail", "buf"):
-            lines.append(".include %s/build/xschem/%s.spice" % (ROOT, c))
+        # the core's schematic (spice/core.spice over its leaves) and the buffer
+        for f in ("build/layout/core_lvs.spice", "build/xschem/buf.spice"):
+            lines.append(".include %s/%s" % (ROOT, f))
     for f in ("spice/coils.spice", "spice/lewlock.spice", "build/ctrl/lewlock_ctrl.spice"):
         lines.append(".include %s/%s" % (ROOT, f))
     lines.append(".param vdd=%g" % e["vdd"])

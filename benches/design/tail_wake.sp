@@ -39,11 +39,11 @@ foreach m ../../build/models_tt.spice ../../build/models_ss_cold.spice ../../bui
   circbyline .include $m
   circbyline .include tail_wake.inc
   circbyline .end
-  save xdut.boost xdut.ibn en vdd @m.xdut.xtail.xm16.msky130_fd_pr__pfet_01v8[id] @m.xdut.xtail.xm17.msky130_fd_pr__pfet_01v8[id] @m.xdut.xtail.xm18.msky130_fd_pr__pfet_01v8[id]
+  save xdut.boost xdut.xcore.ibn en vdd @m.xdut.xcore.xtail.xm16.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xtail.xm17.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xtail.xm18.msky130_fd_pr__pfet_01v8[id]
   tran 5p 40n
-  let it = @m.xdut.xtail.xm16.msky130_fd_pr__pfet_01v8[id]
-  let ib = (@m.xdut.xtail.xm17.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xtail.xm18.msky130_fd_pr__pfet_01v8[id])
-  let vb = v(xdut.ibn)
+  let it = @m.xdut.xcore.xtail.xm16.msky130_fd_pr__pfet_01v8[id]
+  let ib = (@m.xdut.xcore.xtail.xm17.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xcore.xtail.xm18.msky130_fd_pr__pfet_01v8[id])
+  let vb = v(xdut.xcore.ibn)
   let vd = v(vdd)[0]
   meas tran itf avg it from=38n to=40n
   meas tran it2 avg it from=3.8n to=4.2n
