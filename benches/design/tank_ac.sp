@@ -35,26 +35,33 @@ Vn2 tn2 0 0.725
 
 .control
 set num_threads=1
-let g1k = vector(1)
-tran 2p 6n 2n
-let g = (i(vt2) - i(vt1))/0.02
-linearize g
-meas tran g0 avg g from=2n to=6n
-let gc = g*cos(2*pi*4.88e9*time)
-let gs = g*sin(2*pi*4.88e9*time)
-meas tran ac1 avg gc from=2n to=6n
-meas tran as1 avg gs from=2n to=6n
-let g1 = 2*sqrt(ac1^2 + as1^2)
-let g0ms = g0*1e3
-let g1ms = g1*1e3
-echo "g0_ms = $&g0ms"
-echo "g1_ms = $&g1ms"
-let g1k[0] = g1
+* the ideal tail, the injection bias and the pairs' common mode from the top's own DC point
+op
+let itail = @m.xdut.xtail.xm16.msky130_fd_pr__pfet_01v8[id]
+let ibias = @m.xdut.xtail.xm17.msky130_fd_pr__pfet_01v8[id]
+let vcmp = v(tp) + 0.005
+let vcmn = v(tp) - 0.005
+let itma = itail*1e3
+let ibua = ibias*1e6
+let vcm = v(tp)
+let vhv = v(vdd)
+set vhs = "$&vhv"
+echo "dc: tail $&itma mA, IBN $&ibua uA, tank common mode $&vcm V"
+alter itl dc = $&itail
+alter ibn1 dc = $&ibias
+alter ibn2 dc = $&ibias
+alter vt1 dc = $&vcmp
+alter vn1 dc = $&vcmn
+alter vt2 dc = $&vcmn
+alter vn2 dc = $&vcmp
+* the codes first: a DC point solved after the transient below can land on a wrong solution
 setplot const
+let f0k = vector(4)
+let csk = vector(4)
 let code = 0
 while code lt 4
-  let c0 = 1.8*(code eq 1 or code eq 3)
-  let c1 = 1.8*(code ge 2)
+  let c0 = $vhs*(code eq 1 or code eq 3)
+  let c1 = $vhs*(code ge 2)
   alter vc0 dc = $&c0
   alter vc1 dc = $&c1
   ac lin 3000 1.5e9 30e9
@@ -77,8 +84,28 @@ while code lt 4
   let rt = 1/gt0
   let csf = dbw/2*1e15
   let loop = -gn0/gt0
-  let hp = 100*g1k/(4*2*pi*f0*dbw/2)
-  echo "f0_c$&code = $&f0g GHz, Rt $&rt Ohm, C_s $&csf fF, loop gain $&loop, upper-mode loop gain $&upper, H $&hp %"
+  let const.f0k[code] = f0
+  let const.csk[code] = dbw/2
+  echo "f0_c$&code = $&f0g GHz, Rt $&rt Ohm, C_s $&csf fF, loop gain $&loop, upper-mode loop gain $&upper"
+  let code = code + 1
+end
+tran 2p 6n 2n
+let g = (i(vt2) - i(vt1))/0.02
+linearize g
+meas tran g0 avg g from=2n to=6n
+let gc = g*cos(2*pi*4.88e9*time)
+let gs = g*sin(2*pi*4.88e9*time)
+meas tran ac1 avg gc from=2n to=6n
+meas tran as1 avg gs from=2n to=6n
+let g1 = 2*sqrt(ac1^2 + as1^2)
+let g0ms = g0*1e3
+let g1ms = g1*1e3
+echo "g0_ms = $&g0ms"
+echo "g1_ms = $&g1ms"
+let code = 0
+while code lt 4
+  let hp = 100*g1/(4*2*pi*const.f0k[code]*const.csk[code])
+  echo "H_c$&code = $&hp %"
   let code = code + 1
 end
 .endc
