@@ -21,7 +21,7 @@ C {iopin.sym} -300 -110 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -300 -80 0 0 {name=p10 lab=VSS}
 T {ENA and VDD: no device needs them (pins of the architecture, kept for the drawn core's routing).} -300 -50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=CCN model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
-T {CCN ~ 0.5 pF: >= 5 x the two NMOS gates (~ 70 fF) so GN keeps > 85% of the input.} 30 -320 0 0 0.15 0.15 {}
+T {CCN ~ 0.5 pF: >= 10 x the two NMOS gates (~ 35 fF) so GN keeps > 85% of the input.} 30 -320 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 -330 0 0 {name=l1 lab=INJP}
 C {lab_pin.sym} 0 -270 0 0 {name=l2 lab=GN}
 C {sky130_fd_pr/res_high_po.sym} 0 -150 0 0 {name=RGN W=1.41 L=3.2 model=res_high_po spiceprefix=X mult=1}
@@ -30,7 +30,7 @@ C {lab_pin.sym} 0 -180 0 0 {name=l3 lab=GN}
 C {lab_pin.sym} 0 -120 0 0 {name=l4 lab=IBN}
 C {lab_pin.sym} -20 -150 0 0 {name=l5 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -300 0 0 {name=CCP model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
-T {CCP ~ 1.3 pF: >= 5 x the two PMOS gates (~ 240 fF).} 630 -320 0 0 0.15 0.15 {}
+T {CCP ~ 1.3 pF: ~2.7 x the two PMOS gates (~ 0.49 pF); a 2.5 pF CCP adds only 1% to g1 (tank bench).} 630 -320 0 0 0.15 0.15 {}
 C {lab_pin.sym} 600 -330 0 0 {name=l6 lab=INJN}
 C {lab_pin.sym} 600 -270 0 0 {name=l7 lab=GP}
 C {sky130_fd_pr/res_high_po.sym} 600 -150 0 0 {name=RGP W=2.85 L=2.5 model=res_high_po spiceprefix=X mult=1}
@@ -38,25 +38,25 @@ T {RGP ~ 0.3 kOhm: RGP x CCP = 0.4 ns.} 630 -170 0 0 0.15 0.15 {}
 C {lab_pin.sym} 600 -180 0 0 {name=l8 lab=GP}
 C {lab_pin.sym} 600 -120 0 0 {name=l9 lab=VBP}
 C {lab_pin.sym} 580 -150 0 0 {name=l10 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 50 0 0 {name=MNA W=30 L=0.15 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {MNA/MNB: lvt, minimum L; W = 20 um (4 x 5 um) for g1 >= 2.4 mS at -10 dBm with the PMOS in series.} 30 20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 50 0 0 {name=MNA W=20 L=0.15 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {MNA/MNB: lvt, minimum L; W = 20 um (4 x 5 um): ~3x the PMOS conductance, so the PMOS sets g1 (2.4 mS at -10 dBm, tank bench).} 30 20 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 20 0 0 {name=l11 lab=TP}
 C {lab_pin.sym} -20 50 0 0 {name=l12 lab=GN}
 C {lab_pin.sym} 20 80 0 0 {name=l13 lab=XA}
 C {lab_pin.sym} 20 50 0 1 {name=l14 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MPA W=60 L=0.35 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {MPA/MPB: pfet_01v8_lvt (DR2), L = 0.35 um the kit minimum; W = 40 um (8 x 5 um) for a series} 30 170 0 0 0.15 0.15 {}
-T {conductance near the NMOS's; n-well on the mid node XA/XB so no body effect and no well-to-tank junction.} 30 185 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MPA W=120 L=0.35 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {MPA/MPB: pfet_01v8_lvt (DR2), L = 0.35 um the kit minimum; W = 120 um (24 x 5 um): g1 grows with W, bias near threshold (M3) keeps g0 ~ 1.4 g1;} 30 170 0 0 0.15 0.15 {}
+T {n-well on the mid node XA/XB so no body effect and no well-to-tank junction.} 30 185 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 170 0 0 {name=l15 lab=XA}
 C {lab_pin.sym} -20 200 0 0 {name=l16 lab=GP}
 C {lab_pin.sym} 20 230 0 0 {name=l17 lab=TN}
 C {lab_pin.sym} 20 200 0 1 {name=l18 lab=XA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 50 0 0 {name=MNB W=30 L=0.15 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 50 0 0 {name=MNB W=20 L=0.15 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 20 0 0 {name=l19 lab=TN}
 C {lab_pin.sym} 280 50 0 0 {name=l20 lab=GN}
 C {lab_pin.sym} 320 80 0 0 {name=l21 lab=XB}
 C {lab_pin.sym} 320 50 0 1 {name=l22 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 200 0 0 {name=MPB W=60 L=0.35 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 200 0 0 {name=MPB W=120 L=0.35 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 170 0 0 {name=l23 lab=XB}
 C {lab_pin.sym} 280 200 0 0 {name=l24 lab=GP}
 C {lab_pin.sym} 320 230 0 0 {name=l25 lab=TP}
@@ -73,8 +73,8 @@ C {lab_pin.sym} 20 520 0 0 {name=l31 lab=XR}
 C {lab_pin.sym} -20 550 0 0 {name=l32 lab=XR}
 C {lab_pin.sym} 20 580 0 0 {name=l33 lab=VSS}
 C {lab_pin.sym} 20 550 0 1 {name=l34 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 400 0 0 {name=M3 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {M3: PMOS diode from XR, well on XR like MPA/MPB: VBP = V_CM - Vsg at 25 uA per um.} 330 370 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 400 0 0 {name=M3 W=6 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {M3: PMOS diode from XR, well on XR like MPA/MPB: VBP = V_CM - Vsg at 7 uA per um (6 um at ~42 uA): the injection PMOS near threshold, less g0 per g1.} 330 370 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 370 0 0 {name=l35 lab=XR}
 C {lab_pin.sym} 280 400 0 0 {name=l36 lab=VBP}
 C {lab_pin.sym} 320 430 0 0 {name=l37 lab=VBP}
