@@ -73,8 +73,8 @@ C {lab_pin.sym} 20 520 0 0 {name=l31 lab=XR}
 C {lab_pin.sym} -20 550 0 0 {name=l32 lab=XR}
 C {lab_pin.sym} 20 580 0 0 {name=l33 lab=VSS}
 C {lab_pin.sym} 20 550 0 1 {name=l34 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 400 0 0 {name=M3 W=6 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {M3: PMOS diode from XR, well on XR like MPA/MPB: VBP = V_CM - Vsg at 7 uA per um (6 um at ~42 uA): the injection PMOS near threshold, less g0 per g1.} 330 370 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 400 0 0 {name=M3 W=3 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {M3: PMOS diode from XR, well on XR like MPA/MPB: VBP = V_CM - Vsg at 14 uA per um (3 um at ~42 uA): injection PMOS overdrive ~0.25 V at tt, g1 ~3 mS for g0 ~3.8 mS.} 330 370 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 370 0 0 {name=l35 lab=XR}
 C {lab_pin.sym} 280 400 0 0 {name=l36 lab=VBP}
 C {lab_pin.sym} 320 430 0 0 {name=l37 lab=VBP}

@@ -117,12 +117,12 @@ C {lab_pin.sym} 1380 700 0 0 {name=l65 lab=BOOST}
 C {lab_pin.sym} 1420 730 0 0 {name=l66 lab=BOOSTB}
 C {lab_pin.sym} 1420 700 0 0 {name=l67 lab=VDD}
 T {} 1460 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -500 0 0 {name=M16 W=225 L=0.25 nf=45 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -500 0 0 {name=M16 W=320 L=0.25 nf=64 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -530 0 0 {name=l68 lab=VDD}
 C {lab_pin.sym} 2080 -500 0 0 {name=l69 lab=TG}
 C {lab_pin.sym} 2120 -470 0 0 {name=l70 lab=VT}
 C {lab_pin.sym} 2120 -500 0 0 {name=l71 lab=VDD}
-T {M16 tail, 45 fingers of 5/0.25: 1.3 mA at tt with VT 1.37 V (~x65 of M5 less CLM): a small swing keeps the injection pairs near triode; L 0.25 for ~0.4 pF of gate; L 0.35 triples the wake charge} 2160 -520 0 0 0.2 0.2 {}
+T {M16 tail, 64 fingers of 5/0.25: 1.8 mA at tt (~x90 of M5 less CLM): loop gain 1.4 at tt with the injection pairs' g0; swing ~1 Vpp keeps the pairs near triode; L 0.25 for ~0.55 pF of gate; L 0.35 triples the wake charge} 2160 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -300 0 0 {name=M17 W=2.7 L=0.25 nf=1 mult=5 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -330 0 0 {name=l72 lab=VDD}
 C {lab_pin.sym} 2080 -300 0 0 {name=l73 lab=PG}

@@ -9,6 +9,7 @@ tank_ac: tank impedance across TP-TN per code, C_s, predicted H, loop gains (DR3
 * Then g0 and g1 of the injection pairs at -10 dBm and 4.88 GHz: two copies with +10 mV and
 * -10 mV across TP-TN; their current difference over 20 mV cancels the gate feedthrough.
 * Last, H = g1 / (4 w0 C_s) per code.
+.include ../../build/models_tt.spice
 .include top_en1.inc
 
 Iac tn tp dc 0 ac 1

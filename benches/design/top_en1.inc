@@ -1,8 +1,7 @@
-* top_en1: shared part of the design benches tank_ac.sp and dcop.sp (included by both).
-* The whole divider at tt, 1.8 V, with EN = 1 from its DC point, code 0 (the benches alter Vc0,
-* Vc1), no injection (INJP, INJN on 50 Ohm each to VSS), 20 uA into IREF, 50 fF per output.
-.include ../../build/models_tt.spice
-.param vdd=1.8
+* top_en1: shared part of the design benches tank_ac.sp and dcop.sp (included by both, after
+* the model header of a corner, build/models_<corner>.spice, which sets .temp and vdd).
+* The whole divider with EN = 1 from its DC point, code 0 (the benches alter Vc0, Vc1), no
+* injection (INJP, INJN on 50 Ohm each to VSS), 20 uA into IREF, 50 fF per output.
 .include ../../spice/coils.spice
 .include ../../spice/lewlock.spice
 .include ../../build/ctrl/lewlock_ctrl.spice
