@@ -39,13 +39,13 @@ C {lab_pin.sym} 600 -180 0 0 {name=l8 lab=GP}
 C {lab_pin.sym} 600 -120 0 0 {name=l9 lab=VBP}
 C {lab_pin.sym} 580 -150 0 0 {name=l10 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 50 0 0 {name=MNA W=20 L=0.15 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {MNA/MNB: lvt, minimum L; W = 20 um (4 x 5 um): ~3x the PMOS conductance, so the PMOS sets g1 (2.4 mS at -10 dBm, tank bench).} 30 20 0 0 0.15 0.15 {}
+T {MNA/MNB: lvt, minimum L; W = 20 um (4 x 5 um), body on the mid node XA/XB (own p-well in a deep n-well): no body effect, so VBN sits lower (R12).} 30 20 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 20 0 0 {name=l11 lab=TP}
 C {lab_pin.sym} -20 50 0 0 {name=l12 lab=GN}
 C {lab_pin.sym} 20 80 0 0 {name=l13 lab=XA}
-C {lab_pin.sym} 20 50 0 1 {name=l14 lab=VSS}
+C {lab_pin.sym} 20 50 0 1 {name=l14 lab=XA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MPA W=120 L=0.35 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {MPA/MPB: pfet_01v8_lvt (DR2), L = 0.35 um the kit minimum; W = 120 um (24 x 5 um): g1 grows with W, bias near threshold (M3) keeps g0 ~ 1.4 g1;} 30 170 0 0 0.15 0.15 {}
+T {MPA/MPB: pfet_01v8_lvt (DR2), L = 0.35 um the kit minimum; W = 120 um (24 x 5 um): g1 grows with W; with M3 and M1 the pairs give g1 2.9 mS, g0 3.1 mS (tank bench, tt);} 30 170 0 0 0.15 0.15 {}
 T {n-well on the mid node XA/XB so no body effect and no well-to-tank junction.} 30 185 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 170 0 0 {name=l15 lab=XA}
 C {lab_pin.sym} -20 200 0 0 {name=l16 lab=GP}
@@ -55,26 +55,26 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 50 0 0 {name=MNB W=20 L=0.15 nf=4 mult=1 
 C {lab_pin.sym} 320 20 0 0 {name=l19 lab=TN}
 C {lab_pin.sym} 280 50 0 0 {name=l20 lab=GN}
 C {lab_pin.sym} 320 80 0 0 {name=l21 lab=XB}
-C {lab_pin.sym} 320 50 0 1 {name=l22 lab=VSS}
+C {lab_pin.sym} 320 50 0 1 {name=l22 lab=XB}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 200 0 0 {name=MPB W=120 L=0.35 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 170 0 0 {name=l23 lab=XB}
 C {lab_pin.sym} 280 200 0 0 {name=l24 lab=GP}
 C {lab_pin.sym} 320 230 0 0 {name=l25 lab=TP}
 C {lab_pin.sym} 320 200 0 1 {name=l26 lab=XB}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=M1 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {M1: diode on IBN, VBN - XR = Vgs at 100 uA per um: the injection NMOS overdrive above the common mode.} 30 370 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=M1 W=6 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {M1: diode on IBN, body on XR like MNA/MNB; W = 6 um, ~14 uA per um: VBN - XR = Vgs sets the injection NMOS overdrive (~0.1 V) above the common mode.} 30 370 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 370 0 0 {name=l27 lab=IBN}
 C {lab_pin.sym} -20 400 0 0 {name=l28 lab=IBN}
 C {lab_pin.sym} 20 430 0 0 {name=l29 lab=XR}
-C {lab_pin.sym} 20 400 0 1 {name=l30 lab=VSS}
+C {lab_pin.sym} 20 400 0 1 {name=l30 lab=XR}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 550 0 0 {name=M2 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {M2: replica of the NMOS cross pair (20 um at ~1 mA): 1 um at 50 uA, so XR = the tank common mode.} 30 520 0 0 0.15 0.15 {}
+T {M2: replica of the NMOS cross pair (40 um at ~0.9 mA, 22 uA per um): 3 um at ~44 uA (15 uA per um), so XR sits ~20 mV under the tank common mode.} 30 520 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 520 0 0 {name=l31 lab=XR}
 C {lab_pin.sym} -20 550 0 0 {name=l32 lab=XR}
 C {lab_pin.sym} 20 580 0 0 {name=l33 lab=VSS}
 C {lab_pin.sym} 20 550 0 1 {name=l34 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 400 0 0 {name=M3 W=3 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {M3: PMOS diode from XR, well on XR like MPA/MPB: VBP = V_CM - Vsg at 14 uA per um (3 um at ~42 uA): injection PMOS overdrive ~0.25 V at tt, g1 ~3 mS for g0 ~3.8 mS.} 330 370 0 0 0.15 0.15 {}
+T {M3: PMOS diode from XR, well on XR like MPA/MPB: VBP = V_CM - Vsg at 14 uA per um (3 um at ~42 uA): injection PMOS overdrive ~0.25 V at tt.} 330 370 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 370 0 0 {name=l35 lab=XR}
 C {lab_pin.sym} 280 400 0 0 {name=l36 lab=VBP}
 C {lab_pin.sym} 320 430 0 0 {name=l37 lab=VBP}
@@ -85,12 +85,12 @@ C {lab_pin.sym} 320 520 0 0 {name=l39 lab=VBP}
 C {lab_pin.sym} 280 550 0 0 {name=l40 lab=XR}
 C {lab_pin.sym} 320 580 0 0 {name=l41 lab=VSS}
 C {lab_pin.sym} 320 550 0 1 {name=l42 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 400 0 0 {name=M1B W=21 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {M1B, M2B: 7 x M1, M2, switched in by BOOST at the source: 8x current at the same density (DR6).} 630 370 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 400 0 0 {name=M1B W=42 L=0.15 nf=7 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {M1B, M2B: 7 x M1, M2 (M1B 7 fingers of M1's 6 um, body on NB1 like M1), switched in by BOOST at the source: 8x current at the same density (DR6).} 630 370 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 370 0 0 {name=l43 lab=IBN}
 C {lab_pin.sym} 580 400 0 0 {name=l44 lab=IBN}
 C {lab_pin.sym} 620 430 0 0 {name=l45 lab=NB1}
-C {lab_pin.sym} 620 400 0 1 {name=l46 lab=VSS}
+C {lab_pin.sym} 620 400 0 1 {name=l46 lab=NB1}
 C {sky130_fd_pr/nfet_01v8.sym} 600 550 0 0 {name=MSB1 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {MSB1, MSB2: BOOST switches, ~ 0.1 V drop at 0.7 mA (Vgs >= 1 V).} 630 520 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 520 0 0 {name=l47 lab=NB1}
