@@ -21,11 +21,11 @@ C {ipin.sym} -300 -10 0 0 {name=p9 lab=SWB1}
 C {ipin.sym} -300 20 0 0 {name=p10 lab=SWB2}
 C {iopin.sym} -300 50 0 0 {name=p11 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -150 150 0 0 {name=CP model=cap_mim_m3_1 W=7.0 L=7.0 MF=1 spiceprefix=X}
-T {CP: fixed MIM across TP-TN, 7.0 um square, ~100 fF (about a quarter of the primary's ~450 fF); holds the upper mode down (DR3)} -130 120 0 0 0.15 0.15 {}
-T {and sets code 0 at ~2.66 GHz (tt) with L1.} -130 135 0 0 0.15 0.15 {}
+T {CP: fixed MIM across TP-TN, 7.0 um square, ~100 fF (about a quarter of C_s at code 0, 367 fF, tank bench); holds the upper mode down (DR3)} -130 120 0 0 0.15 0.15 {}
+T {and sets code 0 at ~2.69 GHz (tt, start-up bench) with L1.} -130 135 0 0 0.15 0.15 {}
 C {lab_pin.sym} -150 120 0 0 {name=lp1 lab=TP}
 C {lab_pin.sym} -150 180 0 0 {name=lp2 lab=TN}
-T {CAk, CBk: equal MIM pairs, 8.8 um square (~155 fF each, ~78 fF in series): a step of 4.4-4.7% (tt), 5.2-5.4% (ss_cold), 3.8-4.0% (ff_hot).} 0 -80 0 0 0.15 0.15 {}
+T {CAk, CBk: equal MIM pairs, 8.8 um square (~155 fF each, ~78 fF in series): a step of 4.6-5.0% (tt), 5.2-5.6% (ss_cold), 3.8-4.4% (ff_hot), start-up bench.} 0 -80 0 0 0.15 0.15 {}
 T {MSk: nfet_01v8, minimum L; W = 25 um (5 x 5 um): on-resistance ~ 20 Ohm, unit Q >= 40 at 2.44 GHz;} 0 -60 0 0 0.15 0.15 {}
 T {its off junction capacitance (~ 25 fF) sets the off-state ratio. RAH/RAL/RBH/RBL: res_high_po 0.35 x 18.5 um, ~ 20 kOhm (1.09 kOhm per um, tt).} 0 -45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CA0 model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}

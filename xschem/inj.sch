@@ -30,7 +30,7 @@ C {lab_pin.sym} 0 -180 0 0 {name=l3 lab=GN}
 C {lab_pin.sym} 0 -120 0 0 {name=l4 lab=IBN}
 C {lab_pin.sym} -20 -150 0 0 {name=l5 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -300 0 0 {name=CCP model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
-T {CCP ~ 1.3 pF: ~2.7 x the two PMOS gates (~ 0.49 pF); a 2.5 pF CCP adds only 1% to g1 (tank bench).} 630 -320 0 0 0.15 0.15 {}
+T {CCP ~ 1.3 pF: ~2.3 x the two PMOS gates (~ 0.57 pF); a 2.5 pF CCP added only 1% to g1 (tank bench).} 630 -320 0 0 0.15 0.15 {}
 C {lab_pin.sym} 600 -330 0 0 {name=l6 lab=INJN}
 C {lab_pin.sym} 600 -270 0 0 {name=l7 lab=GP}
 C {sky130_fd_pr/res_high_po.sym} 600 -150 0 0 {name=RGP W=2.85 L=2.5 model=res_high_po spiceprefix=X mult=1}
@@ -39,7 +39,7 @@ C {lab_pin.sym} 600 -180 0 0 {name=l8 lab=GP}
 C {lab_pin.sym} 600 -120 0 0 {name=l9 lab=VBP}
 C {lab_pin.sym} 580 -150 0 0 {name=l10 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 50 0 0 {name=MNA W=20 L=0.15 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {MNA/MNB: lvt, minimum L; W = 20 um (4 x 5 um), body on the mid node XA/XB (own p-well in a deep n-well): no body effect, so VBN sits lower (R12).} 30 20 0 0 0.15 0.15 {}
+T {MNA/MNB: lvt, minimum L; W = 20 um (4 x 5 um), body on the mid node XA/XB (own p-well in a deep n-well): no body effect, so VBN sits lower (R12); 2.1 mS each against 4.5 mS for the PMOS (tt).} 30 20 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 20 0 0 {name=l11 lab=TP}
 C {lab_pin.sym} -20 50 0 0 {name=l12 lab=GN}
 C {lab_pin.sym} 20 80 0 0 {name=l13 lab=XA}

@@ -128,7 +128,7 @@ C {lab_pin.sym} 2120 -330 0 0 {name=l72 lab=VDD}
 C {lab_pin.sym} 2080 -300 0 0 {name=l73 lab=PG}
 C {lab_pin.sym} 2120 -270 0 0 {name=l74 lab=IBN}
 C {lab_pin.sym} 2120 -300 0 0 {name=l75 lab=VDD}
-T {M17 IBN mirror, 5 units (2.7 um: +8% for the Vsd difference to M5) of M5: 100 uA running} 2160 -320 0 0 0.2 0.2 {}
+T {M17 IBN mirror, 5 units (2.7 um: +8% for the Vsd difference to M5) of M5: 88 uA at tt, 69 uA at ss_cold where it is out of saturation (dcop, R12 open)} 2160 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -100 0 0 {name=M18 W=2.5 L=0.25 nf=1 mult=41 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -130 0 0 {name=l76 lab=VDD}
 C {lab_pin.sym} 2080 -100 0 0 {name=l77 lab=PGB}

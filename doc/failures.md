@@ -26,7 +26,40 @@ Each note: what failed, its cause, and the fix. Newest last within each block.
 - **Code steps over 6 % at ss_cold** (6.28 % and 6.24 %, signoff run). Cause: the units' share
   of the tank capacitance grows at ss_cold. Tried: units 8.8 um (steps 5.2-5.7 % at ss_cold),
   not taken, because it moves code 2 up against a 1.06 % low-edge lock margin at ss_cold.
-  Open: listed in signoff/pending until the lock is wider.
+  Fixed with the wider lock: Cp 7.0 um, units 8.8 um; steps 5.2-5.6 % at ss_cold, 3.8-4.4 % at
+  ff_hot (startup bench).
+
+- **Lock too narrow: H 4.0-4.6 % from lock runs against 7.5 % predicted.** Cause: the 2.0 mA
+  tail drove about 1.2-1.5 Vpp across TP-TN, so the series injection pairs left triode and their
+  large-signal g1 fell to about 56 % of the small-signal one; the injection PMOS (60 um) was the
+  weak device of each pair (gds 2.2 mS against 7.5 mS for the NMOS), and its modulation reached
+  TP-TN attenuated by the NMOS in series. Tried, kicked runs at the band edges, tt, code 2: tail
+  1.0 mA alone, H 6.2 % at loop gain 1.17; injection PMOS 90-120 um at 1.0 mA, H 7.9-8.8 % at
+  loop gain 1.05-1.16 (too slow a wake); the first cut of this change (1.3 mA, PMOS 120 um) gave
+  H 6.3 % (tt) and 5.7 % (ss_cold) in lock runs but a tt mismatch sample woke in 19.7 ns and two
+  ss_cold samples did not lock. Fix: injection PMOS 120 um biased harder (M3 3 um), tail 1.8 mA,
+  and the injection NMOS without body effect (body on its own source, M1 6 um), which lowers g0
+  to 3.1 mS for g1 2.9 mS: loop gain 1.4 at tt, H 6.8 % (tt) in lock runs.
+- **Standard-Vt PMOS in the core does not fit at ss_cold.** pfet_01v8 has |Vth| 0.93 V (L 0.15)
+  and 1.06 V (L 0.25) at ss, -40 C, against 0.58 V for pfet_01v8_lvt at L 0.35: VT would pass
+  1.7 V. The core stays lvt.
+- **Tank bench read a wrong DC point.** Cause: the codes' AC runs came after the g0/g1
+  transient; the DC point solved after it landed with TP and TN 0.27 V apart (the primary coil is
+  10 Ohm at DC), so f0 and the loop gain were wrong. Fix: the codes first, the transient last.
+- **Tank bench's g1 from an ideal bias.** Cause: the pairs' copies took an ideal 100 uA and a
+  0.72 V common mode, against 84 uA and 0.74 V in the top at tt (g1 2.03 against 2.20 mS). Fix:
+  the ideal tail, IBN and the common mode are read from the top's own DC point.
+- **Open: mirror headroom at ss_cold (R12).** Vds - Vdsat at the DC point, ss_cold: M16 -0.05 V,
+  M17 -0.04 V, inj M5 -0.04 V (dcop bench). Tried: (1) injection NMOS and M1 body on their own
+  source: VBN 1.62 -> 1.58 V, IBN 47 -> 60 uA; (2) with M1 6 um: VBN 1.54 V, IBN 69 uA (taken);
+  with M1 12 um: VBN 1.51 V, IBN 73 uA, but H at ss_cold fell (kicked runs); (3) core PMOS 140 um
+  and NMOS 80 um: VT 1.54 -> 1.44 V, still 0.1 V short, at about 130 fF more on the tank. The
+  floor is V_CM (NMOS Vth 0.68 V at ss_cold) + PMOS Vth (0.58 V) + Vdsat of M16 (0.17 V, set by
+  the M5 density) + 0.2 V = 1.63 V against 1.71 V with no overdrive at all. M5 of inj cannot
+  have 0.2 V while the injection PMOS conducts: VBP must stay below V_CM - |Vth|.
+- **Open: slow phase settling in one ss_cold mismatch sample.** Sample 4 (supply 3.0 mW) swings
+  fully 7 ns after EN, but its locked phase drifts by about 50 degrees until 35 ns as the tail
+  and IBN settle after the boost, and the lock row misses it.
 
 ## Tail (first cut notes)
 
