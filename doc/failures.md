@@ -57,6 +57,13 @@ Each note: what failed, its cause, and the fix. Newest last within each block.
   floor is V_CM (NMOS Vth 0.68 V at ss_cold) + PMOS Vth (0.58 V) + Vdsat of M16 (0.17 V, set by
   the M5 density) + 0.2 V = 1.63 V against 1.71 V with no overdrive at all. M5 of inj cannot
   have 0.2 V while the injection PMOS conducts: VBP must stay below V_CM - |Vth|.
+- **Open: H 5.9 % at ss_cold (lock runs, code 2), under the 6 % floor.** Attempts, signoff lock
+  bench at ss_cold: 1.3 mA tail and PMOS 120 um, 5.67 %; M3 3 um and tail 64 fingers, 5.96 %;
+  injection NMOS without body effect, M1 6 um, 5.90 % (kept: loop gain 1.7 instead of 1.4 at
+  tt). At ss_cold IBN is starved (69 uA) and the PMOS overdrive is 0.14 V against 0.30 V at tt.
+  Next lever: the injection NMOS is now the weaker device of each pair (2.1 against 4.5 mS at
+  tt); 30 um raised H at ss_cold from 7.5 to 8.4 % in kicked runs, but cost loop gain (1.41 at
+  tt) and 1.9 % of frequency, not yet checked in lock runs.
 - **Open: slow phase settling in one ss_cold mismatch sample.** Sample 4 (supply 3.0 mW) swings
   fully 7 ns after EN, but its locked phase drifts by about 50 degrees until 35 ns as the tail
   and IBN settle after the boost, and the lock row misses it.
