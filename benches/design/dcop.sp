@@ -13,34 +13,34 @@ foreach corner tt ss_cold ff_hot
   source dcop_{$corner}.cir
   op
   echo "corner $corner"
-  let vsp = v(xdut.secp)
-  let vsn = v(xdut.secn)
+  let vsp = v(xdut.secpc)
+  let vsn = v(xdut.secnc)
   let vcm = v(tp)
-  let vtl = v(xdut.vt)
-  let vbn = v(xdut.ibn)
-  let vbp = v(xdut.xinj.vbp)
+  let vtl = v(xdut.xcore.vt)
+  let vbn = v(xdut.xcore.ibn)
+  let vbp = v(xdut.xcore.xinj.vbp)
   echo "  v_secp = $&vsp"
   echo "  v_secn = $&vsn"
   echo "  v_tank_cm = $&vcm"
   echo "  v_t = $&vtl"
   echo "  v_bn = $&vbn"
   echo "  v_bp = $&vbp"
-  let hm1 = @m.xdut.xtail.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xtail.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-  let hm16 = abs(@m.xdut.xtail.xm16.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xtail.xm16.msky130_fd_pr__pfet_01v8[vdsat])
-  let hm17 = abs(@m.xdut.xtail.xm17.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xtail.xm17.msky130_fd_pr__pfet_01v8[vdsat])
-  let hm5 = @m.xdut.xinj.xm5.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xinj.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  let itl = @m.xdut.xtail.xm16.msky130_fd_pr__pfet_01v8[id]*1e3
-  let ibn = @m.xdut.xtail.xm17.msky130_fd_pr__pfet_01v8[id]*1e6
+  let hm1 = @m.xdut.xcore.xtail.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xtail.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+  let hm16 = abs(@m.xdut.xcore.xtail.xm16.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xtail.xm16.msky130_fd_pr__pfet_01v8[vdsat])
+  let hm17 = abs(@m.xdut.xcore.xtail.xm17.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xtail.xm17.msky130_fd_pr__pfet_01v8[vdsat])
+  let hm5 = @m.xdut.xcore.xinj.xm5.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xinj.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let itl = @m.xdut.xcore.xtail.xm16.msky130_fd_pr__pfet_01v8[id]*1e3
+  let ibn = @m.xdut.xcore.xtail.xm17.msky130_fd_pr__pfet_01v8[id]*1e6
   echo "  i_tail_ma = $&itl"
   echo "  i_bn_ua = $&ibn"
   echo "  head_m1_tail = $&hm1"
   echo "  head_m16 = $&hm16"
   echo "  head_m17 = $&hm17"
   echo "  head_m5_inj = $&hm5"
-  let ovna = v(xdut.xinj.gn) - v(xdut.xinj.xa) - @m.xdut.xinj.xmna.msky130_fd_pr__nfet_01v8_lvt[vth]
-  let ovnb = v(xdut.xinj.gn) - v(xdut.xinj.xb) - @m.xdut.xinj.xmnb.msky130_fd_pr__nfet_01v8_lvt[vth]
-  let ovpa = v(xdut.xinj.xa) - v(xdut.xinj.gp) - abs(@m.xdut.xinj.xmpa.msky130_fd_pr__pfet_01v8_lvt[vth])
-  let ovpb = v(xdut.xinj.xb) - v(xdut.xinj.gp) - abs(@m.xdut.xinj.xmpb.msky130_fd_pr__pfet_01v8_lvt[vth])
+  let ovna = v(xdut.xcore.xinj.gn) - v(xdut.xcore.xinj.xa) - @m.xdut.xcore.xinj.xmna.msky130_fd_pr__nfet_01v8_lvt[vth]
+  let ovnb = v(xdut.xcore.xinj.gn) - v(xdut.xcore.xinj.xb) - @m.xdut.xcore.xinj.xmnb.msky130_fd_pr__nfet_01v8_lvt[vth]
+  let ovpa = v(xdut.xcore.xinj.xa) - v(xdut.xcore.xinj.gp) - abs(@m.xdut.xcore.xinj.xmpa.msky130_fd_pr__pfet_01v8_lvt[vth])
+  let ovpb = v(xdut.xcore.xinj.xb) - v(xdut.xcore.xinj.gp) - abs(@m.xdut.xcore.xinj.xmpb.msky130_fd_pr__pfet_01v8_lvt[vth])
   echo "  ov_mna = $&ovna"
   echo "  ov_mnb = $&ovnb"
   echo "  ov_mpa = $&ovpa"

@@ -38,8 +38,8 @@ Vn2 tn2 0 0.725
 set num_threads=1
 * the ideal tail, the injection bias and the pairs' common mode from the top's own DC point
 op
-let itail = @m.xdut.xtail.xm16.msky130_fd_pr__pfet_01v8[id]
-let ibias = @m.xdut.xtail.xm17.msky130_fd_pr__pfet_01v8[id]
+let itail = @m.xdut.xcore.xtail.xm16.msky130_fd_pr__pfet_01v8[id]
+let ibias = @m.xdut.xcore.xtail.xm17.msky130_fd_pr__pfet_01v8[id]
 let vcmp = v(tp) + 0.005
 let vcmn = v(tp) - 0.005
 let itma = itail*1e3

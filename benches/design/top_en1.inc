@@ -5,10 +5,7 @@
 .include ../../spice/coils.spice
 .include ../../spice/lewlock.spice
 .include ../../build/ctrl/lewlock_ctrl.spice
-.include ../../build/xschem/negres.spice
-.include ../../build/xschem/capbank.spice
-.include ../../build/xschem/inj.spice
-.include ../../build/xschem/tail.spice
+.include ../../build/layout/core_lvs.spice
 .include ../../build/xschem/buf.spice
 
 Vdd vdd 0 {vdd}
