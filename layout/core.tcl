@@ -27,7 +27,10 @@
 # labelled (SECP, SECN outermost). The nets of SPREAD_NETS keep SPREAD_SPACE from their
 # neighbours on tracks and spine.
 # Each device has its own guard ring (substrate taps on VSS around NMOS and resistors; n-well
-# taps on the body net around PMOS, so the wells of VT, XA, XB, XR and VDD stay apart). The
+# taps on the body net around PMOS, so the wells of VT, XA, XB, XR and VDD stay apart). An NMOS
+# whose body is not VSS (the injection pairs and the injection bias diodes, body on their own
+# source) sits in an isolated p-well of its own: deep n-well under an n-well ring tapped on VDD,
+# its guard ring tapping the p-well on its body net; neighbouring tubs share their ring. The
 # cross pairs are split into two units each, ABBA, between dummies, and the injection pairs
 # flank them, pair A on one side and pair B on the other, mirrored about the
 # pairs' centre line (the TP-TN axis). The tail mirror is common-centroid: the tail device and
@@ -42,7 +45,7 @@
 # DUM:LEAFINST.DEV is a dummy of that device's type and finger size, every terminal on its body.
 # A device of the netlists that no row names is appended to the row of its kind (DEFAULT_ROW).
 set ROWS {
-    tailn {Xtail.XM3/1 Xtail.XM0 Xtail.XM1 Xtail.XM3/2 Xtail.XM2 Xtail.XM4 Xtail.XM7
+    tailn {Xtail.XM3/1 Xtail.XM0 Xtail.XM1 Xtail.XM3/2 Xtail.XM22 Xtail.XM2 Xtail.XM4 Xtail.XM7
            Xtail.XM10 Xtail.XM19 Xtail.XM12 Xtail.XM14 Xtail.XM20}
     tailp {Xtail.XM16/1 Xtail.XM6/1 Xtail.XM5 Xtail.XM17 Xtail.XM6/2 Xtail.XM16/2 Xtail.XM18
            Xtail.XM8 Xtail.XM9 Xtail.XM11 Xtail.XM13 Xtail.XM15 Xtail.XM21}
@@ -307,6 +310,44 @@ proc tank_cover {w} {
     return [expr {min(100, max(50, int(ceil(100.0 * ($TANK_BAND + 0.25) / ($w / 2.0)))))}]
 }
 
+# ---- isolated p-wells ------------------------------------------------------------------------
+# A tub: deep n-well under the device, an n-well ring tapped on VDD around it (the kit's rules:
+# n-well 0.4 um outside the deep n-well's edge and 1.03 um inside it, 1.43 um wide, as the
+# kit's photodiode draws it), the p-well inside tapped by the device's own guard ring on its
+# body net. Neighbouring tubs in a row share their ring (their deep n-wells merge); tubs farther
+# apart keep the deep n-wells 6.3 um apart (dnwell.3).
+# TUB_IN: from the generated cell's edge to the ring's centre line (past the gate and body
+# vias); TUB_RING: half the ring's n-well width; TUB_DNW:
+# the deep n-well's edge outside the ring's centre line.
+set TUB_IN 1.0
+set TUB_RING 0.715
+set TUB_DNW 0.315
+set TUB_DNW_SPACE 6.3
+proc tub_out {} { global TUB_IN TUB_RING; return [expr {[U $TUB_IN] + [U $TUB_RING]}] }
+# the ring around the generated cell's box (x1 y1 x2 y2); returns its outer top edge
+set TUBS {}
+proc draw_tub {x1 y1 x2 y2} {
+    global TUB_IN TUB_RING TUB_DNW
+    set i [U $TUB_IN]; set r [U $TUB_RING]; set d [U $TUB_DNW]
+    set c1 [expr {$x1 - $i}]; set c2 [expr {$x2 + $i}]
+    set d1 [expr {$y1 - $i}]; set d2 [expr {$y2 + $i}]
+    # n+ taps, li and contacts on the ring's centre line (the kit's guard ring drawing)
+    box values $c1 $d1 $c2 $d2
+    sky130::guard_ring_draw nsc nsd
+    # the n-well ring and the deep n-well
+    rect [expr {$c1 - $r}] [expr {$d1 - $r}] [expr {$c2 + $r}] [expr {$d1 + $r}] nwell
+    rect [expr {$c1 - $r}] [expr {$d2 - $r}] [expr {$c2 + $r}] [expr {$d2 + $r}] nwell
+    rect [expr {$c1 - $r}] [expr {$d1 - $r}] [expr {$c1 + $r}] [expr {$d2 + $r}] nwell
+    rect [expr {$c2 - $r}] [expr {$d1 - $r}] [expr {$c2 + $r}] [expr {$d2 + $r}] nwell
+    rect [expr {$c1 - $d}] [expr {$d1 - $d}] [expr {$c2 + $d}] [expr {$d2 + $d}] dnwell
+    # VDD: a contact on the ring's right side near its top, rising on metal 2
+    set yv [expr {$d2 - [U 0.6]}]
+    rect [expr {$c2 - 17}] [expr {$yv - 17}] [expr {$c2 + 17}] [expr {$yv + 17}] viali
+    via1 $c2 $yv
+    stub VDD metal2 $c2 $yv
+    return [expr {$d2 + $r}]
+}
+
 # ---- devices --------------------------------------------------------------------------------
 set NCELL 0
 
@@ -368,6 +409,10 @@ proc draw_device {inst d nf nets x y} {
     # room on the left and right of the generated cell for the rising gate / body stubs
     set side [dict get {nmos 140 pmos 140 res 140 cap 180} $kind]
     set x0 [expr {$x + $side}]
+    # an NMOS whose body is not VSS sits in an isolated p-well (tub): its n-well ring's centre
+    # line lies TUB_IN outside the generated cell, the ring's outer edge at x
+    set tub [expr {$kind eq "nmos" && [lindex $nets 3] ne "VSS"}]
+    if {$tub} { set x0 [expr {$x + [tub_out]}] }
     box values $x0 $y $x0 $y
     set def [gen_cell $gname $p $inst]
     box values $x0 $y $x0 $y
@@ -388,6 +433,12 @@ proc draw_device {inst d nf nets x y} {
     set oy [expr {$y - [lindex $e 1]}]
     set xr [expr {$x0 + [lindex $e 2] - [lindex $e 0] + $side}]
     set ytop [expr {$y + [lindex $e 3] - [lindex $e 1]}]
+    if {$tub} {
+        # the ring is drawn after the row (draw_row), all tubs of a row to one height
+        global TUBS
+        lappend TUBS [list $x0 $y [expr {$xr - $side}] $ytop]
+        set xr [expr {$xr - $side + [tub_out]}]
+    }
     switch $kind {
         nmos - pmos {
             lassign $nets nd ng ns nb
@@ -600,16 +651,61 @@ proc draw_row {items y} {
             set TANK_W [expr {max($TANK_W, [U [dict get $d w]])}]
         }
     }
+    # a row with a tub (an isolated p-well) is raised by the tub's ring around the devices
+    set hastub 0
+    foreach it $items {
+        lassign [item_dev $it] inst d nf nets
+        if {[dict get $d kind] eq "nmos" && [lindex $nets 3] ne "VSS"} { set hastub 1 }
+    }
+    global TUBS TUB_IN TUB_RING TUB_DNW TUB_DNW_SPACE PREV_TOP
+    # its deep n-wells keep 4.5 um from the row below (its n-wells; nwell.7): the tubs reach
+    # into the channel below as far as that allows (wells and li only; the tracks are metal 3)
+    if {$hastub} {
+        set y [expr {max($y, $PREV_TOP + [U 4.5] + [tub_out] - [U $TUB_RING] + [U $TUB_DNW])}]
+    }
+    # a row with PMOS keeps its n-wells 4.5 um from the deep n-wells of the rows below
+    global DNW_TOP
+    foreach it $items {
+        lassign [item_dev $it] inst d nf nets
+        if {[dict get $d kind] eq "pmos"} {
+            if {$hastub} { error "$inst: a PMOS in a row with an isolated p-well" }
+            set y [expr {max($y, $DNW_TOP + [U 4.5])}]
+            break
+        }
+    }
     set x 0
     set ytop $y
+    set prevtub 0
     foreach it $items {
         foreach u [item_units $it] {
             lassign $u inst d nf nets
+            set tub [expr {[dict get $d kind] eq "nmos" && [lindex $nets 3] ne "VSS"}]
+            if {$tub && $prevtub} {
+                # the previous device's tub: share its ring
+                set x [expr {$x - [U $GAP] - 2 * [U $TUB_RING]}]
+            } elseif {$tub && [llength $TUBS]} {
+                # an earlier tub of the row: deep n-wells 6.3 um apart
+                set dx2 [expr {[lindex $TUBS end 2] + [tub_out] - [U $TUB_RING] + [U $TUB_DNW]}]
+                set x [expr {max($x, $dx2 + [U $TUB_DNW_SPACE] - [U $TUB_RING] + [U $TUB_DNW])}]
+            }
             lassign [draw_device $inst $d $nf $nets $x $y] xr yt
             set x [expr {$xr + [U $GAP]}]
             set ytop [expr {max($ytop, $yt)}]
+            set prevtub $tub
         }
     }
+    # the tubs' rings, all to the height of the row's tallest tubbed device
+    if {[llength $TUBS]} {
+        set ty1 1e9; set ty2 -1e9
+        foreach t $TUBS {
+            set ty1 [expr {min($ty1, [lindex $t 1])}]; set ty2 [expr {max($ty2, [lindex $t 3])}]
+        }
+        foreach t $TUBS {
+            set ytop [expr {max($ytop, [draw_tub [lindex $t 0] $ty1 [lindex $t 2] $ty2])}]
+        }
+        set DNW_TOP [expr {$ty2 + [U $TUB_IN] + [U $TUB_DNW]}]
+    }
+    set TUBS {}
     global CPREC ROW_YC
     if {[dict exists $CPREC inst] && ![dict exists $CPREC yc]} {
         set ytop [expr {max($ytop, [tank_cap $y])}]
@@ -695,6 +791,8 @@ proc via3_array {x y hx hy} {
 }
 
 set CHANNELS {}   ;# per channel, a list of {ytrack net xmin xmax}
+set PREV_TOP -1e9 ;# the top of the row below (a tub keeps its distance)
+set DNW_TOP -1e9  ;# the top of the highest deep n-well so far (PMOS rows keep theirs)
 set rowlist [dict keys $ROWS]
 set y 0
 for {set r 0} {$r < [llength $rowlist]} {incr r} {
@@ -702,6 +800,7 @@ for {set r 0} {$r < [llength $rowlist]} {incr r} {
     if {[lsearch -exact $DOWN_ROWS $row] >= 0} continue
     set STUBS {}
     set ytop [draw_row [dict get $ROWS $row] $y]
+    set PREV_TOP $ytop
     set next [lindex $rowlist [expr {$r + 1}]]
     set down [expr {$next ne "" && [lsearch -exact $DOWN_ROWS $next] >= 0}]
     # the channel above the row: one metal-3 track per net, the tank nets first (shortest
@@ -741,7 +840,8 @@ for {set r 0} {$r < [llength $rowlist]} {incr r} {
     set y [expr {$yb - [U $TRACK_SPACE] + [U $CH_MARGIN]}]
     # a row that comes down: drawn above the channel, its terminals fall to the tracks
     if {$down} {
-        set y [expr {[draw_row [dict get $ROWS $next] $y] + [U $CH_MARGIN]}]
+        set PREV_TOP [draw_row [dict get $ROWS $next] $y]
+        set y [expr {$PREV_TOP + [U $CH_MARGIN]}]
     }
     set chan {}
     foreach n $nets {
