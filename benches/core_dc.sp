@@ -13,7 +13,8 @@ core_dc: tail current of the drawn core alone, EN = 1, into a stand-in coil
 * itail = I(VDD) at 1 - I(VDD) at 2: the current that the tail drives into TP and TN at its DC
 * point. (Holding CT at VSS instead leaves the tail at VT = 0.7 V, 0.4 mA over its design value
 * from the mirror's output conductance.)
-* Prints: itail_ma (design value 2.0 mA, the tail's 100:1 mirror of IREF), ibias_ma, vt_v.
+* Prints: itail_ma (design value 1.8 mA at tt: the tail M16, 64 fingers of 5/0.25 um, mirrors
+* the 20 uA in its 2.5/0.25 um diode M5 about 90:1 at VT ~1.45 V), ibias_ma, vt_v.
 .include ../spice/core.spice
 .include ../build/xschem/negres.spice
 .include ../build/xschem/capbank.spice
