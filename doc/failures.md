@@ -184,3 +184,25 @@ Each note: what failed, its cause, and the fix. Newest last within each block.
   modulation, so it was not taken. Next: a slew
   phase whose level does not rest on the IREF node (a short strong pull-down of PG), then the
   ratioed diode for the level.
+
+## Layout (core), third round: isolated p-wells
+
+- **LVS failed after the injection NMOS and their bias diodes took their body on their own
+  source** (nfet_01v8_lvt 7 in the layout, 9 in the schematic; the bodies on VSS). Cause: the
+  script drew every NMOS in the substrate, its guard ring tapping VSS. Fix: an NMOS whose body
+  is not VSS sits in a tub: deep n-well under an n-well ring tapped on VDD (0.4 um outside the
+  deep n-well, 1.03 um inside, as the kit's photodiode draws it), the device's own guard ring
+  tapping the p-well on its body net. Magic extracts each tub's p-well as a net of its own, so
+  LVS compares the bodies. Neighbouring tubs share their ring; others keep their deep n-wells
+  6.3 um apart, and 4.5 um from the n-wells of the rows around them.
+- **A shared ring between two tubs of different heights broke licon.2** (one ring's top-side
+  contacts met the other's side contacts). Fix: the tubs of a row are drawn after it, all to
+  the height of its tallest tubbed device.
+- **core_dc stopped with "vt equals what?"** Cause: LVS did not match, so the extracted core
+  carried no schematic net names and `v(xdut.vt)` named nothing (reproduced with the planted
+  missing-via fault applied). Not a bench fault: it runs once LVS matches.
+- **Open: the tail current leaves its design value by more than 15 % at ss_cold and ff_hot**
+  (core_dc on the extracted core: 1.234 mA at ss_cold, 1.836 mA at tt, 2.179 mA at ff_hot,
+  against 1.8 mA at tt from M16's 64 fingers; the schematic gives 1.242 / 1.844 / 2.171 mA, so
+  not the layout). Cause: as before, the tail works at the PMOS pair's headroom (VT 1.58 V of
+  1.71 V at ss_cold). It waits on the tail's design.
