@@ -10,7 +10,7 @@ startup: free-running start-up of lewlock-divider, the four tank codes in turn
 * stress_v: the largest voltage across any two terminals of the bank switches, the core pairs
 * and the injection devices over all four runs (DR4, S1: at most 1.95 V).
 .include ../spice/coils.spice
-.include ../spice/lewlock.spice
+.include ../spice/lewlock_body.spice
 .include ../build/ctrl/lewlock_ctrl.spice
 .include ../build/layout/core_lvs.spice
 .include ../build/xschem/buf.spice
@@ -22,17 +22,18 @@ Vc0 code0 0 0
 Vc1 code1 0 0
 Rip injp 0 50
 Rin injn 0 50
-Xdut vdd 0 injp injn iref en code0 code1 outp outn tp tn lewlock
+* the top's body at this level (its VSS on ground), so the core is an instance of the deck
+Vvss vss 0 0
 Col1 outp 0 50f
 Col2 outn 0 50f
 Iimb tn tp pwl(0 100u 10p 0)
 
 .control
 set num_threads=1
-save tp tn xdut.tpc xdut.tnc xdut.xcore.vt xdut.sw0 xdut.sw1 xdut.sw2 xdut.secpc xdut.secnc
-+ xdut.xcore.xbank.a0 xdut.xcore.xbank.b0 xdut.xcore.xbank.a1 xdut.xcore.xbank.b1
-+ xdut.xcore.xbank.a2 xdut.xcore.xbank.b2 xdut.xcore.xinj.gn xdut.xcore.xinj.gp
-+ xdut.xcore.xinj.xa xdut.xcore.xinj.xb
+save tp tn tpc tnc xcore.vt sw0 sw1 sw2 secpc secnc
++ xcore.xbank.a0 xcore.xbank.b0 xcore.xbank.a1 xcore.xbank.b1
++ xcore.xbank.a2 xcore.xbank.b2 xcore.xinj.gn xcore.xinj.gp
++ xcore.xinj.xa xcore.xinj.xb
 let vh = 1.8
 let stress = 0
 let f = vector(4)
@@ -54,28 +55,28 @@ while code lt 4
     let f[code] = -1
   end
   let sv = vector(22)
-  let sv[0] = vecmax(abs(v(xdut.xcore.xbank.a0) - v(xdut.sw0)))
-  let sv[1] = vecmax(abs(v(xdut.xcore.xbank.b0) - v(xdut.sw0)))
-  let sv[2] = vecmax(abs(v(xdut.xcore.xbank.a1) - v(xdut.sw1)))
-  let sv[3] = vecmax(abs(v(xdut.xcore.xbank.b1) - v(xdut.sw1)))
-  let sv[4] = vecmax(abs(v(xdut.xcore.xbank.a2) - v(xdut.sw2)))
-  let sv[5] = vecmax(abs(v(xdut.xcore.xbank.b2) - v(xdut.sw2)))
-  let sv[6] = vecmax(abs(v(xdut.xcore.xbank.a0)))
-  let sv[7] = vecmax(abs(v(xdut.xcore.xbank.b0)))
-  let sv[8] = vecmax(abs(v(xdut.xcore.xbank.a0) - v(xdut.xcore.xbank.b0)))
-  let sv[9] = vecmax(abs(v(xdut.tpc) - v(xdut.tnc)))
-  let sv[10] = vecmax(abs(v(xdut.xcore.vt) - v(xdut.tpc)))
-  let sv[11] = vecmax(abs(v(xdut.xcore.vt) - v(xdut.tnc)))
-  let sv[12] = vecmax(abs(v(xdut.tpc)))
-  let sv[13] = vecmax(abs(v(xdut.tnc)))
-  let sv[14] = vecmax(abs(v(xdut.tpc) - v(xdut.xcore.xinj.gp)))
-  let sv[15] = vecmax(abs(v(xdut.tnc) - v(xdut.xcore.xinj.gp)))
-  let sv[16] = vecmax(abs(v(xdut.xcore.xinj.gn) - v(xdut.xcore.xinj.xa)))
-  let sv[17] = vecmax(abs(v(xdut.xcore.xinj.gn) - v(xdut.tpc)))
-  let sv[18] = vecmax(abs(v(xdut.xcore.xinj.gn) - v(xdut.tnc)))
-  let sv[19] = vecmax(abs(v(xdut.xcore.xinj.xa) - v(xdut.xcore.xinj.gp)))
-  let sv[20] = vecmax(abs(v(xdut.xcore.xbank.a1)))
-  let sv[21] = vecmax(abs(v(xdut.xcore.xbank.a2)))
+  let sv[0] = vecmax(abs(v(xcore.xbank.a0) - v(sw0)))
+  let sv[1] = vecmax(abs(v(xcore.xbank.b0) - v(sw0)))
+  let sv[2] = vecmax(abs(v(xcore.xbank.a1) - v(sw1)))
+  let sv[3] = vecmax(abs(v(xcore.xbank.b1) - v(sw1)))
+  let sv[4] = vecmax(abs(v(xcore.xbank.a2) - v(sw2)))
+  let sv[5] = vecmax(abs(v(xcore.xbank.b2) - v(sw2)))
+  let sv[6] = vecmax(abs(v(xcore.xbank.a0)))
+  let sv[7] = vecmax(abs(v(xcore.xbank.b0)))
+  let sv[8] = vecmax(abs(v(xcore.xbank.a0) - v(xcore.xbank.b0)))
+  let sv[9] = vecmax(abs(v(tpc) - v(tnc)))
+  let sv[10] = vecmax(abs(v(xcore.vt) - v(tpc)))
+  let sv[11] = vecmax(abs(v(xcore.vt) - v(tnc)))
+  let sv[12] = vecmax(abs(v(tpc)))
+  let sv[13] = vecmax(abs(v(tnc)))
+  let sv[14] = vecmax(abs(v(tpc) - v(xcore.xinj.gp)))
+  let sv[15] = vecmax(abs(v(tnc) - v(xcore.xinj.gp)))
+  let sv[16] = vecmax(abs(v(xcore.xinj.gn) - v(xcore.xinj.xa)))
+  let sv[17] = vecmax(abs(v(xcore.xinj.gn) - v(tpc)))
+  let sv[18] = vecmax(abs(v(xcore.xinj.gn) - v(tnc)))
+  let sv[19] = vecmax(abs(v(xcore.xinj.xa) - v(xcore.xinj.gp)))
+  let sv[20] = vecmax(abs(v(xcore.xbank.a1)))
+  let sv[21] = vecmax(abs(v(xcore.xbank.a2)))
   let sm = vecmax(sv)
   if sm gt stress
     let stress = sm
