@@ -20,15 +20,15 @@ C {ipin.sym} -300 -40 0 0 {name=p8 lab=SWB0}
 C {ipin.sym} -300 -10 0 0 {name=p9 lab=SWB1}
 C {ipin.sym} -300 20 0 0 {name=p10 lab=SWB2}
 C {iopin.sym} -300 50 0 0 {name=p11 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -150 150 0 0 {name=CP model=cap_mim_m3_1 W=7.0 L=7.0 MF=1 spiceprefix=X}
-T {CP: fixed MIM across TP-TN, 7.0 um square, ~100 fF (about a quarter of C_s at code 0, 367 fF, tank bench); holds the upper mode down (DR3)} -130 120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -150 150 0 0 {name=CP model=cap_mim_m3_1 W=6.0 L=6.0 MF=1 spiceprefix=X}
+T {CP: fixed MIM across TP-TN, 6.0 um square, 76 fF (2 fF/um2 on 6.15 um drawn plus edge): with the drawn core's ~70 fF of wiring on TP and TN it sets code 1 at 2.47 GHz extracted (tt); holds the upper mode down (DR3)} -130 120 0 0 0.15 0.15 {}
 T {and sets code 0 at ~2.69 GHz (tt, start-up bench) with L1.} -130 135 0 0 0.15 0.15 {}
 C {lab_pin.sym} -150 120 0 0 {name=lp1 lab=TP}
 C {lab_pin.sym} -150 180 0 0 {name=lp2 lab=TN}
-T {CAk, CBk: equal MIM pairs, 8.8 um square (~155 fF each, ~78 fF in series): a step of 4.6-5.0% (tt), 5.2-5.6% (ss_cold), 3.8-4.4% (ff_hot), start-up bench.} 0 -80 0 0 0.15 0.15 {}
+T {CAk, CBk: equal MIM pairs, 9.0 um square (167 fF each, 84 fF in series): a step of 4.4-4.6% extracted at tt (start-up bench), inside 3.0-6.0% at every corner.} 0 -80 0 0 0.15 0.15 {}
 T {MSk: nfet_01v8, minimum L; W = 25 um (5 x 5 um): on-resistance ~ 20 Ohm, unit Q >= 40 at 2.44 GHz;} 0 -60 0 0 0.15 0.15 {}
 T {its off junction capacitance (~ 25 fF) sets the off-state ratio. RAH/RAL/RBH/RBL: res_high_po 0.35 x 18.5 um, ~ 20 kOhm (1.09 kOhm per um, tt).} 0 -45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CA0 model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CA0 model=cap_mim_m3_1 W=9.0 L=9.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=la01 lab=SECP}
 C {lab_pin.sym} 0 30 0 0 {name=la02 lab=A0}
 C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MS0 W=25 L=0.15 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -36,7 +36,7 @@ C {lab_pin.sym} 20 120 0 0 {name=lm01 lab=A0}
 C {lab_pin.sym} -20 150 0 0 {name=lm02 lab=SW0}
 C {lab_pin.sym} 20 180 0 0 {name=lm03 lab=B0}
 C {lab_pin.sym} 20 150 0 1 {name=lm04 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=CB0 model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=CB0 model=cap_mim_m3_1 W=9.0 L=9.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 270 0 0 {name=lb01 lab=B0}
 C {lab_pin.sym} 0 330 0 0 {name=lb02 lab=SECN}
 C {sky130_fd_pr/res_high_po.sym} 100 450 0 0 {name=RAH0 W=0.35 L=18.5 model=res_high_po spiceprefix=X mult=1}
@@ -55,7 +55,7 @@ C {sky130_fd_pr/res_high_po.sym} 200 600 0 0 {name=RBL0 W=0.35 L=18.5 model=res_
 C {lab_pin.sym} 200 570 0 0 {name=lr0a lab=B0}
 C {lab_pin.sym} 200 630 0 0 {name=lr0b lab=VSS}
 C {lab_pin.sym} 180 600 0 0 {name=lr0c lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=CA1 model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=CA1 model=cap_mim_m3_1 W=9.0 L=9.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 0 {name=la11 lab=SECP}
 C {lab_pin.sym} 300 30 0 0 {name=la12 lab=A1}
 C {sky130_fd_pr/nfet_01v8.sym} 300 150 0 0 {name=MS1 W=25 L=0.15 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -63,7 +63,7 @@ C {lab_pin.sym} 320 120 0 0 {name=lm11 lab=A1}
 C {lab_pin.sym} 280 150 0 0 {name=lm12 lab=SW1}
 C {lab_pin.sym} 320 180 0 0 {name=lm13 lab=B1}
 C {lab_pin.sym} 320 150 0 1 {name=lm14 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 300 0 0 {name=CB1 model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 300 0 0 {name=CB1 model=cap_mim_m3_1 W=9.0 L=9.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 270 0 0 {name=lb11 lab=B1}
 C {lab_pin.sym} 300 330 0 0 {name=lb12 lab=SECN}
 C {sky130_fd_pr/res_high_po.sym} 400 450 0 0 {name=RAH1 W=0.35 L=18.5 model=res_high_po spiceprefix=X mult=1}
@@ -82,7 +82,7 @@ C {sky130_fd_pr/res_high_po.sym} 500 600 0 0 {name=RBL1 W=0.35 L=18.5 model=res_
 C {lab_pin.sym} 500 570 0 0 {name=lr1a lab=B1}
 C {lab_pin.sym} 500 630 0 0 {name=lr1b lab=VSS}
 C {lab_pin.sym} 480 600 0 0 {name=lr1c lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CA2 model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CA2 model=cap_mim_m3_1 W=9.0 L=9.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=la21 lab=SECP}
 C {lab_pin.sym} 600 30 0 0 {name=la22 lab=A2}
 C {sky130_fd_pr/nfet_01v8.sym} 600 150 0 0 {name=MS2 W=25 L=0.15 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -90,7 +90,7 @@ C {lab_pin.sym} 620 120 0 0 {name=lm21 lab=A2}
 C {lab_pin.sym} 580 150 0 0 {name=lm22 lab=SW2}
 C {lab_pin.sym} 620 180 0 0 {name=lm23 lab=B2}
 C {lab_pin.sym} 620 150 0 1 {name=lm24 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 300 0 0 {name=CB2 model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 300 0 0 {name=CB2 model=cap_mim_m3_1 W=9.0 L=9.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 270 0 0 {name=lb21 lab=B2}
 C {lab_pin.sym} 600 330 0 0 {name=lb22 lab=SECN}
 C {sky130_fd_pr/res_high_po.sym} 700 450 0 0 {name=RAH2 W=0.35 L=18.5 model=res_high_po spiceprefix=X mult=1}
