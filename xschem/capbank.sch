@@ -21,7 +21,7 @@ C {ipin.sym} -300 -10 0 0 {name=p9 lab=SWB1}
 C {ipin.sym} -300 20 0 0 {name=p10 lab=SWB2}
 C {iopin.sym} -300 50 0 0 {name=p11 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -150 150 0 0 {name=CP model=cap_mim_m3_1 W=6.0 L=6.0 MF=1 spiceprefix=X}
-T {CP: fixed MIM across TP-TN, 6.0 um square, 76 fF (2 fF/um2 on 6.15 um drawn plus edge): with the drawn core's ~70 fF of wiring on TP and TN it sets code 1 at 2.47 GHz extracted (tt); holds the upper mode down (DR3)} -130 120 0 0 0.15 0.15 {}
+T {CP: fixed MIM across TP-TN, 6.0 um square, 76 fF (the model: 2 fF/um2 over (W + 0.15 um) squared): with the drawn core's ~70 fF of wiring on TP and TN it sets code 1 at 2.47 GHz extracted (tt); holds the upper mode down (DR3)} -130 120 0 0 0.15 0.15 {}
 T {and sets code 0 at ~2.69 GHz (tt, start-up bench) with L1.} -130 135 0 0 0.15 0.15 {}
 C {lab_pin.sym} -150 120 0 0 {name=lp1 lab=TP}
 C {lab_pin.sym} -150 180 0 0 {name=lp2 lab=TN}
