@@ -100,13 +100,13 @@ test: all
 # Design benches (not rows); each prints what it shows.
 tank: all
 	cd benches/design && ngspice -b tank_ac.sp
-tailwake: netlists
+tailwake: all crossing-models
 	cd benches/design && ngspice -b tail_wake.sp
 buf-check: netlists
 	cd benches/design && ngspice -b buf_check.sp
 ctrl-tran: ctrl
 	cd benches/design && ngspice -b ctrl_tran.sp
-dcop: all
+dcop: all crossing-models
 	cd benches/design && ngspice -b dcop.sp
 
 # ---------------------------------------------------------------------------------------------

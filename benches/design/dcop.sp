@@ -1,6 +1,7 @@
-dcop: DC point of the whole divider, EN = 1, at tt, ss_cold and ff_hot (DR1, DR2, R12)
-* Design bench (make dcop), code 0. For each corner it loads dcop_<corner>.cir (the corner's
-* model header, build/models_<corner>.spice, and the top of top_en1.inc) and prints:
+dcop: DC point of the whole divider, EN = 1, at tt, ss_cold, ff_hot and the crossings (DR1, DR2, R12)
+* Design bench (make dcop), code 0. For each corner and crossing (doc/crossings.md) it loads
+* dcop_<corner>.cir (the corner's model header, build/models_<corner>.spice, and the top of
+* top_en1.inc) and prints:
 * V(SECP), V(SECN) (the secondary's DC path through the centre tap, DR1), the tank common mode,
 * VT, VBN, VBP; Vds - Vdsat of each mirror output (tail: M1 into the PMOS diode, M16 the tail,
 * M17 the IBN mirror; inj: M5 into the VBP diode), each at least 0.2 V at ss_cold (R12), with
@@ -9,7 +10,7 @@ dcop: DC point of the whole divider, EN = 1, at tt, ss_cold and ff_hot (DR1, DR2
 
 .control
 set num_threads=1
-foreach corner tt ss_cold ff_hot
+foreach corner tt ss_cold ff_hot ff_hot_lv ss_rclow ff_rchigh
   source dcop_{$corner}.cir
   op
   echo "corner $corner"

@@ -1,13 +1,13 @@
 tail_wake: wake of the tail current and of IBN after EN rises, in the whole divider
 * The whole divider (tail_wake.inc: spice/lewlock.spice with the logic's kit-cell netlist, so
-* BOOST comes from the synthesised one-shot and drives its real load), at tt, ss_cold and
-* ff_hot in turn (build/models_<corner>.spice: the same model files, temperature and vdd as
-* sign-off's header; `make models` writes them). EN rises at 2 ns with -10 dBm at 4.88 GHz on
+* BOOST comes from the synthesised one-shot and drives its real load), at tt, ss_cold, ff_hot
+* and the crossings of doc/crossings.md in turn (build/models_<corner>.spice: the same model
+* files, temperature and vdd as sign-off's header; `make models crossing-models` writes them). EN rises at 2 ns with -10 dBm at 4.88 GHz on
 * the injection inputs, code 2; IREF from a PMOS mirror with real compliance; 40 ns.
 * Currents are the drain currents of the tail's devices (kit subcircuit instances):
 *   tail  = M16's drain current (into VT, the core's PMOS pair)
 *   IBN   = M17 + M18 drain currents (into the injection bias)
-* Prints "name = number" per corner (suffix _tt, _ss_cold, _ff_hot):
+* Prints "name = number" per corner (suffix _tt, _ss_cold, _ff_hot, _ff_hot_lv, ...):
 *   itail_ma          final tail current (mean over 38-40 ns)
 *   itail_2ns_pct     tail current 2 ns after EN (mean over one output period, 1.8-2.2 ns
 *                     after EN, so the core's ripple averages out) as % of final; target
@@ -26,13 +26,22 @@ set num_threads=1
 * (ngspice ends a variable's name at a dot only in some places, so the loop runs over the model
 * files' paths and names the corner from a counter.)
 let k = 0
-foreach m ../../build/models_tt.spice ../../build/models_ss_cold.spice ../../build/models_ff_hot.spice
+foreach m ../../build/models_tt.spice ../../build/models_ss_cold.spice ../../build/models_ff_hot.spice ../../build/models_ff_hot_lv.spice ../../build/models_ss_rclow.spice ../../build/models_ff_rchigh.spice
   set c = tt
   if k eq 1
     set c = ss_cold
   end
   if k eq 2
     set c = ff_hot
+  end
+  if k eq 3
+    set c = ff_hot_lv
+  end
+  if k eq 4
+    set c = ss_rclow
+  end
+  if k eq 5
+    set c = ff_rchigh
   end
   let k = k + 1
   circbyline * tail_wake at $c
