@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """at_corner: run one plain ngspice deck of the project at a named corner or crossing.
 
-    python3 benches/design/at_corner.py CORNER DECK [DECK ...]
+    python3 benches/design/at_corner.py [--extracted] CORNER DECK [DECK ...]
 
 CORNER names a model header that the Makefile writes, build/models_CORNER.spice (tt, ss_cold,
 ff_hot and the crossings of doc/crossings.md); each header sets the kit's models for that
@@ -11,7 +11,11 @@ corner, `.temp` and `.param vdd`. The deck is copied to build/at/CORNER/ with:
   - the corner's header included right after the title line,
   - every relative `.include` made absolute (relative to the deck's own folder),
 and run there by ngspice in batch mode with the project's start-up file (SPICE_USERINIT_DIR,
-exported by the Makefile; set here when it is missing). Prints the run's output; exits with
+exported by the Makefile; set here when it is missing). With --extracted, the core's schematic
+(build/layout/core_lvs.spice) is replaced by its capacitance-only extraction,
+build/extracted/core.spice (`signoff extract signoff/core.toml` writes it), whose inner nets are
+flat (xbank_a0 for xbank.a0), so probes xcore.xNAME.net become xcore.xNAME_net; the run folder
+is then build/at/CORNER_ext/. Prints the run's output; exits with
 ngspice's exit code, or 1 when the log holds an error line.
 """
 
@@ -23,7 +27,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 
-def rewrite(deck_path, header):
+def rewrite(deck_path, header, extracted=False):
     here = os.path.dirname(os.path.abspath(deck_path))
     with open(deck_path) as fh:
         lines = fh.read().splitlines()
@@ -36,6 +40,10 @@ def rewrite(deck_path, header):
             continue
         if low.startswith(".temp") or re.match(r"\.param\s+vdd\s*=", low):
             continue
+        if extracted:
+            if re.match(r"\s*\.include\s+\S*build/layout/core_lvs\.spice", ln, re.I):
+                ln = ".include %s" % os.path.join(ROOT, "build", "extracted", "core.spice")
+            ln = re.sub(r"(xcore\.x[a-z0-9]+)\.", r"\1_", ln, flags=re.I)
         m = re.match(r"(\s*\.include\s+)(\S+)(.*)$", ln, re.I)
         if m and not os.path.isabs(m.group(2)):
             ln = m.group(1) + os.path.normpath(os.path.join(here, m.group(2))) + m.group(3)
@@ -47,6 +55,13 @@ def main(argv):
     if len(argv) < 3:
         print(__doc__.strip().splitlines()[2].strip(), file=sys.stderr)
         return 2
+    extracted = argv[1] == "--extracted"
+    if extracted:
+        argv = argv[:1] + argv[2:]
+        if not os.path.isfile(os.path.join(ROOT, "build", "extracted", "core.spice")):
+            print("at_corner: no build/extracted/core.spice (signoff extract signoff/core.toml)",
+                  file=sys.stderr)
+            return 2
     corner, decks = argv[1], argv[2:]
     header = os.path.join(ROOT, "build", "models_%s.spice" % corner)
     if not os.path.isfile(header):
@@ -57,12 +72,12 @@ def main(argv):
     env.setdefault("SPICE_USERINIT_DIR", os.path.join(ROOT, "build", "spiceinit"))
     rc = 0
     for deck in decks:
-        rundir = os.path.join(ROOT, "build", "at", corner)
+        rundir = os.path.join(ROOT, "build", "at", corner + ("_ext" if extracted else ""))
         os.makedirs(rundir, exist_ok=True)
         name = os.path.splitext(os.path.basename(deck))[0]
         path = os.path.join(rundir, name + ".sp")
         with open(path, "w") as fh:
-            fh.write(rewrite(deck, header))
+            fh.write(rewrite(deck, header, extracted))
         p = subprocess.run(["ngspice", "-b", path], cwd=rundir, capture_output=True, text=True,
                            env=env)
         text = p.stdout + p.stderr
