@@ -83,10 +83,16 @@ clean:
 
 # ---------------------------------------------------------------------------------------------
 # The two README commands.
-# main: the whole divider at tt on transistors with the logic: code pick, band-edge wake-up
-# runs, locked at 4.88 GHz; prints its figures (runs in build/lock).
-main: all
+# main: the whole divider on transistors with the logic, the core as extracted, at tt (or
+# LEWLOCK_CORNER): code pick, band-edge wake-up runs, locked at 4.88 GHz; prints its figures
+# (runs in build/lock).
+main: all build/extracted/core.spice
 	$(PYTHON) benches/lock.py
+
+# The core's capacitance-only extraction as sign-off simulates it (for make main and the design
+# runs on the drawn core; sign-off makes its own).
+build/extracted/core.spice: build/layout/core.gds build/layout/core_lvs.spice signoff/core.toml
+	signoff extract signoff/core.toml core
 
 # test: build, the lock measurement's tests, and sign-off of every configuration in signoff/
 # (only SIGNOFF PASS, its last line, is signed off; SIGNOFF OPEN exits 0 with all that failed

@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
-"""lock: trim search and lock bench of lewlock-divider (architecture, "Benches"; DR7, DR9, DR12).
+"""lock: trim search and lock bench of lewlock-divider (DR7, DR9, DR12 in the review table).
 
 A command bench: it writes its own ngspice decks, each including $SIGNOFF_HEADER (models,
-corner) and $SIGNOFF_NETLIST (the leaves), and the levels above them (coils, top, the control
-logic's kit cells). Without signoff (make main) it uses build/models_<corner>.spice (corner from
-the environment variable LEWLOCK_CORNER: tt, the default, ss_cold or ff_hot; each file sets
-.temp and .param vdd, and the bench takes its supply from it) and the leaves in build/xschem/.
+corner) and $SIGNOFF_NETLIST (the extracted core and the buffer), and the levels above them
+(coils, top, the control logic's kit cells). Without signoff (make main) it uses
+build/models_<corner>.spice (corner from the environment variable LEWLOCK_CORNER: tt, the
+default, ss_cold or ff_hot; each file sets .temp and .param vdd, and the bench takes its supply
+from it), the core's capacitance-only extraction build/extracted/core.spice (as sign-off
+simulates it; `signoff extract signoff/core.toml` writes it, and make main does so first), or
+with LEWLOCK_SCHEMATIC=1 the core's schematic, and the buffer in build/xschem/.
 IREF is fed by a PMOS mirror on its own supply (20 uA with real compliance): with EN = 0 the
 pin draws no current (R15), so an ideal current source would have nowhere to go.
 
@@ -114,8 +117,11 @@ def includes(e):
     if e["netlist"]:
         lines.append(".include %s" % e["netlist"])
     else:
-        # the core's schematic (spice/core.spice over its leaves) and the buffer
-        for f in ("build/layout/core_lvs.spice", "build/xschem/buf.spice"):
+        # the core (its extraction, or its schematic: spice/core.spice over its leaves) and the
+        # buffer
+        core = ("build/layout/core_lvs.spice" if os.environ.get("LEWLOCK_SCHEMATIC")
+                else "build/extracted/core.spice")
+        for f in (core, "build/xschem/buf.spice"):
             lines.append(".include %s/%s" % (ROOT, f))
     for f in ("spice/coils.spice", "spice/lewlock.spice", "build/ctrl/lewlock_ctrl.spice"):
         lines.append(".include %s/%s" % (ROOT, f))

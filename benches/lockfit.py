@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Lock measurement of the divide-by-2 ILFD (architecture, "Benches", "Lock measurement"; DR12).
+"""Lock measurement of the divide-by-2 ILFD (DR12 and R1 in the review table).
 
 From the differential output v = v(OUTP) - v(OUTN) of an ngspice transient:
 
@@ -45,8 +45,8 @@ import sys
 
 import numpy as np
 
-LOCK_DRIFT_DEG = 2.0     # architecture: drift across the window <= 2 deg
-LOCK_RESID_DEG = 3.0     # architecture: worst residual from the line <= 3 deg
+LOCK_DRIFT_DEG = 2.0     # drift across the window <= 2 deg
+LOCK_RESID_DEG = 3.0     # worst residual from the line <= 3 deg
 WAKE_BAND_DEG = 10.0     # specification: within 10 deg (mod 180) of the final phase
 PERIOD_TOL = 0.20        # a period off by more than 20% from 2 / f_in is a gap
 MIN_PP_V = 0.30          # amplitude floor: differential peak-to-peak in each window cycle (R1)

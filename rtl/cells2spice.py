@@ -27,7 +27,7 @@ import re
 import sys
 
 TOP = "lewlock_ctrl"
-# The subcircuit's pin order, fixed by the architecture (row ctrl) so the parent netlist can
+# The subcircuit's pin order, fixed by the top (spice/lewlock_body.spice) so the parent can
 # instantiate it without reading this file.
 PIN_ORDER = ["EN", "CODE0", "CODE1", "ENA", "ENB", "BOOST",
              "SW0", "SW1", "SW2", "SWB0", "SWB1", "SWB2", "VDD", "VSS"]
@@ -358,7 +358,7 @@ def convert(nl, cells, kit_path, vpath):
             raise Fail(f"verilog: port {p} has no direction")
     want = [p for p in PIN_ORDER if p not in ("VDD", "VSS")]
     if sorted(nl.ports) != sorted(want):
-        raise Fail(f"verilog: ports {nl.ports} are not the architecture's {want}")
+        raise Fail(f"verilog: ports {nl.ports} are not the top's {want}")
 
     nets = Nets()
     const = {0: "'0", 1: "'1"}          # class members standing for VSS / VDD

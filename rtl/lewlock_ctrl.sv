@@ -1,6 +1,6 @@
 // lewlock_ctrl: enable, capacitor-bank code and wake boost of lewlock-divider.
 //
-// Architecture row `ctrl`:
+// Function:
 //   ENA = EN, ENB = !EN
 //   SW[k]  = EN & (CODE > k), k = 0..2   (thermometer; CODE = {CODE1,CODE0}, 0 = highest f0)
 //   SWB[k] = EN & !SW[k]

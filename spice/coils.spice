@@ -3,7 +3,7 @@
 * Ports: TP TN (primary, L1), SECP SECN (secondary, L2), SECC (centre tap of L2, tied to VSS in
 * the top, DR1: the secondary's only DC path).
 *
-* Values and why (architecture, "Tank and lock range"; DR3, DR5):
+* Values and why (DR3, DR5 in the review table):
 *   L1 = 10 nH   the limit's maximum: the locking half-width H = g1/(4 w C_s) with
 *                C_s >= 1/(w^2 L1), so the largest L1 gives the widest lock for a given g1.
 *   L2 = 8 nH    secondary; with k the voltage ratio k*sqrt(L2/L1) = 0.63 keeps the secondary

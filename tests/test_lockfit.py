@@ -1,4 +1,4 @@
-"""Tests of the lock measurement benches/lockfit.py (architecture "Lock measurement"; DR12).
+"""Tests of the lock measurement benches/lockfit.py (DR12 and R1 in the review table).
 
 Inputs are in tests/cases/, made by tests/cases/make_cases.py (synthetic tones, fixed seed)."""
 
@@ -163,7 +163,7 @@ def test_cli_dying_and_floor_option():
 def test_drift_1mhz_expected_figure():
     # Against half the input a 1 MHz offset turns the phase 360 deg * 1 MHz per second; over
     # 32 output cycles (32 / 2.441 GHz = 13.1 ns): 360 * 1e6 * 32 / 2.441e9 = 4.72 deg,
-    # more than the 2 deg limit, so the architecture's 1 MHz case is one that must fail.
+    # more than the 2 deg limit, so the 1 MHz case is one that must fail.
     f = F_IN / 2 + cases.F_DRIFT
     drift = 360.0 * cases.F_DRIFT * 32 / f
     assert drift == pytest.approx(4.7196, abs=1e-3)

@@ -6,7 +6,7 @@ S {}
 E {}
 T {capbank: fixed primary capacitor Cp and three equal switched units on the secondary of the dual tank.} -300 -400 0 0 0.3 0.3 {}
 T {Unit k: SECP - CAk - Ak - MSk - Bk - CBk - SECN. MSk on (SWk = VDD): the unit's two MIMs in series load L2.} -300 -370 0 0 0.2 0.2 {}
-T {Switch nodes Ak, Bk: 20 kOhm to SWBk and 20 kOhm to VSS (DR4, second review case 1): on or EN = 0 they sit at 0 V;} -300 -350 0 0 0.2 0.2 {}
+T {Switch nodes Ak, Bk: 20 kOhm to SWBk and 20 kOhm to VSS (DR4, S1): on or EN = 0 they sit at 0 V;} -300 -350 0 0 0.2 0.2 {}
 T {off they sit at VDD/2, so the swing of the secondary (about 0.35 V per side) neither forward-biases the junctions} -300 -330 0 0 0.2 0.2 {}
 T {nor turns the off switch on (Vgs <= -0.5 V), and no terminal passes 1.95 V. 40 kOhm || 2 x Cj gives < 1 ns to settle.} -300 -310 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -250 0 0 {name=p1 lab=TP}

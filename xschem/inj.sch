@@ -19,7 +19,7 @@ C {ipin.sym} -300 -170 0 0 {name=p7 lab=ENA}
 C {ipin.sym} -300 -140 0 0 {name=p8 lab=ENB}
 C {iopin.sym} -300 -110 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -300 -80 0 0 {name=p10 lab=VSS}
-T {ENA and VDD: no device needs them (pins of the architecture, kept for the drawn core's routing).} -300 -50 0 0 0.15 0.15 {}
+T {ENA and VDD: no device needs them (pins kept for the drawn core's routing).} -300 -50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=CCN model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
 T {CCN ~ 0.5 pF: >= 10 x the two NMOS gates (~ 35 fF) so GN keeps > 85% of the input.} 30 -320 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 -330 0 0 {name=l1 lab=INJP}
