@@ -7,7 +7,7 @@ CORNER names a model header that the Makefile writes, build/models_CORNER.spice 
 ff_hot and the crossings of doc/crossings.md); each header sets the kit's models for that
 corner, `.temp` and `.param vdd`. The deck is copied to build/at/CORNER/ with:
   - its own model lines (`.lib ...sky130.lib.spice ...` or `.include ...build/models_*.spice`)
-    and its own `.temp` and `.param vdd=` lines dropped,
+    and its own `.temp` line and `vdd=` parameter dropped,
   - the corner's header included right after the title line,
   - every relative `.include` made absolute (relative to the deck's own folder),
 and run there by ngspice in batch mode with the project's start-up file (SPICE_USERINIT_DIR,
@@ -38,8 +38,13 @@ def rewrite(deck_path, header, extracted=False):
             continue
         if low.startswith(".include") and re.search(r"build/models_[a-z_]+\.spice", low):
             continue
-        if low.startswith(".temp") or re.match(r"\.param\s+vdd\s*=", low):
+        if low.startswith(".temp"):
             continue
+        if low.startswith(".param") and re.search(r"\bvdd\s*=", low):
+            # drop the deck's own supply, keep its other parameters
+            ln = re.sub(r"\bvdd\s*=\s*\S+", "", ln, flags=re.I)
+            if not re.sub(r"(?i)\.param", "", ln).strip():
+                continue
         if extracted:
             if re.match(r"\s*\.include\s+\S*build/layout/core_lvs\.spice", ln, re.I):
                 ln = ".include %s" % os.path.join(ROOT, "build", "extracted", "core.spice")
