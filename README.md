@@ -6,16 +6,19 @@ duty-cycled 2.4 GHz low-power radio. It follows a 4.8 GHz VCO, locks across 4.76
 2.38-2.50 GHz into 50 fF per side, and wakes locked within 20 ns of EN. Its tank is a pair of
 magnetically coupled coils with a switched MIM capacitor bank on the secondary (2-bit code), a
 complementary cross-coupled core, series NMOS/PMOS injection pairs with a common-mode-referred
-bias, a gated PMOS tail mirror with a wake boost, and a CMOS output buffer.
+bias (injection NMOS in isolated p-wells, no body effect), a gated PMOS tail mirror with a wake
+boost, and a CMOS output buffer.
 
-This is the first cut (issue "The whole divider as first-cut transistors"): every block as
-transistors at typical, the logic as kit cells, not yet tuned over corners, not drawn.
+State: the whole divider as transistors; the core (cross pairs, injection pairs and bias,
+capacitor bank, tail) is drawn in Magic (`layout/core.tcl`), DRC-clean and LVS-matched, and
+every row runs on its capacitance-only extraction. The buffer and the logic stay schematic. The
+model, the logic's bench and flow, and the datasheet are not built yet (signoff/pending).
 
 ## Block diagram
 
 ```
- IREF 20 uA -->[tail: NMOS diode, gated mirror, PMOS diode + boost, PMOS tail]-- VT 2 mA
- VDD               ^ ENA ENB BOOST               | IBN 100 uA (injection bias)
+ IREF 20 uA -->[tail: NMOS diode (off with EN = 0), gated mirror, PMOS diode + boost, PMOS tail]-- VT 1.8 mA
+ VDD               ^ ENA ENB BOOST (kit buf_8)       | IBN 90 uA (injection bias)
  EN ------>[ctrl ]-+                       [negres: PMOS x-pair on VT, NMOS x-pair to VSS]
  CODE[1:0]>[kit  ]--> SW[2:0], SWB[2:0]        TP o------L1 10 nH------o TN   coils (model, Q = 8)
            [cells]        |                    |      Cp (MIM)          |
@@ -23,35 +26,52 @@ transistors at typical, the logic as kit cells, not yet tuned over corners, not 
                           +-----> [capbank: 3 units on SECP-L2 8 nH/SECC-SECN, SECC = VSS]
  INJP/INJN (100 ohm diff) --Cc--> [inj: two series NMOS/PMOS pairs across TP-TN]
                      TP, TN --> [buf: self-biased, tapered, NOR with ENB] --> OUTP/OUTN (50 fF)
+ |<------------------- drawn core: tail, negres, capbank, inj (layout/core.tcl) ------------->|
 ```
 
-## Results (tt unless said; first cut, schematic with estimated wire loads)
+![layout of the core](doc/core_layout.png)
 
-| figure | value | limit | run |
-|---|---|---|---|
-| lock, one code covers 4.76 / 4.88 / 5.00 GHz at -10 dBm | 1 (code 2) | 1 | `make main` (benches/lock.py standalone, tt, 2026-12-22) |
-| wake-up at 4.76 / 5.00 GHz, worst of three noise draws | 4.72 / 4.52 ns | <= 20 ns | `make main` (tt, 2026-12-22, after R1, R5, R11, R13, R15) |
-| output swing, differential | 3732 mVpp | >= 600 mVpp | same run |
-| supply power, locked at 4.88 GHz | 6.33 mW | <= 9 mW | same run |
-| lock at -16 dBm, 4.82 / 4.89 / 4.96 GHz (stretch) | 1 | 1 | same run |
-| lock margin, three locked phases (code 2): fc, H, margins low / high | 4.879 GHz, 4.83 %, 2.46 % / 2.28 % | margin >= 1 % (project row) | same run |
-| free-running f0, codes 0-3 | 2.700 / 2.571 / 2.440 / 2.318 GHz | windows of the limits | `signoff run signoff/lewlock.toml`, startup at tt |
-| code steps | 5.0 / 5.3 / 5.3 % | 3.0-6.0 % (project rows) | same run |
-| stress_v | 1.837 V | <= 1.95 V (project row) | same run |
-| power-down current, ff_hot | 0.024 uA | <= 2 uA | `signoff sim signoff/lewlock.toml pd --corner ff_hot` |
+The core, 167.7 x 234.1 um (39241 um2), as `make doc/core_layout.png` draws it from the GDS.
+Wiring on the tank nodes (capacitance only, `make netcap`): TP 73 fF, TN 70 fF (14 fF of it
+between them), SECP 37 fF, SECN 44 fF.
 
-Over corners and mismatch (`signoff run signoff/lewlock.toml`, 2026-12-22, schematic): the
-lock row holds at tt, ss_cold, ff_hot and in all eight mismatch samples, with code 2 everywhere;
-worst wake-up 14.9 ns (4.76 GHz, ss_cold); least swing 3417 mVpp (ss_cold); f0 of codes 0-3
-inside their windows at every corner; stress_v at most 1.930 V (ff_hot). Missed: the code
-steps 1-2 and 2-3 at ss_cold (6.28 %, 6.24 %, project rows of 3.0-6.0 %), in signoff/pending
-with every part not built yet. Smallest lock margin: 1.06 % of the band edge (code 2, 4.76 GHz,
-ss_cold), against a half-width H of 4.0 % there; the plan's floor of H >= 6 % is not met yet.
+## Results, extracted core
 
-Wall time (same run, 8 cores): the spec check took 867 s; `.ci/run` on a clean clone took 14 min 46 s (2026-12-22); one lock point (code pick, noise,
-four edge runs, centre, three -16 dBm runs) about 5 minutes on one core, a mismatch sample
-about 4 (since R5, R6 and R13: a corner about 7 minutes, with two more noise draws of the kept
-code's edge runs; `signoff sim ... lock` with its eight samples about 13 minutes a corner); startup about 1 minute a corner; pd under a minute.
+Each figure names its run. "Extracted": the core's capacitance-only extraction by sign-off, the
+buffer and logic schematic. All runs 2026-12-22.
+
+| figure | tt | ss_cold | ff_hot | limit | run |
+|---|---|---|---|---|---|
+| lock, one code covers 4.76 / 4.88 / 5.00 GHz at -10 dBm | 1 (code 1) | 1 (code 2) | 1 (code 1) | 1 | `signoff sim signoff/lewlock.toml lock --corner X --samples 0`, extracted |
+| half-width H of the kept code (three locked phases) | 8.70 % | 7.42 % | 9.24 % | >= 6 % (project row) | same runs |
+| worse-edge lock margin `margin_pct` | 6.03 % | 4.07 % | 5.87 % | >= 1.0 % (project row) | same runs |
+| centre of the kept code (fit) | 4.899 GHz | 4.844 GHz | 4.846 GHz | - | same runs |
+| wake-up at 4.76 / 5.00 GHz, worst of three noise draws | 6.0 / 5.9 ns | 6.3 / 8.2 ns | 5.3 / 5.3 ns | <= 20 ns | same runs |
+| output swing, differential | 3815 mVpp | 3171 mVpp | 3955 mVpp | >= 600 mVpp | same runs |
+| supply power, locked at 4.88 GHz | 5.59 mW | 3.66 mW | 7.68 mW | <= 9 mW (tt) | same runs |
+| lock at -16 dBm, 4.82 / 4.89 / 4.96 GHz (stretch) | 1 | 0 | 1 | 1 (stretch) | same runs |
+| free-running f0, codes 0-3 (GHz) | 2.583 / 2.468 / 2.364 / 2.265 | 2.574 / 2.451 / 2.333 / 2.222 | 2.563 / 2.468 / 2.375 / 2.290 | windows of the limits | `signoff sim signoff/lewlock.toml startup --corner X`, extracted |
+| code steps | 4.64 / 4.42 / 4.37 % | 5.04 / 5.06 / 4.98 % | 3.85 / 3.94 / 3.70 % | 3.0-6.0 % (project rows) | same runs |
+| stress_v (largest voltage on a device) | 1.817 V | 1.727 V | 1.898 V | <= 1.95 V (project row) | same runs |
+| tail current of the core alone | 1.836 mA | 1.234 mA | 2.179 mA | 1.8 mA +-15 % (project row; missed at ss_cold and ff_hot, signoff/pending) | `signoff run signoff/core.toml`, extracted |
+
+Power-down (schematic core, `signoff sim signoff/lewlock.toml pd --corner ff_hot`): VDD plus
+IREF current 0.026 uA (limit 2 uA), the outputs' highest level 0.004 mV with EN low and
+injection present (project row, at most 50 mV).
+
+The schematic (same benches, `--schematic` or `LEWLOCK_SCHEMATIC=1`) runs about 5-7 % higher in
+frequency than the extraction; the capacitor bank (Cp 6.0 um, units 9.0 um) is set on the
+extracted core, so that code 1 sits at 2.47 GHz at tt. Crossings of process, supply,
+temperature and passives are recorded in `doc/crossings.md`; the review findings and what covers
+each in `doc/design_review.rst`; design failures in `doc/failures.md`.
+
+Still open (signoff/pending): the tail current over corners and mirror headroom at ss_cold
+(R12), the tail current 2 ns after EN (R11), the buffer's duty at ss, and the parts not built
+yet (model, logic bench and flow, datasheet, two planted faults).
+
+Wall time: one extracted lock corner about 18 minutes on a loaded machine (13 long runs of
+41 ns, about 80 s each), a mismatch sample about half of that; an extracted start-up run about
+2 minutes a corner.
 
 ## Pins
 
@@ -67,27 +87,38 @@ code's edge runs; `signoff sim ... lock` with its eight samples about 13 minutes
 
 ## Commands
 
-    make main     # the whole divider (LEWLOCK_CORNER=tt|ss_cold|ff_hot, default tt): code pick,
-                  # wake-up at both band edges, locked at 4.88 GHz
+    make main     # the whole divider, core as extracted (LEWLOCK_CORNER=tt|ss_cold|ff_hot,
+                  # default tt): code pick, wake-up at both band edges, locked at 4.88 GHz
     make test     # build from source, pytest, then `signoff run` on each configuration in signoff/
 
-`.ci/run` installs what CI uses (make from Debian, numpy and pytest from PyPI), checks for the
-tools of the machine image, runs `make test` and prints signoff/pending.
-Design benches: `make tank` (tank impedance, C_s, predicted H, loop gains per code), `make dcop`
-(DC point, secondary DC path, injection overdrives), `make tailwake` (tail current and IBN 2 ns
-after EN in the whole divider, tt, ss_cold, ff_hot), `make buf-check`, `make ctrl-tran`,
-`make edges` (locking edges of one code bisected to 0.15 %, against the three-phase margin).
+`.ci/run` installs what CI uses (make and patch from Debian, numpy and pytest from PyPI),
+checks for the tools of the machine image, runs `make test` and prints signoff/pending.
+Layout: `make layout` (build/layout/core.gds from layout/core.tcl, and the core's LVS
+schematic), `make doc/core_layout.png`, `make netcap` (wiring capacitance per net, after
+`signoff extract signoff/core.toml`).
+Design benches: `make tank` (tank impedance, C_s, predicted H, loop gains per code, g0 and g1),
+`make dcop` (DC point, mirror headroom and injection overdrives at the corners and crossings),
+`make tailwake` (tail current and IBN 2 ns after EN in the whole divider, corners and
+crossings), `make buf-check`, `make ctrl-tran`, `make edges` (locking edges of one code
+bisected to 0.15 %, against the three-phase margin), and
+`python3 benches/design/at_corner.py [--extracted] CORNER DECK` (any plain deck at a corner or
+crossing; `make models crossing-models` writes the model headers).
 
 ## Tools
 
-ngspice 45, xschem (netlists the leaves), Yosys with read_slang (synthesises rtl/lewlock_ctrl.sv
-to sky130_fd_sc_hd), Python 3 with numpy and pytest, GNU make, the sky130A kit under $PDK_ROOT,
-and `signoff`, the project's sign-off tool: only SIGNOFF PASS, the last line of `signoff run`,
-is signed off. SIGNOFF OPEN means that all that failed stands in signoff/pending.
+ngspice 45, xschem (netlists the leaves), Magic (draws the core with the kit's device
+generators), Netgen and KLayout (LVS and DRC through sign-off; KLayout draws the layout
+picture), Yosys with read_slang (synthesises rtl/lewlock_ctrl.sv to sky130_fd_sc_hd), Python 3
+with numpy and pytest, GNU make and patch, the sky130A kit under $PDK_ROOT, and `signoff`, the
+project's sign-off tool: only SIGNOFF PASS, the last line of `signoff run`, is signed off.
+SIGNOFF OPEN means that all that failed stands in signoff/pending.
 
 ## Layout of the repository
 
-`xschem/` leaves (negres, capbank, inj, tail, buf), `spice/` top and coil model, `rtl/` control
-logic and its synthesis script, `benches/` (startup.sp, pd.sp, lock.py, lockfit.py, design/),
-`signoff/` (lewlock.toml, lewlock.limits.toml as locked, pending), `tests/` (cases/),
-`docs/` (review table, failure notes), `doc/` (design review cases).
+`xschem/` leaves (negres, capbank, inj, tail, buf); `spice/` the core over its leaves
+(core.spice), the top (lewlock.spice, its body lewlock_body.spice) and the coil model;
+`layout/` the core's Magic script, the picture script and the per-net capacitance script;
+`rtl/` control logic and its synthesis script; `benches/` (startup.sp, pd.sp, core_dc.sp,
+lock.py, lockfit.py, design/); `signoff/` (lewlock.toml and core.toml with their locked limits,
+pending); `tests/` (cases/, faults/); `doc/` (review table, crossings, failure notes, layout
+picture).
