@@ -9,7 +9,7 @@ margin or hides a fault; *low* is a matter of record.
 
 Runs named here: ``make tank``, ``make dcop``, ``make tailwake`` (design benches; the corner
 they ran at is named), ``python3 -m pytest tests``, ``signoff run signoff/lewlock.toml`` and
-``signoff run signoff/core.toml`` (the sign-off of {{RUN}}), and the crossings of
+``signoff run signoff/core.toml`` (the sign-off of 2026-12-22), and the crossings of
 ``doc/crossings.md``.
 
 Review of the plan
@@ -39,13 +39,16 @@ Review of the plan
      - high
      - bias referred to the tank common mode through replicas, VBN = V_CM + Vgs, VBP =
        V_CM - Vsg (xschem/inj.sch); PMOS injection devices pfet_01v8_lvt
-     - ``make dcop`` at tt, ss_cold, ff_hot and the crossings: {{DR2}}
+     - ``make dcop`` at tt, ss_cold, ff_hot and the crossings: Vgs - Vt of the injection NMOS 0.042-0.067 V and Vsg - abs(Vt) of the PMOS
+       0.14-0.45 V, all above zero
    * - DR3
      - The upper tank mode can win
      - only parasitics on the primary: upper-mode impedance 0.6-2 kOhm at 8-14 GHz
      - high
      - fixed MIM Cp on the primary; each coil's loss as series and shunt R, Q = 16 each
-     - ``make tank``: {{DR3}}; start-up rows at every corner and crossing
+     - ``make tank``: upper-mode loop gain 0 for every code at tt; 0.66 for code 3 at ss_cold, above
+       the 0.5 budget and shown harmless: every code starts in the lower mode on the extracted
+       core at every corner and crossing; start-up rows at every corner and crossing
    * - DR4
      - Off capacitor units turn on every cycle
      - switch nodes at VSS swing below ground: the off switch conducts, code 0 pulled
@@ -133,7 +136,8 @@ Second review of the plan
      - each switch node also has 20 kOhm to VSS: an off unit's nodes sit at VDD/2, an on
        unit's at 0 V, nothing flows with EN = 0
      - start-up bench ``stress_v``, the project's row ``stress`` (at most 1.95 V at every
-       corner): {{S1}}
+       corner): 1.727-1.898 V on the extracted core at the corners, at most 1.914 V at the
+       crossings
 
 Review of the first cut
 -----------------------
@@ -152,27 +156,36 @@ Review of the first cut
      - The lock measurement calls a dying oscillation locked
      - an output decaying to microvolts inside the fit window still crosses zero on time
      - high
-     - {{R1}}
-     - ``pytest tests``: {{R1T}}
+     - lock needs at least 300 mVpp differential in every cycle of the fit window (half the
+       600 mVpp of the swing row, so a merely compressed output passes)
+     - ``pytest tests``: a tone decaying to 1 uV fails; a tone 5 % above the floor passes and
+       the same tone scaled by 0.9 fails; one weak cycle inside the window fails
    * - R2
      - The lock is too narrow for the code step once the core is drawn
      - H 3.96 % at ss_cold against code steps of 5-6.3 %: 42 % of the possible centre shifts
        fall between codes
      - high
-     - {{R2}}
+     - the core at 1.8 mA (a tank swing near 1 Vpp keeps the series pairs near triode),
+       injection PMOS 120 um biased near threshold, injection NMOS without body effect, core
+       PMOS 70 um; the capacitor bank set on the extracted core (Cp 6.0 um, units 9.0 um:
+       steps 3.7-5.1 % at every corner and crossing)
      - lock bench ``h_pct``, ``margin_pct`` and the project's rows ``margin`` and
-       ``margin_mismatch`` (at least 1.0 %) at every corner and sample, extracted: {{R2T}}
+       ``margin_mismatch`` (at least 1.0 %) at every corner and sample, extracted: extracted, H 8.70 / 7.42 / 9.24 % and margin_pct 6.03 / 4.07 /
+       5.87 % at tt / ss_cold / ff_hot (``signoff sim ... lock``); the samples in the CI run
    * - R3
      - Most of the tank loss is the injection pairs' mean conductance
      - ``make tank`` at tt: 4.4 mS across TP-TN, of which the pairs' g0 about 3.4 mS
      - medium
-     - {{R3}}
-     - ``make tank`` prints g0 and g1 apart: {{R3T}}
+     - the pairs biased near threshold and the NMOS body effect removed: g0 3.15 mS and
+       g1 2.87 mS at tt (3.7 mS and 2.0 mS before)
+     - ``make tank`` prints g0 and g1 apart: tt, g0 3.15 mS, g1 2.87 mS
    * - R4
      - The tank's device capacitance sits in slow PMOS
      - core and injection PMOS are pfet_01v8_lvt at L >= 0.35 um while C_s is at its floor
      - medium
-     - {{R4}}
+     - core PMOS 70 um (was 100 um); standard-Vt PMOS was tried and does not fit (abs(Vth)
+       0.93-1.06 V at ss_cold, doc/failures.md); the device capacitance went into g1 (injection
+       PMOS 120 um)
      - ``make tank``: C_s and predicted H against the lock bench's H
    * - R5
      - The gated margin rests on the free-running f0
@@ -180,14 +193,16 @@ Review of the first cut
      - medium
      - the kept code's locked phases at 4.76, 4.88 and 5.00 GHz give the centre, H and the
        offset; ``margin_pct`` is its worse-edge margin
-     - lock bench; {{R5T}}
+     - lock bench; ``make edges`` at tt, code 2, on the design before this revision's bank retune:
+       three-phase H 4.83 % against 6.35 % from edges bisected to 0.15 % (the three-phase
+       figure is the conservative one); not repeated on the final design
    * - R6
      - Wake-up margin is thin under mismatch
      - mismatch sample 4 woke in 21.3 ns on one noise draw; the corner rows do not see it
      - medium
      - wake-up printed and judged in the samples; at the corners the worst of three draws
        per edge
-     - the wake rows in the mismatch run: {{R6T}}
+     - the wake rows in the mismatch run: see the CI run
    * - R7
      - Size comments do not match the devices
      - negres "W = 80 um" beside a 100 um device; capbank Cp "about twice the primary's
@@ -211,27 +226,36 @@ Review of the first cut
      - "Output low when EN is low" has no figure
      - the power-down bench saved the outputs but printed nothing about them
      - medium
-     - {{R10}}
-     - the project's row ``pd_out_low``: {{R10T}}
+     - the power-down bench prints ``out_max_mv``, the highest of OUTP and OUTN after the
+       first ns with EN low and -10 dBm injection
+     - the project's row ``pd_out_low``: 0.0035 mV at ff_hot (schematic core), limit 50 mV at every corner
    * - R11
      - The wake boost barely acts in the whole circuit
      - BOOST from one nor2b_1 into 0.1 pF: the tail at 1 % of final 2 ns after EN at tt
      - high
-     - {{R11}}
-     - ``make tailwake`` on the real logic netlist at every corner: {{R11T}}
+     - BOOST from a kit buf_8 (90 % in 0.33-0.58 ns after EN at the corners and
+       crossings), BOOSTB inverter 2/4 um; the tail bench runs the whole divider with the real
+       logic netlist
+     - ``make tailwake`` on the real logic netlist at every corner: tail current 2 ns after EN 87-124 % of final: the +-10 % aim is not
+       met (signoff/pending, attempts in doc/failures.md); the wake-up rows are met (5.3-8.2 ns,
+       extracted)
    * - R12
      - Mirrors have no headroom at ss_cold
      - 81 mV across the IBN mirror, 0.14 V across the tail device at ss_cold
      - high
-     - {{R12}}
-     - ``make dcop`` at every corner and crossing: {{R12T}}
+     - injection NMOS and their bias diodes in isolated p-wells (deep n-well in the layout)
+       with the body on their own source: IBN at ss_cold 47 to 70 uA. Mirror headroom at ss_cold
+       is still negative: open after three attempts (signoff/pending)
+     - ``make dcop`` at every corner and crossing: Vds - Vdsat of M16 / M17: -0.055 / -0.043 V at ss_cold, 0.13 / 0.14 V
+       at tt, 0.33 / 0.35 V at ff_hot
    * - R13
      - The lock bench's noise seed does nothing
      - sign-off's ``.option seed`` overrides ``set rndseed``: six seeds gave one waveform
      - medium
      - the seed noise is a PWL current written from a seeded generator; ``.option seed`` is
        left to the mismatch draw
-     - lock bench; {{R13T}}
+     - lock bench; three draws per edge at a corner differ (ss_cold, 4.76 GHz, extracted:
+       5.44, 6.31, 6.31 ns)
    * - R14
      - The project's own runs lack the kit's ngspice settings
      - ``make main`` ran without ``ngbehavior=hsa`` and ``ng_nomodcheck``
@@ -243,6 +267,7 @@ Review of the first cut
      - Power-down leaves out the reference current
      - the IREF diode was always on: 20 uA with EN low
      - high
-     - {{R15}}
+     - a switch M22 in the IREF diode's source, gated by ENA; the benches feed IREF from a
+       PMOS mirror with real compliance
      - the project's row ``pd_total_current`` (VDD plus IREF, at most 2 uA at ff_hot):
-       {{R15T}}
+       0.026 uA at ff_hot (schematic core)

@@ -57,16 +57,21 @@ Each note: what failed, its cause, and the fix. Newest last within each block.
   floor is V_CM (NMOS Vth 0.68 V at ss_cold) + PMOS Vth (0.58 V) + Vdsat of M16 (0.17 V, set by
   the M5 density) + 0.2 V = 1.63 V against 1.71 V with no overdrive at all. M5 of inj cannot
   have 0.2 V while the injection PMOS conducts: VBP must stay below V_CM - |Vth|.
-- **Open: H 5.9 % at ss_cold (lock runs, code 2), under the 6 % floor.** Attempts, signoff lock
+- **H read 5.9 % at ss_cold (lock runs, code 2), under the 6 % floor.** Attempts, signoff lock
   bench at ss_cold: 1.3 mA tail and PMOS 120 um, 5.67 %; M3 3 um and tail 64 fingers, 5.96 %;
   injection NMOS without body effect, M1 6 um, 5.90 % (kept: loop gain 1.7 instead of 1.4 at
   tt). At ss_cold IBN is starved (69 uA) and the PMOS overdrive is 0.14 V against 0.30 V at tt.
   Next lever: the injection NMOS is now the weaker device of each pair (2.1 against 4.5 mS at
   tt); 30 um raised H at ss_cold from 7.5 to 8.4 % in kicked runs, but cost loop gain (1.41 at
-  tt) and 1.9 % of frequency, not yet checked in lock runs.
+  tt) and 1.9 % of frequency, not yet checked in lock runs. Closed by the measurement: those
+  figures came from the two-phase fit of the buffer output's phase, whose delay reads as a
+  narrower lock; the three-phase fit of the tank's phase (R5) gives 7.61 % at ss_cold on the
+  schematic and 7.42 % on the extracted core, so the wider injection NMOS was not taken.
 - **Open: slow phase settling in one ss_cold mismatch sample.** Sample 4 (supply 3.0 mW) swings
   fully 7 ns after EN, but its locked phase drifts by about 50 degrees until 35 ns as the tail
-  and IBN settle after the boost, and the lock row misses it.
+  and IBN settle after the boost, and the lock row misses it. That run was at ss_cold with
+  mismatch (`signoff sim` with samples); sign-off's mismatch rows run at tt, where every sample
+  locked on the schematic. Not checked at ss_cold on the extracted core.
 
 ## Tail (first cut notes)
 
@@ -110,6 +115,26 @@ Each note: what failed, its cause, and the fix. Newest last within each block.
 - **Stress and step limits not judged.** Cause: a goal bounds only figures of the run's rows.
   Fix: they are the project's own rows in signoff/lewlock.toml.
 
+- **A dying oscillation was judged locked (R1).** Cause: lockfit judged the crossing times
+  only; an output decaying to microvolts still crosses zero on time. Fix: a floor of 300 mVpp
+  differential (half the specification's least swing) in every cycle of the fit window, tested
+  with a dying tone (fails) and a tone 5 % above the floor (passes).
+- **Lock margin centred on the free-running frequency (R5).** Cause: the Adler fit used 2 f0
+  of the code pick as the centre; injection and the coupling network move the locked centre.
+  Fix: the locked phases at 4.76, 4.88 and 5.00 GHz give the centre, H and the phase offset;
+  checked against bisected edges (benches/design/edges.py).
+- **Noise seed had no effect under sign-off (R13).** Cause: sign-off's `.option seed` overrides
+  `set rndseed`, so trrandom drew the same noise for every seed. Fix: a PWL current written from
+  numpy's generator seeded by (base, draw, mismatch sample); `.option seed` is left alone. The
+  wake-up of each edge at a corner is the worst of three draws (R6).
+- **Ideal IREF source with the IREF switch open has no solution.** Cause: once the pin draws
+  no current with EN low (R15), an ideal 20 uA source has nowhere to go. Fix: the lock,
+  power-down and tail benches feed IREF from a PMOS mirror on its own supply (real
+  compliance: the pin rises to that supply at most).
+- **ngspice variable names run into a following dot.** `models_$c.spice` in a control loop
+  reads the variable `c.spice`; `${c}` and `{$c}` are not expanded inside circbyline. Fix:
+  the tail wake bench loops over the model files' paths and names the corner from a counter.
+
 ## Layout (core)
 
 - **Every high-po resistor extracted as res_generic_po.** Cause: the layout script ran Magic's
@@ -131,18 +156,19 @@ Each note: what failed, its cause, and the fix. Newest last within each block.
   Cause: magic::gencell names a cell by a 30-bit hash of its parameter values and draws into
   an existing cell of that name; {w 6.0, nf 2} and {w 5, nf 6} hash alike. Fix: each device
   in a cell of its own name, drawn by the kit's generator procedure as gencell does.
-- **Open: the tail current leaves 2.0 mA +-15 % over corners** (core_dc, extracted core:
+- **The tail current left 2.0 mA +-15 % over corners** (first round; core_dc, extracted core:
   1.41 mA at ss_cold, 2.00 mA at tt, 2.37 mA at ff_hot; the schematic gives 1.42 / 2.35 mA).
   Cause: the tail PMOS works at the PMOS pair's headroom, not as a mirror: VT sits at 1.56 V
-  of 1.71 V at ss_cold (0.15 V across the tail device), 1.41 V at tt. Not a layout fault; it
-  waits on the tail's resize.
-- **Open: with the drawn core the tank runs 11-14 % low** (tt, a free-running run of the top
+  of 1.71 V at ss_cold (0.15 V across the tail device), 1.41 V at tt. Not a layout fault; the
+  same figure at 1.8 mA stands open in the third round's note.
+- **With the drawn core the tank ran 11-14 % low** (tt, a free-running run of the top
   with the extracted core in place of the four leaves and their estimated wire loads: codes
   0-3 at 2.315 / 2.243 / 2.175 / 2.113 GHz against 2.700 / 2.571 / 2.440 / 2.318 GHz on the
   schematic; steps 3.2 / 3.1 / 2.9 %). Cause: the core's wiring and finger capacitance, about
   125 fF on each tank node (31 fF of it between TP and TN) against the 20 fF estimated, and
   50-60 fF on SECP and SECN; without the tank nodes' share code 0 runs at 2.539 GHz. Fix: not
-  in the layout alone; Cp and the bank units must be re-sized against the extracted core.
+  in the layout alone: the tank wiring was shortened (second round) and Cp and the bank
+  units re-sized against the extracted core (next note).
 
 ## Layout (core), second round: the tank wiring
 
@@ -178,31 +204,14 @@ Each note: what failed, its cause, and the fix. Newest last within each block.
   and the tracks and spine columns of GN, GP and IBN, keep 2 um from their neighbours: SECP/SECN
   38.0 / 45.4 fF, of which 25 fF each are the units' own top plates over their bottom plates
   (Magic reports them as wiring, in parallel with each unit).
-- **Open: the tank still runs 5-7 % low with the drawn core** (tt, AC across TP-TN of the top
+- **The tank still ran 5-7 % low with the drawn core** (tt, AC across TP-TN of the top
   with the extracted core in place of the four leaves and their estimated loads, f0 where
   Im Y = 0; a check deck, not a row): codes 0-3 at 2.489 / 2.389 / 2.291 / 2.198 GHz against
   2.317 / 2.246 / 2.176 / 2.113 GHz with the first round's core and 2.672 / 2.546 / 2.422 /
-  2.303 GHz on the schematic. Cp and the bank units must be sized against the extracted core.
-- **A dying oscillation was judged locked (R1).** Cause: lockfit judged the crossing times
-  only; an output decaying to microvolts still crosses zero on time. Fix: a floor of 300 mVpp
-  differential (half the specification's least swing) in every cycle of the fit window, tested
-  with a dying tone (fails) and a tone 5 % above the floor (passes).
-- **Lock margin centred on the free-running frequency (R5).** Cause: the Adler fit used 2 f0
-  of the code pick as the centre; injection and the coupling network move the locked centre.
-  Fix: the locked phases at 4.76, 4.88 and 5.00 GHz give the centre, H and the phase offset;
-  checked against bisected edges (benches/design/edges.py).
-- **Noise seed had no effect under sign-off (R13).** Cause: sign-off's `.option seed` overrides
-  `set rndseed`, so trrandom drew the same noise for every seed. Fix: a PWL current written from
-  numpy's generator seeded by (base, draw, mismatch sample); `.option seed` is left alone. The
-  wake-up of each edge at a corner is the worst of three draws (R6).
-- **Ideal IREF source with the IREF switch open has no solution.** Cause: once the pin draws
-  no current with EN low (R15), an ideal 20 uA source has nowhere to go. Fix: the lock,
-  power-down and tail benches feed IREF from a PMOS mirror on its own supply (real
-  compliance: the pin rises to that supply at most).
-- **ngspice variable names run into a following dot.** `models_$c.spice` in a control loop
-  reads the variable `c.spice`; `${c}` and `{$c}` are not expanded inside circbyline. Fix:
-  the tail wake bench loops over the model files' paths and names the corner from a counter.
-
+  2.303 GHz on the schematic. Fix: Cp 7.0 to 6.0 um and units 8.8 to 9.0 um, chosen from four
+  variants run through the start-up bench on the extracted core at tt (Cp 6.0 / 5.6 um, units
+  9.4 / 9.0 um): codes 0-3 at 2.583 / 2.468 / 2.364 / 2.265 GHz extracted, code 1 centred on
+  4.88 GHz, steps 4.4-4.6 % (3.7-5.1 % over the corners and crossings).
 ## Tail wake (R11, R15)
 
 - **BOOST reached 90 % only 2.2 ns (tt) and 3.3 ns (ss_cold) after EN.** Cause: one nor2b_1
