@@ -262,7 +262,9 @@ Review of the first cut
      - medium
      - the Makefile writes one start-up file (build/spiceinit/.spiceinit) and exports
        SPICE_USERINIT_DIR to every recipe; model headers per corner equal sign-off's
-     - ``make main`` against ``signoff sim signoff/lewlock.toml lock --corner tt``: {{R14T}}
+     - ``make main`` against ``signoff sim signoff/lewlock.toml lock --corner tt``: at tt, extracted core, the same
+       figures to the printed digit (code 1, H 8.696 %, margin_pct 6.030 %, wake 6.023 /
+       5.911 ns, swing 3814.7 mVpp, 5.585 mW)
    * - R15
      - Power-down leaves out the reference current
      - the IREF diode was always on: 20 uA with EN low
