@@ -11,14 +11,14 @@ C {ipin.sym} -200 -200 0 0 {name=p1 lab=VT}
 C {iopin.sym} -200 -170 0 0 {name=p2 lab=TP}
 C {iopin.sym} -200 -140 0 0 {name=p3 lab=TN}
 C {iopin.sym} -200 -110 0 0 {name=p4 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 0 0 0 {name=MP1 W=70 L=0.35 nf=7 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {MP1/MP2: lvt for headroom under VT (1.45 V at tt); W = 70 um (7 x 10 um) gives gmp ~ 4.3 mS at 0.9 mA;} 160 -20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 0 0 0 {name=MP1 W=70 L=0.35 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {MP1/MP2: lvt for headroom under VT (1.45 V at tt); W = 70 um (8 x 8.75 um: an even count, so the ABBA units of the layout are equal) gives gmp ~ 4.3 mS at 0.9 mA;} 160 -20 0 0 0.15 0.15 {}
 T {narrower than 100 um to free ~50 fF of tank capacitance for the injection PMOS; L = 0.35 um: the kit minimum for pfet_01v8_lvt.} 160 -5 0 0 0.15 0.15 {}
 C {lab_pin.sym} 120 -30 0 0 {name=l1 lab=VT}
 C {lab_pin.sym} 80 0 0 0 {name=l2 lab=TN}
 C {lab_pin.sym} 120 30 0 0 {name=l3 lab=TP}
 C {lab_pin.sym} 120 0 0 1 {name=l4 lab=VT}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 0 0 0 {name=MP2 W=70 L=0.35 nf=7 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 0 0 0 {name=MP2 W=70 L=0.35 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l5 lab=VT}
 C {lab_pin.sym} 480 0 0 0 {name=l6 lab=TP}
 C {lab_pin.sym} 520 30 0 0 {name=l7 lab=TN}
