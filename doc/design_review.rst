@@ -91,7 +91,7 @@ Review of the plan
      - medium
      - code pick from 10 ns full-amplitude runs; no -16 dBm runs in mismatch samples;
        extra noise draws only for the kept code
-     - the CI log's wall time of the test command ({{CITIME}})
+     - the CI log's wall time of the test command (23 min 49 s for `.ci/run` on a clean clone, 2026-12-22)
    * - DR10
      - Model fit points use up the 15 %
      - a line through -16 and -4 dBm reads 13 % low at -10 dBm
@@ -136,7 +136,7 @@ Second review of the plan
      - each switch node also has 20 kOhm to VSS: an off unit's nodes sit at VDD/2, an on
        unit's at 0 V, nothing flows with EN = 0
      - start-up bench ``stress_v``, the project's row ``stress`` (at most 1.95 V at every
-       corner): 1.727-1.898 V on the extracted core at the corners, at most 1.914 V at the
+       corner): 1.731-1.898 V on the extracted core at the corners, at most 1.914 V at the
        crossings
 
 Review of the first cut
@@ -170,8 +170,9 @@ Review of the first cut
        PMOS 70 um; the capacitor bank set on the extracted core (Cp 6.0 um, units 9.0 um:
        steps 3.7-5.1 % at every corner and crossing)
      - lock bench ``h_pct``, ``margin_pct`` and the project's rows ``margin`` and
-       ``margin_mismatch`` (at least 1.0 %) at every corner and sample, extracted: extracted, H 8.70 / 7.42 / 9.24 % and margin_pct 6.03 / 4.07 /
-       5.87 % at tt / ss_cold / ff_hot (``signoff sim ... lock``); the samples in the CI run
+       ``margin_mismatch`` (at least 1.0 %) at every corner and sample, extracted: extracted, H 8.72 / 7.42 / 9.27 % and margin_pct 6.03 / 4.19 /
+       5.95 % at tt / ss_cold / ff_hot; in the eight samples H 8.08-9.39 %, margin_pct
+       5.12-6.31 % (``.ci/run`` on a clean clone, 2026-12-22)
    * - R3
      - Most of the tank loss is the injection pairs' mean conductance
      - ``make tank`` at tt: 4.4 mS across TP-TN, of which the pairs' g0 about 3.4 mS

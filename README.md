@@ -31,47 +31,53 @@ model, the logic's bench and flow, and the datasheet are not built yet (signoff/
 
 ![layout of the core](doc/core_layout.png)
 
-The core, 167.7 x 234.1 um (39241 um2), as `make doc/core_layout.png` draws it from the GDS.
-Wiring on the tank nodes (capacitance only, `make netcap`): TP 73 fF, TN 70 fF (14 fF of it
-between them), SECP 37 fF, SECN 44 fF.
+The core, 167.7 x 232.9 um (39031 um2), as `make doc/core_layout.png` draws it from the GDS.
+Wiring on the tank nodes (capacitance only, `make netcap`): TP 72.5 fF, TN 69.3 fF (14 fF of
+it between them), SECP 37 fF, SECN 44 fF.
 
 ## Results, extracted core
 
-Each figure names its run. "Extracted": the core's capacitance-only extraction by sign-off, the
-buffer and logic schematic. All runs 2026-12-22.
+Each figure names its run. "Extracted": the core's capacitance-only extraction by sign-off; the
+buffer and the logic schematic. The run: `.ci/run` on a clean clone, 2026-12-22 (`signoff run
+signoff/lewlock.toml` and `signoff/core.toml` inside it; SIGNOFF OPEN, every open item in
+signoff/pending).
 
-| figure | tt | ss_cold | ff_hot | limit | run |
-|---|---|---|---|---|---|
-| lock, one code covers 4.76 / 4.88 / 5.00 GHz at -10 dBm | 1 (code 1) | 1 (code 2) | 1 (code 1) | 1 | `signoff sim signoff/lewlock.toml lock --corner X --samples 0`, extracted |
-| half-width H of the kept code (three locked phases) | 8.70 % | 7.42 % | 9.24 % | >= 6 % (project row) | same runs |
-| worse-edge lock margin `margin_pct` | 6.03 % | 4.07 % | 5.87 % | >= 1.0 % (project row) | same runs |
-| centre of the kept code (fit) | 4.899 GHz | 4.844 GHz | 4.846 GHz | - | same runs |
-| wake-up at 4.76 / 5.00 GHz, worst of three noise draws | 6.0 / 5.9 ns | 6.3 / 8.2 ns | 5.3 / 5.3 ns | <= 20 ns | same runs |
-| output swing, differential | 3815 mVpp | 3171 mVpp | 3955 mVpp | >= 600 mVpp | same runs |
-| supply power, locked at 4.88 GHz | 5.59 mW | 3.66 mW | 7.68 mW | <= 9 mW (tt) | same runs |
-| lock at -16 dBm, 4.82 / 4.89 / 4.96 GHz (stretch) | 1 | 0 | 1 | 1 (stretch) | same runs |
-| free-running f0, codes 0-3 (GHz) | 2.583 / 2.468 / 2.364 / 2.265 | 2.574 / 2.451 / 2.333 / 2.222 | 2.563 / 2.468 / 2.375 / 2.290 | windows of the limits | `signoff sim signoff/lewlock.toml startup --corner X`, extracted |
-| code steps | 4.64 / 4.42 / 4.37 % | 5.04 / 5.06 / 4.98 % | 3.85 / 3.94 / 3.70 % | 3.0-6.0 % (project rows) | same runs |
-| stress_v (largest voltage on a device) | 1.817 V | 1.727 V | 1.898 V | <= 1.95 V (project row) | same runs |
-| tail current of the core alone | 1.836 mA | 1.234 mA | 2.179 mA | 1.8 mA +-15 % (project row; missed at ss_cold and ff_hot, signoff/pending) | `signoff run signoff/core.toml`, extracted |
+| figure | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| lock, one code covers 4.76 / 4.88 / 5.00 GHz at -10 dBm | 1 (code 1) | 1 (code 2) | 1 (code 1) | 1 |
+| half-width H of the kept code (three locked phases) | 8.72 % | 7.42 % | 9.27 % | >= 6 % (project row) |
+| worse-edge lock margin `margin_pct` | 6.03 % | 4.19 % | 5.95 % | >= 1.0 % (project row) |
+| centre of the kept code (fit) | 4.900 GHz | 4.850 GHz | 4.848 GHz | - |
+| wake-up at 4.76 / 5.00 GHz, worst of three noise draws | 6.0 / 5.9 ns | 6.3 / 8.2 ns | 5.3 / 5.3 ns | <= 20 ns |
+| output swing, differential | 3815 mVpp | 3174 mVpp | 3955 mVpp | >= 600 mVpp |
+| supply power, locked at 4.88 GHz | 5.59 mW | 3.66 mW | 7.68 mW | <= 9 mW (tt) |
+| lock at -16 dBm, 4.82 / 4.89 / 4.96 GHz | 1 | 0 | 1 | 1 (stretch, missed at ss_cold) |
+| free-running f0, codes 0-3 (GHz) | 2.587 / 2.472 / 2.367 / 2.267 | 2.578 / 2.454 / 2.336 / 2.225 | 2.567 / 2.471 / 2.378 / 2.293 | windows of the limits |
+| code steps | 4.66 / 4.44 / 4.38 % | 5.03 / 5.08 / 5.00 % | 3.87 / 3.95 / 3.71 % | 3.0-6.0 % (project rows) |
+| stress_v (largest voltage across a device) | 1.817 V | 1.731 V | 1.898 V | <= 1.95 V (project row) |
+| power-down, VDD / VDD plus IREF | - | - | 0.090 / 0.090 uA | <= 2 uA (ff_hot) |
+| outputs' highest level, EN low, injection on | 0.001 mV | 0.001 mV | 0.004 mV | <= 50 mV (project row) |
+| tail current of the core alone | 1.836 mA | 1.233 mA | 2.179 mA | 1.8 mA +-15 % (project row; missed at ss_cold and ff_hot, signoff/pending) |
 
-Power-down (schematic core, `signoff sim signoff/lewlock.toml pd --corner ff_hot`): VDD plus
-IREF current 0.026 uA (limit 2 uA), the outputs' highest level 0.004 mV with EN low and
-injection present (project row, at most 50 mV).
+Mismatch, eight fixed-seed samples at tt (same run): all lock with code 1; H 8.08-9.39 %,
+margin_pct 5.12-6.31 %, wake-up 5.60-6.44 ns (4.76 GHz) and 5.51-6.31 ns (5.00 GHz), one
+noise draw each. The drawn core: DRC 0 (Magic full rules and KLayout's deck), LVS match
+(netgen), and both planted faults caught (a missing via on a cross-pair gate by LVS; a bank
+unit on the wrong thermometer bit by the step rows).
 
-The schematic (same benches, `--schematic` or `LEWLOCK_SCHEMATIC=1`) runs about 5-7 % higher in
-frequency than the extraction; the capacitor bank (Cp 6.0 um, units 9.0 um) is set on the
+The schematic runs about 5-7 % higher in frequency than the extraction (`LEWLOCK_SCHEMATIC=1`,
+`signoff sim ... --schematic`); the capacitor bank (Cp 6.0 um, units 9.0 um) is set on the
 extracted core, so that code 1 sits at 2.47 GHz at tt. Crossings of process, supply,
-temperature and passives are recorded in `doc/crossings.md`; the review findings and what covers
-each in `doc/design_review.rst`; design failures in `doc/failures.md`.
+temperature and passives are recorded in `doc/crossings.md`; the review findings and what
+covers each in `doc/design_review.rst`; design failures in `doc/failures.md`.
 
 Still open (signoff/pending): the tail current over corners and mirror headroom at ss_cold
 (R12), the tail current 2 ns after EN (R11), the buffer's duty at ss, and the parts not built
 yet (model, logic bench and flow, datasheet, two planted faults).
 
-Wall time: one extracted lock corner about 18 minutes on a loaded machine (13 long runs of
-41 ns, about 80 s each), a mismatch sample about half of that; an extracted start-up run about
-2 minutes a corner.
+Wall time: `.ci/run` on the clean clone took 23 min 49 s on 8 cores (the lewlock spec check
+1283 s); one extracted lock corner about 18 minutes (13 runs of 41 ns, about 80 s each), a
+mismatch sample about half of that; an extracted start-up run about 2 minutes a corner.
 
 ## Pins
 

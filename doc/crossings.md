@@ -2,7 +2,8 @@
 
 Each block's shortest bench, run once outside CI at four crossings of process, supply,
 temperature and passives, on the design of this revision (capacitor bank Cp 6.0 um, units
-9.0 um; core at 1.8 mA at tt). Run on 2026-12-22 with the model headers that the Makefile
+9.0 um; core at 1.8 mA at tt; the cross-pair PMOS still in 7 fingers of the same 70 um, which
+the final revision splits into 8: its extracted start-up at tt moved by 0.15 %). Run on 2026-12-22 with the model headers that the Makefile
 writes (`make crossing-models`: the kit's files in sign-off's order):
 
 | crossing | transistors | res, cap | temperature | supply |
