@@ -3,7 +3,7 @@
 #   make main       the whole divider at tt: locked at 4.88 GHz, waking at both band edges
 #   make test       build, pytest, and `signoff run` whole on each configuration in signoff/
 #   make layout     the drawn core: build/layout/core.gds and its LVS schematic (signoff/core.toml);
-#                   make netcap prints its wiring capacitance per net after signoff extract
+#                   make netcap prints its wiring capacitance per net (extracting it first)
 # Design benches (make targets, not rows): make tank, make dcop, make tailwake, make ctrl-tran,
 # make buf-check.
 
@@ -139,10 +139,8 @@ build/layout/core_lvs.spice: spice/core.spice $(CORE_LEAVES:%=build/xschem/%.spi
 	cat $^ > $@
 
 # The wiring capacitance per net of the extracted core (layout/netcap.py): the tank nets, the
-# secondary, the injection gates and IBN. Reads build/extracted/core.spice, which
-# `signoff extract signoff/core.toml` writes after `make layout`.
-netcap:
-	@test -s build/extracted/core.spice || { echo "run make layout and signoff extract signoff/core.toml first"; exit 1; }
+# secondary, the injection gates and IBN, from the extraction rule above.
+netcap: build/extracted/core.spice
 	$(PYTHON) layout/netcap.py build/extracted/core.spice
 
 # Locking edges of one code at one corner, bisected to 0.15 %, against the lock bench's

@@ -1,5 +1,6 @@
 pd: power-down current of lewlock-divider with the injection present
-* Specification, "Binding rows", power-down current (fast corner at 85 C, at most 2 uA).
+* The power-down rows: current at the fast corner at 85 C (at most 2 uA), with IREF counted
+* (R15), and the outputs held low (R10).
 * EN = 0 from the start, code 3 on the pins (every thermometer output must still be held low by
 * the logic), -10 dBm at 4.88 GHz on INJP/INJN from 100 Ohm differential. IREF is fed as the
 * radio feeds it, from a current source with real compliance: a PMOS mirror (W/L 8/2, 1:1) on

@@ -100,8 +100,8 @@ mismatch sample about half of that; an extracted start-up run about 2 minutes a 
 `.ci/run` installs what CI uses (make and patch from Debian, numpy and pytest from PyPI),
 checks for the tools of the machine image, runs `make test` and prints signoff/pending.
 Layout: `make layout` (build/layout/core.gds from layout/core.tcl, and the core's LVS
-schematic), `make doc/core_layout.png`, `make netcap` (wiring capacitance per net, after
-`signoff extract signoff/core.toml`).
+schematic), `make doc/core_layout.png`, `make netcap` (wiring capacitance per net of the
+extraction, which it makes first with `signoff extract signoff/core.toml`).
 Design benches: `make tank` (tank impedance, C_s, predicted H, loop gains per code, g0 and g1),
 `make dcop` (DC point, mirror headroom and injection overdrives at the corners and crossings),
 `make tailwake` (tail current and IBN 2 ns after EN in the whole divider, corners and
