@@ -207,7 +207,7 @@ def noise_pwl(sigma, tstop, seed, draw):
     rng = np.random.default_rng([SEED_BASE, draw, seed])
     n = int(math.ceil(tstop / TS_NOISE)) + 1
     x = sigma * rng.standard_normal(n)
-    pts = ["%.4g %.5g" % (k * TS_NOISE, x[k]) for k in range(n)]
+    pts = ["%.6g %.5g" % (k * TS_NOISE, x[k]) for k in range(n)]
     rows = [" ".join(pts[k:k + 8]) for k in range(0, n, 8)]
     return "pwl(" + rows[0] + "\n" + "\n".join("+ " + r for r in rows[1:]) + ")"
 

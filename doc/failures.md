@@ -134,6 +134,11 @@ Each note: what failed, its cause, and the fix. Newest last within each block.
 - **ngspice variable names run into a following dot.** `models_$c.spice` in a control loop
   reads the variable `c.spice`; `${c}` and `{$c}` are not expanded inside circbyline. Fix:
   the tail wake bench loops over the model files' paths and names the corner from a counter.
+- **The noise current's time points repeated after 10 ns** (ngspice warned "non-increasing
+  PWL time points" in every wake-up run). Cause: the PWL times were written with four
+  significant digits, so from 10 ns on two 5 ps samples shared a time. The growth from noise
+  happens in the first ns after EN, where the times were still exact. Fix: six significant
+  digits (one time a sample up to 100 ns).
 
 ## Layout (core)
 
