@@ -4,6 +4,8 @@
 #   make test       build, pytest, and `signoff run` whole on each configuration in signoff/
 #   make layout     the drawn core: build/layout/core.gds and its LVS schematic (signoff/core.toml);
 #                   make netcap prints its wiring capacitance per net (extracting it first)
+#   make model      compiles the timed model with its width bench (Icarus); make model-width runs
+#                   it; make model-params refits model/lewlock_params.svh from the transistors
 # Design benches (make targets, not rows): make tank, make dcop, make tailwake, make ctrl-tran,
 # make buf-check.
 
@@ -19,9 +21,9 @@ SPICEINIT   := build/spiceinit/.spiceinit
 # every recipe's ngspice reads the project's start-up file (below)
 export SPICE_USERINIT_DIR := $(abspath build/spiceinit)
 
-.PHONY: all netlists ctrl models crossing-models main test tank dcop tailwake ctrl-tran buf-check clean layout netcap
+.PHONY: all netlists ctrl models crossing-models main test tank dcop tailwake ctrl-tran buf-check clean layout netcap model model-params model-width
 
-all: netlists ctrl models layout
+all: netlists ctrl models layout model
 
 netlists: $(NETLISTS)
 ctrl: $(CTRL)
@@ -148,3 +150,23 @@ netcap: build/extracted/core.spice
 .PHONY: edges
 edges: all
 	$(PYTHON) benches/design/edges.py
+
+# ---------------------------------------------------------------------------------------------
+# The timed model (model/lewlock_ilfd.sv) with its committed parameters (model/lewlock_params.svh)
+# and its width bench (model/tb_width.sv), compiled by Icarus: `make all` fails on a model that
+# does not compile. make model-width prints the committed model's locking range at -10 dBm for
+# code 1 (MODEL_CODE, MODEL_A_V to change them).
+MODEL_SRC := model/lewlock_ilfd.sv model/tb_width.sv model/lewlock_params.svh
+MODEL_CODE ?= 1
+MODEL_A_V  ?= 0.283
+model: build/model/tb_width.vvp
+build/model/tb_width.vvp: $(MODEL_SRC)
+	@mkdir -p build/model
+	iverilog -g2012 -I model -o $@ model/lewlock_ilfd.sv model/tb_width.sv
+model-width: build/model/tb_width.vvp
+	vvp -n $< +code=$(MODEL_CODE) +a_inj_v=$(MODEL_A_V)
+
+# model-params: the model bench standalone at tt on the extracted core (like make main); it
+# rewrites the committed model/lewlock_params.svh (runs in build/model_tt).
+model-params: all build/extracted/core.spice
+	LEWLOCK_CORNER=tt $(PYTHON) benches/model.py --out model/lewlock_params.svh
