@@ -18,10 +18,11 @@ Runs (at most MODEL_JOBS ngspice runs at once, default and ceiling 4):
   3. H from locked-phase pairs at -13 and -7 dBm: EN-rise runs (lock.wake_run: EN at 1 ns,
      injection present, seeded noise, 40 ns) at f = 2 f0 / (1 -+ D), the tank's locked phase
      psi (mod 180) of each, H = D / sin((theta+ - theta-) / 2), theta = 2 psi (modelfit.py).
-     D is a good fraction of H (D_13 = 5.5 %, D_7 = 8.5 %: about 0.7 of each H), so that the
-     pair reads the phase law near the edges; a sin law read near the centre under-reads the
-     width of these pairs (the three-phase fit of the lock bench reads about 15 % narrower
-     than bisected edges). A pair that does not lock gives no H: h_pct = 0 is printed.
+     D is a good fraction of H (D_13 = 5.5 %, D_7 = 8.5 %: 0.77 and 0.74 of the H they read at
+     tt), so that the pair reads the phase law towards the edges, where a sine law read near
+     the centre under-reads (doc/failures.md: this circuit's phase law is not Adler's sine, and
+     the pairs read the width about 22 % narrow at tt). A pair that does not lock gives no H:
+     h_pct = 0 is printed.
      H(a) = H0 + H1 a is the line through the two points (a: peak open-circuit differential).
   4. wake-up constants from the same four EN-rise runs: the tank's envelope (modelfit.wake_fit)
      gives the bias delay T_BIAS, the growth time constant TAU, the seed and the final tank
@@ -31,10 +32,14 @@ Runs (at most MODEL_JOBS ngspice runs at once, default and ceiling 4):
      own locking range at -10 dBm by running it (bisection in the model).
   6. the transistors' locking edges at -10 dBm, bisected to 0.15 % of the frequency, both edges
      at once, several trial frequencies a round (modelfit.EdgeSearch), starting from the line's
-     prediction 2 f0 / (1 +- H(-10 dBm)). A trial is a 40 ns run from full amplitude (the code
+     prediction 2 f0 / (1 +- H(-10 dBm)). A trial is a 30 ns run from full amplitude (the code
      pick's 7 mA kick in the primary), EN = 1 from the DC point, injection from t = 0, judged
-     by lockfit over its last 32 output cycles (after 27 ns; benches/design/edges.py runs the
-     same trial for 100 ns). This width is never a parameter of the model.
+     by lockfit over its last 32 output cycles (after 17 ns; benches/design/edges.py runs the
+     same trial for 100 ns). The 16 trials of a sign-off run at tt (2026-12-22, 40 ns each,
+     4.23-5.49 GHz, edges within 0.15 %) gave the same verdicts cut at 25, 30, 35 and 40 ns; near
+     the upper edge a run may lock later (5.4777 GHz did, between 40 and 60 ns of a 100 ns run), so
+     the bisected upper edge can read up to about 0.1 % low. This width is never a parameter of
+     the model.
 Prints "name = number": f0_c0_ghz..f0_c3_ghz, code, h13_pct, h7_pct, h_pct (the line at
 -10 dBm), h0_pct, h1_pct_per_v, t_bias_ns, tau_ns, a_seed_mv, a_tank_v, amp_vpp,
 model_f_low_ghz, model_f_high_ghz, width_model_mhz, f_low_ghz, f_high_ghz, width_tr_mhz,
@@ -65,7 +70,7 @@ A10_V = 0.2830                       # -10 dBm from 100 Ohm: peak open-circuit d
 A13_V = A10_V * 10 ** (-3 / 20)      # -13 dBm
 A7_V = A10_V * 10 ** (3 / 20)        # -7 dBm
 D13, D7 = 0.055, 0.085               # pair offsets D at -13 and -7 dBm (about 0.7 of each H)
-T_TRIAL = 40e-9                      # edge trial length
+T_TRIAL = 30e-9                      # edge trial length
 REL_TOL = 0.0015                     # edge bracket, fraction of the frequency
 STEP0 = 0.01                         # first edge trials at the prediction -+ 1 %
 JOBS = max(1, min(4, int(os.environ.get("MODEL_JOBS", "4"))))
@@ -87,7 +92,7 @@ lock.run = _counted_run
 
 
 def trial(e, code, fin, tag):
-    """One edge trial: True when locked over the last 32 output cycles of a 40 ns run."""
+    """One edge trial: True when locked over the last 32 output cycles of a 30 ns run."""
     name = "trial_%s" % tag
     data = os.path.join(e["rundir"], name + ".txt")
     deck = ("model edge trial %s\n%s\nIkick tn tp pwl(0 7m 10p 0)\n.control\nset num_threads=1\n"
