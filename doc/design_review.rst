@@ -9,7 +9,8 @@ margin or hides a fault; *low* is a matter of record.
 
 Runs named here: ``make tank``, ``make dcop``, ``make tailwake`` (design benches; the corner
 they ran at is named), ``python3 -m pytest tests``, ``signoff run signoff/lewlock.toml`` and
-``signoff run signoff/core.toml`` (the sign-off of 2026-12-22), and the crossings of
+``signoff run signoff/core.toml`` (the sign-off of 2026-12-22), ``signoff sim
+signoff/lewlock.toml model --corner tt`` (2026-12-22), and the crossings of
 ``doc/crossings.md``.
 
 Review of the plan
@@ -96,8 +97,12 @@ Review of the plan
      - Model fit points use up the 15 %
      - a line through -16 and -4 dBm reads 13 % low at -10 dBm
      - medium
-     - H(A) to be fitted at -13 and -7 dBm
-     - not built yet: the model (signoff/pending)
+     - H(A) fitted as a line at -13 and -7 dBm from locked-phase pairs (benches/model.py)
+     - the model bench at tt, extracted core (``signoff sim signoff/lewlock.toml model --corner
+       tt``, 2026-12-22): H 7.17 / 11.44 % at -13 / -7 dBm, 8.94 % at -10 dBm (row
+       ``model_halfwidth``); the model's -10 dBm width 891.5 MHz against 1141.9 MHz between
+       bisected edges, 21.9 %: ``model_agreement`` missed (signoff/pending). The fit points are
+       not the cause: the divider's phase law is not Adler's sine (doc/failures.md)
    * - DR11
      - A planted capbank fault is not reliably caught
      - with equal units and +-10 % windows, a unit on the wrong bit keeps each code inside

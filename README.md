@@ -12,7 +12,8 @@ boost, and a CMOS output buffer.
 State: the whole divider as transistors; the core (cross pairs, injection pairs and bias,
 capacitor bank, tail) is drawn in Magic (`layout/core.tcl`), DRC-clean and LVS-matched, and
 every row runs on its capacitance-only extraction. The buffer and the logic stay schematic. The
-model, the logic's bench and flow, and the datasheet are not built yet (signoff/pending).
+timed model (`model/`) is built, fitted at tt, and misses the model-agreement row (below). The
+logic's bench and flow, and the datasheet are not built yet (signoff/pending).
 
 ## Block diagram
 
@@ -72,12 +73,58 @@ temperature and passives are recorded in `doc/crossings.md`; the review findings
 covers each in `doc/design_review.rst`; design failures in `doc/failures.md`.
 
 Still open (signoff/pending): the tail current over corners and mirror headroom at ss_cold
-(R12), the tail current 2 ns after EN (R11), the buffer's duty at ss, and the parts not built
-yet (model, logic bench and flow, datasheet, two planted faults).
+(R12), the tail current 2 ns after EN (R11), the buffer's duty at ss, the model's agreement
+with the transistors (below), and the parts not built yet (logic bench and flow, datasheet,
+the planted logic fault).
 
 Wall time: `.ci/run` on the clean clone took 23 min 49 s on 8 cores (the lewlock spec check
 1283 s); one extracted lock corner about 18 minutes (13 runs of 41 ns, about 80 s each), a
 mismatch sample about half of that; an extracted start-up run about 2 minutes a corner.
+
+## Model
+
+`model/lewlock_ilfd.sv` is a timed real-number SystemVerilog model of the analog part (core,
+tank, injection, tail, buffer) for chip simulations in Icarus 13 (`-g2012`), driven by the
+control logic's outputs (ENA, ENB, BOOST, SW0-2, SWB0-2) with the injection as two reals
+(frequency, peak open-circuit differential amplitude). It integrates with a fixed 1 ps step:
+Adler's equation in theta = 2 psi (psi the output's phase against half the input, as the lock
+measurement takes it), d(theta)/dt = 2 * 2 pi [(f_inj/2 - f0) - (f_inj/2) H sin(theta)], with
+f0 per code and H(a) = H0 + H1 a; after ENA rises the tank amplitude holds its seed for T_BIAS
+and then grows as da/dt = (a / TAU) (1 - (a / A_TANK)^2); the outputs are raised cosines of the
+fitted swing, and `locked` is 1 while |d(theta)/dt| is within the lock measurement's drift
+limit and the swing above its floor. A control pattern that is not a thermometer code with its
+complement (SW[k+1] -> SW[k], SWB = !SW), an unknown enable, or an injection input that is not a
+number, held longer than 300 ps, is reported by `$error` and drives OUTP/OUTN to 'x. Its
+parameters are `model/lewlock_params.svh`, written by the model bench (`make model-params`).
+
+The model bench (`benches/model.py`, sign-off bench `model`, tt only) takes f0 per code from the
+code pick's runs, H from locked-phase pairs at -13 and -7 dBm (H = D / sin((theta+ - theta-) /
+2) at f = 2 f0 / (1 -+ D)), the wake-up constants from the same four EN-rise runs, finds the
+model's own -10 dBm range by running it in Icarus (`model/tb_width.sv`), and bisects the
+transistors' -10 dBm edges to 0.15 % (never a parameter of the model). Run: `signoff sim
+signoff/lewlock.toml model --corner tt`, core as extracted, 2026-12-22 (at most 3 ngspice runs
+at once; the same figures as `make model-params` standalone the same day, which wrote the
+committed parameters with 40 ns edge trials, since cut to 30 ns with the same verdicts):
+
+| figure | value | row |
+|---|---|---|
+| f0, codes 0-3 | 2.5878 / 2.4731 / 2.3675 / 2.2681 GHz | - |
+| H at -13 / -7 dBm (code 1, D 5.5 / 8.5 %) | 7.171 / 11.440 % | - |
+| H line: H0, H1 | 2.881 %, 21.411 % per V | - |
+| H at -10 dBm (the line) | 8.94 % | model_halfwidth >= 6 %: met |
+| T_BIAS, TAU, seed, final tank amplitude | 1.270 ns, 0.143 ns, 0.667 mV, 0.465 V | - |
+| output swing AMP_VPP | 3.792 V | - |
+| model's -10 dBm range (Icarus) | 4.5403-5.4318 GHz, 891.5 MHz | - |
+| transistors' -10 dBm edges (bisected, 30 ns trials) | 4.3340-5.4760 GHz, 1141.9 MHz | - |
+| width_error_pct | 21.9 % | model_agreement <= 15 %: missed (signoff/pending) |
+
+The model reads the width 22 % narrow: this divider's locked tank phase is close to linear in
+frequency rather than Adler's sine, and its range reaches 12.4 % below 2 f0 but 10.7 % above, so
+no sine-law pair about 2 f0 sees the far (lower) edge (a phase scan and what was tried:
+`doc/failures.md`). The bench made 25 ngspice runs in 12.3 min of wall time and 29.5 min of CPU
+(3 at once, on a machine shared with other runs; at 4 at once alone it was not timed). The
+planted fault `inj_gate_r_vdd` (the PMOS injection gate resistor returned to VDD) stops the
+pairs locking: the same bench standalone on a patched copy printed h_pct = 0 (2026-12-22).
 
 ## Pins
 
@@ -96,6 +143,8 @@ mismatch sample about half of that; an extracted start-up run about 2 minutes a 
     make main     # the whole divider, core as extracted (LEWLOCK_CORNER=tt|ss_cold|ff_hot,
                   # default tt): code pick, wake-up at both band edges, locked at 4.88 GHz
     make test     # build from source, pytest, then `signoff run` on each configuration in signoff/
+    make model-params  # the model bench standalone at tt, extracted core: rewrites
+                       # model/lewlock_params.svh (about 25 ngspice runs, MODEL_JOBS at once, <= 4)
 
 `.ci/run` installs what CI uses (make and patch from Debian, numpy and pytest from PyPI),
 checks for the tools of the machine image, runs `make test` and prints signoff/pending.
@@ -109,12 +158,15 @@ crossings), `make buf-check`, `make ctrl-tran`, `make edges` (locking edges of o
 bisected to 0.15 %, against the three-phase margin), and
 `python3 benches/design/at_corner.py [--extracted] CORNER DECK` (any plain deck at a corner or
 crossing; `make models crossing-models` writes the model headers).
+Model: `make model` compiles the model and its width bench (part of `make all`), `make
+model-width` prints the committed model's -10 dBm range for code 1 (MODEL_CODE, MODEL_A_V).
 
 ## Tools
 
 ngspice 45, xschem (netlists the leaves), Magic (draws the core with the kit's device
 generators), Netgen and KLayout (LVS and DRC through sign-off; KLayout draws the layout
-picture), Yosys with read_slang (synthesises rtl/lewlock_ctrl.sv to sky130_fd_sc_hd), Python 3
+picture), Yosys with read_slang (synthesises rtl/lewlock_ctrl.sv to sky130_fd_sc_hd), Icarus
+Verilog 13 (the model and its tests), Python 3
 with numpy and pytest, GNU make and patch, the sky130A kit under $PDK_ROOT, and `signoff`, the
 project's sign-off tool: only SIGNOFF PASS, the last line of `signoff run`, is signed off.
 SIGNOFF OPEN means that all that failed stands in signoff/pending.
@@ -124,7 +176,8 @@ SIGNOFF OPEN means that all that failed stands in signoff/pending.
 `xschem/` leaves (negres, capbank, inj, tail, buf); `spice/` the core over its leaves
 (core.spice), the top (lewlock.spice, its body lewlock_body.spice) and the coil model;
 `layout/` the core's Magic script, the picture script and the per-net capacitance script;
-`rtl/` control logic and its synthesis script; `benches/` (startup.sp, pd.sp, core_dc.sp,
-lock.py, lockfit.py, design/); `signoff/` (lewlock.toml and core.toml with their locked limits,
+`rtl/` control logic and its synthesis script; `model/` the timed model, its parameters and its
+width bench; `benches/` (startup.sp, pd.sp, core_dc.sp, lock.py, lockfit.py, model.py,
+modelfit.py, design/); `signoff/` (lewlock.toml and core.toml with their locked limits,
 pending); `tests/` (cases/, faults/); `doc/` (review table, crossings, failure notes, layout
 picture).

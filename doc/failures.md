@@ -260,3 +260,35 @@ Each note: what failed, its cause, and the fix. Newest last within each block.
   against 1.8 mA at tt from M16's 64 fingers; the schematic gives 1.242 / 1.844 / 2.171 mA, so
   not the layout). Cause: as before, the tail works at the PMOS pair's headroom (VT 1.58 V of
   1.71 V at ss_cold). It waits on the tail's design.
+
+## Model (model/lewlock_ilfd.sv, benches/model.py)
+
+- **Open: the model's locking width at -10 dBm is 22 % narrower than the transistors'**
+  (model_agreement, limit 15 %). `make model-params` at tt on the extracted core (2026-12-22):
+  model 891.5 MHz (4.5403-5.4318 GHz, from H = 8.94 % of the line through the pairs' 7.17 % at
+  -13 dBm and 11.44 % at -7 dBm) against bisected edges 4.3340-5.4760 GHz, 1141.9 MHz. Cause:
+  the tank's locked phase is not Adler's sine law. A scan of the locked phase at -10 dBm (code 1,
+  ten 40 ns runs from full amplitude, u = 1 - 2 f0 / f_in from -0.13 to +0.095) gives
+  theta = 2 psi rising almost linearly, 6.2-7.5 deg per 0.01 of u over u = -0.13..+0.03, and
+  steeply only near the upper edge (17 deg per 0.01 at u = +0.09); the range reaches u = -0.141
+  below 2 f0 but +0.097 above, and the tank amplitude falls towards the low edge (0.31 V at
+  u = -0.13 against 0.52 V at the centre), so the injection is relatively stronger there. A sine
+  fitted to the whole scan (centre, H, offset) gives H 10.2 % with edges at -0.108 and +0.097
+  and a 0.010 rms misfit in u. A pair placed at u = +-D about 2 f0 can reach only the nearer,
+  upper edge: the same scan read at D = 0.095 (2.5 % of f inside the upper edge) gives H 9.8 %,
+  still 14 % narrow and too near an edge to be a robust fit. Tried: the pair offsets D 5.5 %
+  and 8.5 % (0.77 and 0.74 of the H they read). Not done: H from edges bisected at -13 and
+  -7 dBm (about 30 more runs, beyond the bench's CI budget), or a model whose half-width
+  follows the tank amplitude (a change of the model's fixed form).
+- **Envelope from the analytic signal read the seed 10x high** (7.6 mV against about 0.7 mV of
+  noise before the growth). Cause: the Hilbert transform's 1/t kernel spreads the 0.5 V
+  oscillation into the quiet start. Fix: the envelope is the half-cycle peaks, the seed
+  sqrt(2) x the rms over 0.5 ns after EN, and the growth is fitted as the line
+  ln(1 / a^2 - 1 / A^2) = c - 2 t / TAU of the model's own amplitude law.
+- **Icarus read every control pattern as unknown.** Cause: `$isunknown` on a concatenation of a
+  function's arguments returned 1 in Icarus 13. Fix: the concatenation is assigned to a local
+  vector first.
+- **The model ran 12 us of CPU per 1 ps step in Icarus** (the width bench's 29 trials of 100 ns
+  took 37 s). Cause: every step decoded the control pattern and wrote every output. Fix: the
+  control and injection inputs are decoded on change, the logic outputs written only when they
+  change: 4.7 us a step.
