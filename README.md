@@ -122,9 +122,11 @@ The model reads the width 22 % narrow: this divider's locked tank phase is close
 frequency rather than Adler's sine, and its range reaches 12.4 % below 2 f0 but 10.7 % above, so
 no sine-law pair about 2 f0 sees the far (lower) edge (a phase scan and what was tried:
 `doc/failures.md`). The bench made 25 ngspice runs in 12.3 min of wall time and 29.5 min of CPU
-(3 at once, on a machine shared with other runs; at 4 at once alone it was not timed). The
-planted fault `inj_gate_r_vdd` (the PMOS injection gate resistor returned to VDD) stops the
-pairs locking: the same bench standalone on a patched copy printed h_pct = 0 (2026-12-22).
+(user time of the `signoff sim` command; 3 runs at once, on a machine shared with other runs;
+at 4 at once alone it was not timed). Under the planted fault `inj_gate_r_vdd` (the PMOS
+injection gate resistor returned to VDD) the same bench, standalone on a patched copy (tt,
+extracted, 2026-12-22), found three of its four pair runs unlocked, no H line, and printed
+h_pct = 0.
 
 ## Pins
 
