@@ -1,9 +1,12 @@
 # lewlock-divider: build from source, design benches, the main job and the tests.
-#   make            netlists of the xschem leaves, the synthesised control logic, model files
+#   make            netlists of the xschem leaves, the control logic through the stock flow
+#                   (about a minute), model files
 #   make main       the whole divider at tt: locked at 4.88 GHz, waking at both band edges
 #   make test       build, pytest, and `signoff run` whole on each configuration in signoff/
 #   make layout     the drawn core: build/layout/core.gds and its LVS schematic (signoff/core.toml);
 #                   make netcap prints its wiring capacitance per net (extracting it first)
+#   make flow       the control logic's stock ORFS flow alone (flow/run.sh, the flow row's bench)
+#   make logic      the logic bench (benches/logic.py: Icarus, the logic in front of the model)
 # Design benches (make targets, not rows): make tank, make dcop, make tailwake, make ctrl-tran,
 # make buf-check.
 
@@ -19,7 +22,8 @@ SPICEINIT   := build/spiceinit/.spiceinit
 # every recipe's ngspice reads the project's start-up file (below)
 export SPICE_USERINIT_DIR := $(abspath build/spiceinit)
 
-.PHONY: all netlists ctrl models crossing-models main test tank dcop tailwake ctrl-tran buf-check clean layout netcap
+.PHONY: all netlists ctrl models crossing-models main test tank dcop tailwake ctrl-tran buf-check clean layout netcap \
+        flow logic
 
 all: netlists ctrl models layout
 
@@ -35,12 +39,21 @@ build/xschem/%.spice: xschem/%.sch
 	  -o build/xschem -N $*.spice $<
 	@grep -q '^.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; exit 1; }
 
-# Control logic: Yosys to sky130_fd_sc_hd, then the kit cells' SPICE netlist for ngspice.
-build/ctrl/lewlock_ctrl.v: rtl/lewlock_ctrl.sv rtl/synth.ys
-	rm -rf build/ctrl
-	mkdir -p build && TMPDIR=/tmp yosys -q -s rtl/synth.ys -l build/ctrl.yosys.log
-$(CTRL): build/ctrl/lewlock_ctrl.v rtl/cells2spice.py
-	$(PYTHON) rtl/cells2spice.py $< $@
+# Control logic: the stock ORFS flow (flow/run.sh: synthesis to sky130_fd_sc_hd, placement,
+# routing, its checks and slack; work folders in build/flow) writes the routed design as kit
+# cells (build/flow/lewlock_ctrl.cdl, OpenROAD's write_cdl); rtl/cdl2spice.py turns it into the
+# subcircuit that every whole-circuit run includes, with the kit's cell SPICE. The routed
+# gate-level netlist goes to build/ctrl/lewlock_ctrl.v for the logic bench.
+FLOW_SRC    := rtl/lewlock_ctrl.sv flow/run.sh flow/config.mk flow/constraint.sdc \
+               flow/keep_chain.tcl flow/report.tcl
+FLOW_RES    := build/flow/results/sky130hd/lewlock_ctrl/base
+build/flow/lewlock_ctrl.cdl: $(FLOW_SRC)
+	FLOW_WORK=build/flow flow/run.sh
+build/ctrl/lewlock_ctrl.v: build/flow/lewlock_ctrl.cdl
+	@mkdir -p build/ctrl
+	cp $(FLOW_RES)/6_final.v $@
+$(CTRL): build/flow/lewlock_ctrl.cdl rtl/cdl2spice.py build/ctrl/lewlock_ctrl.v
+	$(PYTHON) rtl/cdl2spice.py $< $@
 
 # Device models per corner for the project's own runs (make main, design benches): the same
 # files, in the same order, as sign-off's header for that corner, so a project run simulates
@@ -102,6 +115,12 @@ test: all
 	@set -e; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$c"; signoff run $$c; done
+
+# The two logic rows' benches, standalone (work folders build/flow, build/logic).
+flow:
+	FLOW_WORK=build/flow flow/run.sh
+logic: ctrl
+	$(PYTHON) benches/logic.py
 
 # Design benches (not rows); each prints what it shows.
 tank: all

@@ -8,8 +8,9 @@
 // Every output is a product with EN, so with EN = 0 all of them are known (ENB = 1, the rest 0)
 // whatever CODE is, even unknown or floating: 0 & x = 0 in the language and in a static CMOS gate.
 //
-// Synthesised by rtl/synth.ys to sky130_fd_sc_hd; the delay cells below are kit-cell instances
-// that synthesis keeps as they are (the Liberty is read as black boxes).
+// Synthesised, placed and routed on sky130_fd_sc_hd by the stock ORFS flow (flow/run.sh); the
+// delay cells below are kit-cell instances that synthesis keeps as they are (the Liberty reads
+// them as black boxes), and flow/keep_chain.tcl keeps them unsized and unbuffered.
 
 module lewlock_ctrl (
     input  logic EN,     // block enable from the radio, 1 = run
@@ -30,12 +31,15 @@ module lewlock_ctrl (
   // junction parasitics), measures BOOST 3.23 ns at tt, 4.41 ns at ss (1.71 V, -40 C) and
   // 2.60 ns at ff (1.89 V, 85 C): about equal margins to 2 and 6 ns. The Liberty, parasitics
   // included, is ~17% slower per cell (0.44 ns at tt; 0.57 ns in ss_n40C_1v76, 5.1 ns for
-  // nine), so a drawn chain should still stay under 6 ns at ss.
+  // nine), so a drawn chain should still stay under 6 ns at ss. The logic bench times the
+  // routed cells from that Liberty: 5.39 ns (ss_n40C_1v76, +5 %) and 2.76 ns (ff_100C_1v95,
+  // -5 %), benches/logic.py, 2026-12-22.
   localparam int NDLY = 9;
 
   // ---- enables -------------------------------------------------------------------------
-  // Plain wires here; synth.ys puts a kit buffer on ENA (insbuf) so that the pin EN never
-  // drives the bias gates directly and ENA is a separate driven net in the SPICE subcircuit.
+  // Plain wires here; the flow's synthesis puts a kit buffer on ENA (a port-to-port wire gets
+  // one) so that the pin EN never drives the bias gates directly and ENA is a separate driven
+  // net in the SPICE subcircuit.
   assign ENA = EN;
   assign ENB = ~EN;
 
