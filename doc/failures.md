@@ -260,3 +260,35 @@ Each note: what failed, its cause, and the fix. Newest last within each block.
   against 1.8 mA at tt from M16's 64 fingers; the schematic gives 1.242 / 1.844 / 2.171 mA, so
   not the layout). Cause: as before, the tail works at the PMOS pair's headroom (VT 1.58 V of
   1.71 V at ss_cold). It waits on the tail's design.
+
+## Control logic: stock flow and logic bench
+
+- **The flow left the delay chain unpowered.** The first flow run kept the chain (dont_touch on
+  the nine clkdlybuf4s50_1, the buf_8 and their nets), but OpenROAD's global_connect skips a
+  dont_touch instance (warning ODB-0383), so those ten cells' VPWR, VGND, VPB and VNB were on no
+  net in the routed design. Fix: flow/keep_chain.tcl joins every cell's supply pins to VDD and
+  VSS (the platform's rules) before it sets dont_touch; flow/report.tcl counts cell supply pins
+  that are not on VDD or VSS, and flow/run.sh fails on any (0 since).
+- **Icarus's SDF reader did not annotate the chain.** The gate-level netlist names its cells
+  `\g_dly[0].u_dly `; Icarus 13 looks for `g_dly[0]` as a scope and reports "Cannot find ... in
+  scope". It also rejects OpenSTA's INTERCONNECT entries ("Could not find intermodpath") and an
+  empty typ value in a triple ("Chosen value not defined"), and then drops the rest of the file.
+  Fix: the logic bench reads a copy of the netlist with plain names (OpenSTA reads the same copy,
+  so the SDF names match), leaves out the INTERCONNECT entries (all zero before layout; a non-zero
+  one stops the bench), completes the triples, and fails on any "SDF ERROR" or "SDF WARNING" and
+  when the count of IOPATH entries differs from the cells' specify paths.
+- **The kit's cell Verilog did not compile with specify blocks.** `iverilog -gspecify` stops at
+  the timing model of sky130_fd_sc_hd__lpflow_bleeder_1 ("No wire 'VPWR'"), a cell the design
+  does not use. Fix: the bench preprocesses the kit file with Icarus and keeps only the modules
+  that the RTL and the netlist use (and the primitives they call).
+- **`$isunknown` of a concatenation is always 1 in Icarus 13** (`$isunknown({a, b})` with both
+  bits known gives 1; a vector variable gives 0), so the bench took known codes and model
+  outputs for unknown. Fix: the bench passes such bits through a function's vector argument.
+- **Monitor and stimulus in one time step.** The bench's monitor sampled at multiples of 50 ps,
+  as the stimulus changes; at EN's edge it saw EN new and the time of the last change old, and
+  flagged outputs that had not had time to follow. Fix: samples half a step off the grid.
+- **OpenROAD's CDL is not the top's subcircuit as written.** write_cdl lists the ports
+  alphabetically (BOOST CODE0 ... VSS VDD), and keeps escaped names (`dly\[9\]`,
+  `g_dly\[0\].u_dly`). Fix: rtl/cdl2spice.py matches the ports by name into the top's pin order,
+  writes plain names, and checks that each used cell's pins in the kit CDL equal those of its
+  kit SPICE subcircuit.
