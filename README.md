@@ -11,8 +11,10 @@ boost, and a CMOS output buffer.
 
 State: the whole divider as transistors; the core (cross pairs, injection pairs and bias,
 capacitor bank, tail) is drawn in Magic (`layout/core.tcl`), DRC-clean and LVS-matched, and
-every row runs on its capacitance-only extraction. The buffer and the logic stay schematic. The
-model, the logic's bench and flow, and the datasheet are not built yet (signoff/pending).
+every row runs on its capacitance-only extraction. The buffer stays schematic; the control logic
+goes through the kit's stock digital flow (placed and routed, below), and every whole-circuit
+run simulates its routed cells at transistor level. The timed model (model/) and the logic's
+bench around it are built; the datasheet is not (signoff/pending).
 
 ## Block diagram
 
@@ -40,7 +42,9 @@ it between them), SECP 37 fF, SECN 44 fF.
 Each figure names its run. "Extracted": the core's capacitance-only extraction by sign-off; the
 buffer and the logic schematic. The run: `.ci/run` on a clean clone, 2026-12-22 (`signoff run
 signoff/lewlock.toml` and `signoff/core.toml` inside it; SIGNOFF OPEN, every open item in
-signoff/pending).
+signoff/pending). That run simulated the logic as synthesised by the project's former Yosys
+script; the whole-circuit runs now take the routed cells (Control logic, below), checked there
+at tt.
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
@@ -73,11 +77,85 @@ covers each in `doc/design_review.rst`; design failures in `doc/failures.md`.
 
 Still open (signoff/pending): the tail current over corners and mirror headroom at ss_cold
 (R12), the tail current 2 ns after EN (R11), the buffer's duty at ss, and the parts not built
-yet (model, logic bench and flow, datasheet, two planted faults).
+yet (the datasheet), and the model's rows that the list still holds.
 
 Wall time: `.ci/run` on the clean clone took 23 min 49 s on 8 cores (the lewlock spec check
 1283 s); one extracted lock corner about 18 minutes (13 runs of 41 ns, about 80 s each), a
 mismatch sample about half of that; an extracted start-up run about 2 minutes a corner.
+
+## Control logic
+
+`rtl/lewlock_ctrl.sv`: ENA = EN, ENB = !EN, SW[k] = EN & (CODE > k), SWB[k] = EN & !SW[k], and
+BOOST = EN & !EN delayed by nine kit delay cells (clkdlybuf4s50_1) through a kit buf_8.
+
+**Flow** (`flow/run.sh`, `make flow`; the bench `flow`): the stock OpenROAD-flow-scripts
+sky130hd flow, `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk`, from the RTL to GDS
+on a 50 x 50 um die. Corners: CORNERS = slow fast with the kit Liberty nearest the
+specification's corners: `ss_n40C_1v76` for 1.71 V, -40 C (ss_n40C_1v60 is 0.11 V away against
+0.05 V) and `ff_100C_1v95` for 1.89 V, 85 C (ff_n40C_1v95 is 125 C away). Constraints
+(`flow/constraint.sdc`): a 10 ns virtual clock for the EN and CODE paths, 1 ns input and output
+delays against it, the loads of `benches/design/ctrl_tran.sp`, a 5 % derate
+(set_timing_derate -early 0.95 -late 1.05). The delay chain, its nets and BOOST's buf_8 are
+dont_touch from the first repair on (`flow/keep_chain.tcl`), and ports are not buffered. After
+the flow, `flow/report.tcl` reads the routed design in three OpenROAD sessions: the routing DRC
+(the router's report and log, which must agree), `check_antennas`, every cell's supply pins,
+the kept chain; then the timing with one Liberty corner loaded at a time (routed SPEF, the SDC
+above).
+
+| figure (signoff sim signoff/lewlock.toml flow, 2026-12-22) | value | limit |
+|---|---|---|
+| violations: routing DRC + nets with antenna violations | 0 + 0 | 0 |
+| worst slack, slow Liberty (setup 1.871 ns, hold 2.060 ns) | 1.871 ns | >= 0 |
+| worst slack, fast Liberty (setup 4.648 ns, hold 2.042 ns) | 2.042 ns | >= 0 |
+| delay cells kept, BOOST driven by | 9, buf_8 | - |
+
+The ORFS run takes 56-70 s of wall time on one core (NUM_CORES=1; the bench about 73 s with its
+reports).
+
+**Logic bench** (`benches/logic.py`, `make logic`; the bench `logic`): `benches/logic/tb_logic.sv`
+in Icarus 13 (-g2012), the logic in front of the timed model `model/lewlock_ilfd.sv`, run three
+times: on the RTL (kit cells at zero delay), and on the routed netlist with the kit cells'
+Verilog timing models and an SDF that OpenSTA writes from the slow and from the fast Liberty
+above (pre-layout loads as in the flow's SDC; cell delays x 1.05 at slow and x 0.95 at fast,
+the derate on the side that narrows the BOOST window). Checks: EN rise and fall, the SW/SWB
+pattern against every code (a monitor compares every output with the function at all times),
+each code's free-running frequency in the model (f0 falling with the code), the model's
+`locked` with the injection inside the band (the kept code at 4.76, 4.88 and 5.00 GHz, every
+code at its own 2 f0) and OUTP at f_inj/2, `locked` staying 0 far outside, codes changed while
+running (every bit both ways), EN dropped while locked and 3 ns into a wake, outputs of logic and
+model low whenever EN is low, at most one BOOST pulse per EN-high interval, each at most 6 ns,
+and each full wake's pulse 2-6 ns wide. Reset test (first part of each run): EN low from t = 0
+with CODE0/CODE1 unknown and floating in turn; every output of the logic and the model sampled
+for unknowns (a real output counts when NaN).
+
+| figure (signoff sim signoff/lewlock.toml logic, 2026-12-22, model parameters of that date) | value | limit |
+|---|---|---|
+| failed checks (499 checks in the three runs) | 0 | 0 |
+| unknown outputs with EN low (reset test) | 0 | 0 |
+| BOOST width, slow Liberty x 1.05 / fast Liberty x 0.95 | 5.391 / 2.762 ns | 2-6 ns |
+| model's free-running f0, codes 0-3; code kept for 4.88 GHz | 2.588 / 2.473 / 2.368 / 2.268 GHz; 1 | - |
+
+The planted fault `logic_swapped_bits` (SW0 and SW2 swapped with their SWB in the RTL) makes the
+bench fail 84 checks (codes 1 and 2 give SW = 100 and 110; the model reports the patterns and
+does not run), on a patched copy rebuilt by `make ctrl`.
+
+**The routed netlist in the whole-circuit runs.** The flow also writes the routed design as kit
+cells (OpenROAD `write_cdl` with the kit's `sky130_fd_sc_hd.cdl` as masters). That netlist runs
+in ngspice with the kit's cell subcircuits: each used cell's pin list in the kit CDL equals the
+one in the kit SPICE. `rtl/cdl2spice.py` matches its ports by name into the top's pin order (the
+CDL lists them alphabetically), writes plain names for OpenROAD's escaped ones, and appends the
+kit cells' subcircuits; `make ctrl` writes `build/ctrl/lewlock_ctrl.spice` this way, with the
+same subcircuit pins as before, so every whole-circuit run simulates the cells as routed
+(the flow's own synthesis picked buf_4 on ENA, inv_1 on ENB, nor3b_2 on SWB0; tap cells
+included; no wiring). The Yosys script and its converter (cells2spice) are gone. Cost: `make
+all` runs the flow, about a minute more. `make ctrl-tran` at tt on it: BOOST 3.226 ns (as on the
+Yosys netlist: the chain is the same), EN to ENA 86 ps (98 ps), to SWB0 197 ps (302 ps), every
+level on its rail (level_errors 0), 0.17 nA idle.
+`make main` at tt on the extracted core with the routed cells (2026-12-22): code 1, band locked,
+H 8.712 %, margin_pct 5.856 %, centre 4.909 GHz, wake-up 6.022 / 5.909 ns, swing 3814.1 mVpp,
+supply 5.540 mW, -16 dBm locked; on the Yosys netlist the same run gave H 8.696 %, margin_pct
+6.030 %, centre 4.900 GHz, 6.023 / 5.911 ns, 3814.7 mVpp, 5.585 mW. The other corners and the
+mismatch samples have not been run on the routed cells.
 
 ## Pins
 
@@ -96,6 +174,8 @@ mismatch sample about half of that; an extracted start-up run about 2 minutes a 
     make main     # the whole divider, core as extracted (LEWLOCK_CORNER=tt|ss_cold|ff_hot,
                   # default tt): code pick, wake-up at both band edges, locked at 4.88 GHz
     make test     # build from source, pytest, then `signoff run` on each configuration in signoff/
+    make flow     # the control logic's stock ORFS flow alone (work folders in build/flow)
+    make logic    # the logic bench alone (Icarus; work files in build/logic)
 
 `.ci/run` installs what CI uses (make and patch from Debian, numpy and pytest from PyPI),
 checks for the tools of the machine image, runs `make test` and prints signoff/pending.
@@ -114,7 +194,8 @@ crossing; `make models crossing-models` writes the model headers).
 
 ngspice 45, xschem (netlists the leaves), Magic (draws the core with the kit's device
 generators), Netgen and KLayout (LVS and DRC through sign-off; KLayout draws the layout
-picture), Yosys with read_slang (synthesises rtl/lewlock_ctrl.sv to sky130_fd_sc_hd), Python 3
+picture), OpenROAD-flow-scripts under $FLOW_HOME with OpenROAD and Yosys (read_slang) for the
+logic's flow, OpenSTA (`sta`) and Icarus Verilog 13 for the logic bench, Python 3
 with numpy and pytest, GNU make and patch, the sky130A kit under $PDK_ROOT, and `signoff`, the
 project's sign-off tool: only SIGNOFF PASS, the last line of `signoff run`, is signed off.
 SIGNOFF OPEN means that all that failed stands in signoff/pending.
@@ -124,7 +205,9 @@ SIGNOFF OPEN means that all that failed stands in signoff/pending.
 `xschem/` leaves (negres, capbank, inj, tail, buf); `spice/` the core over its leaves
 (core.spice), the top (lewlock.spice, its body lewlock_body.spice) and the coil model;
 `layout/` the core's Magic script, the picture script and the per-net capacitance script;
-`rtl/` control logic and its synthesis script; `benches/` (startup.sp, pd.sp, core_dc.sp,
-lock.py, lockfit.py, design/); `signoff/` (lewlock.toml and core.toml with their locked limits,
+`rtl/` control logic and the converter of its routed netlist (cdl2spice.py); `flow/` the
+stock flow's script, configuration, constraints, chain hook and report; `model/` the timed
+model; `benches/` (startup.sp, pd.sp, core_dc.sp, lock.py, lockfit.py, logic.py with logic/,
+design/); `signoff/` (lewlock.toml and core.toml with their locked limits,
 pending); `tests/` (cases/, faults/); `doc/` (review table, crossings, failure notes, layout
 picture).
