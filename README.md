@@ -153,7 +153,7 @@ Yosys netlist: the chain is the same), EN to ENA 86 ps (98 ps), to SWB0 197 ps (
 level on its rail (level_errors 0), 0.17 nA idle.
 `make main` at tt on the extracted core with the routed cells (2026-12-22): code 1, band locked,
 H 8.712 %, margin_pct 5.856 %, centre 4.909 GHz, wake-up 6.022 / 5.909 ns, swing 3814.1 mVpp,
-supply 5.540 mW, -16 dBm locked; on the Yosys netlist the same run gave H 8.696 %, margin_pct
+supply 5.540 mW, -16 dBm locked; on the Yosys netlist the same run (review table, R14) gave H 8.696 %, margin_pct
 6.030 %, centre 4.900 GHz, 6.023 / 5.911 ns, 3814.7 mVpp, 5.585 mW. The other corners and the
 mismatch samples have not been run on the routed cells.
 

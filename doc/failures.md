@@ -292,3 +292,8 @@ Each note: what failed, its cause, and the fix. Newest last within each block.
   `g_dly\[0\].u_dly`). Fix: rtl/cdl2spice.py matches the ports by name into the top's pin order,
   writes plain names, and checks that each used cell's pins in the kit CDL equal those of its
   kit SPICE subcircuit.
+- **A lock check at tt timed out.** `signoff sim signoff/lewlock.toml lock --corner tt` runs the
+  eight mismatch samples too, several at once; on a machine shared with other long sweeps the
+  typical corner and seven samples passed the bench's 30 minutes (the runs that finished had
+  locked, sample 8 whole: code 1, H 8.582 %, margin_pct 6.132 %). Not a circuit failure. Fix for
+  a check of one corner: `make main` (one run at a time, 26 minutes that day).
