@@ -18,11 +18,11 @@ Runs (at most MODEL_JOBS ngspice runs at once, default and ceiling 4):
   3. H from locked-phase pairs at -13 and -7 dBm: EN-rise runs (lock.wake_run: EN at 1 ns,
      injection present, seeded noise, 40 ns) at f = 2 f0 / (1 -+ D), the tank's locked phase
      psi (mod 180) of each, H = D / sin((theta+ - theta-) / 2), theta = 2 psi (modelfit.py).
-     D is a good fraction of H (D_13 = 5.5 %, D_7 = 8.5 %: 0.77 and 0.74 of the H they read at
-     tt), so that the pair reads the phase law towards the edges, where a sine law read near
-     the centre under-reads (doc/failures.md: this circuit's phase law is not Adler's sine, and
-     the pairs read the width about 22 % narrow at tt). A pair that does not lock gives no H:
-     h_pct = 0 is printed.
+     D is most of H (D_13 = 7.0 %, D_7 = 11.3 %: 0.93 and 0.92 of the H they read at tt), so
+     that the pair reads the phase law near the nearer (upper) edge, where a sine law read near
+     the centre under-reads (doc/failures.md: this circuit's phase law is not Adler's sine; the
+     pairs at 5.5 / 8.5 % read the width 21.9 % narrow, at 6.5 / 10.3 % 19.1 %, at 7.0 / 11.3 %
+     17.4 %). A pair that does not lock gives no H: h_pct = 0 is printed.
      H(a) = H0 + H1 a is the line through the two points (a: peak open-circuit differential).
   4. wake-up constants from the same four EN-rise runs: the tank's envelope (modelfit.wake_fit)
      gives the bias delay T_BIAS, the growth time constant TAU, the seed and the final tank
@@ -69,7 +69,7 @@ import modelfit  # noqa: E402
 A10_V = 0.2830                       # -10 dBm from 100 Ohm: peak open-circuit differential (V)
 A13_V = A10_V * 10 ** (-3 / 20)      # -13 dBm
 A7_V = A10_V * 10 ** (3 / 20)        # -7 dBm
-D13, D7 = 0.055, 0.085               # pair offsets D at -13 and -7 dBm (about 0.7 of each H)
+D13, D7 = 0.070, 0.113               # pair offsets D at -13 and -7 dBm (about 0.93 of each H)
 T_TRIAL = 30e-9                      # edge trial length
 REL_TOL = 0.0015                     # edge bracket, fraction of the frequency
 STEP0 = 0.01                         # first edge trials at the prediction -+ 1 %

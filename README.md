@@ -104,32 +104,31 @@ The model bench (`benches/model.py`, sign-off bench `model`, tt only) takes f0 p
 code pick's runs, H from locked-phase pairs at -13 and -7 dBm (H = D / sin((theta+ - theta-) /
 2) at f = 2 f0 / (1 -+ D)), the wake-up constants from the same four EN-rise runs, finds the
 model's own -10 dBm range by running it in Icarus (`model/tb_width.sv`), and bisects the
-transistors' -10 dBm edges to 0.15 % (never a parameter of the model). Run: `signoff sim
-signoff/lewlock.toml model --corner tt`, core as extracted, 2026-12-22 (at most 3 ngspice runs
-at once; the same figures as `make model-params` standalone the same day, which wrote the
-committed parameters with 40 ns edge trials, since cut to 30 ns with the same verdicts):
+transistors' -10 dBm edges to 0.15 % (never a parameter of the model). Run: `make
+model-params` (the bench standalone), tt, core as extracted, control logic as routed cells,
+2026-12-22 23:29 UTC, 4 ngspice runs at once on a machine shared with the sweeps; it wrote the
+committed parameters:
 
 | figure | value | row |
 |---|---|---|
-| f0, codes 0-3 | 2.5878 / 2.4731 / 2.3675 / 2.2681 GHz | - |
-| H at -13 / -7 dBm (code 1, D 5.5 / 8.5 %) | 7.171 / 11.440 % | - |
-| H line: H0, H1 | 2.881 %, 21.411 % per V | - |
-| H at -10 dBm (the line) | 8.94 % | model_halfwidth >= 6 %: met |
-| T_BIAS, TAU, seed, final tank amplitude | 1.270 ns, 0.143 ns, 0.667 mV, 0.465 V | - |
-| output swing AMP_VPP | 3.792 V | - |
-| model's -10 dBm range (Icarus) | 4.5403-5.4318 GHz, 891.5 MHz | - |
-| transistors' -10 dBm edges (bisected, 30 ns trials) | 4.3340-5.4760 GHz, 1141.9 MHz | - |
-| width_error_pct | 21.9 % | model_agreement <= 15 %: missed (signoff/pending) |
+| f0, codes 0-3 | 2.5884 / 2.4731 / 2.3675 / 2.2681 GHz | - |
+| H at -13 / -7 dBm (code 1, D 7.0 / 11.3 %) | 7.513 / 12.245 % | - |
+| H line: H0, H1 | 2.759 %, 23.729 % per V | - |
+| H at -10 dBm (the line) | 9.48 % | model_halfwidth >= 6 %: met |
+| T_BIAS, TAU, seed, final tank amplitude | 1.307 ns, 0.144 ns, 0.667 mV, 0.423 V | - |
+| output swing AMP_VPP | 3.778 V | - |
+| model's -10 dBm range (Icarus) | 4.5180-5.4641 GHz, 946.1 MHz | - |
+| transistors' -10 dBm edges (bisected, 30 ns trials) | 4.3315-5.4791 GHz, 1147.6 MHz | - |
+| width_error_pct | 17.6 % | model_agreement <= 15 %: missed (signoff/pending) |
 
-The model reads the width 22 % narrow: this divider's locked tank phase is close to linear in
-frequency rather than Adler's sine, and its range reaches 12.4 % below 2 f0 but 10.7 % above, so
-no sine-law pair about 2 f0 sees the far (lower) edge (a phase scan and what was tried:
-`doc/failures.md`). The bench made 25 ngspice runs in 12.3 min of wall time and 29.5 min of CPU
-(user time of the `signoff sim` command; 3 runs at once, on a machine shared with other runs;
-at 4 at once alone it was not timed). Under the planted fault `inj_gate_r_vdd` (the PMOS
-injection gate resistor returned to VDD) the same bench, standalone on a patched copy (tt,
-extracted, 2026-12-22), found three of its four pair runs unlocked, no H line, and printed
-h_pct = 0.
+The model reads the width 17.6 % narrow: this divider's locked tank phase is close to linear
+in frequency rather than Adler's sine, and its range reaches 12.4 % below 2 f0 but 10.7 %
+above, so no sine-law pair about 2 f0 sees the far (lower) edge. Three pair placements were
+tried (21.9, 19.1 and 17.4 % at tt; the phase scan and the attempts: `doc/failures.md`, Model).
+The bench made 28 ngspice runs in 7.8 min of wall time. Under the planted fault
+`inj_gate_r_vdd` (the PMOS injection gate resistor returned to VDD) the bench, standalone on a
+patched copy (tt, extracted, 2026-12-22, with the earlier pair offsets 5.5 / 8.5 %), found three
+of its four pair runs unlocked, no H line, and printed h_pct = 0.
 
 ## Control logic
 
@@ -223,7 +222,7 @@ mismatch samples have not been run on the routed cells.
                   # default tt): code pick, wake-up at both band edges, locked at 4.88 GHz
     make test     # build from source, pytest, then `signoff run` on each configuration in signoff/
     make model-params  # the model bench standalone at tt, extracted core: rewrites
-                       # model/lewlock_params.svh (about 25 ngspice runs, MODEL_JOBS at once, <= 4)
+                       # model/lewlock_params.svh (about 28 ngspice runs, MODEL_JOBS at once, <= 4)
     make flow     # the control logic's stock ORFS flow alone (work folders in build/flow)
     make logic    # the logic bench alone (Icarus; work files in build/logic)
 

@@ -276,10 +276,18 @@ Each note: what failed, its cause, and the fix. Newest last within each block.
   fitted to the whole scan (centre, H, offset) gives H 10.2 % with edges at -0.108 and +0.097
   and a 0.010 rms misfit in u. A pair placed at u = +-D about 2 f0 can reach only the nearer,
   upper edge: the same scan read at D = 0.095 (2.5 % of f inside the upper edge) gives H 9.8 %,
-  still 14 % narrow and too near an edge to be a robust fit. Tried: the pair offsets D 5.5 %
-  and 8.5 % (0.77 and 0.74 of the H they read). Not done: H from edges bisected at -13 and
-  -7 dBm (about 30 more runs, beyond the bench's CI budget), or a model whose half-width
-  follows the tank amplitude (a change of the model's fixed form).
+  still 14 % narrow and too near an edge to be a robust fit. Three attempts at the pair
+  offsets (tt, extracted core, code 1, 2026-12-22): (1) D 5.5 % at -13 dBm and 8.5 % at -7 dBm
+  (0.77 and 0.74 of the H they read; the model bench under sign-off): 21.9 %; (2) D 6.5 / 10.3 %
+  (0.9 of those H; the four pair runs alone, width from the line by the model's edge formula,
+  which the Icarus run reproduces, against the same bisected 1141.9 MHz): H 7.37 / 11.92 %,
+  19.1 %; (3) D 7.0 / 11.3 % (0.93 / 0.92): H 7.49 / 12.23 %, H(-10 dBm) 9.46 %, 17.4 %. The
+  bench keeps (3). Analysis: a symmetric pair about 2 f0 is bounded by the upper edge (+9.7 % of
+  u at -10 dBm), so a sine-law H reads at most about that, where the width needs the mean of
+  12.4 % and 10.7 %; the last few tenths come only with the upper point on the edge itself,
+  where the lock verdict is not robust. Not done: H from edges bisected at -13 and -7 dBm
+  (about 30 more runs, beyond the bench's CI budget), or a model whose half-width follows the
+  tank amplitude or whose centre moves with injection (a change of the model's form).
 - **Envelope from the analytic signal read the seed 10x high** (7.6 mV against about 0.7 mV of
   noise before the growth). Cause: the Hilbert transform's 1/t kernel spreads the 0.5 V
   oscillation into the quiet start. Fix: the envelope is the half-cycle peaks, the seed
