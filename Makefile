@@ -148,3 +148,15 @@ netcap: build/extracted/core.spice
 .PHONY: edges
 edges: all
 	$(PYTHON) benches/design/edges.py
+
+# ---------------------------------------------------------------------------------------------
+# Recorded sweeps (benches/sweeps/, long: not in CI). Each writes a CSV in results/ whose first
+# lines name the target, the script, the commit, the date, the corner and the netlist; failed
+# points are rows too. At most SWEEP_SLOTS (default 5) ngspice runs at once across all sweeps
+# of this tree (a slot pool in build/sweeps/slots/); runs in build/sweeps/<sweep>/.
+.PHONY: sweeps sweep-mismatch sweep-edges sweep-wake sweep-duty budget plots
+SWEEP_DEPS := all build/extracted/core.spice
+sweeps: sweep-mismatch sweep-edges sweep-wake sweep-duty budget
+# 100 fixed-seed mismatch samples at tt: band runs of code 1, three-phase H and margins
+sweep-mismatch: $(SWEEP_DEPS)
+	$(PYTHON) benches/sweeps/mismatch.py

@@ -49,6 +49,7 @@ A circuit that does not lock prints band_locked = 0 and wake times of the whole 
 the bench exits non-zero only when a simulation fails.
 """
 
+import contextlib
 import math
 import os
 import subprocess
@@ -71,6 +72,13 @@ T_PICK = 10e-9
 TS_NOISE = 5e-12          # noise sample period (PWL corners every 5 ps)
 SEED_BASE = 4242
 N_DRAWS = 3               # noise draws of the kept code's edge runs at a corner (R6)
+
+
+# Held around every ngspice run of this module: a context manager factory. The lock bench and
+# make main run one simulation at a time and leave it as is; the recorded sweeps
+# (benches/sweeps/) set it to a slot of their pool, which bounds the runs at once across
+# processes.
+SLOT = contextlib.nullcontext
 
 
 class SimError(Exception):
@@ -157,7 +165,9 @@ def run(e, name, deck):
     log = os.path.join(e["rundir"], name + ".log")
     with open(path, "w") as fh:
         fh.write(deck)
-    p = subprocess.run(["ngspice", "-b", path], cwd=e["rundir"], capture_output=True, text=True)
+    with SLOT():
+        p = subprocess.run(["ngspice", "-b", path], cwd=e["rundir"], capture_output=True,
+                           text=True)
     text = p.stdout + p.stderr
     with open(log, "w") as fh:
         fh.write(text)

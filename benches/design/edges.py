@@ -37,13 +37,19 @@ REL_TOL = 0.0015         # bisection stops when the bracket is below 0.15 % of f
 SPAN = 0.08              # outer bracket: 8 % beyond the band edge
 
 
-def trial(e, code, fin, tag):
-    """One edge trial: True when locked over the last 32 cycles of a 100 ns run."""
+class NoBracket(SystemExit):
+    """No bracket for a bisection: the inner point does not lock, or no outer point fails."""
+
+
+def trial(e, code, fin, tag, amp=lock.A10):
+    """One edge trial: True when locked over the last 32 cycles of a 100 ns run.
+
+    amp: the injection's open-circuit amplitude on each side (V peak; -10 dBm by default)."""
     name = "edge_%s" % tag
     data = os.path.join(e["rundir"], name + ".txt")
     deck = ("edge trial %s\n%s\nIkick tn tp pwl(0 7m 10p 0)\n.control\nset num_threads=1\n"
             "save outp outn\ntran 2p %g\nwrdata %s v(outp) v(outn)\n.endc\n.end\n" % (
-                tag, lock.circuit(e, code, fin, lock.A10, "dc {vdd}"), T_EDGE, data))
+                tag, lock.circuit(e, code, fin, amp, "dc {vdd}"), T_EDGE, data))
     text = lock.run(e, name, deck)
     t, v = lockfit.load_wrdata(data)
     res = lockfit.fit(t, v, fin, T_EDGE, t_en=0.0, log_text=text)
@@ -52,20 +58,30 @@ def trial(e, code, fin, tag):
     return res["locked"]
 
 
-def bisect(e, code, f_in, f_out, side):
-    """Edge between f_in (locked) and f_out (not locked)."""
-    if not trial(e, code, f_in, "%s_in" % side):
-        raise SystemExit("edges: %.3f GHz does not lock; no bracket" % (f_in * 1e-9))
+def bisect(e, code, f_in, f_out, side, amp=lock.A10, trials=None, tol=REL_TOL):
+    """Edge between f_in (locked) and f_out (not locked), to a bracket below tol of f.
+
+    side names the trials' runs; amp as in trial(); trials, when a list, gets each trial as
+    (f_in_hz, locked). Raises NoBracket when f_in does not lock or four widenings of the
+    bracket still lock."""
+    def t(f, tag):
+        ok = trial(e, code, f, tag, amp)
+        if trials is not None:
+            trials.append((f, ok))
+        return ok
+
+    if not t(f_in, "%s_in" % side):
+        raise NoBracket("edges: %.3f GHz does not lock; no bracket" % (f_in * 1e-9))
     k = 0
-    while trial(e, code, f_out, "%s_out%d" % (side, k)):
+    while t(f_out, "%s_out%d" % (side, k)):
         f_out += (f_out - f_in)            # still locked: widen the bracket
         k += 1
         if k > 3:
-            raise SystemExit("edges: no unlocked point found on the %s side" % side)
+            raise NoBracket("edges: no unlocked point found on the %s side" % side)
     n = 0
-    while abs(f_out - f_in) / f_in > REL_TOL:
+    while abs(f_out - f_in) / f_in > tol:
         f_mid = 0.5 * (f_in + f_out)
-        if trial(e, code, f_mid, "%s_%d" % (side, n)):
+        if t(f_mid, "%s_%d" % (side, n)):
             f_in = f_mid
         else:
             f_out = f_mid
