@@ -160,3 +160,6 @@ sweeps: sweep-mismatch sweep-edges sweep-wake sweep-duty budget
 # 100 fixed-seed mismatch samples at tt: band runs of code 1, three-phase H and margins
 sweep-mismatch: $(SWEEP_DEPS)
 	$(PYTHON) benches/sweeps/mismatch.py
+# locking edges against injection power, -16 to -4 dBm, tt, code 1, bisected to 0.15 %
+sweep-edges: $(SWEEP_DEPS)
+	$(PYTHON) benches/sweeps/edges_power.py
