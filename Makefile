@@ -166,3 +166,6 @@ sweep-edges: $(SWEEP_DEPS)
 # wake-up over 16 noise draws at tt, ss_cold, ff_hot, both band edges, the kept code per corner
 sweep-wake: $(SWEEP_DEPS)
 	$(PYTHON) benches/sweeps/wake.py
+# output duty (OUTP, OUTN, differential) at each corner, locked at 4.88 GHz, kept code
+sweep-duty: $(SWEEP_DEPS)
+	$(PYTHON) benches/sweeps/duty.py
