@@ -162,7 +162,7 @@ sweep-mismatch: $(SWEEP_DEPS)
 	$(PYTHON) benches/sweeps/mismatch.py
 # locking edges against injection power, -16 to -4 dBm, tt, code 1, bisected to 0.15 %
 sweep-edges: $(SWEEP_DEPS)
-	$(PYTHON) benches/sweeps/edges_power.py
+	SWEEP_POLL=0.2 $(PYTHON) benches/sweeps/edges_power.py
 # wake-up over 16 noise draws at tt, ss_cold, ff_hot, both band edges, the kept code per corner
 sweep-wake: $(SWEEP_DEPS)
 	$(PYTHON) benches/sweeps/wake.py

@@ -5,7 +5,9 @@
   5) across every sweep started from this work tree. A slot is an exclusive flock on one of the
   files build/sweeps/slots/slotK.lock; benches/lock.py holds one around each ngspice run
   (lock.SLOT). The number of slots is read again at each wait from build/sweeps/slots/count
-  when that file exists, otherwise from SWEEP_SLOTS;
+  when that file exists, otherwise from SWEEP_SLOTS. A waiting run polls for a free slot every
+  SWEEP_POLL seconds (default 1): a sweep on the critical path (the chained edge bisections)
+  polls faster and so takes a freed slot first;
 - worker threads, each with a run folder of its own under build/sweeps/<sweep>/wK/;
 - the run environment of benches/lock.py for a corner (the Makefile's model header) or a
   mismatch sample (that header with the kit's mismatch switched on and `.option seed=K`, as
@@ -66,7 +68,7 @@ def slot():
                 fcntl.flock(fh, fcntl.LOCK_UN)
                 fh.close()
             return
-        time.sleep(1.0)
+        time.sleep(float(os.environ.get("SWEEP_POLL", "1.0")))
 
 
 lock.SLOT = slot
