@@ -55,6 +55,20 @@ CORNER_ff_hot_lv  := ff low low 85 1.71
 CORNER_ss_rclow   := ss low low -40 1.71
 CORNER_ff_rchigh  := ff high high 85 1.89
 CROSSINGS      := ss_cold ff_hot_lv ss_rclow ff_rchigh
+# One-factor cases about tt for the centre-frequency budget (make budget, results/centre_budget.csv):
+# process as the kit pairs it, transistors alone, passives alone, supply, temperature.
+CORNER_bud_ss27   := ss high high 27 1.8
+CORNER_bud_ff27   := ff low low 27 1.8
+CORNER_bud_ssfet  := ss nom nom 27 1.8
+CORNER_bud_fffet  := ff nom nom 27 1.8
+CORNER_bud_rchigh := tt high high 27 1.8
+CORNER_bud_rclow  := tt low low 27 1.8
+CORNER_bud_v171   := tt nom nom 27 1.71
+CORNER_bud_v189   := tt nom nom 27 1.89
+CORNER_bud_tm40   := tt nom nom -40 1.8
+CORNER_bud_t85    := tt nom nom 85 1.8
+BUDGET_CASES   := bud_ss27 bud_ff27 bud_ssfet bud_fffet bud_rchigh bud_rclow bud_v171 bud_v189 \
+                  bud_tm40 bud_t85
 crossing-models: $(CROSSINGS:%=build/models_%.spice)
 build/models_%.spice:
 	@mkdir -p build
@@ -169,3 +183,6 @@ sweep-wake: $(SWEEP_DEPS)
 # output duty (OUTP, OUTN, differential) at each corner, locked at 4.88 GHz, kept code
 sweep-duty: $(SWEEP_DEPS)
 	$(PYTHON) benches/sweeps/duty.py
+# centre-frequency budget: start-up bench one factor at a time about tt (results/centre_budget.csv)
+budget: $(SWEEP_DEPS) $(BUDGET_CASES:%=build/models_%.spice)
+	$(PYTHON) benches/sweeps/budget.py
