@@ -186,3 +186,7 @@ sweep-duty: $(SWEEP_DEPS)
 # centre-frequency budget: start-up bench one factor at a time about tt (results/centre_budget.csv)
 budget: $(SWEEP_DEPS) $(BUDGET_CASES:%=build/models_%.spice)
 	$(PYTHON) benches/sweeps/budget.py
+# an estimate of the divider's added phase noise at tt (results/phase_noise.csv)
+.PHONY: pnoise
+pnoise: $(SWEEP_DEPS)
+	$(PYTHON) benches/sweeps/pnoise.py
