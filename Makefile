@@ -190,3 +190,6 @@ budget: $(SWEEP_DEPS) $(BUDGET_CASES:%=build/models_%.spice)
 .PHONY: pnoise
 pnoise: $(SWEEP_DEPS)
 	$(PYTHON) benches/sweeps/pnoise.py
+# the datasheet's curves (doc/plots.py, matplotlib; after the sweeps above): PLOTS=name... for some
+plots:
+	$(PYTHON) doc/plots.py $(PLOTS)
