@@ -58,12 +58,15 @@ def trial(e, code, fin, tag, amp=lock.A10):
     return res["locked"]
 
 
-def bisect(e, code, f_in, f_out, side, amp=lock.A10, trials=None, tol=REL_TOL):
+def bisect(e, code, f_in, f_out, side, amp=lock.A10, trials=None, tol=REL_TOL,
+           advance=False):
     """Edge between f_in (locked) and f_out (not locked), to a bracket below tol of f.
 
     side names the trials' runs; amp as in trial(); trials, when a list, gets each trial as
-    (f_in_hz, locked). Raises NoBracket when f_in does not lock or four widenings of the
-    bracket still lock."""
+    (f_in_hz, locked). When f_out still locks the bracket is widened: by default f_out moves
+    out by the bracket's width (doubling it, f_in kept); with advance, the locked f_out becomes
+    f_in and f_out moves out by the first bracket's width. Raises NoBracket when f_in does not
+    lock or four widenings still lock."""
     def t(f, tag):
         ok = trial(e, code, f, tag, amp)
         if trials is not None:
@@ -74,7 +77,10 @@ def bisect(e, code, f_in, f_out, side, amp=lock.A10, trials=None, tol=REL_TOL):
         raise NoBracket("edges: %.3f GHz does not lock; no bracket" % (f_in * 1e-9))
     k = 0
     while t(f_out, "%s_out%d" % (side, k)):
-        f_out += (f_out - f_in)            # still locked: widen the bracket
+        d = f_out - f_in                   # still locked: widen the bracket
+        if advance:
+            f_in = f_out
+        f_out += d
         k += 1
         if k > 3:
             raise NoBracket("edges: no unlocked point found on the %s side" % side)

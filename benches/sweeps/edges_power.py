@@ -8,19 +8,23 @@ amplitude by the 7 mA kick, EN = 1 from the DC point, injection from t = 0, lock
 judges the last 32 output cycles locked; bisect: the bracket halved until it is below 0.15 % of
 f, the edge its mid-point, so within +-0.075 % of the edge found by this criterion).
 
-Brackets: Adler's law, H proportional to the injection amplitude, about FC0. At the first power
-the predicted edge is FC0 (1 -+ H10 a / a10), from the three-phase fit of sign-off's lock bench
-at tt (fc 4.906 GHz, H 8.71 %, `signoff sim signoff/lewlock.toml lock --corner tt`, extracted
-core, 2026-12-22); at each further power, the previous power's bisected edge, moved away from
-FC0 by the amplitude ratio. The bracket is 0.5 % of f each side of the prediction; when its inner
-point does not lock, it steps 2 % of f inwards (at most four times); when its outer point still
-locks, edges.bisect widens it. The two sides run side by side (two ngspice at a time), each
-power after the last on its side.
+Brackets: at the first power, -16 dBm, the trials of a first run of this sweep that was stopped
+to make it faster (2026-12-22, same design and trial): lower edge between 4.6684 GHz (locked) and
+4.6215 GHz (not locked), upper edge above 5.1970 GHz (locked); the bracket's ends are run again
+here. At -14 dBm the edge's offset from FC0 (4.906 GHz, the three-phase centre of sign-off's lock
+bench at tt) is scaled by the square root of the amplitude ratio (the first run showed the static
+range growing more slowly than Adler's linear law); from -12 dBm on, the secant through the last
+two powers' edges against amplitude. The bracket is 0.5 % of f each side of the prediction;
+when its inner point does not lock it steps 2 % of f inwards (at most four times); when its
+outer point still locks, edges.bisect advances it (advance=True). The two sides run side by
+side (two ngspice at a time), each power after the last on its side; a power's row is written
+as soon as both its edges are known.
 Results: results/edges_tt.csv; runs in build/sweeps/edges/wN/.
 """
 
 import os
 import sys
+import threading
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import sweeplib as sl   # noqa: E402
@@ -28,7 +32,8 @@ from sweeplib import lock  # noqa: E402
 import edges             # noqa: E402
 
 CODE = sl.KEPT_CODE["tt"]
-FC0, H10 = 4.906e9, 0.0871      # sign-off lock bench, tt, extracted (the bracket's prior only)
+FC0 = 4.906e9                  # sign-off lock bench, tt, extracted (the bracket's prior only)
+PRIOR = {"lo": (4.6684e9, 4.6215e9), "hi": (5.1970e9, 5.2994e9)}   # -16 dBm: (in, out)
 HALF = 0.005                   # bracket half-width about the prediction, fraction of f
 STEP_IN = 0.02                 # inward step when the inner point does not lock
 COLS = ["dbm", "amp_mv_pk_side", "amp_mv_pk_diff", "f_low_ghz", "f_high_ghz", "width_mhz",
@@ -40,24 +45,31 @@ def amp_of(dbm):
     return lock.A10 * 10 ** ((dbm + 10.0) / 20.0)
 
 
-def chain(folder, side, powers):
-    """Edges of one side over the powers in turn: {dbm: (edge_hz or None, trials, reason)}."""
+def chain(folder, side, powers, done):
+    """Edges of one side over the powers in turn; done(side, dbm, edge, trials, reason)."""
     e = sl.corner_env("tt", folder)
     sgn = -1.0 if side == "lo" else 1.0
-    out, prev = {}, None
-    for dbm in powers:
+    hist = []                                  # (amplitude, edge) of the powers done
+    for i, dbm in enumerate(powers):
         a = amp_of(dbm)
-        if prev is None:
-            pred = FC0 * (1 + sgn * H10 * a / lock.A10)
+        if i == 0 and dbm == -16:
+            f_in, f_out = PRIOR[side]
         else:
-            pa, pedge = prev
-            pred = FC0 + (pedge - FC0) * a / pa
-        f_in, f_out = pred * (1 - sgn * HALF), pred * (1 + sgn * HALF)
+            if len(hist) >= 2:
+                (a1, e1), (a2, e2) = hist[-2], hist[-1]
+                pred = e2 + (e2 - e1) * (a - a2) / (a2 - a1)
+            elif hist:
+                a1, e1 = hist[-1]
+                pred = FC0 + (e1 - FC0) * (a / a1) ** 0.5
+            else:
+                pred = FC0 * (1 + sgn * 0.06 * (a / lock.A10) ** 0.5)
+            f_in, f_out = pred * (1 - sgn * HALF), pred * (1 + sgn * HALF)
         trials, edge, reason = [], None, ""
         for attempt in range(5):
             tag = "m%02d_%s_a%d" % (abs(dbm), side, attempt)
             try:
-                edge = edges.bisect(e, CODE, f_in, f_out, tag, amp=a, trials=trials)
+                edge = edges.bisect(e, CODE, f_in, f_out, tag, amp=a, trials=trials,
+                                    advance=True)
                 break
             except edges.NoBracket as err:
                 reason = str(err)
@@ -69,12 +81,30 @@ def chain(folder, side, powers):
             except lock.SimError as err:
                 reason = str(err)
                 break
-        out[dbm] = (edge, len(trials), "" if edge else reason)
         print("%s %d dBm: %s after %d trials" % (side, dbm, "%.4f GHz" % (edge * 1e-9)
                                                   if edge else "no edge (%s)" % reason,
                                                   len(trials)), flush=True)
-        prev = (a, edge) if edge else prev
-    return out
+        done(side, dbm, edge, len(trials), "" if edge else reason)
+        if edge:
+            hist.append((a, edge))
+
+
+def row_of(dbm, rlo, rhi):
+    (fl, nl, why_l), (fh, nh, why_h) = rlo, rhi
+    a = amp_of(dbm)
+    row = dict(dbm=dbm, amp_mv_pk_side=1e3 * a, amp_mv_pk_diff=2e3 * a, trials_low=nl,
+               trials_high=nh, trials=nl + nh, status="ok",
+               f_low_ghz=fl * 1e-9 if fl else None, f_high_ghz=fh * 1e-9 if fh else None)
+    if fl and fh:
+        c = 0.5 * (fl + fh)
+        row.update(width_mhz=(fh - fl) * 1e-6, centre_ghz=c * 1e-9,
+                   h_pct=100 * (fh - fl) / 2 / c,
+                   h_pct_per_100mv=100 * (fh - fl) / 2 / c / (2e3 * a / 100))
+    else:
+        row["status"] = "failed"
+        row["reason"] = "; ".join(x for x in ("low: " + why_l if why_l else "",
+                                              "high: " + why_h if why_h else "") if x)
+    return row
 
 
 def main():
@@ -90,30 +120,25 @@ def main():
                   "edges: benches/design/edges.py bisect (100 ns runs from full amplitude, 7 mA "
                   "kick, injection from t = 0; lockfit over the last 32 cycles), bracket below "
                   "0.15 % of f, edge = its mid-point (+-0.075 %)",
-                  "brackets from an Adler line (H proportional to amplitude about 4.906 GHz, H "
-                  "8.71 % at -10 dBm) and then from the previous power's edges; trials_* count "
-                  "the 100 ns runs of each side",
+                  "brackets: at -16 dBm from a first, stopped run's trials; then from the "
+                  "previous powers' edges (script docstring); trials_* count the 100 ns runs of "
+                  "each side, the bracket's ends included",
                   "h_pct = (f_high - f_low) / 2 / centre, centre = (f_low + f_high) / 2"])
+    res = {"lo": {}, "hi": {}}
+    mx = threading.Lock()
+
+    def done(side, dbm, edge, n, why):
+        with mx:
+            res[side][dbm] = (edge, n, why)
+            if dbm in res["lo"] and dbm in res["hi"]:
+                out.add(row_of(dbm, res["lo"][dbm], res["hi"][dbm]))
+
     pool = sl.Workers(base, 2)
-    lo = pool.submit(chain, "lo", powers)
-    hi = pool.submit(chain, "hi", powers)
-    rlo, rhi = lo.result(), hi.result()
-    for dbm in powers:
-        (fl, nl, why_l), (fh, nh, why_h) = rlo[dbm], rhi[dbm]
-        a = amp_of(dbm)
-        row = dict(dbm=dbm, amp_mv_pk_side=1e3 * a, amp_mv_pk_diff=2e3 * a, trials_low=nl,
-                   trials_high=nh, trials=nl + nh, status="ok",
-                   f_low_ghz=fl * 1e-9 if fl else None, f_high_ghz=fh * 1e-9 if fh else None)
-        if fl and fh:
-            c = 0.5 * (fl + fh)
-            row.update(width_mhz=(fh - fl) * 1e-6, centre_ghz=c * 1e-9,
-                       h_pct=100 * (fh - fl) / 2 / c,
-                       h_pct_per_100mv=100 * (fh - fl) / 2 / c / (2e3 * a / 100))
-        else:
-            row["status"] = "failed"
-            row["reason"] = "; ".join(x for x in ("low: " + why_l if why_l else "",
-                                                  "high: " + why_h if why_h else "") if x)
-        out.rows.append(row)
+    lo = pool.submit(chain, "lo", powers, done)
+    hi = pool.submit(chain, "hi", powers, done)
+    lo.result()
+    hi.result()
+    out.rows.sort(key=lambda r: r["dbm"])
     out.write("complete")
     print(open(out.path).read())
     return 0
