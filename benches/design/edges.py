@@ -59,19 +59,65 @@ def trial(e, code, fin, tag, amp=lock.A10):
 
 
 def bisect(e, code, f_in, f_out, side, amp=lock.A10, trials=None, tol=REL_TOL,
-           advance=False):
+           advance=False, width=1):
     """Edge between f_in (locked) and f_out (not locked), to a bracket below tol of f.
 
     side names the trials' runs; amp as in trial(); trials, when a list, gets each trial as
     (f_in_hz, locked). When f_out still locks the bracket is widened: by default f_out moves
     out by the bracket's width (doubling it, f_in kept); with advance, the locked f_out becomes
     f_in and f_out moves out by the first bracket's width. Raises NoBracket when f_in does not
-    lock or four widenings still lock."""
+    lock or four widenings still lock.
+    width > 1: each round runs `width` points at once that split the bracket into width + 1
+    parts (the first round also runs f_in and f_out with them); the new bracket is the
+    innermost unlocked point and the locked point inside it. width = 1 is the plain bisection
+    (one run at a time)."""
     def t(f, tag):
         ok = trial(e, code, f, tag, amp)
         if trials is not None:
             trials.append((f, ok))
         return ok
+
+    def inner(fa, fb, n):
+        return [fa + (fb - fa) * (j + 1) / (width + 1) for j in range(n)]
+
+    if width > 1:
+        pts = [f_in] + inner(f_in, f_out, width) + [f_out]
+        with ThreadPoolExecutor(max_workers=len(pts)) as ex:
+            oks = list(ex.map(lambda a: t(a[1], "%s_r0_%d" % (side, a[0])), enumerate(pts)))
+        if not oks[0]:
+            raise NoBracket("edges: %.3f GHz does not lock; no bracket" % (f_in * 1e-9))
+        if False in oks:
+            j = oks.index(False)
+            f_in, f_out = pts[j - 1], pts[j]
+            rnd = 1
+        else:
+            f_in = f_out if advance else f_in
+            f_out, rnd = None, 1
+        k = 0
+        while f_out is None:
+            d = pts[-1] - pts[0]
+            f_try = pts[-1] + d if not advance else f_in + d
+            if t(f_try, "%s_out%d" % (side, k)):
+                pts = [pts[0], f_try]
+                f_in = f_try if advance else f_in
+                k += 1
+                if k > 3:
+                    raise NoBracket("edges: no unlocked point found on the %s side" % side)
+            else:
+                f_out = f_try
+        while abs(f_out - f_in) / f_in > tol:
+            pts = inner(f_in, f_out, width)
+            with ThreadPoolExecutor(max_workers=width) as ex:
+                oks = list(ex.map(lambda a: t(a[1], "%s_r%d_%d" % (side, rnd, a[0])),
+                                  enumerate(pts)))
+            for p_, ok in zip(pts, oks):
+                if ok:
+                    f_in = p_
+                else:
+                    f_out = p_
+                    break
+            rnd += 1
+        return 0.5 * (f_in + f_out)
 
     if not t(f_in, "%s_in" % side):
         raise NoBracket("edges: %.3f GHz does not lock; no bracket" % (f_in * 1e-9))

@@ -8,17 +8,19 @@ amplitude by the 7 mA kick, EN = 1 from the DC point, injection from t = 0, lock
 judges the last 32 output cycles locked; bisect: the bracket halved until it is below 0.15 % of
 f, the edge its mid-point, so within +-0.075 % of the edge found by this criterion).
 
-Brackets: at the first power, -16 dBm, the trials of a first run of this sweep that was stopped
-to make it faster (2026-12-22, same design and trial): lower edge between 4.6684 GHz (locked) and
-4.6215 GHz (not locked), upper edge above 5.1970 GHz (locked); the bracket's ends are run again
-here. At -14 dBm the edge's offset from FC0 (4.906 GHz, the three-phase centre of sign-off's lock
-bench at tt) is scaled by the square root of the amplitude ratio (the first run showed the static
-range growing more slowly than Adler's linear law); from -12 dBm on, the secant through the last
-two powers' edges against amplitude. The bracket is 0.5 % of f each side of the prediction;
-when its inner point does not lock it steps 2 % of f inwards (at most four times); when its
-outer point still locks, edges.bisect advances it (advance=True). The two sides run side by
-side (two ngspice at a time), each power after the last on its side; a power's row is written
-as soon as both its edges are known.
+Brackets: at the first power, -16 dBm, the trials of two first runs of this sweep that were
+stopped to make it faster (2026-12-22, same design and trial; the trials have no noise and repeat
+exactly): lower edge between 4.6450 GHz (locked) and 4.6215 GHz (not locked), upper edge between
+5.2226 GHz (locked) and 5.2482 GHz (not locked); the bracket's ends are run again here. At
+-14 dBm the edge's offset from FC0 (4.906 GHz, the three-phase centre of sign-off's lock bench at
+tt) is scaled by the square root of the amplitude ratio (the first runs showed the static range
+growing more slowly than Adler's linear law); from -12 dBm on, the secant through the last two
+powers' edges against amplitude. The bracket is 0.5 % of f each side of the prediction; when
+its inner point does not lock it steps 2 % of f inwards (at most four times). edges.bisect with
+width = 2: each round runs two points at once that split the bracket in three (the first round
+also the bracket's ends), so a 1 % bracket takes two rounds; a locked outer point becomes the
+inner one (advance). The two sides run side by side, each power after the last on its side
+(up to four ngspice at a time); a power's row is written as soon as both its edges are known.
 Results: results/edges_tt.csv; runs in build/sweeps/edges/wN/.
 """
 
@@ -33,7 +35,7 @@ import edges             # noqa: E402
 
 CODE = sl.KEPT_CODE["tt"]
 FC0 = 4.906e9                  # sign-off lock bench, tt, extracted (the bracket's prior only)
-PRIOR = {"lo": (4.6684e9, 4.6215e9), "hi": (5.1970e9, 5.2994e9)}   # -16 dBm: (in, out)
+PRIOR = {"lo": (4.6450e9, 4.6215e9), "hi": (5.2226e9, 5.2482e9)}   # -16 dBm: (in, out)
 HALF = 0.005                   # bracket half-width about the prediction, fraction of f
 STEP_IN = 0.02                 # inward step when the inner point does not lock
 COLS = ["dbm", "amp_mv_pk_side", "amp_mv_pk_diff", "f_low_ghz", "f_high_ghz", "width_mhz",
@@ -69,7 +71,7 @@ def chain(folder, side, powers, done):
             tag = "m%02d_%s_a%d" % (abs(dbm), side, attempt)
             try:
                 edge = edges.bisect(e, CODE, f_in, f_out, tag, amp=a, trials=trials,
-                                    advance=True)
+                                    advance=True, width=2)
                 break
             except edges.NoBracket as err:
                 reason = str(err)
@@ -119,8 +121,8 @@ def main():
                   "amp_mv_pk_diff: differential)" % (CODE, ",".join(str(p) for p in powers)),
                   "edges: benches/design/edges.py bisect (100 ns runs from full amplitude, 7 mA "
                   "kick, injection from t = 0; lockfit over the last 32 cycles), bracket below "
-                  "0.15 % of f, edge = its mid-point (+-0.075 %)",
-                  "brackets: at -16 dBm from a first, stopped run's trials; then from the "
+                  "0.15 % of f, edge = its mid-point (+-0.075 %); two points a round (width 2)",
+                  "brackets: at -16 dBm from two first, stopped runs' trials; then from the "
                   "previous powers' edges (script docstring); trials_* count the 100 ns runs of "
                   "each side, the bracket's ends included",
                   "h_pct = (f_high - f_low) / 2 / centre, centre = (f_low + f_high) / 2"])
