@@ -260,3 +260,35 @@ Each note: what failed, its cause, and the fix. Newest last within each block.
   against 1.8 mA at tt from M16's 64 fingers; the schematic gives 1.242 / 1.844 / 2.171 mA, so
   not the layout). Cause: as before, the tail works at the PMOS pair's headroom (VT 1.58 V of
   1.71 V at ss_cold). It waits on the tail's design.
+
+## Recorded sweeps (make sweep-*, budget, pnoise)
+
+- **Edge sweep: the Adler line put the -16 dBm brackets inside the lock range.** The first
+  bracket took H proportional to the injection amplitude from the three-phase H at -10 dBm
+  (8.71 % at tt, so 4.4 % at -16 dBm); the 100 ns trials from full amplitude still locked at
+  4.668 and 5.197 GHz (+-5.4 %), and the upper side needed three widenings, each a 100 ns run
+  of 4-6 minutes on the shared machine. Cause: the static range from full amplitude is wider
+  than the EN-rise three-phase figure (as make edges found before, 6.35 against 4.83 %) and
+  grows more slowly than the amplitude. Fix: the first run was stopped; -16 dBm starts from its
+  trials, each further power from the previous powers' edges (secant against amplitude), and a
+  locked outer point becomes the inner one (edges.bisect advance=True) instead of doubling the
+  bracket from the first inner point. Still 4-6 minutes a trial one after another: the second
+  run was stopped too, and the sweep now runs two points a round on each side (edges.bisect
+  width=2: a 1 % bracket in two rounds instead of three to four runs in turn), from the
+  brackets that the stopped runs had reached at -16 dBm.
+- **Edge sweep wrote its CSV only at the end.** A stopped or timed-out run would have left
+  nothing. Fix: a row for each power as soon as both its edges are known.
+- **Sweeps waited on each other for ngspice slots.** Six sweep processes polled five slots
+  once a second each; the chained edge bisections, the one sweep whose runs follow one another,
+  waited as long as the others. Fix: SWEEP_POLL (0.2 s for sweep-edges) so that it takes a freed
+  slot first.
+- **Open: output duty 36 % at ss_cold in the whole divider** (make sweep-duty, locked at
+  4.88 GHz, extracted core: OUTP / OUTN 36.1 / 35.9 %; 49.6 % at tt, 53.6 % at ff_hot; the
+  differential 50.0-50.1 % everywhere), against 45.2 % that buf_check.sp gave with the buffer
+  alone driven from a sine. Cause: the output inverter's pull-up, the ENB header and the driver
+  PMOS in series (standard Vt, 15 um each), is too weak for 50 fF at ss, -40 C, 1.71 V: OUTP
+  peaks at 1.58 V, and the last stage takes the duty from 55 % at its input (y3) to 37 % (a
+  diagnostic run of the same circuit with the buffer's inner nodes saved; at tt the same stage
+  goes from 49 to 52 %). Fix: not made here (the design was frozen while the sweeps ran); a
+  stronger or low-Vt pull-up, or the header moved off the output path, is the buffer's next
+  change. signoff/pending buffer_duty_ss.

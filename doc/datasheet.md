@@ -1,0 +1,212 @@
+# lewlock-divider datasheet
+
+Divide-by-2 injection-locked frequency divider on SKY130 (sky130A): 4.76-5.00 GHz in, -10 dBm
+from 100 Ohm differential, CMOS differential 2.38-2.50 GHz out into 50 fF a side, locked within
+20 ns of EN. Every figure below names the run that made it and its netlist: *extracted* (the
+core's capacitance-only extraction by sign-off, the buffer and the logic schematic, the coils a
+SPICE model), *schematic* (the core's schematic) or *model* (none yet: the timed real-number
+model is not built, signoff/pending). Nothing here is signed off: sign-off ends SIGNOFF OPEN,
+with what is unmet in signoff/pending.
+
+## 1. Error budget: the centre frequency
+
+The tank's free-running frequency f0 of each code moves with process, supply, temperature and
+the layout's capacitance. The divider copes in two steps: the code pick (one of four codes,
+3.7-5.1 % apart over the corners) brings a centre near 4.88 GHz, and the injection locks what
+is left as long as it lies inside the locking half-width H (7.4-9.3 % of the centre over the
+corners, three-phase fit of the kept code, sign-off run in README.md) minus the band's own
+half-width (4.76-5.00 GHz is +-2.46 % about 4.88 GHz).
+
+Runs: `make budget` (benches/sweeps/budget.py, results/centre_budget.csv): the start-up bench
+benches/startup.sp one factor at a time about tt (tt transistors, nominal res/cap, 1.8 V,
+27 C), on the extracted core unless marked, each case's model header written by the Makefile
+and the deck rewritten for it by benches/design/at_corner.py. Its tt case agrees with
+`signoff sim signoff/lewlock.toml startup --corner tt` (sign-off's own header and netlist;
+see the check line below the table).
+
+Shift of each code's f0 against the same code at tt, extracted (reference f0, codes 0-3:
+2.5867 / 2.4716 / 2.3665 / 2.2672 GHz). `make budget`, 2026-12-22, commit 00959ec (the
+design of 6a5995c; the later commits add sweep scripts, hooks in the benches' helpers that
+leave their results alone, and documents).
+
+| factor | case | code 0 | code 1 | code 2 | code 3 |
+|---|---|---|---|---|---|
+| process, as the kit pairs it | ss, res/cap high, 1.8 V, 27 C | -1.31 % | -1.78 % | -2.28 % | -2.78 % |
+| | ff, res/cap low, 1.8 V, 27 C | +1.35 % | +1.85 % | +2.26 % | +2.79 % |
+| of it: transistors alone | ss, res/cap nominal | +0.24 % | +0.32 % | +0.32 % | +0.32 % |
+| | ff, res/cap nominal | -0.14 % | -0.21 % | -0.26 % | -0.28 % |
+| of it: passives alone (MIM, poly) | tt, res/cap high | -1.54 % | -2.05 % | -2.56 % | -3.07 % |
+| | tt, res/cap low | +1.49 % | +2.05 % | +2.55 % | +3.09 % |
+| supply | 1.71 V, tt, 27 C | +0.07 % | +0.11 % | +0.09 % | +0.09 % |
+| | 1.89 V, tt, 27 C | -0.06 % | -0.06 % | -0.07 % | -0.07 % |
+| temperature | -40 C, tt, 1.8 V | +1.66 % | +1.57 % | +1.44 % | +1.30 % |
+| | 85 C, tt, 1.8 V | -1.64 % | -1.44 % | -1.34 % | -1.21 % |
+| extraction | schematic against extracted, tt | +8.65 % | +7.89 % | +6.61 % | +5.52 % |
+| all together (sign-off corners) | ss_cold (ss, high, -40 C, 1.71 V) | -0.34 % | -0.69 % | -1.30 % | -1.88 % |
+| | ff_hot (ff, low, 85 C, 1.89 V) | -0.76 % | -0.01 % | +0.47 % | +1.12 % |
+| **set against** | code step (start-up bench, corners) | 3.7-5.1 % | | | |
+| | locking half-width H of the kept code (corners) | 7.4-9.3 % | | | |
+
+Check: the tt case gives the same four f0 to the last printed digit as `signoff sim
+signoff/lewlock.toml startup --corner tt` (extracted), and the schematic case the same as
+`... --corner tt --schematic` (2.8106 / 2.6667 / 2.5230 / 2.3925 GHz), both run 2026-12-22.
+
+Reading the budget:
+- **Passives** dominate process: the MIM capacitance corner moves f0 by +-1.5 to 3.1 %, more
+  for the higher codes (more MIM in the tank). The transistors' corner alone moves f0 by 0.3 %
+  at most, in the opposite sense to the passives that the kit pairs with it.
+- **Temperature** is the next term (+-1.2 to 1.7 % over -40 to 85 C); **supply** is negligible
+  (0.1 %).
+- Stacked by magnitude, process, temperature and supply give up to 4.6 % (code 3), about one
+  code step; the sign-off corners see only 1.9 % at most, since the kit pairs cold with high
+  capacitance and hot with low (the two terms cancel in part).
+- **Extraction** is the largest single term, 5.5-8.7 %, more than a code step: the core's
+  wiring and device capacitance on the tank nodes (about 70 fF on each, `make netcap`). The
+  capacitor bank was sized on the extracted core for that reason (doc/failures.md); a design
+  centred on its schematic would sit one and a half to two codes high.
+- **Against the lock**: after the code pick, the kept code's centre lies within half a code
+  step (at most 2.6 %) of 4.88 GHz, and the band adds +-2.46 %: 5.0 % of H is used at worst,
+  which leaves at least 2.4 % at the narrowest corner (H 7.4 % at ss_cold). The sign-off run's
+  worse-edge margins are 4.2-6.0 % (README.md). One fixed code for all corners would have to
+  carry the stacked 4.6 % plus the band: 7.1 % plus the centre's own offset from 4.88 GHz,
+  at or beyond H at ss_cold; this is why the code is picked per corner.
+- The locked centre is not 2 f0: injection pulls it (at tt, code 1: fc 4.906 GHz from the
+  three-phase fit against 2 f0 = 4.943 GHz, -0.75 %).
+
+
+## 2. The design
+
+Five blocks and the control logic; the core (negative resistance, capacitor bank, injection
+pairs and bias, tail) is drawn in Magic (layout/core.tcl, 167.7 x 232.9 um), the buffer and
+the logic are schematic.
+
+![layout of the core](core_layout.png)
+
+- **Coupled dual tank** (spice/coils.spice, model; capbank, drawn). Primary L1 = 10 nH across
+  TP-TN, secondary L2 = 8 nH with its centre tap on VSS (the secondary's DC path), k = 0.7,
+  each coil Q = 8 at 2.44 GHz (series and shunt loss). A fixed MIM Cp (6.0 x 6.0 um) on the
+  primary keeps the upper mode from winning; the secondary carries three equal MIM units
+  (9.0 x 9.0 um a plate pair) each switched by a 25 um NMOS, whose off nodes sit at VDD/2
+  through 20 kOhm resistor pairs, so that the secondary's swing cannot turn an off switch on.
+  A thermometer code adds units: code 0 is the highest frequency. The coils are not drawn
+  (Magic extracts no inductance).
+- **Negative-resistance core** (negres). Complementary cross-coupled pairs: NMOS lvt 40/0.15 um
+  to VSS, PMOS lvt 70/0.35 um (8 fingers) to the tail node VT. The complementary pair doubles
+  the conductance for the tail current and sets the tank's common mode near the NMOS Vgs.
+- **Injection pairs and bias** (inj). Two series NMOS/PMOS pairs across TP-TN (NMOS lvt 20 um,
+  PMOS lvt 120 um), their gates AC-coupled to INJP and INJN through MIM capacitors. The gate
+  bias is referred to the tank's common mode by replica diodes (VBN = V_CM + Vgs, VBP =
+  V_CM - Vsg), so the pairs conduct at every corner; the injection NMOS sit in isolated p-wells
+  with the body on their own source (no body effect). A boost copy of the replica (BOOST)
+  charges the bias nodes after EN.
+- **Tail** (tail). IREF (20 uA) into an NMOS diode whose source switch opens with EN = 0 (the
+  pin then draws no current), a gated mirror to a PMOS diode, and the PMOS tail M16
+  (320/0.25 um, 64 fingers, 1.8 mA at tt) with a 100 um poly filter resistor on its gate; IBN
+  (about 90 uA) for the injection bias from the same diode. For wake-up a BOOST one-shot sinks
+  32 times the reference current into the PMOS diode and bypasses the filter resistor.
+- **Output buffer** (buf, schematic). Per side: a MIM coupling capacitor from the tank node,
+  a self-biased lvt inverter (feedback resistor through a transmission gate, hvt header), a
+  second lvt stage, a standard-Vt stage and an output inverter (PMOS 15 um, NMOS 3 um) whose
+  PMOS header and pull-down are driven by ENB, so the outputs sit at VSS with EN = 0.
+- **Control logic** (rtl/lewlock_ctrl.sv, Yosys to sky130_fd_sc_hd, 19 kit cells, simulated
+  at transistor level). ENA = EN, ENB = !EN, the thermometer SW[2:0] and its off-side drive
+  SWB, and the BOOST one-shot from nine kit delay cells (2-6 ns after EN; buf_8 on BOOST).
+
+## 3. Pins
+
+| pin | dir | what |
+|---|---|---|
+| VDD, VSS | supply | 1.71-1.89 V; one ground (the substrate) |
+| INJP, INJN | in | 100 Ohm differential source, AC-coupled inside; -10 dBm = 283 mV peak open-circuit |
+| IREF | in | 20 uA sourced into the pin, returned to VSS while EN = 1; no current with EN = 0 |
+| EN | in | 1 run; 0 power-down with both outputs at VSS |
+| CODE0, CODE1 | in | tank code, 0 = highest frequency |
+| OUTP, OUTN | out | CMOS, 50 fF per side |
+| TP, TN | probe | tank nodes, brought out for the benches' probes and seed noise only |
+
+## 4. Operating conditions
+
+| quantity | value |
+|---|---|
+| supply VDD | 1.71-1.89 V (corners: 1.71 V at ss_cold, 1.8 V at tt, 1.89 V at ff_hot) |
+| temperature | -40 to 85 C |
+| process corners simulated | tt (27 C, 1.8 V); ss_cold (ss, res/cap high, -40 C, 1.71 V); ff_hot (ff, res/cap low, 85 C, 1.89 V); mismatch at tt |
+| input | 4.76-5.00 GHz, -10 dBm available from 100 Ohm differential (stretch: 4.82-4.96 GHz at -16 dBm) |
+| reference | 20 uA into IREF, compliance up to VDD |
+| load | 50 fF per output |
+| code | set per corner; sign-off's lock bench keeps code 1 at tt and ff_hot, code 2 at ss_cold |
+
+## 5. Results
+
+One table, to be refreshed in place after each full sign-off run. Netlist: *ext* extracted core
+(capacitance only; buffer and logic schematic), *sch* schematic. Runs:
+- **[S]** the last full sign-off, `.ci/run` on a clean clone of commit 126ae91, 2026-12-22
+  (`signoff run signoff/lewlock.toml` and `signoff/core.toml`; SIGNOFF OPEN), as in README.md;
+- **[L]** `signoff sim signoff/lewlock.toml lock --corner tt --samples 2`, 2026-12-22, on this
+  tree's design (6a5995c: the noise PWL's times in six digits, which moved the tt figures
+  slightly from [S]);
+- **[B]** `make budget`; **[D]** `make sweep-duty`; **[W]** `make sweep-wake`; **[E]**
+  `make sweep-edges`; **[M]** `make sweep-mismatch`; **[P]** `make pnoise` (results/*.csv,
+  2026-12-22, each CSV's first lines name its commit and state).
+
+| figure | tt | ss_cold | ff_hot | limit | run, netlist |
+|---|---|---|---|---|---|
+| one code locks 4.76 / 4.88 / 5.00 GHz at -10 dBm (code kept) | 1 (code 1) | 1 (code 2) | 1 (code 1) | 1 | [S] ext |
+| half-width H of the kept code, three locked phases | 8.72 % | 7.42 % | 9.27 % | >= 6 % (project row) | [S] ext |
+| worse-edge lock margin | 6.03 % | 4.19 % | 5.95 % | >= 1.0 % (project row) | [S] ext |
+| centre of the kept code (fit) | 4.900 GHz | 4.850 GHz | 4.848 GHz | - | [S] ext |
+| the same three, tt, this tree | H 8.71 %, margin 5.90 %, fc 4.906 GHz | - | - | - | [L] ext |
+| wake-up at 4.76 / 5.00 GHz, worst of three noise draws | 6.0 / 5.9 ns | 6.3 / 8.2 ns | 5.3 / 5.3 ns | <= 20 ns | [S] ext |
+| wake-up at 4.76 / 5.00 GHz, worst of 16 noise draws | WAKE_TT | WAKE_SS | WAKE_FF | <= 20 ns | [W] ext |
+| output swing, differential | 3815 mVpp | 3174 mVpp | 3955 mVpp | >= 600 mVpp | [S] ext |
+| supply power, locked at 4.88 GHz | 5.59 mW | 3.66 mW | 7.68 mW | <= 9 mW (tt) | [S] ext |
+| lock at -16 dBm, 4.82 / 4.89 / 4.96 GHz | 1 | 0 | 1 | 1 (stretch) | [S] ext |
+| locking edges at -16 / -10 / -4 dBm (static, from full amplitude) | EDGES_TT | not run | not run | - | [E] ext |
+| free-running f0, codes 0-3 (GHz) | 2.587 / 2.472 / 2.367 / 2.267 | 2.578 / 2.454 / 2.336 / 2.225 | 2.567 / 2.471 / 2.378 / 2.293 | windows | [S] ext |
+| free-running f0, codes 0-3, schematic core (GHz) | 2.811 / 2.667 / 2.523 / 2.393 | not run | not run | windows | [B] sch |
+| code steps | 4.66 / 4.44 / 4.38 % | 5.03 / 5.08 / 5.00 % | 3.87 / 3.95 / 3.71 % | 3.0-6.0 % (project rows) | [S] ext |
+| output duty OUTP / OUTN / differential, locked at 4.88 GHz | 49.6 / 49.6 / 50.0 % | 36.1 / 35.9 / 50.1 % | 53.6 / 53.6 / 50.0 % | 45-55 % (the buffer's own aim; no row) | [D] ext |
+| stress (largest voltage across a device) | 1.817 V | 1.731 V | 1.898 V | <= 1.95 V (project row) | [S] ext |
+| power-down, VDD / VDD plus IREF | - | - | 0.090 / 0.090 uA | <= 2 uA (ff_hot) | [S] ext |
+| outputs' highest level, EN low, injection on | 0.001 mV | 0.001 mV | 0.004 mV | <= 50 mV (project row) | [S] ext |
+| tail current of the core alone | 1.836 mA | 1.233 mA | 2.179 mA | 1.8 mA +-15 % (project row; missed at ss_cold and ff_hot) | [S] ext |
+| mismatch, 8 samples at tt: H / margin / wake 4.76 / wake 5.00 GHz | 8.08-9.39 % / 5.12-6.31 % / 5.60-6.44 ns / 5.51-6.31 ns | - | - | as the rows above | [S] ext |
+| mismatch, MISMATCH_N samples at tt: band locked / H / margin / wake 4.76 / 5.00 GHz | MISMATCH_ROW | - | - | as the rows above | [M] ext |
+| added phase noise, locked (estimate) | PNOISE_ROW | not run | not run | - | [P] ext |
+| model's locking-range width against the transistors' | not built | - | - | within 15 % | - |
+
+## 6. Curves
+
+- Locking edges against injection power, tt, code 1 (sweep-edges):
+  ![lock range](lock_range.png)
+- Wake-up: the output phase against time after EN, one noise draw at each corner and band
+  edge (sweep-wake):
+  ![wake-up phase](wake_phase.png)
+- The output locked at 4.88 GHz, tt (sweep-duty's run):
+  ![output waveform](output_waveform.png)
+- H and the worse-edge margin over the mismatch samples (sweep-mismatch):
+  ![mismatch](mismatch.png)
+
+`make plots` (doc/plots.py, matplotlib) draws them from results/ and from the sweeps' run
+folders in build/sweeps/ (the phase traces and the waveform are not committed).
+
+<!-- PNOISE -->
+
+## 8. Recorded sweeps
+
+| make target | script | CSV | what |
+|---|---|---|---|
+| `make sweep-mismatch` | benches/sweeps/mismatch.py | results/mismatch_tt.csv | 100 mismatch samples at tt, code 1: locked and wake-up at 4.76 / 4.88 / 5.00 GHz, three-phase fc, H, margins |
+| `make sweep-edges` | benches/sweeps/edges_power.py | results/edges_tt.csv | bisected locking edges, -16 to -4 dBm, tt, code 1 |
+| `make sweep-wake` | benches/sweeps/wake.py | results/wake.csv | wake-up over 16 noise draws, both band edges, three corners |
+| `make sweep-duty` | benches/sweeps/duty.py | results/duty.csv | output duty at three corners, locked at 4.88 GHz |
+| `make budget` | benches/sweeps/budget.py | results/centre_budget.csv | start-up f0 one factor at a time (section 1) |
+| `make pnoise` | benches/sweeps/pnoise.py | results/phase_noise.csv | the phase-noise estimate (section 7) |
+
+The sweeps share a pool of at most five ngspice runs at once (benches/sweeps/sweeplib.py:
+file locks in build/sweeps/slots/, across processes), each worker in its own run folder
+under build/sweeps/. A CSV is rewritten after each point; its `state:` line says whether the
+sweep completed. None of them runs in CI.
+
+<!-- OPEN -->
+
