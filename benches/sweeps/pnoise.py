@@ -65,6 +65,15 @@ def c_eff(e, f0):
 
 def main():
     sl.check_netlist()
+    out = sl.Csv("results/phase_noise.csv", "pnoise", "benches/sweeps/pnoise.py", COLS,
+                 "tt (1.8 V, 27 C)", "core extracted (capacitance only), buffer and logic "
+                 "schematic",
+                 ["an ESTIMATE (Leeson's form and the injection-locked high-pass; see the "
+                  "script's docstring), not a periodic-steady-state noise simulation",
+                  "code %d; i_n from .noise at the DC point; C from the AC admittance; A, fc, H "
+                  "from the lock bench's three EN-rise runs (-10 dBm, draw 0)" % CODE,
+                  "L_free: free-running; L_added: the divider's own noise when locked (input "
+                  "phase noise not included; it passes as L_in - 6.02 dB inside f_p)"])
     e = sl.corner_env("tt", os.path.join(sl.ROOT, "build", "sweeps", "pnoise"))
     f0 = lock.pick_f0(e, CODE)
     sigma = lock.noise_sigma(e, CODE, f0)
@@ -85,15 +94,6 @@ def main():
     if a3 is None:
         raise SystemExit("pnoise: no three-phase Adler solution")
     fc, h = a3["fc"], a3["h"]
-    out = sl.Csv("results/phase_noise.csv", "pnoise", "benches/sweeps/pnoise.py", COLS,
-                 "tt (1.8 V, 27 C)", "core extracted (capacitance only), buffer and logic "
-                 "schematic",
-                 ["an ESTIMATE (Leeson's form and the injection-locked high-pass; see the "
-                  "script's docstring), not a periodic-steady-state noise simulation",
-                  "code %d; i_n from .noise at the DC point; C from the AC admittance; A, fc, H "
-                  "from the lock bench's three EN-rise runs (-10 dBm, draw 0)" % CODE,
-                  "L_free: free-running; L_added: the divider's own noise when locked (input "
-                  "phase noise not included; it passes as L_in - 6.02 dB inside f_p)"])
     add = out.rows.append
     add(dict(quantity="f0_c1", value=f0 * 1e-9, unit="GHz", note="free-running, code pick run"))
     add(dict(quantity="i_n", value=i_n * 1e12, unit="pA/rtHz",

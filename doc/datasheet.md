@@ -190,7 +190,39 @@ One table, to be refreshed in place after each full sign-off run. Netlist: *ext*
 `make plots` (doc/plots.py, matplotlib) draws them from results/ and from the sweeps' run
 folders in build/sweeps/ (the phase traces and the waveform are not committed).
 
-<!-- PNOISE -->
+## 7. Phase noise added by the divider (an estimate)
+
+This is an **estimate**, not a phase-noise simulation: no periodic-steady-state noise analysis
+was run. `make pnoise` (benches/sweeps/pnoise.py, results/phase_noise.csv, tt, code 1,
+extracted core, 2026-12-22) makes it from four pieces, each from its own run:
+
+| quantity | value | from |
+|---|---|---|
+| tank noise current i_n, input-referred across TP-TN at f0 | 15.4 pA/sqrt(Hz) | `.noise` at the DC point (as lock.noise_sigma reads it), f0 = 2.473 GHz |
+| effective tank capacitance C | 0.46 pF | AC admittance across TP-TN at the DC point: C = (dB/dw)/2 at its zero (2.350 GHz) |
+| tank amplitude A, locked at 4.88 GHz | 0.483 V peak, differential | the lock bench's EN-rise run, last 5 ns |
+| fc, H (three-phase fit) | 4.906 GHz, 8.71 % | the lock bench's runs at 4.76 / 4.88 / 5.00 GHz |
+
+Free-running (Leeson's form without flicker noise, the same as Hajimiri's with an rms
+impulse-sensitivity of 1/sqrt(2)): L_free(df) = i_n^2 |Z(df)|^2 / A^2 with |Z(df)| =
+1 / (2 C 2 pi df): **-105 dBc/Hz at 1 MHz** (-20 dB a decade).
+
+Locked: Adler's equation for the output phase, linearised about the locked phase theta,
+high-passes the divider's own phase noise at f_p = H (fc/2) cos(theta), the lock half-range at
+the output (201 / 213 / 208 MHz at 4.76 / 4.88 / 5.00 GHz). Below f_p the added noise is flat:
+L_added = L_free(df) df^2 / (df^2 + f_p^2), **about -151.5 dBc/Hz from 100 kHz to 10 MHz**
+(-151.2 to -151.7 dBc/Hz over the band). The injected phase noise is tracked inside f_p and
+reaches the output 6.02 dB lower (division by 2): a VCO at -110 dBc/Hz at 1 MHz gives
+-116 dBc/Hz at the output, some 35 dB above what the divider adds.
+
+What the estimate leaves out: the noise's rise while the devices switch (the DC point's density
+is the small-signal one; the cyclostationary noise of the running core can be several dB
+higher), flicker noise (its upconverted 1/f^3 part is high-passed to 1/f below f_p), the
+output buffer's own noise and jitter (a CMOS chain of four stages, not estimated), the
+amplitude-to-phase conversion of the buffer, and the supply and reference noise. The AC
+resonance at the DC point (2.350 GHz) lies 5 % below the free-running frequency (2.473 GHz):
+C is read where the small-signal tank resonates, not at the large-signal frequency.
+
 
 ## 8. Recorded sweeps
 
