@@ -75,7 +75,7 @@ def lock_range():
     ax.plot(d, [num(r["f_high_ghz"]) for r in rows], "s-", label="upper edge")
     ax.set_xlabel("injection power, available (dBm)")
     ax.set_ylabel("input frequency (GHz)")
-    ax.set_title("Lock range, code 1, tt, extracted core (sweep-edges, %s)"
+    ax.set_title("Lock range, code 1, tt, extracted (sweep-edges, %s)"
                  % meta(src).get("date", "?").split()[0], fontsize=9)
     ax.legend(fontsize=7, loc="upper left")
     ax.grid(alpha=0.3)
@@ -104,7 +104,7 @@ def wake_phase():
     ax.set_ylim(-90, 90)
     ax.set_xlabel("time after EN (ns)")
     ax.set_ylabel("output phase - final (deg, mod 180)")
-    ax.set_title("Wake-up, -10 dBm, noise draw 0, extracted core (sweep-wake, %s)"
+    ax.set_title("Wake-up, -10 dBm, draw 0, extracted (sweep-wake, %s)"
                  % meta("results/wake.csv").get("date", "?").split()[0], fontsize=9)
     ax.legend(fontsize=6, ncol=3, loc="lower right")
     ax.grid(alpha=0.3)
@@ -127,7 +127,7 @@ def waveform():
     ax.plot([x - t0 for x in t], vn, label="OUTN")
     ax.set_xlabel("time (ns, last 2 ns of a 41 ns run)")
     ax.set_ylabel("V")
-    ax.set_title("Output locked at 4.88 GHz, -10 dBm, tt, 50 fF a side (sweep-duty, %s)"
+    ax.set_title("Output at 4.88 GHz, -10 dBm, tt, 50 fF (sweep-duty, %s)"
                  % meta("results/duty.csv").get("date", "?").split()[0], fontsize=9)
     ax.legend(fontsize=7, loc="upper right")
     ax.grid(alpha=0.3)
@@ -146,7 +146,7 @@ def mismatch():
     ax.axvline(1.0, color="C1", lw=0.8, ls="--")
     ax.set_xlabel("% (dashed: project rows, H >= 6 %, margin >= 1 %)")
     ax.set_ylabel("samples")
-    ax.set_title("Mismatch, %d samples, tt, code 1, extracted (sweep-mismatch, %s)"
+    ax.set_title("Mismatch, %d samples, tt, code 1 (sweep-mismatch, %s)"
                  % (len(rows), meta(src).get("date", "?").split()[0]), fontsize=9)
     ax.legend(fontsize=7)
     save(fig, "mismatch.png")
