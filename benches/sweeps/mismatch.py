@@ -9,9 +9,12 @@ code that sign-off's lock bench keeps at tt (code 1). The code pick is left out:
 5.00 GHz, -10 dBm, one noise draw (numpy seed (4242, 0, K), as sign-off's sample K). Per
 sample: locked and wake-up at each point, and the three-phase fc, H and margins (lock.adler3).
 Summary rows (min, median, max, count) follow the samples. Results: results/mismatch_tt.csv;
-runs in build/sweeps/mismatch/wN/sK/.
+runs in build/sweeps/mismatch/wN/sK/. SWEEP_RESUME=1 keeps the sample rows of an existing
+results/mismatch_tt.csv (a stopped run; its commit and date go into the new header) and runs
+only the samples it lacks; SWEEP_WORKERS sets the number of worker threads (default 5).
 """
 
+import csv
 import os
 import sys
 
@@ -67,6 +70,35 @@ def one(folder, k):
     return row
 
 
+def previous_rows(path):
+    """Sample rows of an earlier, stopped run of this sweep, with their figures as numbers."""
+    if not os.path.isfile(path):
+        return [], None
+    with open(path) as fh:
+        text = fh.read().splitlines()
+    meta = [ln[2:] for ln in text if ln.startswith("# ")]
+    body = [ln for ln in text if not ln.startswith("#")]
+    rows = []
+    for r in csv.DictReader(body):
+        if not r["sample"].isdigit():
+            continue
+        out = {}
+        for k, v in r.items():
+            if v == "":
+                out[k] = None
+            elif k == "sample":
+                out[k] = int(v)
+            elif k.startswith("locked_") or k == "band_locked":
+                out[k] = v == "1"
+            elif k in ("status", "reason"):
+                out[k] = v
+            else:
+                out[k] = float(v)
+        rows.append(out)
+    made = "; ".join(m for m in meta if m.startswith("commit") or m.startswith("date"))
+    return rows, made
+
+
 def main():
     sl.check_netlist()
     n = int(os.environ.get("SWEEP_SAMPLES", "100"))
@@ -86,9 +118,17 @@ def main():
                   "(lockfit, 10 deg); swing and supply from the 4.88 GHz run",
                   "summary rows after the samples: min, median, max over the samples that give "
                   "the figure; count = samples locked (band_locked, locked_*)"])
-    pool = sl.Workers(base, workers)
-    futs = [pool.submit(one, k) for k in range(1, n + 1)]
     rows = []
+    if os.environ.get("SWEEP_RESUME"):
+        rows, made = previous_rows(out.path)
+        rows = [r for r in rows if r["sample"] <= n]
+        if rows:
+            out.meta.append("resumed: samples %s from a stopped run of this sweep (%s)" % (
+                ",".join(str(r["sample"]) for r in rows), made))
+            out.rows = list(rows)
+    have = {r["sample"] for r in rows}
+    pool = sl.Workers(base, workers)
+    futs = [pool.submit(one, k) for k in range(1, n + 1) if k not in have]
     try:
         for fu in futs:
             r = fu.result()
@@ -106,6 +146,8 @@ def main():
     for c in num:
         lo, med, hi = sl.stats([r.get(c) for r in rows])
         summ["min"][c], summ["median"][c], summ["max"][c] = lo, med, hi
+    rows.sort(key=lambda r: r["sample"])
+    out.rows = list(rows)
     cnt = dict(sample="count", status="summary",
                reason="samples with the figure set to 1, of %d" % len(rows))
     for c in ("band_locked", "locked_476", "locked_488", "locked_500"):
