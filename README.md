@@ -12,7 +12,8 @@ boost, and a CMOS output buffer.
 State: the whole divider as transistors; the core (cross pairs, injection pairs and bias,
 capacitor bank, tail) is drawn in Magic (`layout/core.tcl`), DRC-clean and LVS-matched, and
 every row runs on its capacitance-only extraction. The buffer and the logic stay schematic. The
-model, the logic's bench and flow, and the datasheet are not built yet (signoff/pending).
+model, the logic's bench and flow are not built yet (signoff/pending); the datasheet,
+doc/datasheet.md, opens with the centre-frequency error budget.
 
 ## Block diagram
 
@@ -109,6 +110,13 @@ crossings), `make buf-check`, `make ctrl-tran`, `make edges` (locking edges of o
 bisected to 0.15 %, against the three-phase margin), and
 `python3 benches/design/at_corner.py [--extracted] CORNER DECK` (any plain deck at a corner or
 crossing; `make models crossing-models` writes the model headers).
+Recorded sweeps (long, not in CI; CSVs in results/, each naming its target, script, commit,
+date, corner and netlist in its first lines): `make sweep-mismatch` (100 mismatch samples at
+tt), `make sweep-edges` (locking edges against injection power), `make sweep-wake` (wake-up
+over 16 noise draws per corner), `make sweep-duty` (output duty per corner), `make budget`
+(centre-frequency budget), `make pnoise` (added phase noise, an estimate) and `make plots`
+(the datasheet's PNGs, matplotlib). At most five ngspice runs at once across them
+(benches/sweeps/sweeplib.py). The datasheet is doc/datasheet.md.
 
 ## Tools
 
