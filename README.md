@@ -74,7 +74,7 @@ covers each in `doc/design_review.rst`; design failures in `doc/failures.md`.
 
 Still open (signoff/pending): the tail current over corners and mirror headroom at ss_cold
 (R12), the tail current 2 ns after EN (R11), the buffer's duty at ss, and the parts not built
-yet (model, logic bench and flow, datasheet, two planted faults).
+yet (model, logic bench and flow, two planted faults).
 
 Wall time: `.ci/run` on the clean clone took 23 min 49 s on 8 cores (the lewlock spec check
 1283 s); one extracted lock corner about 18 minutes (13 runs of 41 ns, about 80 s each), a
