@@ -100,7 +100,7 @@ def wake_phase():
     ax.axhspan(-10, 10, color="0.88")
     ax.axvline(20, color="k", lw=0.8)
     ax.text(20.3, 60, "20 ns", fontsize=7)
-    ax.set_xlim(0, 40)
+    ax.set_xlim(0, 25)
     ax.set_ylim(-90, 90)
     ax.set_xlabel("time after EN (ns)")
     ax.set_ylabel("output phase - final (deg, mod 180)")
