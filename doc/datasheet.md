@@ -157,7 +157,7 @@ One table, to be refreshed in place after each full sign-off run. Netlist: *ext*
 | centre of the kept code (fit) | 4.900 GHz | 4.850 GHz | 4.848 GHz | - | [S] ext |
 | the same three, tt, this tree | H 8.71 %, margin 5.90 %, fc 4.906 GHz | - | - | - | [L] ext |
 | wake-up at 4.76 / 5.00 GHz, worst of three noise draws | 6.0 / 5.9 ns | 6.3 / 8.2 ns | 5.3 / 5.3 ns | <= 20 ns | [S] ext |
-| wake-up at 4.76 / 5.00 GHz, worst of 16 noise draws | WAKE_TT | WAKE_SS | WAKE_FF | <= 20 ns | [W] ext |
+| wake-up at 4.76 / 5.00 GHz, worst of 16 noise draws (all 32 runs a corner locked; the kept code as sign-off keeps it) | 6.02 / 5.91 ns | 6.31 / 8.19 ns | 5.35 / 5.27 ns | <= 20 ns | [W] ext |
 | output swing, differential | 3815 mVpp | 3174 mVpp | 3955 mVpp | >= 600 mVpp | [S] ext |
 | supply power, locked at 4.88 GHz | 5.59 mW | 3.66 mW | 7.68 mW | <= 9 mW (tt) | [S] ext |
 | lock at -16 dBm, 4.82 / 4.89 / 4.96 GHz | 1 | 0 | 1 | 1 (stretch) | [S] ext |
@@ -182,6 +182,10 @@ One table, to be refreshed in place after each full sign-off run. Netlist: *ext*
 - Wake-up: the output phase against time after EN, one noise draw at each corner and band
   edge (sweep-wake):
   ![wake-up phase](wake_phase.png)
+  Over the 16 draws (results/wake.csv) the noise moves the wake-up by 0.2 ns at most at tt
+  (5.81-6.02 ns at 4.76 GHz, 5.71-5.91 ns at 5.00 GHz) and at ff_hot (5.27-5.35 ns), and most
+  at ss_cold (4.01-6.31 ns at 4.76 GHz, 7.39-8.19 ns at 5.00 GHz): the injection, not the seed
+  noise, sets the start. The worst, 8.19 ns, is 41 % of the specification's 20 ns.
 - The output locked at 4.88 GHz, tt (sweep-duty's run):
   ![output waveform](output_waveform.png)
 - H and the worse-edge margin over the mismatch samples (sweep-mismatch):
