@@ -70,6 +70,20 @@ CORNER_ff_hot_lv  := ff low low 85 1.71
 CORNER_ss_rclow   := ss low low -40 1.71
 CORNER_ff_rchigh  := ff high high 85 1.89
 CROSSINGS      := ss_cold ff_hot_lv ss_rclow ff_rchigh
+# One-factor cases about tt for the centre-frequency budget (make budget, results/centre_budget.csv):
+# process as the kit pairs it, transistors alone, passives alone, supply, temperature.
+CORNER_bud_ss27   := ss high high 27 1.8
+CORNER_bud_ff27   := ff low low 27 1.8
+CORNER_bud_ssfet  := ss nom nom 27 1.8
+CORNER_bud_fffet  := ff nom nom 27 1.8
+CORNER_bud_rchigh := tt high high 27 1.8
+CORNER_bud_rclow  := tt low low 27 1.8
+CORNER_bud_v171   := tt nom nom 27 1.71
+CORNER_bud_v189   := tt nom nom 27 1.89
+CORNER_bud_tm40   := tt nom nom -40 1.8
+CORNER_bud_t85    := tt nom nom 85 1.8
+BUDGET_CASES   := bud_ss27 bud_ff27 bud_ssfet bud_fffet bud_rchigh bud_rclow bud_v171 bud_v189 \
+                  bud_tm40 bud_t85
 crossing-models: $(CROSSINGS:%=build/models_%.spice)
 build/models_%.spice:
 	@mkdir -p build
@@ -189,3 +203,33 @@ model-width: build/model/tb_width.vvp
 # rewrites the committed model/lewlock_params.svh (runs in build/model_tt).
 model-params: all build/extracted/core.spice
 	LEWLOCK_CORNER=tt $(PYTHON) benches/model.py --out model/lewlock_params.svh
+
+# Recorded sweeps (benches/sweeps/, long: not in CI). Each writes a CSV in results/ whose first
+# lines name the target, the script, the commit, the date, the corner and the netlist; failed
+# points are rows too. At most SWEEP_SLOTS (default 5) ngspice runs at once across all sweeps
+# of this tree (a slot pool in build/sweeps/slots/); runs in build/sweeps/<sweep>/.
+.PHONY: sweeps sweep-mismatch sweep-edges sweep-wake sweep-duty budget plots
+SWEEP_DEPS := all build/extracted/core.spice
+sweeps: sweep-mismatch sweep-edges sweep-wake sweep-duty budget
+# 100 fixed-seed mismatch samples at tt: band runs of code 1, three-phase H and margins
+sweep-mismatch: $(SWEEP_DEPS)
+	$(PYTHON) benches/sweeps/mismatch.py
+# locking edges against injection power, -16 to -4 dBm, tt, code 1, bisected to 0.15 %
+sweep-edges: $(SWEEP_DEPS)
+	SWEEP_POLL=0.2 $(PYTHON) benches/sweeps/edges_power.py
+# wake-up over 16 noise draws at tt, ss_cold, ff_hot, both band edges, the kept code per corner
+sweep-wake: $(SWEEP_DEPS)
+	$(PYTHON) benches/sweeps/wake.py
+# output duty (OUTP, OUTN, differential) at each corner, locked at 4.88 GHz, kept code
+sweep-duty: $(SWEEP_DEPS)
+	$(PYTHON) benches/sweeps/duty.py
+# centre-frequency budget: start-up bench one factor at a time about tt (results/centre_budget.csv)
+budget: $(SWEEP_DEPS) $(BUDGET_CASES:%=build/models_%.spice)
+	$(PYTHON) benches/sweeps/budget.py
+# an estimate of the divider's added phase noise at tt (results/phase_noise.csv)
+.PHONY: pnoise
+pnoise: $(SWEEP_DEPS)
+	$(PYTHON) benches/sweeps/pnoise.py
+# the datasheet's curves (doc/plots.py, matplotlib; after the sweeps above): PLOTS=name... for some
+plots:
+	$(PYTHON) doc/plots.py $(PLOTS)

@@ -37,13 +37,19 @@ REL_TOL = 0.0015         # bisection stops when the bracket is below 0.15 % of f
 SPAN = 0.08              # outer bracket: 8 % beyond the band edge
 
 
-def trial(e, code, fin, tag):
-    """One edge trial: True when locked over the last 32 cycles of a 100 ns run."""
+class NoBracket(SystemExit):
+    """No bracket for a bisection: the inner point does not lock, or no outer point fails."""
+
+
+def trial(e, code, fin, tag, amp=lock.A10):
+    """One edge trial: True when locked over the last 32 cycles of a 100 ns run.
+
+    amp: the injection's open-circuit amplitude on each side (V peak; -10 dBm by default)."""
     name = "edge_%s" % tag
     data = os.path.join(e["rundir"], name + ".txt")
     deck = ("edge trial %s\n%s\nIkick tn tp pwl(0 7m 10p 0)\n.control\nset num_threads=1\n"
             "save outp outn\ntran 2p %g\nwrdata %s v(outp) v(outn)\n.endc\n.end\n" % (
-                tag, lock.circuit(e, code, fin, lock.A10, "dc {vdd}"), T_EDGE, data))
+                tag, lock.circuit(e, code, fin, amp, "dc {vdd}"), T_EDGE, data))
     text = lock.run(e, name, deck)
     t, v = lockfit.load_wrdata(data)
     res = lockfit.fit(t, v, fin, T_EDGE, t_en=0.0, log_text=text)
@@ -52,20 +58,82 @@ def trial(e, code, fin, tag):
     return res["locked"]
 
 
-def bisect(e, code, f_in, f_out, side):
-    """Edge between f_in (locked) and f_out (not locked)."""
-    if not trial(e, code, f_in, "%s_in" % side):
-        raise SystemExit("edges: %.3f GHz does not lock; no bracket" % (f_in * 1e-9))
+def bisect(e, code, f_in, f_out, side, amp=lock.A10, trials=None, tol=REL_TOL,
+           advance=False, width=1):
+    """Edge between f_in (locked) and f_out (not locked), to a bracket below tol of f.
+
+    side names the trials' runs; amp as in trial(); trials, when a list, gets each trial as
+    (f_in_hz, locked). When f_out still locks the bracket is widened: by default f_out moves
+    out by the bracket's width (doubling it, f_in kept); with advance, the locked f_out becomes
+    f_in and f_out moves out by the first bracket's width. Raises NoBracket when f_in does not
+    lock or four widenings still lock.
+    width > 1: each round runs `width` points at once that split the bracket into width + 1
+    parts (the first round also runs f_in and f_out with them); the new bracket is the
+    innermost unlocked point and the locked point inside it. width = 1 is the plain bisection
+    (one run at a time)."""
+    def t(f, tag):
+        ok = trial(e, code, f, tag, amp)
+        if trials is not None:
+            trials.append((f, ok))
+        return ok
+
+    def inner(fa, fb, n):
+        return [fa + (fb - fa) * (j + 1) / (width + 1) for j in range(n)]
+
+    if width > 1:
+        pts = [f_in] + inner(f_in, f_out, width) + [f_out]
+        with ThreadPoolExecutor(max_workers=len(pts)) as ex:
+            oks = list(ex.map(lambda a: t(a[1], "%s_r0_%d" % (side, a[0])), enumerate(pts)))
+        if not oks[0]:
+            raise NoBracket("edges: %.3f GHz does not lock; no bracket" % (f_in * 1e-9))
+        if False in oks:
+            j = oks.index(False)
+            f_in, f_out = pts[j - 1], pts[j]
+            rnd = 1
+        else:
+            f_in = f_out if advance else f_in
+            f_out, rnd = None, 1
+        k = 0
+        while f_out is None:
+            d = pts[-1] - pts[0]
+            f_try = pts[-1] + d if not advance else f_in + d
+            if t(f_try, "%s_out%d" % (side, k)):
+                pts = [pts[0], f_try]
+                f_in = f_try if advance else f_in
+                k += 1
+                if k > 3:
+                    raise NoBracket("edges: no unlocked point found on the %s side" % side)
+            else:
+                f_out = f_try
+        while abs(f_out - f_in) / f_in > tol:
+            pts = inner(f_in, f_out, width)
+            with ThreadPoolExecutor(max_workers=width) as ex:
+                oks = list(ex.map(lambda a: t(a[1], "%s_r%d_%d" % (side, rnd, a[0])),
+                                  enumerate(pts)))
+            for p_, ok in zip(pts, oks):
+                if ok:
+                    f_in = p_
+                else:
+                    f_out = p_
+                    break
+            rnd += 1
+        return 0.5 * (f_in + f_out)
+
+    if not t(f_in, "%s_in" % side):
+        raise NoBracket("edges: %.3f GHz does not lock; no bracket" % (f_in * 1e-9))
     k = 0
-    while trial(e, code, f_out, "%s_out%d" % (side, k)):
-        f_out += (f_out - f_in)            # still locked: widen the bracket
+    while t(f_out, "%s_out%d" % (side, k)):
+        d = f_out - f_in                   # still locked: widen the bracket
+        if advance:
+            f_in = f_out
+        f_out += d
         k += 1
         if k > 3:
-            raise SystemExit("edges: no unlocked point found on the %s side" % side)
+            raise NoBracket("edges: no unlocked point found on the %s side" % side)
     n = 0
-    while abs(f_out - f_in) / f_in > REL_TOL:
+    while abs(f_out - f_in) / f_in > tol:
         f_mid = 0.5 * (f_in + f_out)
-        if trial(e, code, f_mid, "%s_%d" % (side, n)):
+        if t(f_mid, "%s_%d" % (side, n)):
             f_in = f_mid
         else:
             f_out = f_mid

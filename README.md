@@ -14,8 +14,8 @@ capacitor bank, tail) is drawn in Magic (`layout/core.tcl`), DRC-clean and LVS-m
 every row runs on its capacitance-only extraction. The buffer stays schematic; the control logic
 goes through the kit's stock digital flow (placed and routed, below), and every whole-circuit
 run simulates its routed cells at transistor level. The timed model (model/) and the logic's
-bench around it are built; the model misses the model-agreement row (below); the datasheet
-is not built yet (signoff/pending).
+bench around it are built; the model misses the model-agreement row (below). The datasheet,
+doc/datasheet.md, opens with the centre-frequency error budget.
 
 ## Block diagram
 
@@ -77,8 +77,8 @@ temperature and passives are recorded in `doc/crossings.md`; the review findings
 covers each in `doc/design_review.rst`; design failures in `doc/failures.md`.
 
 Still open (signoff/pending): the tail current over corners and mirror headroom at ss_cold
-(R12), the tail current 2 ns after EN (R11), the buffer's duty at ss, the model's agreement
-with the transistors (below), and the parts not built yet (the datasheet).
+(R12), the tail current 2 ns after EN (R11), the buffer's duty at ss, and the model's agreement
+with the transistors (below).
 
 Wall time: `.ci/run` on the clean clone took 23 min 49 s on 8 cores (the lewlock spec check
 1283 s); one extracted lock corner about 18 minutes (13 runs of 41 ns, about 80 s each), a
@@ -240,6 +240,13 @@ bisected to 0.15 %, against the three-phase margin), and
 crossing; `make models crossing-models` writes the model headers).
 Model: `make model` compiles the model and its width bench (part of `make all`), `make
 model-width` prints the committed model's -10 dBm range for code 1 (MODEL_CODE, MODEL_A_V).
+Recorded sweeps (long, not in CI; CSVs in results/, each naming its target, script, commit,
+date, corner and netlist in its first lines): `make sweep-mismatch` (100 mismatch samples at
+tt), `make sweep-edges` (locking edges against injection power), `make sweep-wake` (wake-up
+over 16 noise draws per corner), `make sweep-duty` (output duty per corner), `make budget`
+(centre-frequency budget), `make pnoise` (added phase noise, an estimate) and `make plots`
+(the datasheet's PNGs, matplotlib). At most five ngspice runs at once across them
+(benches/sweeps/sweeplib.py). The datasheet is doc/datasheet.md.
 
 ## Tools
 
