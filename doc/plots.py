@@ -73,11 +73,18 @@ def lock_range():
     ax.plot([-16, -16], [4.82, 4.96], color="0.5", lw=4, label="stretch 4.82-4.96 GHz (-16 dBm)")
     ax.plot(d, [num(r["f_low_ghz"]) for r in rows], "o-", label="lower edge")
     ax.plot(d, [num(r["f_high_ghz"]) for r in rows], "s-", label="upper edge")
+    # the EN-rise three-phase fit at -10 dBm, tt, code 1: `signoff sim signoff/lewlock.toml lock
+    # --corner tt`, extracted, 2026-12-22 (fc 4.906 GHz, H 8.71 %)
+    fc, h = 4.906, 0.0871
+    ax.errorbar([-10.3], [fc], yerr=[[fc * h], [fc * h]], fmt="k_", capsize=3, lw=1,
+                label="three-phase fit, EN-rise runs (sign-off lock bench)")
     ax.set_xlabel("injection power, available (dBm)")
     ax.set_ylabel("input frequency (GHz)")
     ax.set_title("Lock range, code 1, tt, extracted (sweep-edges, %s)"
                  % meta(src).get("date", "?").split()[0], fontsize=9)
-    ax.legend(fontsize=7, loc="upper left")
+    lo, hi = ax.get_ylim()
+    ax.set_ylim(lo, hi + 0.45 * (hi - lo))
+    ax.legend(fontsize=6, loc="upper left", ncol=2)
     ax.grid(alpha=0.3)
     save(fig, "lock_range.png")
 

@@ -244,5 +244,20 @@ file locks in build/sweeps/slots/, across processes), each worker in its own run
 under build/sweeps/. A CSV is rewritten after each point; its `state:` line says whether the
 sweep completed. None of them runs in CI.
 
-<!-- OPEN -->
+## 9. Not run, and open
+
+- Not run: the locking edges at ss_cold and ff_hot (sweep-edges is at tt only); the schematic
+  at ss_cold and ff_hot; the duty at the crossings; wake-up with mismatch beyond one noise draw
+  a sample; phase noise by a periodic-steady-state analysis (section 7 is an estimate); the
+  buffer's jitter.
+- The timed real-number model is not built, so no figure here comes from it, and the
+  model-agreement row is open (signoff/pending).
+- Output duty at ss_cold, 36 %, outside the buffer's own 45-55 % aim (signoff/pending
+  buffer_duty_ss, doc/failures.md); the differential duty is 50 % at every corner.
+- The tail current over corners and the mirror headroom at ss_cold (R12), and the tail current
+  2 ns after EN (R11), as in README.md and signoff/pending.
+- The static locking edges of sweep-edges come from 100 ns runs judged over their last 32 output
+  cycles; just outside the lock range the phase slips slowly, and a window between two slips
+  can read as locked. The three-phase H (the sign-off rows) is the conservative figure.
+
 
