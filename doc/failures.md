@@ -268,9 +268,12 @@ Each note: what failed, its cause, and the fix. Newest last within each block.
   (8.71 % at tt, so 4.4 % at -16 dBm); the 100 ns trials from full amplitude still locked at
   4.668 and 5.197 GHz (+-5.4 %), and the upper side needed three widenings, each a 100 ns run
   of 4-6 minutes on the shared machine. Cause: the static range from full amplitude is wider
-  than the EN-rise three-phase figure (as make edges found before, 6.35 against 4.83 %) and
-  grows more slowly than the amplitude. Fix: the first run was stopped; -16 dBm starts from its
-  trials, each further power from the previous powers' edges (secant against amplitude), and a
+  than the EN-rise three-phase figure (6.07 % at -16 dBm; 11.7 % against 8.71 % at -10 dBm; make
+  edges found the same before, 6.35 against 4.83 %). A square-root scaling tried next for
+  -14 dBm fell short too (three widenings a side): the static range grows nearly in proportion
+  to the amplitude (4.3 to 3.9 % of half-width per 100 mV from -16 to -6 dBm). Fix: the first
+  run was stopped; -16 dBm starts from its trials, each further power from the previous powers'
+  edges (secant against amplitude, good to within the 0.5 % bracket from -12 dBm on), and a
   locked outer point becomes the inner one (edges.bisect advance=True) instead of doubling the
   bracket from the first inner point. Still 4-6 minutes a trial one after another: the second
   run was stopped too, and the sweep now runs two points a round on each side (edges.bisect
