@@ -161,7 +161,7 @@ One table, to be refreshed in place after each full sign-off run. Netlist: *ext*
 | output swing, differential | 3815 mVpp | 3174 mVpp | 3955 mVpp | >= 600 mVpp | [S] ext |
 | supply power, locked at 4.88 GHz | 5.59 mW | 3.66 mW | 7.68 mW | <= 9 mW (tt) | [S] ext |
 | lock at -16 dBm, 4.82 / 4.89 / 4.96 GHz | 1 | 0 | 1 | 1 (stretch) | [S] ext |
-| locking edges at -16 / -10 / -4 dBm (static, from full amplitude) | EDGES_TT | not run | not run | - | [E] ext |
+| locking edges (static, from full amplitude), half-width: -16 / -10 / -6 dBm | 4.639-5.238 GHz, 6.07 % / 4.331-5.480 GHz, 11.7 % / 4.012-5.697 GHz, 17.4 % | not run | not run | - | [E] ext |
 | free-running f0, codes 0-3 (GHz) | 2.587 / 2.472 / 2.367 / 2.267 | 2.578 / 2.454 / 2.336 / 2.225 | 2.567 / 2.471 / 2.378 / 2.293 | windows | [S] ext |
 | free-running f0, codes 0-3, schematic core (GHz) | 2.811 / 2.667 / 2.523 / 2.393 | not run | not run | windows | [B] sch |
 | code steps | 4.66 / 4.44 / 4.38 % | 5.03 / 5.08 / 5.00 % | 3.87 / 3.95 / 3.71 % | 3.0-6.0 % (project rows) | [S] ext |
@@ -172,13 +172,20 @@ One table, to be refreshed in place after each full sign-off run. Netlist: *ext*
 | tail current of the core alone | 1.836 mA | 1.233 mA | 2.179 mA | 1.8 mA +-15 % (project row; missed at ss_cold and ff_hot) | [S] ext |
 | mismatch, 8 samples at tt: H / margin / wake 4.76 / wake 5.00 GHz | 8.08-9.39 % / 5.12-6.31 % / 5.60-6.44 ns / 5.51-6.31 ns | - | - | as the rows above | [S] ext |
 | mismatch, MISMATCH_N samples at tt: band locked / H / margin / wake 4.76 / 5.00 GHz | MISMATCH_ROW | - | - | as the rows above | [M] ext |
-| added phase noise, locked (estimate) | PNOISE_ROW | not run | not run | - | [P] ext |
+| added phase noise at 2.44 GHz, locked, 100 kHz-10 MHz offset (estimate) | about -151.5 dBc/Hz (free-running: -105 dBc/Hz at 1 MHz) | not run | not run | - | [P] ext |
 | model's locking-range width against the transistors' | not built | - | - | within 15 % | - |
 
 ## 6. Curves
 
 - Locking edges against injection power, tt, code 1 (sweep-edges):
   ![lock range](lock_range.png)
+  These are static edges: 100 ns runs started at full amplitude with injection from t = 0,
+  bisected to 0.15 % of f (results/edges_tt.csv). The half-width grows nearly in proportion to
+  the injection amplitude (4.3 % per 100 mV of differential open-circuit amplitude at -16 dBm,
+  3.9 % at -6 dBm) and is 1.34 times the three-phase H of the EN-rise runs at -10 dBm (11.7
+  against 8.71 %): the lock rows, which need the wake-up done within 40 ns, judge the narrower
+  figure. At -16 dBm the static range, 4.639-5.238 GHz, covers the stretch band 4.82-4.96 GHz
+  with 3.8 % to spare on the low side and 5.6 % on the high side.
 - Wake-up: the output phase against time after EN, one noise draw at each corner and band
   edge (sweep-wake):
   ![wake-up phase](wake_phase.png)
