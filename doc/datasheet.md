@@ -85,8 +85,8 @@ the logic are schematic.
 - **Coupled dual tank** (spice/coils.spice, model; capbank, drawn). Primary L1 = 10 nH across
   TP-TN, secondary L2 = 8 nH with its centre tap on VSS (the secondary's DC path), k = 0.7,
   each coil Q = 8 at 2.44 GHz (series and shunt loss). A fixed MIM Cp (6.0 x 6.0 um) on the
-  primary keeps the upper mode from winning; the secondary carries three equal MIM units
-  (9.0 x 9.0 um a plate pair) each switched by a 25 um NMOS, whose off nodes sit at VDD/2
+  primary keeps the upper mode from winning; the secondary carries three equal units, each two
+  9.0 x 9.0 um MIMs in series through a 25 um NMOS switch, whose off nodes sit at VDD/2
   through 20 kOhm resistor pairs, so that the secondary's swing cannot turn an off switch on.
   A thermometer code adds units: code 0 is the highest frequency. The coils are not drawn
   (Magic extracts no inductance).
@@ -102,7 +102,7 @@ the logic are schematic.
 - **Tail** (tail). IREF (20 uA) into an NMOS diode whose source switch opens with EN = 0 (the
   pin then draws no current), a gated mirror to a PMOS diode, and the PMOS tail M16
   (320/0.25 um, 64 fingers, 1.8 mA at tt) with a 100 um poly filter resistor on its gate; IBN
-  (about 90 uA) for the injection bias from the same diode. For wake-up a BOOST one-shot sinks
+  (90 uA by design) for the injection bias from a mirror on the same PMOS diode. For wake-up a BOOST one-shot sinks
   32 times the reference current into the PMOS diode and bypasses the filter resistor.
 - **Output buffer** (buf, schematic). Per side: a MIM coupling capacitor from the tank node,
   a self-biased lvt inverter (feedback resistor through a transmission gate, hvt header), a
@@ -246,8 +246,9 @@ C is read where the small-signal tank resonates, not at the large-signal frequen
 | `make budget` | benches/sweeps/budget.py | results/centre_budget.csv | start-up f0 one factor at a time (section 1) |
 | `make pnoise` | benches/sweeps/pnoise.py | results/phase_noise.csv | the phase-noise estimate (section 7) |
 
-The sweeps share a pool of at most five ngspice runs at once (benches/sweeps/sweeplib.py:
-file locks in build/sweeps/slots/, across processes), each worker in its own run folder
+The sweeps share a pool of ngspice slots (benches/sweeps/sweeplib.py: file locks in
+build/sweeps/slots/, across processes; five by default, SWEEP_SLOTS or the file
+build/sweeps/slots/count), each worker in its own run folder
 under build/sweeps/. A CSV is rewritten after each point; its `state:` line says whether the
 sweep completed. None of them runs in CI.
 
