@@ -129,16 +129,12 @@ def main():
     have = {r["sample"] for r in rows}
     pool = sl.Workers(base, workers)
     futs = [pool.submit(one, k) for k in range(1, n + 1) if k not in have]
-    try:
-        for fu in futs:
-            r = fu.result()
-            rows.append(r)
-            out.add(r)
-            print("sample %d: %s %s" % (r["sample"], r["status"], r.get("reason", "")),
-                  flush=True)
-    except KeyboardInterrupt:
-        out.write("interrupted")
-        raise
+    for fu in futs:
+        r = fu.result()
+        rows.append(r)
+        out.add(r)
+        print("sample %d: %s %s" % (r["sample"], r["status"], r.get("reason", "")),
+              flush=True)
     num = ["fosc_c1_ghz", "noise_pa_rthz", "wake_476_ns", "wake_488_ns", "wake_500_ns",
            "fc_ghz", "h_pct", "margin_low_pct", "margin_high_pct", "margin_pct", "swing_mvpp",
            "supply_mw"]

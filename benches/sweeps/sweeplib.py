@@ -15,7 +15,8 @@
 - the results CSV: comment lines first (make target, script, commit, date, corner, netlist,
   notes, state), then one row per point, failed points included with their reason. The file is
   rewritten after each point, so an interrupted sweep leaves the points done so far, marked
-  "state: running" (or "interrupted").
+  "state: running"; on SIGTERM or SIGINT each open CSV is rewritten once more with
+  "state: stopped by signal N" before the process exits.
 """
 
 import contextlib
@@ -24,6 +25,7 @@ import datetime
 import fcntl
 import io
 import os
+import signal
 import statistics
 import subprocess
 import sys
@@ -157,6 +159,23 @@ class Workers:
         return self.ex.submit(lambda: fn(self.folder(), *a))
 
 
+OPEN_CSVS = []
+
+
+def _stopped(signum, frame):
+    for c in OPEN_CSVS:
+        try:
+            c.write("stopped by signal %d" % signum)
+        except OSError:
+            pass
+    os._exit(128 + signum)
+
+
+if threading.current_thread() is threading.main_thread():
+    signal.signal(signal.SIGTERM, _stopped)
+    signal.signal(signal.SIGINT, _stopped)
+
+
 class Csv:
     """A results CSV with its comment header, rewritten after each row."""
 
@@ -174,6 +193,7 @@ class Csv:
         self.t0 = time.time()
         self._mx = threading.Lock()
         os.makedirs(os.path.dirname(self.path), exist_ok=True)
+        OPEN_CSVS.append(self)
 
     def add(self, row, state="running"):
         with self._mx:
@@ -195,6 +215,8 @@ class Csv:
         with open(tmp, "w") as fh:
             fh.write(buf.getvalue())
         os.replace(tmp, self.path)
+        if state != "running" and self in OPEN_CSVS and not state.startswith("stopped"):
+            OPEN_CSVS.remove(self)
 
 
 def fmt(v):
