@@ -171,7 +171,7 @@ One table, to be refreshed in place after each full sign-off run. Netlist: *ext*
 | outputs' highest level, EN low, injection on | 0.001 mV | 0.001 mV | 0.004 mV | <= 50 mV (project row) | [S] ext |
 | tail current of the core alone | 1.836 mA | 1.233 mA | 2.179 mA | 1.8 mA +-15 % (project row; missed at ss_cold and ff_hot) | [S] ext |
 | mismatch, 8 samples at tt: H / margin / wake 4.76 / wake 5.00 GHz | 8.08-9.39 % / 5.12-6.31 % / 5.60-6.44 ns / 5.51-6.31 ns | - | - | as the rows above | [S] ext |
-| mismatch, MISMATCH_N samples at tt: band locked / H / margin / wake 4.76 / 5.00 GHz | MISMATCH_ROW | - | - | as the rows above | [M] ext |
+| mismatch, samples 1-36 at tt (the sweep was stopped there): band locked / H / margin / wake 4.76 / 5.00 GHz | 36 of 36 / 7.48-9.38 % / 3.80-6.44 % / 5.40-6.44 ns / 5.51-6.31 ns | - | - | as the rows above | [M] ext |
 | added phase noise at 2.44 GHz, locked, 100 kHz-10 MHz offset (estimate) | about -151.5 dBc/Hz (free-running: -105 dBc/Hz at 1 MHz) | not run | not run | - | [P] ext |
 | model's locking-range width against the transistors' | not built | - | - | within 15 % | - |
 
@@ -180,7 +180,8 @@ One table, to be refreshed in place after each full sign-off run. Netlist: *ext*
 - Locking edges against injection power, tt, code 1 (sweep-edges):
   ![lock range](lock_range.png)
   These are static edges: 100 ns runs started at full amplitude with injection from t = 0,
-  bisected to 0.15 % of f (results/edges_tt.csv). The half-width grows nearly in proportion to
+  bisected to 0.15 % of f (results/edges_tt.csv), -16 to -6 dBm; the -4 dBm point was not
+  reached before the sweep was stopped (section 8). The half-width grows nearly in proportion to
   the injection amplitude (4.3 % per 100 mV of differential open-circuit amplitude at -16 dBm,
   3.9 % at -6 dBm) and is 1.34 times the three-phase H of the EN-rise runs at -10 dBm (11.7
   against 8.71 %): the lock rows, which need the wake-up done within 40 ns, judge the narrower
@@ -197,6 +198,16 @@ One table, to be refreshed in place after each full sign-off run. Netlist: *ext*
   ![output waveform](output_waveform.png)
 - H and the worse-edge margin over the mismatch samples (sweep-mismatch):
   ![mismatch](mismatch.png)
+  Samples 1-36 of the 100 planned (results/mismatch_tt.csv; the sweep was stopped after
+  sample 36, see section 8): all 36 lock the band with code 1. Median (standard deviation)
+  over them: H 8.67 % (0.42), worse-edge margin 6.08 % (0.55), fc 4.886 GHz (0.023),
+  free-running f0 of code 1 2.471 GHz (0.013), supply 5.67 mW (0.34), wake-up 6.02 / 5.91 ns
+  at 4.76 / 5.00 GHz (0.26 / 0.24). The worst sample, 13 (H 7.48 %, fc 4.949 GHz, margin 3.80 %
+  on the low edge), lies below the eight sign-off samples' range (H 8.08-9.39 %, margin
+  5.12-6.31 %) and still well above the project rows (H >= 6 %, margin >= 1 %).
+  Samples 1 and 2 reproduce sign-off's mismatch samples 1 and 2 to the printed digit
+  (`signoff sim ... lock --corner tt --samples 2`: H 8.076 / 8.696 %, margin 5.476 / 6.181 %,
+  wake 5.603 / 6.021 ns at 4.76 GHz), so the sweep's headers draw sign-off's mismatch.
 
 `make plots` (doc/plots.py, matplotlib) draws them from results/ and from the sweeps' run
 folders in build/sweeps/ (the phase traces and the waveform are not committed).
@@ -239,18 +250,23 @@ C is read where the small-signal tank resonates, not at the large-signal frequen
 
 | make target | script | CSV | what |
 |---|---|---|---|
-| `make sweep-mismatch` | benches/sweeps/mismatch.py | results/mismatch_tt.csv | 100 mismatch samples at tt, code 1: locked and wake-up at 4.76 / 4.88 / 5.00 GHz, three-phase fc, H, margins |
-| `make sweep-edges` | benches/sweeps/edges_power.py | results/edges_tt.csv | bisected locking edges, -16 to -4 dBm, tt, code 1 |
-| `make sweep-wake` | benches/sweeps/wake.py | results/wake.csv | wake-up over 16 noise draws, both band edges, three corners |
-| `make sweep-duty` | benches/sweeps/duty.py | results/duty.csv | output duty at three corners, locked at 4.88 GHz |
-| `make budget` | benches/sweeps/budget.py | results/centre_budget.csv | start-up f0 one factor at a time (section 1) |
-| `make pnoise` | benches/sweeps/pnoise.py | results/phase_noise.csv | the phase-noise estimate (section 7) |
+| `make sweep-mismatch` | benches/sweeps/mismatch.py | results/mismatch_tt.csv | 100 mismatch samples at tt, code 1: locked and wake-up at 4.76 / 4.88 / 5.00 GHz, three-phase fc, H, margins. **Stopped after sample 36** (2026-12-23 00:20); `SWEEP_RESUME=1 make sweep-mismatch` runs the rest |
+| `make sweep-edges` | benches/sweeps/edges_power.py | results/edges_tt.csv | bisected locking edges, -16 to -4 dBm, tt, code 1. **Stopped during -4 dBm** (2026-12-23 00:20): rows -16 to -6 dBm |
+| `make sweep-wake` | benches/sweeps/wake.py | results/wake.csv | wake-up over 16 noise draws, both band edges, three corners (complete, 143 min) |
+| `make sweep-duty` | benches/sweeps/duty.py | results/duty.csv | output duty at three corners, locked at 4.88 GHz (complete, 16 min) |
+| `make budget` | benches/sweeps/budget.py | results/centre_budget.csv | start-up f0 one factor at a time (section 1; complete, 41 min) |
+| `make pnoise` | benches/sweeps/pnoise.py | results/phase_noise.csv | the phase-noise estimate (section 7; complete) |
 
 The sweeps share a pool of ngspice slots (benches/sweeps/sweeplib.py: file locks in
 build/sweeps/slots/, across processes; five by default, SWEEP_SLOTS or the file
 build/sweeps/slots/count), each worker in its own run folder
 under build/sweeps/. A CSV is rewritten after each point; its `state:` line says whether the
-sweep completed. None of them runs in CI.
+sweep completed. The two stopped sweeps were ended by a signal from outside the sweep before
+the scripts rewrote their CSV on a signal, so their files still read `state: running`: they
+hold the points done until then (edges: 6 powers; mismatch: samples 1-36, samples 1-22 from a
+first run that was stopped and resumed, as its header says). Wall times on the shared 8-core
+machine, five runs at a time by default: a 41 ns lock run about 90 s alone, a 100 ns edge trial about
+4 minutes. None of them runs in CI.
 
 ## 9. Not run, and open
 
