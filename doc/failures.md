@@ -345,9 +345,12 @@ Each note: what failed, its cause, and the fix. Newest last within each block.
   (8.71 % at tt, so 4.4 % at -16 dBm); the 100 ns trials from full amplitude still locked at
   4.668 and 5.197 GHz (+-5.4 %), and the upper side needed three widenings, each a 100 ns run
   of 4-6 minutes on the shared machine. Cause: the static range from full amplitude is wider
-  than the EN-rise three-phase figure (as make edges found before, 6.35 against 4.83 %) and
-  grows more slowly than the amplitude. Fix: the first run was stopped; -16 dBm starts from its
-  trials, each further power from the previous powers' edges (secant against amplitude), and a
+  than the EN-rise three-phase figure (6.07 % at -16 dBm; 11.7 % against 8.71 % at -10 dBm; make
+  edges found the same before, 6.35 against 4.83 %). A square-root scaling tried next for
+  -14 dBm fell short too (three widenings a side): the static range grows nearly in proportion
+  to the amplitude (4.3 to 3.9 % of half-width per 100 mV from -16 to -6 dBm). Fix: the first
+  run was stopped; -16 dBm starts from its trials, each further power from the previous powers'
+  edges (secant against amplitude, good to within the 0.5 % bracket from -12 dBm on), and a
   locked outer point becomes the inner one (edges.bisect advance=True) instead of doubling the
   bracket from the first inner point. Still 4-6 minutes a trial one after another: the second
   run was stopped too, and the sweep now runs two points a round on each side (edges.bisect
@@ -369,3 +372,13 @@ Each note: what failed, its cause, and the fix. Newest last within each block.
   goes from 49 to 52 %). Fix: not made here (the design was frozen while the sweeps ran); a
   stronger or low-Vt pull-up, or the header moved off the output path, is the buffer's next
   change. signoff/pending buffer_duty_ss.
+- **A stopped sweep's CSV kept "state: running".** The mismatch and edge sweeps were ended by
+  SIGTERM from outside (2026-12-23 00:20, after samples 1-36 and powers -16 to -6 dBm); the
+  scripts marked a CSV only on Ctrl-C. Fix: sweeplib rewrites each open CSV with "state:
+  stopped by signal N" on SIGTERM or SIGINT. The two files of that run still read "running";
+  the datasheet says they are partial.
+- **100 mismatch samples did not fit beside the other sweeps.** At about 5 slot-minutes a sample
+  (a 10 ns pick run and three 41 ns runs), the mismatch sweep needed some 8 hours of one slot
+  against the afternoon's share. It was stopped once to give the wake sweep the slots
+  (SWEEP_RESUME=1 keeps the samples done; SWEEP_WORKERS=2 for the rest) and ended at 36
+  samples. Left: `SWEEP_RESUME=1 make sweep-mismatch` for samples 37-100, alone on the pool.
