@@ -84,6 +84,21 @@ Wall time: `.ci/run` on the clean clone took 23 min 49 s on 8 cores (the lewlock
 1283 s); one extracted lock corner about 18 minutes (13 runs of 41 ns, about 80 s each), a
 mismatch sample about half of that; an extracted start-up run about 2 minutes a corner.
 
+A later full run, with the model, logic and flow benches and their faults added (`.ci/run` on
+a clean clone of commit 92ab758, 2026-12-23, on a machine where one sweep run still went on
+beside it): 37 min 30 s, SIGNOFF FAIL, because the three lock corners passed the lock bench's
+30-minute time-out (about 31 minutes each, beside the model bench's four runs at once); the
+time-out is now 45 minutes and the model bench runs two at once under sign-off; the whole run
+was not repeated after that change. Its other figures (extracted core, routed logic cells):
+start-up f0 of codes 0-3 at least 2.568 / 2.454 / 2.333 / 2.222 GHz over the corners, steps
+3.71-5.20 %, stress at most 1.911 V; power-down 0.090 uA (VDD plus IREF, ff_hot), outputs at
+most 0.004 mV; eight mismatch samples all lock, H at least 8.11 %, margin at least 5.04 %,
+wake-up at most 6.65 / 6.11 ns; model_halfwidth 9.48 %, model_agreement 17.6 % (open); logic
+failures 0, reset unknowns 0; flow violations 0, slack 1.871 / 2.042 ns (slow / fast). All
+three planted faults of the configuration failed their rows (capacitor unit on the wrong bit:
+step_12; injection gate resistor to VDD: model_halfwidth; swapped thermometer bits:
+logic_bench), and the core's configuration ended SIGNOFF OPEN on its own itail row.
+
 ## Model
 
 `model/lewlock_ilfd.sv` is a timed real-number SystemVerilog model of the analog part (core,

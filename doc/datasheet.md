@@ -4,8 +4,8 @@ Divide-by-2 injection-locked frequency divider on SKY130 (sky130A): 4.76-5.00 GH
 from 100 Ohm differential, CMOS differential 2.38-2.50 GHz out into 50 fF a side, locked within
 20 ns of EN. Every figure below names the run that made it and its netlist: *extracted* (the
 core's capacitance-only extraction by sign-off, the buffer and the logic schematic, the coils a
-SPICE model), *schematic* (the core's schematic) or *model* (none yet: the timed real-number
-model is not built, signoff/pending). Nothing here is signed off: sign-off ends SIGNOFF OPEN,
+SPICE model), *schematic* (the core's schematic) or *model* (the timed real-number model,
+model/lewlock_ilfd.sv, with its parameters fitted at tt). Nothing here is signed off: sign-off ends SIGNOFF OPEN,
 with what is unmet in signoff/pending.
 
 ## 1. Error budget: the centre frequency
@@ -108,7 +108,8 @@ the logic are schematic.
   a self-biased lvt inverter (feedback resistor through a transmission gate, hvt header), a
   second lvt stage, a standard-Vt stage and an output inverter (PMOS 15 um, NMOS 3 um) whose
   PMOS header and pull-down are driven by ENB, so the outputs sit at VSS with EN = 0.
-- **Control logic** (rtl/lewlock_ctrl.sv, Yosys to sky130_fd_sc_hd, 19 kit cells, simulated
+- **Control logic** (rtl/lewlock_ctrl.sv, through the kit's stock ORFS flow to routed
+  sky130_fd_sc_hd cells, written by OpenROAD as CDL, simulated
   at transistor level). ENA = EN, ENB = !EN, the thermometer SW[2:0] and its off-side drive
   SWB, and the BOOST one-shot from nine kit delay cells (2-6 ns after EN; buf_8 on BOOST).
 
@@ -173,7 +174,10 @@ One table, to be refreshed in place after each full sign-off run. Netlist: *ext*
 | mismatch, 8 samples at tt: H / margin / wake 4.76 / wake 5.00 GHz | 8.08-9.39 % / 5.12-6.31 % / 5.60-6.44 ns / 5.51-6.31 ns | - | - | as the rows above | [S] ext |
 | mismatch, samples 1-36 at tt (the sweep was stopped there): band locked / H / margin / wake 4.76 / 5.00 GHz | 36 of 36 / 7.48-9.38 % / 3.80-6.44 % / 5.40-6.44 ns / 5.51-6.31 ns | - | - | as the rows above | [M] ext |
 | added phase noise at 2.44 GHz, locked, 100 kHz-10 MHz offset (estimate) | about -151.5 dBc/Hz (free-running: -105 dBc/Hz at 1 MHz) | not run | not run | - | [P] ext |
-| model's locking-range width against the transistors' | not built | - | - | within 15 % | - |
+| model's -10 dBm locking width against the transistors' bisected edges (code 1) | 946.1 against 1147.6 MHz: 17.6 % | - | - | within 15 % (missed, signoff/pending) | `make model-params` 2026-12-22, model and ext |
+| model's half-width at -10 dBm (line through the pairs at -13 / -7 dBm) | 9.48 % | - | - | >= 6 % (project row) | `make model-params`, model fit on ext |
+| logic bench failures / unknown outputs in reset / BOOST width slow-fast | 0 / 0 / 5.39-2.76 ns | - | - | 0 / 0 / 2-6 ns | `signoff sim ... logic` 2026-12-22, routed cells with SDF |
+| stock flow: violations / worst slack slow / fast (5 % derate) | 0 / 1.871 / 2.042 ns | - | - | 0 / >= 0 / >= 0 | `signoff sim ... flow` 2026-12-22 |
 
 ## 6. Curves
 
@@ -274,8 +278,9 @@ machine, five runs at a time by default: a 41 ns lock run about 90 s alone, a 10
   at ss_cold and ff_hot; the duty at the crossings; wake-up with mismatch beyond one noise draw
   a sample; phase noise by a periodic-steady-state analysis (section 7 is an estimate); the
   buffer's jitter.
-- The timed real-number model is not built, so no figure here comes from it, and the
-  model-agreement row is open (signoff/pending).
+- The timed model reads the -10 dBm locking width 17.6 % narrow (limit 15 %): the divider's
+  locked phase is not Adler's sine and its range is lopsided about 2 f0; three pair placements
+  are recorded in doc/failures.md, and the row is open (signoff/pending).
 - Output duty at ss_cold, 36 %, outside the buffer's own 45-55 % aim (signoff/pending
   buffer_duty_ss, doc/failures.md); the differential duty is 50 % at every corner.
 - The tail current over corners and the mirror headroom at ss_cold (R12), and the tail current
