@@ -21,7 +21,6 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import sweeplib as sl   # noqa: E402
 from sweeplib import lock, lockfit  # noqa: E402
 
-CORNERS = ("tt", "ss_cold", "ff_hot")
 T_WIN = 10e-9
 COLS = ["corner", "code", "vdd", "locked", "duty_outp_pct", "duty_outn_pct", "duty_diff_pct",
         "periods", "swing_mvpp", "supply_mw", "status", "reason"]
@@ -98,14 +97,12 @@ def one(folder, corner):
 
 def main():
     sl.check_netlist()
-    corners = os.environ.get("SWEEP_CORNERS", ",".join(CORNERS)).split(",")
+    corners = os.environ.get("SWEEP_CORNERS", ",".join(sl.CORNERS)).split(",")
     base = os.path.join(sl.ROOT, "build", "sweeps", "duty")
     out = sl.Csv("results/duty.csv", "sweep-duty", "benches/sweeps/duty.py", COLS,
-                 "tt (1.8 V, 27 C), ss_cold (ss, res/cap high, 1.71 V, -40 C), ff_hot (ff, "
-                 "res/cap low, 1.89 V, 85 C)",
+                 sl.CORNERS_TEXT,
                  "core extracted (capacitance only), buffer and logic schematic",
-                 ["code per corner: the one sign-off's lock bench keeps (tt 1, ss_cold 2, "
-                  "ff_hot 1); the code pick is left out",
+                 [sl.KEPT_CODE_TEXT,
                   "run: lock.wake_run at 4.88 GHz, -10 dBm, noise draw 0; duty over whole "
                   "periods of the last 10 ns: OUTP and OUTN above VDD/2, differential above 0",
                   "the buffer's own aim: 45-55 % (no row of the specification judges duty)"])

@@ -21,7 +21,6 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import sweeplib as sl   # noqa: E402
 from sweeplib import lock  # noqa: E402
 
-CORNERS = ("tt", "ss_cold", "ff_hot")
 EDGES = ((lock.F_LO, "476"), (lock.F_HI, "500"))
 LIMIT_NS = 20.0
 COLS = ["corner", "code", "f_in_ghz", "draw", "locked", "wake_ns", "swing_mvpp", "status",
@@ -67,14 +66,12 @@ def one(folder, corner, code, sigma, f, tag, draw):
 def main():
     sl.check_netlist()
     ndraw = int(os.environ.get("SWEEP_DRAWS", "16"))
-    corners = os.environ.get("SWEEP_CORNERS", ",".join(CORNERS)).split(",")
+    corners = os.environ.get("SWEEP_CORNERS", ",".join(sl.CORNERS)).split(",")
     base = os.path.join(sl.ROOT, "build", "sweeps", "wake")
     out = sl.Csv("results/wake.csv", "sweep-wake", "benches/sweeps/wake.py", COLS,
-                 "tt (1.8 V, 27 C), ss_cold (ss, res/cap high, 1.71 V, -40 C), ff_hot (ff, "
-                 "res/cap low, 1.89 V, 85 C)",
+                 sl.CORNERS_TEXT,
                  "core extracted (capacitance only), buffer and logic schematic",
-                 ["code per corner: the one sign-off's lock bench keeps (tt 1, ss_cold 2, "
-                  "ff_hot 1); the code pick is left out",
+                 [sl.KEPT_CODE_TEXT,
                   "runs: lock.wake_run, -10 dBm, EN rises at 1 ns, 40 ns after it; noise draws "
                   "0..%d (numpy seed (4242, draw, 0)); wake_ns after EN, within 10 deg (mod "
                   "180) of the final phase (lockfit)" % (ndraw - 1),
