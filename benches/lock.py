@@ -17,11 +17,14 @@ Runs, all from the project's own circuit, with the logic at transistor level:
      amplitude by a 7 mA current in the primary coil at t = 0 (the coil current of a 1.1 V
      swing at 2.4 GHz); f0 from the output's zero crossings after 5 ns.
   2. noise: a .noise run at the DC point of each bracketing code gives the tank's input-referred
-     current noise density at f0; the seed of every wake-up run is a PWL current across TP-TN
-     of that density, white samples every 5 ps from numpy's seeded generator, never a larger
-     kick (R13: trrandom cannot be reseeded under sign-off's `.option seed`, which sets the
-     mismatch draw and is never changed here). The generator's seed is (4242, draw, sample):
-     draw counts the noise draws of one run, sample is SIGNOFF_SEED (0 at a corner).
+     current noise density at f0; the seed of every wake-up run is a current across TP-TN of
+     that density over the band 0.5 f0 to 1.5 f0 (where the tank selects its start-up from):
+     sine tones spaced 1 / (run length), each of complex Gaussian amplitude from numpy's seeded
+     generator (Rayleigh magnitude, uniform phase), never a larger kick (R13: trrandom cannot be
+     reseeded under sign-off's `.option seed`, which sets the mismatch draw and is never changed
+     here). Tones set no breakpoints; a PWL of white samples every 5 ps, the earlier form, set
+     one each 5 ps and took 2.5 times as long a run. The generator's seed is (4242, draw,
+     sample): draw counts the noise draws of one run, sample is SIGNOFF_SEED (0 at a corner).
   3. the two codes whose 2 f0 bracket 4.88 GHz: EN-rise runs at 4.76 and 5.00 GHz, -10 dBm
      (283 mV peak open-circuit from 100 Ohm differential); each judged by benches/lockfit.py;
      the code that locks more edges is kept; where both lock both edges, the one with the larger
@@ -69,7 +72,8 @@ A16 = A10 * 10 ** (-6 / 20)
 T_EN = 1e-9               # EN rises at 1 ns (50 ps edge)
 T_RUN = 40e-9             # each wake-up run lasts 40 ns after EN
 T_PICK = 10e-9
-TS_NOISE = 5e-12          # noise sample period (PWL corners every 5 ps)
+TMAX = 5e-12              # largest time step of every transient here, as in the start-up bench
+NOISE_BAND = (0.5, 1.5)   # seed-noise tones from 0.5 f0 to 1.5 f0 of the code
 SEED_BASE = 4242
 N_DRAWS = 3               # noise draws of the kept code's edge runs at a corner (R6)
 
@@ -183,8 +187,8 @@ def pick_f0(e, code):
     name = "pick_c%d" % code
     data = os.path.join(e["rundir"], name + ".txt")
     deck = "lock code pick, code %d\n%s\nIkick tn tp pwl(0 7m 10p 0)\n.control\nset num_threads=1\n" \
-           "save outp outn tp tn\ntran 2p %g\nwrdata %s v(tp) v(tn)\n.endc\n.end\n" % (
-               code, circuit(e, code, 4.88e9, 0.0, "dc {vdd}"), T_PICK, data)
+           "save outp outn tp tn\ntran %g %g\nwrdata %s v(tp) v(tn)\n.endc\n.end\n" % (
+               code, circuit(e, code, 4.88e9, 0.0, "dc {vdd}"), TMAX, T_PICK, data)
     run(e, name, deck)
     t, v = lockfit.load_wrdata(data)
     tk = lockfit.rising_crossings(t, v)
@@ -194,8 +198,15 @@ def pick_f0(e, code):
     return (tk.size - 1) / (tk[-1] - tk[0])
 
 
-def noise_sigma(e, code, f0):
-    """trrandom standard deviation (A) matching the tank's input-referred current noise at f0."""
+class TankNoise:
+    """The tank's input-referred current noise: density (A / sqrt(Hz), one-sided) at f0 (Hz)."""
+
+    def __init__(self, density, f0):
+        self.density, self.f0 = density, f0
+
+
+def tank_noise(e, code, f0):
+    """The tank's input-referred current noise density across TP-TN at f0, at the DC point."""
     name = "noise_c%d" % code
     deck = "lock noise, code %d\n%s\nIac tn tp dc 0 ac 1\n.control\nset num_threads=1\n" \
            "noise v(tp,tn) iac lin 1 %g %g\nsetplot noise1\nlet sn = inoise_spectrum\n" \
@@ -204,25 +215,28 @@ def noise_sigma(e, code, f0):
     text = run(e, name, deck)
     for ln in text.splitlines():
         if ln.startswith("inoise = "):
-            s_i = float(ln.split("=")[1])       # A / sqrt(Hz)
-            return math.sqrt(s_i ** 2 / (2 * TS_NOISE))
+            return TankNoise(float(ln.split("=")[1]), f0)
     raise SimError("%s: no input-referred noise in the log" % name)
 
 
-def noise_pwl(sigma, tstop, seed, draw):
-    """PWL text of a white current of standard deviation sigma, one sample every TS_NOISE.
-
-    numpy's generator seeded with (SEED_BASE, draw, sample): fixed for a given draw and
-    mismatch sample, different between draws (R13)."""
+def noise_tones(noise, tstop, seed, draw):
+    """Current sources across TP-TN: the tank's noise over NOISE_BAND as sine tones spaced
+    df = 1 / tstop. Tone k has the complex amplitude density * sqrt(df) * (X + jY) with X, Y
+    standard normal, so its mean power |.|^2 / 2 is density^2 df: the one-sided density. numpy's
+    generator seeded with (SEED_BASE, draw, sample): fixed for a given draw and mismatch sample,
+    different between draws (R13)."""
     rng = np.random.default_rng([SEED_BASE, draw, seed])
-    n = int(math.ceil(tstop / TS_NOISE)) + 1
-    x = sigma * rng.standard_normal(n)
-    pts = ["%.6g %.5g" % (k * TS_NOISE, x[k]) for k in range(n)]
-    rows = [" ".join(pts[k:k + 8]) for k in range(0, n, 8)]
-    return "pwl(" + rows[0] + "\n" + "\n".join("+ " + r for r in rows[1:]) + ")"
+    df = 1.0 / tstop
+    ks = np.arange(int(math.ceil(NOISE_BAND[0] * noise.f0 / df)),
+                   int(math.floor(NOISE_BAND[1] * noise.f0 / df)) + 1)
+    z = rng.standard_normal(ks.size) + 1j * rng.standard_normal(ks.size)
+    z *= noise.density * math.sqrt(df)
+    return "\n".join("Inz%d tp tn sin(0 %.5g %.8g 0 0 %.2f)" % (i, abs(z[i]), ks[i] * df,
+                                                              math.degrees(np.angle(z[i])))
+                     for i in range(ks.size))
 
 
-def wake_run(e, code, fin, amp, sigma, tag, draw=0):
+def wake_run(e, code, fin, amp, noise, tag, draw=0):
     """EN rises at T_EN with injection present; returns lockfit's result on the output, the
     run's figures, and the tank's locked phase (deg, mod 180, from TP-TN; None if not locked)."""
     name = "run_%s" % tag
@@ -233,11 +247,11 @@ def wake_run(e, code, fin, amp, sigma, tag, draw=0):
     seed = int(e["seed"]) if e["seed"] else 0
     deck = """lock run %s
 %s
-Inoise tp tn %s
+%s
 .control
 set num_threads=1
 save outp outn tp tn vdd#branch
-tran 2p %g
+tran %g %g
 wrdata %s v(outp) v(outn)
 wrdata %s v(tp) v(tn)
 let vo = v(outp) - v(outn)
@@ -249,7 +263,7 @@ echo "run_swing_mvpp = $&swing"
 echo "run_supply_mw = $&pmw"
 .endc
 .end
-""" % (tag, circuit(e, code, fin, amp, en), noise_pwl(sigma, tstop, seed, draw), tstop, data,
+""" % (tag, circuit(e, code, fin, amp, en), noise_tones(noise, tstop, seed, draw), TMAX, tstop, data,
        tank, tstop - 5e-9, tstop, tstop - 10e-9, tstop, e["vdd"])
     text = run(e, name, deck)
     t, v = lockfit.load_wrdata(data)
@@ -351,7 +365,7 @@ def adler3(runs):
     return min(sols, key=lambda r: r["spread"])
 
 
-def edge_runs(e, code, sigma, draws):
+def edge_runs(e, code, noise, draws):
     """The two band-edge runs of one code for the given noise draws. Returns {f: (locked,
     worst wake_ns or None, result of draw 0, tank phase of draw 0)}; an edge is locked only if
     every draw locks."""
@@ -359,7 +373,7 @@ def edge_runs(e, code, sigma, draws):
     for f, tag in ((F_LO, "lo"), (F_HI, "hi")):
         locked, wake, first, ph0 = True, None, None, None
         for d in draws:
-            res, _, ph = wake_run(e, code, f, A10, sigma, "c%d_%s_d%d" % (code, tag, d), d)
+            res, _, ph = wake_run(e, code, f, A10, noise, "c%d_%s_d%d" % (code, tag, d), d)
             if first is None:
                 first, ph0 = res, ph
             locked = locked and res["locked"]
@@ -393,9 +407,9 @@ def main():
             cand = sorted({k, min(3, k + 1) if 2 * f0[k] > F_MID else max(0, k - 1)})
         results = {}
         for code in cand:
-            sigma = noise_sigma(e, code, f0[code])
-            r = edge_runs(e, code, sigma, [0])
-            results[code] = dict(sigma=sigma, edges=r, mid=None, a3=None)
+            noise = tank_noise(e, code, f0[code])
+            r = edge_runs(e, code, noise, [0])
+            results[code] = dict(noise=noise, edges=r, mid=None, a3=None)
             if r[F_LO][0] and r[F_HI][0]:
                 marg = adler_margins(2 * f0[code], {f: r[f][2]["phase_deg"] for f in r})
                 if marg:
@@ -406,7 +420,7 @@ def main():
         for code in cand:
             rc = results[code]
             if rc["edges"][F_LO][0] and rc["edges"][F_HI][0]:
-                mid, figs, ph = wake_run(e, code, F_MID, A10, rc["sigma"], "c%d_mid" % code)
+                mid, figs, ph = wake_run(e, code, F_MID, A10, rc["noise"], "c%d_mid" % code)
                 rc["mid"] = (mid, figs)
                 phases = {F_LO: rc["edges"][F_LO][3], F_MID: ph, F_HI: rc["edges"][F_HI][3]}
                 if mid["locked"] and None not in phases.values():
@@ -425,14 +439,14 @@ def main():
         else:
             code = best[1]
             rc = results[code]
-            sigma = rc["sigma"]
+            noise = rc["noise"]
             if rc["mid"] is None:
-                rc["mid"] = wake_run(e, code, F_MID, A10, sigma, "c%d_mid" % code)[:2]
+                rc["mid"] = wake_run(e, code, F_MID, A10, noise, "c%d_mid" % code)[:2]
             mid, figs = rc["mid"]
             edges = rc["edges"]
             if not mismatch:
                 # more noise draws of the kept code's edge runs: wake is the worst (R6, R13)
-                more = edge_runs(e, code, sigma, list(range(1, N_DRAWS)))
+                more = edge_runs(e, code, noise, list(range(1, N_DRAWS)))
                 for f in (F_LO, F_HI):
                     lk0, w0, r0, p0 = edges[f]
                     lk1, w1, _, _ = more[f]
@@ -461,7 +475,7 @@ def main():
             if not mismatch:
                 ok = True
                 for i, f in enumerate(F16):
-                    res = wake_run(e, code, f, A16, sigma, "c%d_16_%d" % (code, i))[0]
+                    res = wake_run(e, code, f, A16, noise, "c%d_16_%d" % (code, i))[0]
                     ok = ok and res["locked"]
                     print("-16 dBm %.2f GHz: %s" % (f * 1e-9, "locked" if res["locked"]
                                                     else "not locked"))

@@ -14,7 +14,7 @@ Runs (at most MODEL_JOBS ngspice runs at once, default and ceiling 4):
   1. f0 per code: lock.pick_f0, four 10 ns free-running runs from full amplitude.
   2. the code: the one whose 2 f0 lies nearest 4.88 GHz (the lock bench keeps, of the two
      codes that bracket 4.88 GHz, the one with the larger margin; at tt on the extracted core
-     both rules give code 1). Its tank noise (lock.noise_sigma) seeds the EN-rise runs.
+     both rules give code 1). Its tank noise (lock.tank_noise) seeds the EN-rise runs.
   3. H from locked-phase pairs at -13 and -7 dBm: EN-rise runs (lock.wake_run: EN at 1 ns,
      injection present, seeded noise, 40 ns) at f = 2 f0 / (1 -+ D), the tank's locked phase
      psi (mod 180) of each, H = D / sin((theta+ - theta-) / 2), theta = 2 psi (modelfit.py).
@@ -96,8 +96,9 @@ def trial(e, code, fin, tag):
     name = "trial_%s" % tag
     data = os.path.join(e["rundir"], name + ".txt")
     deck = ("model edge trial %s\n%s\nIkick tn tp pwl(0 7m 10p 0)\n.control\nset num_threads=1\n"
-            "save outp outn\ntran 2p %g\nwrdata %s v(outp) v(outn)\n.endc\n.end\n" % (
-                tag, lock.circuit(e, code, fin, lock.A10, "dc {vdd}"), T_TRIAL, data))
+            "save outp outn\ntran %g %g\nwrdata %s v(outp) v(outn)\n.endc\n.end\n" % (
+                tag, lock.circuit(e, code, fin, lock.A10, "dc {vdd}"), lock.TMAX, T_TRIAL,
+                data))
     text = lock.run(e, name, deck)
     t, v = lockfit.load_wrdata(data)
     res = lockfit.fit(t, v, fin, T_TRIAL, t_en=0.0, log_text=text)
@@ -227,14 +228,14 @@ def main(argv=None):
             # 2. the code: 2 f0 nearest 4.88 GHz
             code = min(f0, key=lambda c: abs(2 * f0[c] - lock.F_MID))
             emit("code = %d" % code)
-            sigma = lock.noise_sigma(e, code, f0[code])
+            noise = lock.tank_noise(e, code, f0[code])
             # 3. locked-phase pairs at -13 and -7 dBm (EN-rise runs)
             pairs = {}
             for tag, a_v, d in (("m13", A13_V, D13), ("m7", A7_V, D7)):
                 f_lo, f_hi = modelfit.pair_freqs(f0[code], d)
                 pairs[tag] = (a_v, d, f_lo, f_hi,
-                              ex.submit(lock.wake_run, e, code, f_lo, a_v / 2, sigma, tag + "_lo"),
-                              ex.submit(lock.wake_run, e, code, f_hi, a_v / 2, sigma, tag + "_hi"))
+                              ex.submit(lock.wake_run, e, code, f_lo, a_v / 2, noise, tag + "_lo"),
+                              ex.submit(lock.wake_run, e, code, f_hi, a_v / 2, noise, tag + "_hi"))
             hs, swings, wakes = {}, [], []
             for tag, (a_v, d, f_lo, f_hi, fu_lo, fu_hi) in pairs.items():
                 r_lo, fig_lo, ps_lo = fu_lo.result()

@@ -258,8 +258,9 @@ Review of the first cut
      - The lock bench's noise seed does nothing
      - sign-off's ``.option seed`` overrides ``set rndseed``: six seeds gave one waveform
      - medium
-     - the seed noise is a PWL current written from a seeded generator; ``.option seed`` is
-       left to the mismatch draw
+     - the seed noise is a current of the tank's density written from a seeded generator
+       (sine tones over 0.5-1.5 f0, which set no breakpoints; a PWL of 5 ps samples at
+       first); ``.option seed`` is left to the mismatch draw
      - lock bench; three draws per edge at a corner differ (ss_cold, 4.76 GHz, extracted:
        5.44, 6.31, 6.31 ns)
    * - R14

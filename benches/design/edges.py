@@ -48,8 +48,8 @@ def trial(e, code, fin, tag, amp=lock.A10):
     name = "edge_%s" % tag
     data = os.path.join(e["rundir"], name + ".txt")
     deck = ("edge trial %s\n%s\nIkick tn tp pwl(0 7m 10p 0)\n.control\nset num_threads=1\n"
-            "save outp outn\ntran 2p %g\nwrdata %s v(outp) v(outn)\n.endc\n.end\n" % (
-                tag, lock.circuit(e, code, fin, amp, "dc {vdd}"), T_EDGE, data))
+            "save outp outn\ntran %g %g\nwrdata %s v(outp) v(outn)\n.endc\n.end\n" % (
+                tag, lock.circuit(e, code, fin, amp, "dc {vdd}"), lock.TMAX, T_EDGE, data))
     text = lock.run(e, name, deck)
     t, v = lockfit.load_wrdata(data)
     res = lockfit.fit(t, v, fin, T_EDGE, t_en=0.0, log_text=text)
@@ -149,12 +149,12 @@ def main():
     os.makedirs(e["rundir"], exist_ok=True)
     print("edges: code %d at %s, vdd %.2f V" % (code, corner, e["vdd"]), flush=True)
     f0 = lock.pick_f0(e, code)
-    sigma = lock.noise_sigma(e, code, f0)
+    noise = lock.tank_noise(e, code, f0)
     out = ["fosc_ghz = %.4f" % (f0 * 1e-9)]
 
     with ThreadPoolExecutor(max_workers=2) as ex:
         # three-phase figure (three EN-rise runs, two at a time)
-        futs = {f: ex.submit(lock.wake_run, e, code, f, lock.A10, sigma, "p3_%d" % i)
+        futs = {f: ex.submit(lock.wake_run, e, code, f, lock.A10, noise, "p3_%d" % i)
                 for i, f in enumerate((lock.F_LO, lock.F_MID, lock.F_HI))}
         phases = {}
         for f, fu in futs.items():

@@ -3,7 +3,7 @@
 
 At tt, ss_cold and ff_hot, on the core's extraction, with the code that sign-off's lock bench
 keeps at that corner (tt 1, ss_cold 2, ff_hot 1; the code pick is left out): one 10 ns
-free-running run (lock.pick_f0) for the noise density's frequency (lock.noise_sigma), then
+free-running run (lock.pick_f0) for the noise density's frequency (lock.tank_noise), then
 lock.wake_run at 4.88 GHz, -10 dBm, noise draw 0. Over the last 10 ns of the run (whole output
 periods between the first and the last rising crossing in that span): the duty of OUTP (time
 above VDD/2 over the period), of OUTN, and of the differential v(OUTP) - v(OUTN) (time above
@@ -60,9 +60,9 @@ def one(folder, corner):
         if f0 is None:
             row.update(status="no_oscillation", locked=False, reason="code did not oscillate")
             return row
-        sigma = lock.noise_sigma(e, code, f0)
+        noise = lock.tank_noise(e, code, f0)
         tag = "%s_488" % corner
-        res, figs, _ = lock.wake_run(e, code, lock.F_MID, lock.A10, sigma, tag)
+        res, figs, _ = lock.wake_run(e, code, lock.F_MID, lock.A10, noise, tag)
     except lock.SimError as err:
         row.update(status="sim_failed", locked=False, reason=str(err))
         return row

@@ -5,7 +5,7 @@ At tt, on the core's extraction, for sample K = 1..SWEEP_SAMPLES (default 100): 
 mismatch as sign-off's sample headers set it (MC_MM_SWITCH=1, `.option seed=K`; sweeplib), the
 code that sign-off's lock bench keeps at tt (code 1). The code pick is left out: per sample one
 10 ns free-running run of code 1 (lock.pick_f0) gives f0 for the noise density
-(lock.noise_sigma), then the lock bench's EN-rise runs (lock.wake_run) at 4.76, 4.88 and
+(lock.tank_noise), then the lock bench's EN-rise runs (lock.wake_run) at 4.76, 4.88 and
 5.00 GHz, -10 dBm, one noise draw (numpy seed (4242, 0, K), as sign-off's sample K). Per
 sample: locked and wake-up at each point, and the three-phase fc, H and margins (lock.adler3).
 Summary rows (min, median, max, count) follow the samples. Results: results/mismatch_tt.csv;
@@ -40,11 +40,11 @@ def one(folder, k):
                        "10 ns free-running run" % CODE, band_locked=False)
             return row
         row["fosc_c1_ghz"] = f0 * 1e-9
-        sigma = lock.noise_sigma(e, CODE, f0)
-        row["noise_pa_rthz"] = sl.density(sigma) * 1e12
+        noise = lock.tank_noise(e, CODE, f0)
+        row["noise_pa_rthz"] = noise.density * 1e12
         phases, reasons, band = {}, [], True
         for f, tag in POINTS:
-            res, figs, ph = lock.wake_run(e, CODE, f, lock.A10, sigma, "c%d_%s" % (CODE, tag))
+            res, figs, ph = lock.wake_run(e, CODE, f, lock.A10, noise, "c%d_%s" % (CODE, tag))
             row["locked_" + tag] = res["locked"]
             row["wake_%s_ns" % tag] = res["wake_ns"] if res["locked"] else None
             if f == lock.F_MID:

@@ -6,7 +6,7 @@ on the core's extraction, code 1 (the code sign-off keeps at tt):
 
   1. f0: lock.pick_f0, a 10 ns free-running run of code 1;
   2. i_n: the tank's input-referred current noise density across TP-TN at f0, from a .noise run
-     at the DC point (lock.noise_sigma, the density the lock bench's seed noise is made of);
+     at the DC point (lock.tank_noise, the density the lock bench's seed noise is made of);
   3. C: the tank's effective differential capacitance, from an AC run at the same DC point: the
      slope of Im Y(TP-TN) at its zero near f0, C = (dB/dw) / 2 (a parallel LC: B = wC - 1/(wL));
   4. A, fc, H: the lock bench's EN-rise runs at 4.76, 4.88 and 5.00 GHz (-10 dBm, draw 0): the
@@ -76,12 +76,12 @@ def main():
                   "phase noise not included; it passes as L_in - 6.02 dB inside f_p)"])
     e = sl.corner_env("tt", os.path.join(sl.ROOT, "build", "sweeps", "pnoise"))
     f0 = lock.pick_f0(e, CODE)
-    sigma = lock.noise_sigma(e, CODE, f0)
-    i_n = sl.density(sigma)
+    noise = lock.tank_noise(e, CODE, f0)
+    i_n = noise.density
     c, fr, g = c_eff(e, f0)
     phases, amp = {}, None
     for f, tag in ((lock.F_LO, "476"), (lock.F_MID, "488"), (lock.F_HI, "500")):
-        res, _, ph = lock.wake_run(e, CODE, f, lock.A10, sigma, "c%d_%s" % (CODE, tag))
+        res, _, ph = lock.wake_run(e, CODE, f, lock.A10, noise, "c%d_%s" % (CODE, tag))
         if not res["locked"]:
             raise SystemExit("pnoise: %s GHz not locked (%s)" % (tag, res["reason"]))
         phases[f] = ph

@@ -241,11 +241,6 @@ def stats(vals):
     return min(vals), statistics.median(vals), max(vals)
 
 
-def density(sigma):
-    """Input-referred noise current density (A/sqrt(Hz)) from lock.noise_sigma's sigma."""
-    return sigma * (2 * lock.TS_NOISE) ** 0.5
-
-
 def phase_trace(path, f_in, t_en=lock.T_EN):
     """Output phase against time from a wake run's run_<tag>.txt: rising zero crossings of
     v(OUTP) - v(OUTN) after EN, phase against half the input (deg, mod 180) relative to the

@@ -4,7 +4,7 @@
 At tt, ss_cold and ff_hot, on the core's extraction, with the code that sign-off's lock bench
 keeps at that corner (tt 1, ss_cold 2, ff_hot 1; the code pick is left out): one 10 ns
 free-running run of that code (lock.pick_f0) gives f0 for the noise density
-(lock.noise_sigma), then lock.wake_run at 4.76 and 5.00 GHz, -10 dBm, EN rising at 1 ns, for
+(lock.tank_noise), then lock.wake_run at 4.76 and 5.00 GHz, -10 dBm, EN rising at 1 ns, for
 noise draws 0..15 (numpy seed (4242, draw, 0), as lock.py at a corner: its draws 0-2 are
 sign-off's three). Per run: locked and wake_ns (lockfit: the last crossing more than 10 deg from
 the final phase, mod 180, after EN). Summary rows per corner and edge: worst and median wake
@@ -33,15 +33,15 @@ def setup(folder, corner):
     f0 = lock.pick_f0(e, code)
     if f0 is None:
         raise lock.SimError("%s: code %d did not oscillate in the code-pick run" % (corner, code))
-    return code, f0, lock.noise_sigma(e, code, f0)
+    return code, f0, lock.tank_noise(e, code, f0)
 
 
-def one(folder, corner, code, sigma, f, tag, draw):
+def one(folder, corner, code, noise, f, tag, draw):
     e = sl.corner_env(corner, folder)
     row = dict(corner=corner, code=code, f_in_ghz=f * 1e-9, draw=draw, status="ok", reason="")
     name = "%s_%s_d%02d" % (corner, tag, draw)
     try:
-        res, figs, _ = lock.wake_run(e, code, f, lock.A10, sigma, name, draw)
+        res, figs, _ = lock.wake_run(e, code, f, lock.A10, noise, name, draw)
     except lock.SimError as err:
         row.update(status="sim_failed", reason=str(err), locked=False)
         return row
@@ -82,16 +82,16 @@ def main():
     futs = []
     for c in corners:
         try:
-            code, f0, sigma = setups[c].result()
+            code, f0, noise = setups[c].result()
         except lock.SimError as err:
             out.add(dict(corner=c, code=sl.KEPT_CODE[c], status="sim_failed", reason=str(err)))
             continue
         print("%s: code %d, f0 %.4f GHz, noise %.2f pA/rtHz" % (c, code, f0 * 1e-9,
-                                                                 sl.density(sigma) * 1e12),
+                                                                 noise.density * 1e12),
               flush=True)
         for d in range(ndraw):
             for f, tag in EDGES:
-                futs.append(pool.submit(one, c, code, sigma, f, tag, d))
+                futs.append(pool.submit(one, c, code, noise, f, tag, d))
     rows = []
     for fu in futs:
         r = fu.result()

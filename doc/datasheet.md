@@ -224,7 +224,7 @@ extracted core, 2026-12-22) makes it from four pieces, each from its own run:
 
 | quantity | value | from |
 |---|---|---|
-| tank noise current i_n, input-referred across TP-TN at f0 | 15.4 pA/sqrt(Hz) | `.noise` at the DC point (as lock.noise_sigma reads it), f0 = 2.473 GHz |
+| tank noise current i_n, input-referred across TP-TN at f0 | 15.4 pA/sqrt(Hz) | `.noise` at the DC point (as lock.tank_noise reads it), f0 = 2.473 GHz |
 | effective tank capacitance C | 0.46 pF | AC admittance across TP-TN at the DC point: C = (dB/dw)/2 at its zero (2.350 GHz) |
 | tank amplitude A, locked at 4.88 GHz | 0.483 V peak, differential | the lock bench's EN-rise run, last 5 ns |
 | fc, H (three-phase fit) | 4.906 GHz, 8.71 % | the lock bench's runs at 4.76 / 4.88 / 5.00 GHz |

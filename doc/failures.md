@@ -139,6 +139,22 @@ Each note: what failed, its cause, and the fix. Newest last within each block.
   significant digits, so from 10 ns on two 5 ps samples shared a time. The growth from noise
   happens in the first ns after EN, where the times were still exact. Fix: six significant
   digits (one time a sample up to 100 ns).
+- **Sign-off took 36-38 minutes against CI's 30** (the clean-clone runs of 2026-12-23: 37.5 min
+  with the lock corners cut off at their 30-minute time-out, then 35.8 min with 45). Cause: a
+  lock corner is about 17 runs one after another, and each 41 ns wake-up run took 75 s alone
+  and 110-130 s beside seven others. The seed noise's PWL set a breakpoint every 5 ps, and
+  ngspice cuts the step and drops the integration order at each: 20 532 time points at the
+  2 ps step cap, 36 385 with a 5 ps cap (one run: tt, code 1, 4.76 GHz, extracted core); with
+  no noise source and a 5 ps cap, 8 214, none limited by the truncation error. Fix: the noise
+  is the same density as sine tones spaced 1 / (run length) over 0.5-1.5 f0 (no breakpoints),
+  and every transient of the lock and model benches takes the start-up bench's 5 ps cap:
+  31 s alone for that run. Against the 2 ps cap on the same tones, the tank's locked phase moved
+  0.08 deg, the output swing 0.1 % and the free-running frequencies 0.045 % (trapezoidal
+  warping; make model-params before and after). The three-phase fit magnifies such changes:
+  the locked phases at tt moved 0.03-0.11 deg, and its centre 4.909 to 4.885 GHz (margin_pct
+  5.86 to 6.24 %, H 8.71 to 8.75 %; make main at tt), because the phase is close to linear in
+  frequency and the centre comes from the small curvature. The margins stay five times the
+  1 % floor.
 
 ## Layout (core)
 
