@@ -35,6 +35,10 @@ Runs, all from the project's own circuit, with the logic at transistor level:
      if every draw locks (R6, R13). A mismatch sample makes one draw.
   5. -16 dBm at 4.82, 4.89, 4.96 GHz with the kept code, unless SIGNOFF_SEED is set (a
      mismatch sample).
+Runs that do not wait on each other go to a pool of LOCK_JOBS threads (default 2), each
+waiting on one single-threaded ngspice: the four code picks, the bracketing codes' edge runs,
+their 4.88 GHz runs, and the kept code's further draws with its -16 dBm runs. A result is
+printed in the order above whatever order the runs end in.
 Margins (percent of the band edge, positive inside the lock range; R5): the locked phases at
 4.76, 4.88 and 5.00 GHz (theta_i, twice the tank's phase against half the input, from TP-TN so
 that the buffer's delay does not tilt them) give the centre fc, the half-width H and the phase
@@ -57,6 +61,7 @@ import math
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -75,11 +80,12 @@ T_PICK = 10e-9
 TMAX = 5e-12              # largest time step of every transient here, as in the start-up bench
 NOISE_BAND = (0.5, 1.5)   # seed-noise tones from 0.5 f0 to 1.5 f0 of the code
 SEED_BASE = 4242
+JOBS = max(1, int(os.environ.get("LOCK_JOBS", "2")))   # ngspice runs of one bench at once
 N_DRAWS = 3               # noise draws of the kept code's edge runs at a corner (R6)
 
 
 # Held around every ngspice run of this module: a context manager factory. The lock bench and
-# make main run one simulation at a time and leave it as is; the recorded sweeps
+# make main leave it as is (their pool bounds their runs); the recorded sweeps
 # (benches/sweeps/) set it to a slot of their pool, which bounds the runs at once across
 # processes.
 SLOT = contextlib.nullcontext
@@ -365,35 +371,45 @@ def adler3(runs):
     return min(sols, key=lambda r: r["spread"])
 
 
-def edge_runs(e, code, noise, draws):
-    """The two band-edge runs of one code for the given noise draws. Returns {f: (locked,
-    worst wake_ns or None, result of draw 0, tank phase of draw 0)}; an edge is locked only if
+def start_edges(ex, e, code, noise, draws):
+    """Submit the two band-edge runs of one code for the given noise draws to the pool ex."""
+    return [(f, tag, d, ex.submit(wake_run, e, code, f, A10, noise,
+                                  "c%d_%s_d%d" % (code, tag, d), d))
+            for f, tag in ((F_LO, "lo"), (F_HI, "hi")) for d in draws]
+
+
+def edge_results(code, runs):
+    """The band-edge runs of start_edges, in their order. Returns {f: (locked, worst wake_ns or
+    None, result of the first draw, tank phase of the first draw)}; an edge is locked only if
     every draw locks."""
     out = {}
-    for f, tag in ((F_LO, "lo"), (F_HI, "hi")):
-        locked, wake, first, ph0 = True, None, None, None
-        for d in draws:
-            res, _, ph = wake_run(e, code, f, A10, noise, "c%d_%s_d%d" % (code, tag, d), d)
-            if first is None:
-                first, ph0 = res, ph
-            locked = locked and res["locked"]
-            if res["locked"]:
-                wake = res["wake_ns"] if wake is None else max(wake, res["wake_ns"])
-            print("c%d %.2f GHz draw %d: %s" % (code, f * 1e-9, d, "locked, wake %.3f ns"
-                                                % res["wake_ns"] if res["locked"] else
-                                                "not locked, " + res["reason"].replace("=", " ")))
-        out[f] = (locked, wake if locked else None, first, ph0)
-    return out
+    for f, _, d, fut in runs:
+        res, _, ph = fut.result()
+        locked, wake, first, ph0 = out.get(f, (True, None, res, ph))
+        locked = locked and res["locked"]
+        if res["locked"]:
+            wake = res["wake_ns"] if wake is None else max(wake, res["wake_ns"])
+        out[f] = (locked, wake, first, ph0)
+        print("c%d %.2f GHz draw %d: %s" % (code, f * 1e-9, d, "locked, wake %.3f ns"
+                                            % res["wake_ns"] if res["locked"] else
+                                            "not locked, " + res["reason"].replace("=", " ")))
+    return {f: (lk, w if lk else None, r0, p0) for f, (lk, w, r0, p0) in out.items()}
 
 
 def main():
     e = env()
+    with ThreadPoolExecutor(max_workers=JOBS) as ex:
+        return measure(e, ex)
+
+
+def measure(e, ex):
     out = []
     mismatch = bool(e["seed"])
     try:
         f0 = {}
+        picks = [ex.submit(pick_f0, e, code) for code in range(4)]
         for code in range(4):
-            f = pick_f0(e, code)
+            f = picks[code].result()
             if f is not None:
                 f0[code] = f
                 out.append("fosc_c%d_ghz = %.4f" % (code, f * 1e-9))
@@ -407,9 +423,10 @@ def main():
             cand = sorted({k, min(3, k + 1) if 2 * f0[k] > F_MID else max(0, k - 1)})
         results = {}
         for code in cand:
-            noise = tank_noise(e, code, f0[code])
-            r = edge_runs(e, code, noise, [0])
-            results[code] = dict(noise=noise, edges=r, mid=None, a3=None)
+            results[code] = dict(noise=tank_noise(e, code, f0[code]), mid=None, a3=None)
+        runs = {code: start_edges(ex, e, code, results[code]["noise"], [0]) for code in cand}
+        for code in cand:
+            r = results[code]["edges"] = edge_results(code, runs[code])
             if r[F_LO][0] and r[F_HI][0]:
                 marg = adler_margins(2 * f0[code], {f: r[f][2]["phase_deg"] for f in r})
                 if marg:
@@ -417,10 +434,14 @@ def main():
                     out.append("margin_low_pct_c%d = %.3f" % (code, 100 * marg[1]))
                     out.append("margin_high_pct_c%d = %.3f" % (code, 100 * marg[2]))
         # codes that lock both edges get their 4.88 GHz run, and the three-phase figure
+        mids = {code: ex.submit(wake_run, e, code, F_MID, A10, results[code]["noise"],
+                                "c%d_mid" % code)
+                for code in cand
+                if results[code]["edges"][F_LO][0] and results[code]["edges"][F_HI][0]}
         for code in cand:
             rc = results[code]
-            if rc["edges"][F_LO][0] and rc["edges"][F_HI][0]:
-                mid, figs, ph = wake_run(e, code, F_MID, A10, rc["noise"], "c%d_mid" % code)
+            if code in mids:
+                mid, figs, ph = mids[code].result()
                 rc["mid"] = (mid, figs)
                 phases = {F_LO: rc["edges"][F_LO][3], F_MID: ph, F_HI: rc["edges"][F_HI][3]}
                 if mid["locked"] and None not in phases.values():
@@ -445,8 +466,12 @@ def main():
             mid, figs = rc["mid"]
             edges = rc["edges"]
             if not mismatch:
-                # more noise draws of the kept code's edge runs: wake is the worst (R6, R13)
-                more = edge_runs(e, code, noise, list(range(1, N_DRAWS)))
+                # more noise draws of the kept code's edge runs: wake is the worst (R6, R13);
+                # the -16 dBm runs go to the pool at once
+                more_runs = start_edges(ex, e, code, noise, list(range(1, N_DRAWS)))
+                runs16 = [ex.submit(wake_run, e, code, f, A16, noise, "c%d_16_%d" % (code, i))
+                          for i, f in enumerate(F16)]
+                more = edge_results(code, more_runs)
                 for f in (F_LO, F_HI):
                     lk0, w0, r0, p0 = edges[f]
                     lk1, w1, _, _ = more[f]
@@ -474,8 +499,8 @@ def main():
                       "stable Adler solution)" % code)
             if not mismatch:
                 ok = True
-                for i, f in enumerate(F16):
-                    res = wake_run(e, code, f, A16, noise, "c%d_16_%d" % (code, i))[0]
+                for f, fut in zip(F16, runs16):
+                    res = fut.result()[0]
                     ok = ok and res["locked"]
                     print("-16 dBm %.2f GHz: %s" % (f * 1e-9, "locked" if res["locked"]
                                                     else "not locked"))

@@ -73,7 +73,7 @@ D13, D7 = 0.070, 0.113               # pair offsets D at -13 and -7 dBm (about 0
 T_TRIAL = 30e-9                      # edge trial length
 REL_TOL = 0.0015                     # edge bracket, fraction of the frequency
 STEP0 = 0.01                         # first edge trials at the prediction -+ 1 %
-JOBS = max(1, min(4, int(os.environ.get("MODEL_JOBS", "2"))))
+JOBS = max(1, min(4, int(os.environ.get("MODEL_JOBS", "4"))))
 
 _count = [0]
 _count_lock = threading.Lock()

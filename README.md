@@ -237,7 +237,7 @@ mismatch samples have not been run on the routed cells.
                   # default tt): code pick, wake-up at both band edges, locked at 4.88 GHz
     make test     # build from source, pytest, then `signoff run` on each configuration in signoff/
     make model-params  # the model bench standalone at tt, extracted core: rewrites
-                       # model/lewlock_params.svh (about 28 ngspice runs, MODEL_JOBS at once, <= 4)
+                       # model/lewlock_params.svh (about 24 ngspice runs, MODEL_JOBS at once, <= 4)
     make flow     # the control logic's stock ORFS flow alone (work folders in build/flow)
     make logic    # the logic bench alone (Icarus; work files in build/logic)
 
