@@ -76,7 +76,9 @@ def chain(folder, side, powers, done):
                 break
             except edges.NoBracket as err:
                 reason = str(err)
-                if trials and trials[-1] == (f_in, False) and attempt < 4:
+                # the inner point did not lock (with width 2 the trials are listed in the
+                # order they end, so it is looked up, not taken as the last)
+                if (f_in, False) in trials and attempt < 4:
                     f_out = f_in                       # known not locked
                     f_in = f_in * (1 - sgn * STEP_IN)
                     continue

@@ -372,6 +372,12 @@ Each note: what failed, its cause, and the fix. Newest last within each block.
   run was stopped too, and the sweep now runs two points a round on each side (edges.bisect
   width=2: a 1 % bracket in two rounds instead of three to four runs in turn), from the
   brackets that the stopped runs had reached at -16 dBm.
+- **Edge sweep gave up at -6 and -4 dBm on the low side** (make sweep-edges, 2026-12-23, commit
+  5c7975f: "4.007 GHz does not lock; no bracket" after 4 trials). Cause: when the predicted
+  inner point does not lock, the chain steps it 2 % inward, but it recognised that case only
+  when the inner point was the last trial in its list; with two points a round the trials are
+  listed in the order their runs end. Fix: the inner point is looked up in the list; the sweep
+  was run again whole.
 - **Edge sweep wrote its CSV only at the end.** A stopped or timed-out run would have left
   nothing. Fix: a row for each power as soon as both its edges are known.
 - **Sweeps waited on each other for ngspice slots.** Six sweep processes polled five slots
