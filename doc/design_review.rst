@@ -261,8 +261,9 @@ Review of the first cut
      - the seed noise is a current of the tank's density written from a seeded generator
        (sine tones over 0.5-1.5 f0, which set no breakpoints; a PWL of 5 ps samples at
        first); ``.option seed`` is left to the mismatch draw
-     - lock bench; three draws per edge at a corner differ (ss_cold, 4.76 GHz, extracted:
-       5.44, 6.31, 6.31 ns)
+     - lock bench; three draws per edge at a corner differ (ss_cold, extracted, code 2: 4.60,
+       4.42, 4.60 ns at 4.76 GHz and 7.99, 7.79, 7.79 ns at 5.00 GHz, the sign-off run of
+       2026-12-23; with the PWL, 5.44, 6.31, 6.31 ns at 4.76 GHz)
    * - R14
      - The project's own runs lack the kit's ngspice settings
      - ``make main`` ran without ``ngbehavior=hsa`` and ``ng_nomodcheck``

@@ -2,7 +2,8 @@
 """plots: the datasheet's curves as small PNGs in doc/ (make plots; matplotlib, not used by CI).
 
   doc/lock_range.png      locking edges against injection power (results/edges_tt.csv,
-                          make sweep-edges)
+                          make sweep-edges), with the three-phase fit at -10 dBm
+                          (results/phase_noise.csv, make pnoise)
   doc/wake_phase.png      output phase against time after EN, draw 0 at each corner and band
                           edge (build/sweeps/wake/phase_*.csv, make sweep-wake)
   doc/output_waveform.png OUTP and OUTN locked at 4.88 GHz, tt (build/sweeps/duty/wave_tt.csv,
@@ -73,11 +74,12 @@ def lock_range():
     ax.plot([-16, -16], [4.82, 4.96], color="0.5", lw=4, label="stretch 4.82-4.96 GHz (-16 dBm)")
     ax.plot(d, [num(r["f_low_ghz"]) for r in rows], "o-", label="lower edge")
     ax.plot(d, [num(r["f_high_ghz"]) for r in rows], "s-", label="upper edge")
-    # the EN-rise three-phase fit at -10 dBm, tt, code 1: `signoff sim signoff/lewlock.toml lock
-    # --corner tt`, extracted, 2026-12-22 (fc 4.906 GHz, H 8.71 %)
-    fc, h = 4.906, 0.0871
+    # the EN-rise three-phase fit at -10 dBm, tt, code 1, extracted: the lock bench's three runs
+    # as make pnoise made them (results/phase_noise.csv, rows fc and h)
+    fit = {r["quantity"]: num(r["value"]) for r in read_csv("results/phase_noise.csv", "pnoise")}
+    fc, h = fit["fc"], fit["h"] / 100.0
     ax.errorbar([-10.3], [fc], yerr=[[fc * h], [fc * h]], fmt="k_", capsize=3, lw=1,
-                label="three-phase fit, EN-rise runs (sign-off lock bench)")
+                label="three-phase fit, EN-rise runs (lock bench)")
     ax.set_xlabel("injection power, available (dBm)")
     ax.set_ylabel("input frequency (GHz)")
     ax.set_title("Lock range, code 1, tt, extracted (sweep-edges, %s)"

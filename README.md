@@ -41,63 +41,60 @@ it between them), SECP 37 fF, SECN 44 fF.
 ## Results, extracted core
 
 Each figure names its run. "Extracted": the core's capacitance-only extraction by sign-off; the
-buffer and the logic schematic. The run: `.ci/run` on a clean clone, 2026-12-22 (`signoff run
-signoff/lewlock.toml` and `signoff/core.toml` inside it; SIGNOFF OPEN, every open item in
-signoff/pending). That run simulated the logic as synthesised by the project's former Yosys
-script; the whole-circuit runs now take the routed cells (Control logic, below), checked there
-at tt.
+buffer schematic and the control logic as routed kit cells (Control logic, below). The run:
+`.ci/run` on a clean clone of commit ca8c9c7 with an empty HOME, 2026-12-23 (`signoff run
+signoff/core.toml` and `signoff/lewlock.toml` inside it; both SIGNOFF OPEN, exit 0, every open
+item in signoff/pending). Only SIGNOFF PASS would be signed off.
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
 | lock, one code covers 4.76 / 4.88 / 5.00 GHz at -10 dBm | 1 (code 1) | 1 (code 2) | 1 (code 1) | 1 |
-| half-width H of the kept code (three locked phases) | 8.72 % | 7.42 % | 9.27 % | >= 6 % (project row) |
-| worse-edge lock margin `margin_pct` | 6.03 % | 4.19 % | 5.95 % | >= 1.0 % (project row) |
-| centre of the kept code (fit) | 4.900 GHz | 4.850 GHz | 4.848 GHz | - |
-| wake-up at 4.76 / 5.00 GHz, worst of three noise draws | 6.0 / 5.9 ns | 6.3 / 8.2 ns | 5.3 / 5.3 ns | <= 20 ns |
-| output swing, differential | 3815 mVpp | 3174 mVpp | 3955 mVpp | >= 600 mVpp |
-| supply power, locked at 4.88 GHz | 5.59 mW | 3.66 mW | 7.68 mW | <= 9 mW (tt) |
+| half-width H of the kept code (three locked phases) | 8.75 % | 7.41 % | 9.31 % | >= 6 % (project row) |
+| worse-edge lock margin `margin_pct` | 6.24 % | 4.30 % | 5.93 % | >= 1.0 % (project row) |
+| centre of the kept code (fit) | 4.885 GHz | 4.856 GHz | 4.846 GHz | - |
+| wake-up at 4.76 / 5.00 GHz, worst of three noise draws | 6.0 / 5.9 ns | 4.6 / 8.0 ns | 5.3 / 5.3 ns | <= 20 ns |
+| output swing, differential | 3811 mVpp | 3157 mVpp | 3953 mVpp | >= 600 mVpp |
+| supply power, locked at 4.88 GHz | 5.54 mW | 3.63 mW | 7.63 mW | <= 9 mW (tt) |
 | lock at -16 dBm, 4.82 / 4.89 / 4.96 GHz | 1 | 0 | 1 | 1 (stretch, missed at ss_cold) |
-| free-running f0, codes 0-3 (GHz) | 2.587 / 2.472 / 2.367 / 2.267 | 2.578 / 2.454 / 2.336 / 2.225 | 2.567 / 2.471 / 2.378 / 2.293 | windows of the limits |
-| code steps | 4.66 / 4.44 / 4.38 % | 5.03 / 5.08 / 5.00 % | 3.87 / 3.95 / 3.71 % | 3.0-6.0 % (project rows) |
-| stress_v (largest voltage across a device) | 1.817 V | 1.731 V | 1.898 V | <= 1.95 V (project row) |
+| free-running f0, codes 0-3 (GHz) | 2.587 / 2.472 / 2.367 / 2.267 | 2.579 / 2.454 / 2.333 / 2.222 | 2.568 / 2.472 / 2.378 / 2.293 | windows of the limits |
+| code steps | 4.67 / 4.44 / 4.38 % | 5.06 / 5.20 / 4.98 % | 3.88 / 3.93 / 3.71 % | 3.0-6.0 % (project rows) |
+| stress_v (largest voltage across a device) | 1.814 V | 1.731 V | 1.911 V | <= 1.95 V (project row) |
 | power-down, VDD / VDD plus IREF | - | - | 0.090 / 0.090 uA | <= 2 uA (ff_hot) |
 | outputs' highest level, EN low, injection on | 0.001 mV | 0.001 mV | 0.004 mV | <= 50 mV (project row) |
 | tail current of the core alone | 1.836 mA | 1.233 mA | 2.179 mA | 1.8 mA +-15 % (project row; missed at ss_cold and ff_hot, signoff/pending) |
+| model's -10 dBm width against the transistors' (model bench) | 17.2 % | - | - | <= 15 % (missed, signoff/pending) |
+| model's half-width at -10 dBm | 9.48 % | - | - | >= 6 % (project row) |
+| logic bench failures / unknown outputs in reset | 0 / 0 | - | - | 0 / 0 |
+| flow: violations / worst slack slow / fast (5 % derate) | 0 / 1.871 / 2.042 ns | - | - | 0 / >= 0 / >= 0 |
 
-Mismatch, eight fixed-seed samples at tt (same run): all lock with code 1; H 8.08-9.39 %,
-margin_pct 5.12-6.31 %, wake-up 5.60-6.44 ns (4.76 GHz) and 5.51-6.31 ns (5.00 GHz), one
+Mismatch, eight fixed-seed samples at tt (same run): all lock with code 1; H 8.13-9.23 %,
+margin_pct 5.29-6.43 %, wake-up 5.39-6.65 ns (4.76 GHz) and 5.51-6.11 ns (5.00 GHz), one
 noise draw each. The drawn core: DRC 0 (Magic full rules and KLayout's deck), LVS match
-(netgen), and both planted faults caught (a missing via on a cross-pair gate by LVS; a bank
-unit on the wrong thermometer bit by the step rows).
+(netgen), and its planted fault caught (a missing via on a cross-pair gate, by LVS). The three
+planted faults of the whole divider failed their rows: a bank unit on the wrong thermometer
+bit (step_12, 0.07 %), the injection gate resistor returned to VDD (model_halfwidth, 0 %: the
+model bench's pair runs do not lock), two thermometer bits swapped in the logic (logic_bench,
+84 failed checks).
 
 The schematic runs about 5-7 % higher in frequency than the extraction (`LEWLOCK_SCHEMATIC=1`,
 `signoff sim ... --schematic`); the capacitor bank (Cp 6.0 um, units 9.0 um) is set on the
 extracted core, so that code 1 sits at 2.47 GHz at tt. Crossings of process, supply,
 temperature and passives are recorded in `doc/crossings.md`; the review findings and what
-covers each in `doc/design_review.rst`; design failures in `doc/failures.md`.
+covers each in `doc/design_review.rst`; design failures in `doc/failures.md`; the datasheet,
+with the error budget and the recorded sweeps (100 mismatch samples, locking edges from -16
+to -4 dBm, wake-up over 16 noise draws a corner, output duty, a phase-noise estimate), in
+`doc/datasheet.md`.
 
-Still open (signoff/pending): the tail current over corners and mirror headroom at ss_cold
-(R12), the tail current 2 ns after EN (R11), the buffer's duty at ss, and the model's agreement
-with the transistors (below).
+Still open (signoff/pending): the model's agreement with the transistors (below), the tail
+current over corners and mirror headroom at ss_cold (R12), the tail current 2 ns after EN
+(R11), and the buffer's duty at ss.
 
-Wall time: `.ci/run` on the clean clone took 23 min 49 s on 8 cores (the lewlock spec check
-1283 s); one extracted lock corner about 18 minutes (13 runs of 41 ns, about 80 s each), a
-mismatch sample about half of that; an extracted start-up run about 2 minutes a corner.
-
-A later full run, with the model, logic and flow benches and their faults added (`.ci/run` on
-a clean clone of commit 92ab758, 2026-12-23, on a machine where one sweep run still went on
-beside it): 37 min 30 s, SIGNOFF FAIL, because the three lock corners passed the lock bench's
-30-minute time-out (about 31 minutes each, beside the model bench's four runs at once); the
-time-out is now 45 minutes and the model bench runs two at once under sign-off; the whole run
-was not repeated after that change. Its other figures (extracted core, routed logic cells):
-start-up f0 of codes 0-3 at least 2.568 / 2.454 / 2.333 / 2.222 GHz over the corners, steps
-3.71-5.20 %, stress at most 1.911 V; power-down 0.090 uA (VDD plus IREF, ff_hot), outputs at
-most 0.004 mV; eight mismatch samples all lock, H at least 8.11 %, margin at least 5.04 %,
-wake-up at most 6.65 / 6.11 ns; model_halfwidth 9.48 %, model_agreement 17.6 % (open); logic
-failures 0, reset unknowns 0; flow violations 0, slack 1.871 / 2.042 ns (slow / fast). All
-three planted faults of the configuration failed their rows (capacitor unit on the wrong bit:
-step_12; injection gate resistor to VDD: model_halfwidth; swapped thermometer bits:
-logic_bench), and the core's configuration ended SIGNOFF OPEN on its own itail row.
+Wall time of that run: 20 min 54 s on 8 cores (`make test` 1253 s: the lewlock spec check
+836 s, its faults 322 s). A lock corner is 17 ngspice runs, two at once (LOCK_JOBS): about
+11 minutes beside the other benches; a mismatch sample about 5 minutes; the model bench
+3.3 minutes (28 runs, four at once); an extracted start-up run about 5 minutes a corner. The
+earlier full runs took 36-38 minutes, over CI's 30, until the lock bench's seed noise stopped
+setting a breakpoint every 5 ps (doc/failures.md, Benches and flow).
 
 ## Model
 
@@ -119,31 +116,32 @@ The model bench (`benches/model.py`, sign-off bench `model`, tt only) takes f0 p
 code pick's runs, H from locked-phase pairs at -13 and -7 dBm (H = D / sin((theta+ - theta-) /
 2) at f = 2 f0 / (1 -+ D)), the wake-up constants from the same four EN-rise runs, finds the
 model's own -10 dBm range by running it in Icarus (`model/tb_width.sv`), and bisects the
-transistors' -10 dBm edges to 0.15 % (never a parameter of the model). Run: `make
-model-params` (the bench standalone), tt, core as extracted, control logic as routed cells,
-2026-12-22 23:29 UTC, 4 ngspice runs at once on a machine shared with the sweeps; it wrote the
-committed parameters:
+transistors' -10 dBm edges to 0.15 % (never a parameter of the model). Runs: `make
+model-params` (the bench standalone; tt, core as extracted, control logic as routed cells,
+2026-12-23 01:41 UTC, two ngspice runs at once beside `make main`), which wrote the committed
+parameters, and the model bench inside the sign-off run above (four at once):
 
-| figure | value | row |
-|---|---|---|
-| f0, codes 0-3 | 2.5884 / 2.4731 / 2.3675 / 2.2681 GHz | - |
-| H at -13 / -7 dBm (code 1, D 7.0 / 11.3 %) | 7.513 / 12.245 % | - |
-| H line: H0, H1 | 2.759 %, 23.729 % per V | - |
-| H at -10 dBm (the line) | 9.48 % | model_halfwidth >= 6 %: met |
-| T_BIAS, TAU, seed, final tank amplitude | 1.307 ns, 0.144 ns, 0.667 mV, 0.423 V | - |
-| output swing AMP_VPP | 3.778 V | - |
-| model's -10 dBm range (Icarus) | 4.5180-5.4641 GHz, 946.1 MHz | - |
-| transistors' -10 dBm edges (bisected, 30 ns trials) | 4.3315-5.4791 GHz, 1147.6 MHz | - |
-| width_error_pct | 17.6 % | model_agreement <= 15 %: missed (signoff/pending) |
+| figure | make model-params | sign-off run | row |
+|---|---|---|---|
+| f0, codes 0-3 | 2.5872 / 2.4720 / 2.3668 / 2.2674 GHz | the same | - |
+| H at -13 / -7 dBm (code 1, D 7.0 / 11.3 %) | 7.518 / 12.256 % | the same | - |
+| H line: H0, H1 | 2.757 %, 23.762 % per V | the same | - |
+| H at -10 dBm (the line) | 9.48 % | 9.48 % | model_halfwidth >= 6 %: met |
+| T_BIAS, TAU, seed, final tank amplitude | 1.267 ns, 0.153 ns, 0.488 mV, 0.423 V | the same | - |
+| output swing AMP_VPP | 3.776 V | the same | - |
+| model's -10 dBm range (Icarus) | 4.5157-5.4620 GHz, 946.3 MHz | the same | - |
+| transistors' -10 dBm edges (bisected, 30 ns trials) | 4.3302-5.4790 GHz, 1148.9 MHz | 4.3347-5.4771 GHz, 1142.4 MHz | - |
+| width_error_pct | 17.6 % | 17.2 % | model_agreement <= 15 %: missed (signoff/pending) |
 
-The model reads the width 17.6 % narrow: this divider's locked tank phase is close to linear
-in frequency rather than Adler's sine, and its range reaches 12.4 % below 2 f0 but 10.7 %
-above, so no sine-law pair about 2 f0 sees the far (lower) edge. Three pair placements were
-tried (21.9, 19.1 and 17.4 % at tt; the phase scan and the attempts: `doc/failures.md`, Model).
-The bench made 28 ngspice runs in 7.8 min of wall time. Under the planted fault
-`inj_gate_r_vdd` (the PMOS injection gate resistor returned to VDD) the bench, standalone on a
-patched copy (tt, extracted, 2026-12-22, with the earlier pair offsets 5.5 / 8.5 %), found three
-of its four pair runs unlocked, no H line, and printed h_pct = 0.
+The two bisections differ within their 0.15 % brackets: with two or four trials a round they
+end on different points. The model reads the width 17-18 % narrow: this divider's locked tank
+phase is close to linear in frequency rather than Adler's sine, and its range reaches 12.4 %
+below 2 f0 but 10.8 % above, so no sine-law pair about 2 f0 sees the far (lower) edge. Three
+pair placements were tried (21.9, 19.1 and 17.4 % at tt; the phase scan and the attempts:
+`doc/failures.md`, Model). The standalone bench made 24 ngspice runs in 5.3 min of wall time,
+the sign-off one 28 in 3.3 min. Under the planted fault `inj_gate_r_vdd` (the PMOS injection
+gate resistor returned to VDD) the sign-off run's copy found its pair runs unlocked, no H line,
+and printed h_pct = 0.
 
 ## Control logic
 
@@ -164,7 +162,7 @@ the flow, `flow/report.tcl` reads the routed design in three OpenROAD sessions: 
 the kept chain; then the timing with one Liberty corner loaded at a time (routed SPEF, the SDC
 above).
 
-| figure (signoff sim signoff/lewlock.toml flow, 2026-12-22) | value | limit |
+| figure (the sign-off run in Results above, 2026-12-23; the same in `signoff sim` on 2026-12-22) | value | limit |
 |---|---|---|
 | violations: routing DRC + nets with antenna violations | 0 + 0 | 0 |
 | worst slack, slow Liberty (setup 1.871 ns, hold 2.060 ns) | 1.871 ns | >= 0 |
@@ -190,12 +188,12 @@ and each full wake's pulse 2-6 ns wide. Reset test (first part of each run): EN 
 with CODE0/CODE1 unknown and floating in turn; every output of the logic and the model sampled
 for unknowns (a real output counts when NaN).
 
-| figure (signoff sim signoff/lewlock.toml logic, 2026-12-22, model parameters of that date) | value | limit |
+| figure (the sign-off run in Results above, 2026-12-23, with the committed model parameters) | value | limit |
 |---|---|---|
 | failed checks (499 checks in the three runs) | 0 | 0 |
 | unknown outputs with EN low (reset test) | 0 | 0 |
 | BOOST width, slow Liberty x 1.05 / fast Liberty x 0.95 | 5.391 / 2.762 ns | 2-6 ns |
-| model's free-running f0, codes 0-3; code kept for 4.88 GHz | 2.588 / 2.473 / 2.368 / 2.268 GHz; 1 | - |
+| model's free-running f0, codes 0-3; code kept for 4.88 GHz | 2.587 / 2.472 / 2.367 / 2.267 GHz; 1 | - |
 
 The planted fault `logic_swapped_bits` (SW0 and SW2 swapped with their SWB in the RTL) makes the
 bench fail 84 checks (codes 1 and 2 give SW = 100 and 110; the model reports the patterns and
@@ -216,8 +214,8 @@ level on its rail (level_errors 0), 0.17 nA idle.
 `make main` at tt on the extracted core with the routed cells (2026-12-22): code 1, band locked,
 H 8.712 %, margin_pct 5.856 %, centre 4.909 GHz, wake-up 6.022 / 5.909 ns, swing 3814.1 mVpp,
 supply 5.540 mW, -16 dBm locked; on the Yosys netlist the same run (review table, R14) gave H 8.696 %, margin_pct
-6.030 %, centre 4.900 GHz, 6.023 / 5.911 ns, 3814.7 mVpp, 5.585 mW. The other corners and the
-mismatch samples have not been run on the routed cells.
+6.030 %, centre 4.900 GHz, 6.023 / 5.911 ns, 3814.7 mVpp, 5.585 mW. Every corner and mismatch
+sample of the sign-off run above simulates the routed cells.
 
 ## Pins
 
@@ -269,7 +267,8 @@ ngspice 45, xschem (netlists the leaves), Magic (draws the core with the kit's d
 generators), Netgen and KLayout (LVS and DRC through sign-off; KLayout draws the layout
 picture), OpenROAD-flow-scripts under $FLOW_HOME with OpenROAD and Yosys (read_slang) for the
 logic's flow, OpenSTA (`sta`) and Icarus Verilog 13 for the logic bench and the model, Python 3
-with numpy and pytest, GNU make and patch, the sky130A kit under $PDK_ROOT, and `signoff`, the
+with numpy and pytest (matplotlib for `make plots` only), GNU make and patch, the sky130A kit
+under $PDK_ROOT, and `signoff`, the
 project's sign-off tool: only SIGNOFF PASS, the last line of `signoff run`, is signed off.
 SIGNOFF OPEN means that all that failed stands in signoff/pending.
 

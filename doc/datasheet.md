@@ -5,8 +5,8 @@ from 100 Ohm differential, CMOS differential 2.38-2.50 GHz out into 50 fF a side
 20 ns of EN. Every figure below names the run that made it and its netlist: *extracted* (the
 core's capacitance-only extraction by sign-off, the buffer and the logic schematic, the coils a
 SPICE model), *schematic* (the core's schematic) or *model* (the timed real-number model,
-model/lewlock_ilfd.sv, with its parameters fitted at tt). Nothing here is signed off: sign-off ends SIGNOFF OPEN,
-with what is unmet in signoff/pending.
+model/lewlock_ilfd.sv, with its parameters fitted at tt). Nothing here is signed off: sign-off
+ends SIGNOFF OPEN, with what is unmet in signoff/pending; only SIGNOFF PASS would be.
 
 ## 1. Error budget: the centre frequency
 
@@ -14,7 +14,7 @@ The tank's free-running frequency f0 of each code moves with process, supply, te
 the layout's capacitance. The divider copes in two steps: the code pick (one of four codes,
 3.7-5.1 % apart over the corners) brings a centre near 4.88 GHz, and the injection locks what
 is left as long as it lies inside the locking half-width H (7.4-9.3 % of the centre over the
-corners, three-phase fit of the kept code, sign-off run in README.md) minus the band's own
+corners, three-phase fit of the kept code, sign-off run of section 5) minus the band's own
 half-width (4.76-5.00 GHz is +-2.46 % about 4.88 GHz).
 
 Runs: `make budget` (benches/sweeps/budget.py, results/centre_budget.csv): the start-up bench
@@ -67,11 +67,11 @@ Reading the budget:
 - **Against the lock**: after the code pick, the kept code's centre lies within half a code
   step (at most 2.6 %) of 4.88 GHz, and the band adds +-2.46 %: 5.0 % of H is used at worst,
   which leaves at least 2.4 % at the narrowest corner (H 7.4 % at ss_cold). The sign-off run's
-  worse-edge margins are 4.2-6.0 % (README.md). One fixed code for all corners would have to
+  worse-edge margins are 4.3-6.2 % (section 5). One fixed code for all corners would have to
   carry the stacked 4.6 % plus the band: 7.1 % plus the centre's own offset from 4.88 GHz,
   at or beyond H at ss_cold; this is why the code is picked per corner.
-- The locked centre is not 2 f0: injection pulls it (at tt, code 1: fc 4.906 GHz from the
-  three-phase fit against 2 f0 = 4.943 GHz, -0.75 %).
+- The locked centre is not 2 f0: injection pulls it (at tt, code 1: fc 4.885 GHz from the
+  three-phase fit against 2 f0 = 4.944 GHz, -1.2 %; section 5).
 
 
 ## 2. The design
@@ -140,78 +140,74 @@ the logic are schematic.
 ## 5. Results
 
 One table, to be refreshed in place after each full sign-off run. Netlist: *ext* extracted core
-(capacitance only; buffer and logic schematic), *sch* schematic. Runs:
-- **[S]** the last full sign-off, `.ci/run` on a clean clone of commit 126ae91, 2026-12-22
-  (`signoff run signoff/lewlock.toml` and `signoff/core.toml`; SIGNOFF OPEN), as in README.md;
-- **[L]** `signoff sim signoff/lewlock.toml lock --corner tt --samples 2`, 2026-12-22, on this
-  tree's design (6a5995c: the noise PWL's times in six digits, which moved the tt figures
-  slightly from [S]);
-- **[B]** `make budget`; **[D]** `make sweep-duty`; **[W]** `make sweep-wake`; **[E]**
-  `make sweep-edges`; **[M]** `make sweep-mismatch`; **[P]** `make pnoise` (results/*.csv,
-  2026-12-22, each CSV's first lines name its commit and state).
+(capacitance only; buffer schematic, logic as routed kit cells), *sch* schematic. Runs:
+- **[S]** the last full sign-off, `.ci/run` on a clean clone of commit ca8c9c7 with an empty
+  HOME, 2026-12-23, 20 min 54 s (`signoff run signoff/core.toml` and `signoff/lewlock.toml`;
+  both SIGNOFF OPEN), as in README.md;
+- **[B]** `make budget` (2026-12-22, commit 00959ec); **[D]** `make sweep-duty`; **[W]** `make
+  sweep-wake`; **[E]** `make sweep-edges`; **[M]** `make sweep-mismatch`; **[P]** `make pnoise`
+  (results/*.csv; all but [B] 2026-12-23 from commit 5c7975f, [E] from 92c973c; each CSV's
+  first lines name its commit and state);
+- **[F]** `make model-params`, 2026-12-23 (the committed model parameters).
 
 | figure | tt | ss_cold | ff_hot | limit | run, netlist |
 |---|---|---|---|---|---|
 | one code locks 4.76 / 4.88 / 5.00 GHz at -10 dBm (code kept) | 1 (code 1) | 1 (code 2) | 1 (code 1) | 1 | [S] ext |
-| half-width H of the kept code, three locked phases | 8.72 % | 7.42 % | 9.27 % | >= 6 % (project row) | [S] ext |
-| worse-edge lock margin | 6.03 % | 4.19 % | 5.95 % | >= 1.0 % (project row) | [S] ext |
-| centre of the kept code (fit) | 4.900 GHz | 4.850 GHz | 4.848 GHz | - | [S] ext |
-| the same three, tt, this tree | H 8.71 %, margin 5.90 %, fc 4.906 GHz | - | - | - | [L] ext |
-| wake-up at 4.76 / 5.00 GHz, worst of three noise draws | 6.0 / 5.9 ns | 6.3 / 8.2 ns | 5.3 / 5.3 ns | <= 20 ns | [S] ext |
-| wake-up at 4.76 / 5.00 GHz, worst of 16 noise draws (all 32 runs a corner locked; the kept code as sign-off keeps it) | 6.02 / 5.91 ns | 6.31 / 8.19 ns | 5.35 / 5.27 ns | <= 20 ns | [W] ext |
-| output swing, differential | 3815 mVpp | 3174 mVpp | 3955 mVpp | >= 600 mVpp | [S] ext |
-| supply power, locked at 4.88 GHz | 5.59 mW | 3.66 mW | 7.68 mW | <= 9 mW (tt) | [S] ext |
+| half-width H of the kept code, three locked phases | 8.75 % | 7.41 % | 9.31 % | >= 6 % (project row) | [S] ext |
+| worse-edge lock margin | 6.24 % | 4.30 % | 5.93 % | >= 1.0 % (project row) | [S] ext |
+| centre of the kept code (fit) | 4.885 GHz | 4.856 GHz | 4.846 GHz | - | [S] ext |
+| wake-up at 4.76 / 5.00 GHz, worst of three noise draws | 6.0 / 5.9 ns | 4.6 / 8.0 ns | 5.3 / 5.3 ns | <= 20 ns | [S] ext |
+| wake-up at 4.76 / 5.00 GHz, worst of 16 noise draws (all 96 runs locked; the kept code as sign-off keeps it) | 6.02 / 5.91 ns | 4.60 / 7.99 ns | 5.35 / 5.27 ns | <= 20 ns | [W] ext |
+| output swing, differential | 3811 mVpp | 3157 mVpp | 3953 mVpp | >= 600 mVpp | [S] ext |
+| supply power, locked at 4.88 GHz | 5.54 mW | 3.63 mW | 7.63 mW | <= 9 mW (tt) | [S] ext |
 | lock at -16 dBm, 4.82 / 4.89 / 4.96 GHz | 1 | 0 | 1 | 1 (stretch) | [S] ext |
-| locking edges (static, from full amplitude), half-width: -16 / -10 / -6 dBm | 4.639-5.238 GHz, 6.07 % / 4.331-5.480 GHz, 11.7 % / 4.012-5.697 GHz, 17.4 % | not run | not run | - | [E] ext |
-| free-running f0, codes 0-3 (GHz) | 2.587 / 2.472 / 2.367 / 2.267 | 2.578 / 2.454 / 2.336 / 2.225 | 2.567 / 2.471 / 2.378 / 2.293 | windows | [S] ext |
+| locking edges (static, from full amplitude), half-width: -16 / -10 / -4 dBm | 4.636-5.235 GHz, 6.07 % / 4.332-5.477 GHz, 11.67 % / 3.822-5.819 GHz, 20.7 % | not run | not run | - | [E] ext |
+| free-running f0, codes 0-3 (GHz) | 2.587 / 2.472 / 2.367 / 2.267 | 2.579 / 2.454 / 2.333 / 2.222 | 2.568 / 2.472 / 2.378 / 2.293 | windows | [S] ext |
 | free-running f0, codes 0-3, schematic core (GHz) | 2.811 / 2.667 / 2.523 / 2.393 | not run | not run | windows | [B] sch |
-| code steps | 4.66 / 4.44 / 4.38 % | 5.03 / 5.08 / 5.00 % | 3.87 / 3.95 / 3.71 % | 3.0-6.0 % (project rows) | [S] ext |
-| output duty OUTP / OUTN / differential, locked at 4.88 GHz | 49.6 / 49.6 / 50.0 % | 36.1 / 35.9 / 50.1 % | 53.6 / 53.6 / 50.0 % | 45-55 % (the buffer's own aim; no row) | [D] ext |
-| stress (largest voltage across a device) | 1.817 V | 1.731 V | 1.898 V | <= 1.95 V (project row) | [S] ext |
+| code steps | 4.67 / 4.44 / 4.38 % | 5.06 / 5.20 / 4.98 % | 3.88 / 3.93 / 3.71 % | 3.0-6.0 % (project rows) | [S] ext |
+| output duty OUTP / OUTN / differential, locked at 4.88 GHz | 49.6 / 49.6 / 50.0 % | 35.8 / 35.5 / 50.1 % | 53.6 / 53.6 / 50.0 % | 45-55 % (the buffer's own aim; no row) | [D] ext |
+| stress (largest voltage across a device) | 1.814 V | 1.731 V | 1.911 V | <= 1.95 V (project row) | [S] ext |
 | power-down, VDD / VDD plus IREF | - | - | 0.090 / 0.090 uA | <= 2 uA (ff_hot) | [S] ext |
 | outputs' highest level, EN low, injection on | 0.001 mV | 0.001 mV | 0.004 mV | <= 50 mV (project row) | [S] ext |
 | tail current of the core alone | 1.836 mA | 1.233 mA | 2.179 mA | 1.8 mA +-15 % (project row; missed at ss_cold and ff_hot) | [S] ext |
-| mismatch, 8 samples at tt: H / margin / wake 4.76 / wake 5.00 GHz | 8.08-9.39 % / 5.12-6.31 % / 5.60-6.44 ns / 5.51-6.31 ns | - | - | as the rows above | [S] ext |
-| mismatch, samples 1-36 at tt (the sweep was stopped there): band locked / H / margin / wake 4.76 / 5.00 GHz | 36 of 36 / 7.48-9.38 % / 3.80-6.44 % / 5.40-6.44 ns / 5.51-6.31 ns | - | - | as the rows above | [M] ext |
+| mismatch, 8 samples at tt: H / margin / wake 4.76 / wake 5.00 GHz | 8.13-9.23 % / 5.29-6.43 % / 5.39-6.65 ns / 5.51-6.11 ns | - | - | as the rows above | [S] ext |
+| mismatch, 100 samples at tt: band locked / H / margin / wake 4.76 / 5.00 GHz | 100 of 100 / 7.45-9.78 % / 3.71-6.58 % / 4.76-6.86 ns / 5.11-6.32 ns | - | - | as the rows above | [M] ext |
 | added phase noise at 2.44 GHz, locked, 100 kHz-10 MHz offset (estimate) | about -151.5 dBc/Hz (free-running: -105 dBc/Hz at 1 MHz) | not run | not run | - | [P] ext |
-| model's -10 dBm locking width against the transistors' bisected edges (code 1) | 946.1 against 1147.6 MHz: 17.6 % | - | - | within 15 % (missed, signoff/pending) | `make model-params` 2026-12-22, model and ext |
-| model's half-width at -10 dBm (line through the pairs at -13 / -7 dBm) | 9.48 % | - | - | >= 6 % (project row) | `make model-params`, model fit on ext |
-| logic bench failures / unknown outputs in reset / BOOST width slow-fast | 0 / 0 / 5.39-2.76 ns | - | - | 0 / 0 / 2-6 ns | `signoff sim ... logic` 2026-12-22, routed cells with SDF |
-| stock flow: violations / worst slack slow / fast (5 % derate) | 0 / 1.871 / 2.042 ns | - | - | 0 / >= 0 / >= 0 | `signoff sim ... flow` 2026-12-22 |
+| model's -10 dBm locking width against the transistors' bisected edges (code 1) | 946.3 against 1142.4 MHz: 17.2 % ([F]: 946.3 against 1148.9 MHz, 17.6 %) | - | - | within 15 % (missed, signoff/pending) | [S] model and ext |
+| model's half-width at -10 dBm (line through the pairs at -13 / -7 dBm) | 9.48 % | - | - | >= 6 % (project row) | [S], [F] model fit on ext |
+| logic bench failures / unknown outputs in reset / BOOST width slow-fast | 0 / 0 / 5.39-2.76 ns | - | - | 0 / 0 / 2-6 ns | [S] routed cells with SDF |
+| stock flow: violations / worst slack slow / fast (5 % derate) | 0 / 1.871 / 2.042 ns | - | - | 0 / >= 0 / >= 0 | [S] |
 
 ## 6. Curves
 
 - Locking edges against injection power, tt, code 1 (sweep-edges):
   ![lock range](lock_range.png)
   These are static edges: 100 ns runs started at full amplitude with injection from t = 0,
-  bisected to 0.15 % of f (results/edges_tt.csv), -16 to -6 dBm; the -4 dBm point was not
-  reached before the sweep was stopped (section 8). The half-width grows nearly in proportion to
-  the injection amplitude (4.3 % per 100 mV of differential open-circuit amplitude at -16 dBm,
-  3.9 % at -6 dBm) and is 1.34 times the three-phase H of the EN-rise runs at -10 dBm (11.7
-  against 8.71 %): the lock rows, which need the wake-up done within 40 ns, judge the narrower
-  figure. At -16 dBm the static range, 4.639-5.238 GHz, covers the stretch band 4.82-4.96 GHz
-  with 3.8 % to spare on the low side and 5.6 % on the high side.
+  bisected to 0.15 % of f (results/edges_tt.csv, -16 to -4 dBm, complete). The half-width grows
+  nearly in proportion to the injection amplitude (4.28 % per 100 mV of differential
+  open-circuit amplitude at -16 dBm, 3.67 % at -4 dBm): 6.07 % at -16 dBm (4.636-5.235 GHz),
+  11.67 % at -10 dBm (4.332-5.477 GHz), 20.7 % at -4 dBm (3.822-5.819 GHz). At -10 dBm it is
+  1.33 times the three-phase H of the EN-rise runs (8.75 %, the bar in the plot, from the lock
+  bench's runs as make pnoise made them): the lock rows, which need the wake-up done within
+  40 ns, judge the narrower figure. At -16 dBm the static range covers the stretch band
+  4.82-4.96 GHz with 3.8 % to spare on the low side and 5.5 % on the high side.
 - Wake-up: the output phase against time after EN, one noise draw at each corner and band
   edge (sweep-wake):
   ![wake-up phase](wake_phase.png)
-  Over the 16 draws (results/wake.csv) the noise moves the wake-up by 0.2 ns at most at tt
-  (5.81-6.02 ns at 4.76 GHz, 5.71-5.91 ns at 5.00 GHz) and at ff_hot (5.27-5.35 ns), and most
-  at ss_cold (4.01-6.31 ns at 4.76 GHz, 7.39-8.19 ns at 5.00 GHz): the injection, not the seed
-  noise, sets the start. The worst, 8.19 ns, is 41 % of the specification's 20 ns.
+  Over the 16 draws (results/wake.csv, all 96 runs locked) the wake-up lies within 5.40-6.02 ns
+  at tt (4.76 GHz) and 5.71-5.91 ns (5.00 GHz), 4.42-4.60 / 6.99-7.99 ns at ss_cold and
+  5.35 / 4.87-5.27 ns at ff_hot: the injection, not the seed noise, sets the start. The worst,
+  7.99 ns (ss_cold, 5.00 GHz), is 40 % of the specification's 20 ns.
 - The output locked at 4.88 GHz, tt (sweep-duty's run):
   ![output waveform](output_waveform.png)
 - H and the worse-edge margin over the mismatch samples (sweep-mismatch):
   ![mismatch](mismatch.png)
-  Samples 1-36 of the 100 planned (results/mismatch_tt.csv; the sweep was stopped after
-  sample 36, see section 8): all 36 lock the band with code 1. Median (standard deviation)
-  over them: H 8.67 % (0.42), worse-edge margin 6.08 % (0.55), fc 4.886 GHz (0.023),
-  free-running f0 of code 1 2.471 GHz (0.013), supply 5.67 mW (0.34), wake-up 6.02 / 5.91 ns
-  at 4.76 / 5.00 GHz (0.26 / 0.24). The worst sample, 13 (H 7.48 %, fc 4.949 GHz, margin 3.80 %
-  on the low edge), lies below the eight sign-off samples' range (H 8.08-9.39 %, margin
-  5.12-6.31 %) and still well above the project rows (H >= 6 %, margin >= 1 %).
-  Samples 1 and 2 reproduce sign-off's mismatch samples 1 and 2 to the printed digit
-  (`signoff sim ... lock --corner tt --samples 2`: H 8.076 / 8.696 %, margin 5.476 / 6.181 %,
-  wake 5.603 / 6.021 ns at 4.76 GHz), so the sweep's headers draw sign-off's mismatch.
+  100 of 100 samples lock the band with code 1 (results/mismatch_tt.csv, complete). Median
+  (standard deviation) over them: H 8.67 % (0.38), worse-edge margin 5.99 % (0.44), fc
+  4.886 GHz (0.020), free-running f0 of code 1 2.471 GHz (0.011), supply 5.65 mW (0.39),
+  wake-up 5.92 / 5.91 ns at 4.76 / 5.00 GHz (0.28 / 0.22; at most 6.86 / 6.32 ns). The worst
+  sample, 81 (H 7.45 %, fc 4.952 GHz, margin 3.71 % on the low edge), is still well above the
+  project rows (H >= 6 %, margin >= 1 %).
 
 `make plots` (doc/plots.py, matplotlib) draws them from results/ and from the sweeps' run
 folders in build/sweeps/ (the phase traces and the waveform are not committed).
@@ -220,14 +216,14 @@ folders in build/sweeps/ (the phase traces and the waveform are not committed).
 
 This is an **estimate**, not a phase-noise simulation: no periodic-steady-state noise analysis
 was run. `make pnoise` (benches/sweeps/pnoise.py, results/phase_noise.csv, tt, code 1,
-extracted core, 2026-12-22) makes it from four pieces, each from its own run:
+extracted core, 2026-12-23, commit 5c7975f) makes it from four pieces, each from its own run:
 
 | quantity | value | from |
 |---|---|---|
-| tank noise current i_n, input-referred across TP-TN at f0 | 15.4 pA/sqrt(Hz) | `.noise` at the DC point (as lock.tank_noise reads it), f0 = 2.473 GHz |
+| tank noise current i_n, input-referred across TP-TN at f0 | 15.4 pA/sqrt(Hz) | `.noise` at the DC point (as lock.tank_noise reads it), f0 = 2.472 GHz |
 | effective tank capacitance C | 0.46 pF | AC admittance across TP-TN at the DC point: C = (dB/dw)/2 at its zero (2.350 GHz) |
-| tank amplitude A, locked at 4.88 GHz | 0.483 V peak, differential | the lock bench's EN-rise run, last 5 ns |
-| fc, H (three-phase fit) | 4.906 GHz, 8.71 % | the lock bench's runs at 4.76 / 4.88 / 5.00 GHz |
+| tank amplitude A, locked at 4.88 GHz | 0.479 V peak, differential | the lock bench's EN-rise run, last 5 ns |
+| fc, H (three-phase fit) | 4.885 GHz, 8.75 % | the lock bench's runs at 4.76 / 4.88 / 5.00 GHz |
 
 Free-running (Leeson's form without flicker noise, the same as Hajimiri's with an rms
 impulse-sensitivity of 1/sqrt(2)): L_free(df) = i_n^2 |Z(df)|^2 / A^2 with |Z(df)| =
@@ -235,9 +231,9 @@ impulse-sensitivity of 1/sqrt(2)): L_free(df) = i_n^2 |Z(df)|^2 / A^2 with |Z(df
 
 Locked: Adler's equation for the output phase, linearised about the locked phase theta,
 high-passes the divider's own phase noise at f_p = H (fc/2) cos(theta), the lock half-range at
-the output (201 / 213 / 208 MHz at 4.76 / 4.88 / 5.00 GHz). Below f_p the added noise is flat:
+the output (204 / 214 / 206 MHz at 4.76 / 4.88 / 5.00 GHz). Below f_p the added noise is flat:
 L_added = L_free(df) df^2 / (df^2 + f_p^2), **about -151.5 dBc/Hz from 100 kHz to 10 MHz**
-(-151.2 to -151.7 dBc/Hz over the band). The injected phase noise is tracked inside f_p and
+(-151.3 to -151.7 dBc/Hz over the band). The injected phase noise is tracked inside f_p and
 reaches the output 6.02 dB lower (division by 2): a VCO at -110 dBc/Hz at 1 MHz gives
 -116 dBc/Hz at the output, some 35 dB above what the divider adds.
 
@@ -246,7 +242,7 @@ is the small-signal one; the cyclostationary noise of the running core can be se
 higher), flicker noise (its upconverted 1/f^3 part is high-passed to 1/f below f_p), the
 output buffer's own noise and jitter (a CMOS chain of four stages, not estimated), the
 amplitude-to-phase conversion of the buffer, and the supply and reference noise. The AC
-resonance at the DC point (2.350 GHz) lies 5 % below the free-running frequency (2.473 GHz):
+resonance at the DC point (2.350 GHz) lies 5 % below the free-running frequency (2.472 GHz):
 C is read where the small-signal tank resonates, not at the large-signal frequency.
 
 
@@ -254,23 +250,22 @@ C is read where the small-signal tank resonates, not at the large-signal frequen
 
 | make target | script | CSV | what |
 |---|---|---|---|
-| `make sweep-mismatch` | benches/sweeps/mismatch.py | results/mismatch_tt.csv | 100 mismatch samples at tt, code 1: locked and wake-up at 4.76 / 4.88 / 5.00 GHz, three-phase fc, H, margins. **Stopped after sample 36** (2026-12-23 00:20); `SWEEP_RESUME=1 make sweep-mismatch` runs the rest |
-| `make sweep-edges` | benches/sweeps/edges_power.py | results/edges_tt.csv | bisected locking edges, -16 to -4 dBm, tt, code 1. **Stopped during -4 dBm** (2026-12-23 00:20): rows -16 to -6 dBm |
-| `make sweep-wake` | benches/sweeps/wake.py | results/wake.csv | wake-up over 16 noise draws, both band edges, three corners (complete, 143 min) |
-| `make sweep-duty` | benches/sweeps/duty.py | results/duty.csv | output duty at three corners, locked at 4.88 GHz (complete, 16 min) |
+| `make sweep-mismatch` | benches/sweeps/mismatch.py | results/mismatch_tt.csv | 100 mismatch samples at tt, code 1: locked and wake-up at 4.76 / 4.88 / 5.00 GHz, three-phase fc, H, margins (complete, 58 min) |
+| `make sweep-edges` | benches/sweeps/edges_power.py | results/edges_tt.csv | bisected locking edges, -16 to -4 dBm, tt, code 1 (complete, 31 min) |
+| `make sweep-wake` | benches/sweeps/wake.py | results/wake.csv | wake-up over 16 noise draws, both band edges, three corners (complete, 34 min) |
+| `make sweep-duty` | benches/sweeps/duty.py | results/duty.csv | output duty at three corners, locked at 4.88 GHz (complete, 3 min) |
 | `make budget` | benches/sweeps/budget.py | results/centre_budget.csv | start-up f0 one factor at a time (section 1; complete, 41 min) |
-| `make pnoise` | benches/sweeps/pnoise.py | results/phase_noise.csv | the phase-noise estimate (section 7; complete) |
+| `make pnoise` | benches/sweeps/pnoise.py | results/phase_noise.csv | the phase-noise estimate (section 7; complete, 6 min) |
 
 The sweeps share a pool of ngspice slots (benches/sweeps/sweeplib.py: file locks in
 build/sweeps/slots/, across processes; five by default, SWEEP_SLOTS or the file
-build/sweeps/slots/count), each worker in its own run folder
-under build/sweeps/. A CSV is rewritten after each point; its `state:` line says whether the
-sweep completed. The two stopped sweeps were ended by a signal from outside the sweep before
-the scripts rewrote their CSV on a signal, so their files still read `state: running`: they
-hold the points done until then (edges: 6 powers; mismatch: samples 1-36, samples 1-22 from a
-first run that was stopped and resumed, as its header says). Wall times on the shared 8-core
-machine, five runs at a time by default: a 41 ns lock run about 90 s alone, a 100 ns edge trial about
-4 minutes. None of them runs in CI.
+build/sweeps/slots/count), each worker in its own run folder under build/sweeps/. A CSV is
+rewritten after each point; its `state:` line says whether the sweep completed. All but the
+budget ran on 2026-12-23 from commit 5c7975f (the edge sweep from 92c973c, which mends how its
+chain steps a bracket inward), seven or eight slots at once on the 8-core machine: a 41 ns lock
+run about 31 s alone, a 100 ns edge trial about 75 s. The budget ran on 2026-12-22 (commit
+00959ec); it runs the start-up bench only, which the later changes to the lock bench's noise
+and time step leave alone. None of them runs in CI.
 
 ## 9. Not run, and open
 
@@ -278,10 +273,10 @@ machine, five runs at a time by default: a 41 ns lock run about 90 s alone, a 10
   at ss_cold and ff_hot; the duty at the crossings; wake-up with mismatch beyond one noise draw
   a sample; phase noise by a periodic-steady-state analysis (section 7 is an estimate); the
   buffer's jitter.
-- The timed model reads the -10 dBm locking width 17.6 % narrow (limit 15 %): the divider's
+- The timed model reads the -10 dBm locking width 17.2 % narrow (17.6 % in [F]; limit 15 %): the divider's
   locked phase is not Adler's sine and its range is lopsided about 2 f0; three pair placements
   are recorded in doc/failures.md, and the row is open (signoff/pending).
-- Output duty at ss_cold, 36 %, outside the buffer's own 45-55 % aim (signoff/pending
+- Output duty at ss_cold, 35.8 %, outside the buffer's own 45-55 % aim (signoff/pending
   buffer_duty_ss, doc/failures.md); the differential duty is 50 % at every corner.
 - The tail current over corners and the mirror headroom at ss_cold (R12), and the tail current
   2 ns after EN (R11), as in README.md and signoff/pending.

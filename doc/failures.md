@@ -397,10 +397,11 @@ Each note: what failed, its cause, and the fix. Newest last within each block.
 - **A stopped sweep's CSV kept "state: running".** The mismatch and edge sweeps were ended by
   SIGTERM from outside (2026-12-23 00:20, after samples 1-36 and powers -16 to -6 dBm); the
   scripts marked a CSV only on Ctrl-C. Fix: sweeplib rewrites each open CSV with "state:
-  stopped by signal N" on SIGTERM or SIGINT. The two files of that run still read "running";
-  the datasheet says they are partial.
+  stopped by signal N" on SIGTERM or SIGINT. Both sweeps were later run whole (2026-12-23), and
+  their files read "complete".
 - **100 mismatch samples did not fit beside the other sweeps.** At about 5 slot-minutes a sample
   (a 10 ns pick run and three 41 ns runs), the mismatch sweep needed some 8 hours of one slot
   against the afternoon's share. It was stopped once to give the wake sweep the slots
   (SWEEP_RESUME=1 keeps the samples done; SWEEP_WORKERS=2 for the rest) and ended at 36
-  samples. Left: `SWEEP_RESUME=1 make sweep-mismatch` for samples 37-100, alone on the pool.
+  samples. The lock bench's runs then became 2.5 times shorter (tone noise, 5 ps step cap:
+  Benches and flow), and the sweep ran all 100 samples again in 58 minutes (2026-12-23).
