@@ -268,8 +268,8 @@ generators), Netgen and KLayout (LVS and DRC through sign-off; KLayout draws the
 picture), OpenROAD-flow-scripts under $FLOW_HOME with OpenROAD and Yosys (read_slang) for the
 logic's flow, OpenSTA (`sta`) and Icarus Verilog 13 for the logic bench and the model, Python 3
 with numpy and pytest (matplotlib for `make plots` only), GNU make and patch, the sky130A kit
-under $PDK_ROOT, and `signoff`, the
-project's sign-off tool: only SIGNOFF PASS, the last line of `signoff run`, is signed off.
+under $PDK_ROOT, and `signoff`, the project's sign-off tool: only SIGNOFF PASS, the last line
+of `signoff run`, is signed off.
 SIGNOFF OPEN means that all that failed stands in signoff/pending.
 
 ## Layout of the repository
