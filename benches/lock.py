@@ -269,8 +269,8 @@ echo "run_swing_mvpp = $&swing"
 echo "run_supply_mw = $&pmw"
 .endc
 .end
-""" % (tag, circuit(e, code, fin, amp, en), noise_tones(noise, tstop, seed, draw), TMAX, tstop, data,
-       tank, tstop - 5e-9, tstop, tstop - 10e-9, tstop, e["vdd"])
+""" % (tag, circuit(e, code, fin, amp, en), noise_tones(noise, tstop, seed, draw), TMAX, tstop,
+       data, tank, tstop - 5e-9, tstop, tstop - 10e-9, tstop, e["vdd"])
     text = run(e, name, deck)
     t, v = lockfit.load_wrdata(data)
     res = lockfit.fit(t, v, fin, tstop, t_en=T_EN, log_text=text)
@@ -373,8 +373,7 @@ def adler3(runs):
 
 def start_edges(ex, e, code, noise, draws):
     """Submit the two band-edge runs of one code for the given noise draws to the pool ex."""
-    return [(f, tag, d, ex.submit(wake_run, e, code, f, A10, noise,
-                                  "c%d_%s_d%d" % (code, tag, d), d))
+    return [(f, d, ex.submit(wake_run, e, code, f, A10, noise, "c%d_%s_d%d" % (code, tag, d), d))
             for f, tag in ((F_LO, "lo"), (F_HI, "hi")) for d in draws]
 
 
@@ -383,7 +382,7 @@ def edge_results(code, runs):
     None, result of the first draw, tank phase of the first draw)}; an edge is locked only if
     every draw locks."""
     out = {}
-    for f, _, d, fut in runs:
+    for f, d, fut in runs:
         res, _, ph = fut.result()
         locked, wake, first, ph0 = out.get(f, (True, None, res, ph))
         locked = locked and res["locked"]
