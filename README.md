@@ -90,7 +90,8 @@ current over corners and mirror headroom at ss_cold (R12), the tail current 2 ns
 (R11), and the buffer's duty at ss.
 
 Wall time of that run: 20 min 54 s on 8 cores (`make test` 1253 s: the lewlock spec check
-836 s, its faults 322 s). A lock corner is 17 ngspice runs, two at once (LOCK_JOBS): about
+836 s, its faults 322 s). A repeat on a clean clone of 67144ec (the same benches, one helper of
+the lock bench tidied) gave the same figures and verdicts in 22 min 28 s. A lock corner is 17 ngspice runs, two at once (LOCK_JOBS): about
 11 minutes beside the other benches; a mismatch sample about 5 minutes; the model bench
 3.3 minutes (28 runs, four at once); an extracted start-up run about 5 minutes a corner. The
 earlier full runs took 36-38 minutes, over CI's 30, until the lock bench's seed noise stopped
