@@ -97,7 +97,7 @@ def one(folder, corner):
 
 def main():
     sl.check_netlist()
-    corners = os.environ.get("SWEEP_CORNERS", ",".join(sl.CORNERS)).split(",")
+    corners = sl.sweep_corners()
     base = os.path.join(sl.ROOT, "build", "sweeps", "duty")
     out = sl.Csv("results/duty.csv", "sweep-duty", "benches/sweeps/duty.py", COLS,
                  sl.CORNERS_TEXT,

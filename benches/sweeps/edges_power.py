@@ -13,7 +13,7 @@ stopped to make it faster (2026-12-22, same design and trial; the trials have no
 exactly): lower edge between 4.6450 GHz (locked) and 4.6215 GHz (not locked), upper edge between
 5.2226 GHz (locked) and 5.2482 GHz (not locked); the bracket's ends are run again here. At
 -14 dBm the edge's offset from FC0 (4.906 GHz, the three-phase centre of sign-off's lock bench at
-tt) is scaled by the square root of the amplitude ratio (a guess after the first runs, which
+tt on 2026-12-22; 4.885 GHz since its 5 ps step cap, a seed of the bracket only) is scaled by the square root of the amplitude ratio (a guess after the first runs, which
 fell short: the static range grows nearly in proportion to the amplitude, and -14 dBm took three
 widenings a side); from -12 dBm on, the secant through the last two powers' edges against
 amplitude. The bracket is 0.5 % of f each side of the prediction; when

@@ -49,6 +49,11 @@ KEPT_CODE_TEXT = ("code per corner: the one sign-off's lock bench keeps (tt 1, s
                   "ff_hot 1); the code pick is left out")
 
 
+def sweep_corners():
+    """The corners of a corner sweep: SWEEP_CORNERS (comma-separated), else CORNERS."""
+    return os.environ.get("SWEEP_CORNERS", ",".join(CORNERS)).split(",")
+
+
 def slot_count():
     path = os.path.join(SLOT_DIR, "count")
     if os.path.isfile(path):

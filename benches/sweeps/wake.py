@@ -66,7 +66,7 @@ def one(folder, corner, code, noise, f, tag, draw):
 def main():
     sl.check_netlist()
     ndraw = int(os.environ.get("SWEEP_DRAWS", "16"))
-    corners = os.environ.get("SWEEP_CORNERS", ",".join(sl.CORNERS)).split(",")
+    corners = sl.sweep_corners()
     base = os.path.join(sl.ROOT, "build", "sweeps", "wake")
     out = sl.Csv("results/wake.csv", "sweep-wake", "benches/sweeps/wake.py", COLS,
                  sl.CORNERS_TEXT,
