@@ -8,7 +8,8 @@
 #   make flow       the control logic's stock ORFS flow alone (flow/run.sh, the flow row's bench)
 #   make logic      the logic bench (benches/logic.py: Icarus, the logic in front of the model)
 #   make model      compiles the timed model with its width bench (Icarus); make model-width runs
-#                   it; make model-params refits model/lewlock_params.svh from the transistors
+#                   it; make model-params rewrites model/lewlock_params.svh and lewlock_tables.svh
+#                   from block runs of the circuit
 # Design benches (make targets, not rows): make tank, make dcop, make tailwake, make ctrl-tran,
 # make buf-check.
 
@@ -111,16 +112,28 @@ clean:
 	rm -rf build
 
 # ---------------------------------------------------------------------------------------------
+# What the runs read (R31): each target below lists every built file that its recipe, its script
+# or its deck's includes read, so that it works on a fresh clone.
+#   TOP_READS  the whole divider's netlists as the decks include them (spice/ sources besides):
+#              the buffer, the routed logic, the core's schematic (the extraction: EXTRACTED)
+#   EXTRACTED  the core's capacitance-only extraction (the rule below)
+#   LOCK_HDR   the model header of the lock bench's corner (LEWLOCK_CORNER, default tt) and the
+#              project's ngspice start-up file
+TOP_READS   := build/xschem/buf.spice $(CTRL) build/layout/core_lvs.spice
+EXTRACTED   := build/extracted/core.spice
+LOCK_HDR    := build/models_$(or $(LEWLOCK_CORNER),tt).spice $(SPICEINIT)
+
 # The two README commands.
 # main: the whole divider on transistors with the logic, the core as extracted, at tt (or
 # LEWLOCK_CORNER): code pick, band-edge wake-up runs, locked at 4.88 GHz; prints its figures
 # (runs in build/lock).
-main: all build/extracted/core.spice
+main: all $(EXTRACTED) $(LOCK_HDR)
 	$(PYTHON) benches/lock.py
 
 # The core's capacitance-only extraction as sign-off simulates it (for make main and the design
 # runs on the drawn core; sign-off makes its own).
-build/extracted/core.spice: build/layout/core.gds build/layout/core_lvs.spice signoff/core.toml
+$(EXTRACTED): build/layout/core.gds build/layout/core_lvs.spice signoff/core.toml \
+              signoff/core.limits.toml
 	signoff extract signoff/core.toml core
 
 # test: build, the lock measurement's tests, and sign-off of every configuration in signoff/
@@ -132,22 +145,28 @@ test: all
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$c"; signoff run $$c; done
 
-# The two logic rows' benches, standalone (work folders build/flow, build/logic).
+# The two logic rows' benches, standalone (work folders build/flow, build/logic). The flow reads
+# sources only (FLOW_SRC); the logic bench reads the routed gate-level netlist and the model's
+# sources.
 flow:
 	FLOW_WORK=build/flow flow/run.sh
-logic: ctrl
+logic: build/ctrl/lewlock_ctrl.v model/lewlock_ilfd.sv model/lewlock_params.svh \
+       model/lewlock_tables.svh
 	$(PYTHON) benches/logic.py
 
-# Design benches (not rows); each prints what it shows.
-tank: all
+# Design benches (not rows); each prints what it shows. Decks and the files they include:
+# tank_ac.sp (tt header, top_en1.inc: TOP_READS); tail_wake.sp (the three corners' and the
+# crossings' headers, tail_wake.inc: TOP_READS); dcop.sp (dcop_<corner>.cir: the same headers,
+# top_en1.inc); buf_check.sp (tt header, the buffer); ctrl_tran.sp (tt header, routed logic).
+tank: all $(TOP_READS) models
 	cd benches/design && ngspice -b tank_ac.sp
-tailwake: all crossing-models
+tailwake: all $(TOP_READS) models crossing-models
 	cd benches/design && ngspice -b tail_wake.sp
-buf-check: netlists
+buf-check: build/xschem/buf.spice build/models_tt.spice $(SPICEINIT)
 	cd benches/design && ngspice -b buf_check.sp
-ctrl-tran: ctrl
+ctrl-tran: $(CTRL) build/models_tt.spice $(SPICEINIT)
 	cd benches/design && ngspice -b ctrl_tran.sp
-dcop: all crossing-models
+dcop: all $(TOP_READS) models crossing-models
 	cd benches/design && ngspice -b dcop.sp
 
 # ---------------------------------------------------------------------------------------------
@@ -175,21 +194,24 @@ build/layout/core_lvs.spice: spice/core.spice $(CORE_LEAVES:%=build/xschem/%.spi
 
 # The wiring capacitance per net of the extracted core (layout/netcap.py): the tank nets, the
 # secondary, the injection gates and IBN, from the extraction rule above.
-netcap: build/extracted/core.spice
-	$(PYTHON) layout/netcap.py build/extracted/core.spice
+netcap: $(EXTRACTED)
+	$(PYTHON) layout/netcap.py $(EXTRACTED)
 
 # Locking edges of one code at one corner, bisected to 0.15 %, against the lock bench's
 # three-phase figure (R5). LEWLOCK_CORNER=tt|ss_cold|ff_hot, EDGE_CODE=0..3 (default tt, 2).
+# Its runs are the lock bench's on the extracted core (R31: it read the extraction without
+# making it).
 .PHONY: edges
-edges: all
+edges: all $(EXTRACTED) $(LOCK_HDR)
 	$(PYTHON) benches/design/edges.py
 
 # ---------------------------------------------------------------------------------------------
-# The timed model (model/lewlock_ilfd.sv) with its committed parameters (model/lewlock_params.svh)
-# and its width bench (model/tb_width.sv), compiled by Icarus: `make all` fails on a model that
-# does not compile. make model-width prints the committed model's locking range at -10 dBm for
+# The timed model (model/lewlock_ilfd.sv) with its committed parameters (model/lewlock_params.svh,
+# model/lewlock_tables.svh) and its width bench (model/tb_width.sv), compiled by Icarus: `make
+# all` fails on a model that does not compile. make model-width prints the committed model's locking range at -10 dBm for
 # code 1 (MODEL_CODE, MODEL_A_V to change them).
-MODEL_SRC := model/lewlock_ilfd.sv model/tb_width.sv model/lewlock_params.svh
+MODEL_SRC := model/lewlock_ilfd.sv model/tb_width.sv model/lewlock_params.svh \
+             model/lewlock_tables.svh
 MODEL_CODE ?= 1
 MODEL_A_V  ?= 0.283
 model: build/model/tb_width.vvp
@@ -200,16 +222,22 @@ model-width: build/model/tb_width.vvp
 	vvp -n $< +code=$(MODEL_CODE) +a_inj_v=$(MODEL_A_V)
 
 # model-params: the model bench standalone at tt on the extracted core (like make main); it
-# rewrites the committed model/lewlock_params.svh (runs in build/model_tt).
-model-params: all build/extracted/core.spice
-	LEWLOCK_CORNER=tt $(PYTHON) benches/model.py --out model/lewlock_params.svh
+# rewrites the committed model/lewlock_params.svh and model/lewlock_tables.svh (runs in
+# build/model_tt).
+model-params: all $(EXTRACTED) build/models_tt.spice $(SPICEINIT)
+	LEWLOCK_CORNER=tt $(PYTHON) benches/model.py --out model
 
 # Recorded sweeps (benches/sweeps/, long: not in CI). Each writes a CSV in results/ whose first
 # lines name the target, the script, the commit, the date, the corner and the netlist; failed
 # points are rows too. At most SWEEP_SLOTS (default 5) ngspice runs at once across all sweeps
 # of this tree (a slot pool in build/sweeps/slots/); runs in build/sweeps/<sweep>/.
 .PHONY: sweeps sweep-mismatch sweep-edges sweep-wake sweep-duty budget plots
-SWEEP_DEPS := all build/extracted/core.spice
+# Every sweep runs the lock or start-up bench on the extracted core with the whole divider's
+# netlists and the corner's model header (SWEEP_CORNERS for the wake and duty sweeps: the
+# sign-off corners unless set, comma-separated); the budget also runs the schematic core.
+comma := ,
+SWEEP_CORNER_LIST := $(subst $(comma), ,$(or $(SWEEP_CORNERS),tt$(comma)ss_cold$(comma)ff_hot))
+SWEEP_DEPS := all $(TOP_READS) $(EXTRACTED) models
 sweeps: sweep-mismatch sweep-edges sweep-wake sweep-duty budget
 # 100 fixed-seed mismatch samples at tt: band runs of code 1, three-phase H and margins
 sweep-mismatch: $(SWEEP_DEPS)
@@ -218,10 +246,10 @@ sweep-mismatch: $(SWEEP_DEPS)
 sweep-edges: $(SWEEP_DEPS)
 	SWEEP_POLL=0.2 $(PYTHON) benches/sweeps/edges_power.py
 # wake-up over 16 noise draws at tt, ss_cold, ff_hot, both band edges, the kept code per corner
-sweep-wake: $(SWEEP_DEPS)
+sweep-wake: $(SWEEP_DEPS) $(SWEEP_CORNER_LIST:%=build/models_%.spice)
 	$(PYTHON) benches/sweeps/wake.py
 # output duty (OUTP, OUTN, differential) at each corner, locked at 4.88 GHz, kept code
-sweep-duty: $(SWEEP_DEPS)
+sweep-duty: $(SWEEP_DEPS) $(SWEEP_CORNER_LIST:%=build/models_%.spice)
 	$(PYTHON) benches/sweeps/duty.py
 # centre-frequency budget: start-up bench one factor at a time about tt (results/centre_budget.csv)
 budget: $(SWEEP_DEPS) $(BUDGET_CASES:%=build/models_%.spice)
@@ -230,6 +258,25 @@ budget: $(SWEEP_DEPS) $(BUDGET_CASES:%=build/models_%.spice)
 .PHONY: pnoise
 pnoise: $(SWEEP_DEPS)
 	$(PYTHON) benches/sweeps/pnoise.py
-# the datasheet's curves (doc/plots.py, matplotlib; after the sweeps above): PLOTS=name... for some
-plots:
+
+# the datasheet's curves (doc/plots.py, matplotlib; after the sweeps above): PLOTS=name... for
+# some (lock_range wake_phase waveform mismatch). Each picture's inputs: the committed CSVs in
+# results/ and files that only the sweeps' run folders hold (not committed). A missing one is
+# made by the sweep that writes it (order-only: an existing file is not remade).
+PLOT_IN_lock_range := results/edges_tt.csv results/phase_noise.csv
+PLOT_IN_wake_phase := $(foreach c,tt ss_cold ff_hot,$(foreach e,476 500,\
+                        build/sweeps/wake/phase_$(c)_$(e).csv))
+PLOT_IN_waveform   := build/sweeps/duty/wave_tt.csv
+PLOT_IN_mismatch   := results/mismatch_tt.csv
+plots: $(foreach p,$(or $(PLOTS),lock_range wake_phase waveform mismatch),$(PLOT_IN_$(p)))
 	$(PYTHON) doc/plots.py $(PLOTS)
+$(PLOT_IN_wake_phase) &: | $(SWEEP_DEPS)
+	SWEEP_CORNERS=tt,ss_cold,ff_hot $(PYTHON) benches/sweeps/wake.py
+build/sweeps/duty/wave_tt.csv: | $(SWEEP_DEPS)
+	SWEEP_CORNERS=tt,ss_cold,ff_hot $(PYTHON) benches/sweeps/duty.py
+results/edges_tt.csv: | $(SWEEP_DEPS)
+	SWEEP_POLL=0.2 $(PYTHON) benches/sweeps/edges_power.py
+results/phase_noise.csv: | $(SWEEP_DEPS)
+	$(PYTHON) benches/sweeps/pnoise.py
+results/mismatch_tt.csv: | $(SWEEP_DEPS)
+	$(PYTHON) benches/sweeps/mismatch.py

@@ -30,12 +30,31 @@ needs; a period between successive crossings of the window off by more than 20% 
 a waveform whose last sample is earlier than tstop minus a tolerance; 'aborted' or 'timestep
 too small' in the ngspice log (case-insensitive).
 
-Wake time (ns, from t_en): the time of the last crossing after t_en whose phase is more than
-10 deg (mod 180) from the final phase (the line's value at the window's last crossing, one
-reference for all crossings), minus t_en. Missing cycles count as out: a crossing after
-t_en whose period from the previous crossing (also after t_en) is off by more than 20% is out.
-When every crossing after t_en is within 10 deg, the wake time is the first crossing after t_en
-minus t_en. When not locked the wake time is None (the CLI prints a sentinel only if asked).
+Wake time (ns, from t_en; R24): the time of the first crossing after the last crossing after
+t_en whose phase is more than 10 deg (mod 180) from the final phase (the line's value at the
+window's last crossing, one reference for all crossings), minus t_en: the phase is within the
+band at that crossing and at every one after it. (Taking the last crossing out itself, as
+before, read the wake up to one output period early.) Missing cycles count as out: a crossing
+after t_en whose period from the previous crossing (also after t_en) is off by more than 20%
+is out. When every crossing after t_en is within 10 deg, the wake time is the first crossing
+after t_en minus t_en. When not locked the wake time is None (the CLI prints a sentinel only if
+asked).
+
+Tank judgement (R23; tank_check, used by the edge trials of benches/edgetrial.py): the output
+is a rail-to-rail CMOS signal, and its floor sees nothing of the tank: a collapsing or
+wobbling tank near a locking edge can still give a clean, locked output for a window. From the
+tank's differential voltage v(TP) - v(TN) of the same run, over the output's fit window (its
+first to last crossing, fit's t_first and t_last):
+  envelope  the half-cycle peaks: the largest |v| sample between successive sign changes,
+            those whose time lies in the window (64 for 32 cycles)
+  a_mean    their mean; spread = (max - min) / a_mean; trend = the least-squares slope of the
+            peaks against time, times the window's length, over a_mean (the change across the
+            window as a fraction)
+  ok        spread <= TANK_MAX_SPREAD, |trend| <= TANK_MAX_TREND, a_mean >= TANK_MIN_REL x
+            a_ref (a_ref: the tank's a_mean in a locked run at the code's centre; None skips
+            this judgement, for that run itself), and at least TANK_MIN_PEAKS peaks in the
+            window.
+A tank the check refuses is never a lock, whatever the output says.
 
 numpy only (>= 1.21 for unwrap's period). The CLI prints "name = number" lines for the benches.
 """
@@ -51,6 +70,17 @@ WAKE_BAND_DEG = 10.0     # specification: within 10 deg (mod 180) of the final p
 PERIOD_TOL = 0.20        # a period off by more than 20% from 2 / f_in is a gap
 MIN_PP_V = 0.30          # amplitude floor: differential peak-to-peak in each window cycle (R1)
 LOG_ERRORS = ("aborted", "timestep too small")
+# Tank judgement (R23). Measured at tt, code 1, extracted core, -10 dBm, trials from full
+# amplitude (make edges' trial), windows ending at 30-100 ns: every run whose output locks
+# (4.34, 4.50, 4.88, 5.30, 5.47 GHz) has spread 0.2-0.7 % and |trend| <= 0.6 % (a slow drift
+# of the bias: 510 -> 503 mV over 100 ns at 4.88 GHz); a run still settling from the kick
+# (4.34 GHz, window ending at 20 ns) 10.9 % and -4.1 %, its output unlocked as well; the
+# slipping runs beyond the upper edge (5.4777 GHz) 76-83 % and up to +14 %.
+TANK_MAX_SPREAD = 0.05   # 7x the largest locked run's 0.7 %; a +-2.5 % wobble is refused
+TANK_MAX_TREND = 0.03    # 5x the largest locked run's 0.6 %; a 3 % fall in 13 ns is no lock
+TANK_MIN_REL = 0.5       # mean envelope >= half the centre's (R23's amplitude judgement); the
+                         # last locked point of the lower edge (4.34 GHz) runs at 0.54, steady
+TANK_MIN_PEAKS = 16      # half-cycle peaks in the window (32 cycles give 64): 8 cycles at least
 
 
 def stop_tolerance(tstop):
@@ -98,6 +128,80 @@ def cycle_pp(t, v, tw):
     return pp
 
 
+def half_cycle_peaks(t, v):
+    """(tp, ap): time and magnitude of the largest |v| sample in each half-cycle (between
+    successive sign changes of v); benches/modelfit.py's wake fit uses it too."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise ValueError("t and v must be 1-D arrays of equal length >= 2")
+    sg = np.where(v >= 0.0, 1, -1)
+    starts = np.concatenate(([0], np.nonzero(sg[1:] != sg[:-1])[0] + 1, [v.size]))
+    tp, ap = [], []
+    for a, b in zip(starts[:-1], starts[1:]):
+        k = a + int(np.argmax(np.abs(v[a:b])))
+        tp.append(t[k])
+        ap.append(abs(v[k]))
+    return np.array(tp), np.array(ap)
+
+
+def tank_check(t, v_tank, t0, t1, a_ref, max_spread=TANK_MAX_SPREAD,
+               max_trend=TANK_MAX_TREND, min_rel=TANK_MIN_REL):
+    """Judge the tank's envelope over a fit window (R23).
+
+    t, v_tank: sample times (s) and the tank's differential voltage v(TP) - v(TN) (V) of the
+    same run as the output; t0, t1: the window (fit's t_first and t_last); a_ref: the tank's
+    mean envelope in a locked run at the code's centre (V), or None for no amplitude judgement
+    (the reference run itself).
+
+    Returns a dict: ok (bool), reason (str, '' when ok), a_mean_v, spread, trend, rel (a_mean_v /
+    a_ref, None without a_ref), n_peaks. Figures that cannot be computed are None. Raises
+    ValueError on malformed input.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v_tank, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise ValueError("t and v_tank must be 1-D arrays of equal length >= 2")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("tank waveform holds a non-finite value")
+    if not t1 > t0:
+        raise ValueError("the window must have t1 > t0")
+    if a_ref is not None and not a_ref > 0.0:
+        raise ValueError("a_ref must be positive (or None)")
+    out = dict(ok=False, reason="", a_mean_v=None, spread=None, trend=None, rel=None,
+               n_peaks=0)
+    tp, ap = half_cycle_peaks(t, v)
+    sel = (tp >= t0) & (tp <= t1)
+    tp, ap = tp[sel], ap[sel]
+    out["n_peaks"] = int(tp.size)
+    if tp.size < TANK_MIN_PEAKS:
+        out["reason"] = ("tank: only %d half-cycle peaks in the window, at least %d needed"
+                         % (tp.size, TANK_MIN_PEAKS))
+        return out
+    mean = float(np.mean(ap))
+    if not mean > 0.0:
+        out["reason"] = "tank: no amplitude in the window"
+        return out
+    spread = float((ap.max() - ap.min()) / mean)
+    slope = np.polyfit(tp - tp.mean(), ap, 1)[0]
+    trend = float(slope * (t1 - t0) / mean)
+    out.update(a_mean_v=mean, spread=spread, trend=trend)
+    reasons = []
+    if spread > max_spread:
+        reasons.append("tank envelope spread %.1f%% > %.1f%%" % (100 * spread, 100 * max_spread))
+    if abs(trend) > max_trend:
+        reasons.append("tank envelope trend %+.1f%% across the window, beyond +-%.1f%%"
+                       % (100 * trend, 100 * max_trend))
+    if a_ref is not None:
+        out["rel"] = mean / a_ref
+        if mean < min_rel * a_ref:
+            reasons.append("tank amplitude %.1f mV < %.0f%% of the centre's %.1f mV"
+                           % (1e3 * mean, 100 * min_rel, 1e3 * a_ref))
+    out["reason"] = "; ".join(reasons)
+    out["ok"] = not reasons
+    return out
+
+
 def fit(t, v, f_in, tstop, t_en=0.0, log_text="", window=32, min_pp=MIN_PP_V):
     """Judge lock from a differential output waveform.
 
@@ -109,7 +213,8 @@ def fit(t, v, f_in, tstop, t_en=0.0, log_text="", window=32, min_pp=MIN_PP_V):
     Returns a dict: locked (bool), reason (str, '' when locked), drift_deg, resid_deg,
     wake_ns, fout_hz, phase_deg (final phase mod 180, the line's value at the window's last
     crossing), min_pp_v (smallest peak-to-peak of a window cycle), n_cross (crossings after
-    t_en). Figures that cannot be computed are None;
+    t_en), t_first and t_last (times of the window's first and last crossing, s: the window a
+    tank check takes). Figures that cannot be computed are None;
     wake_ns is None whenever not locked. Raises ValueError on malformed input.
     """
     t = np.asarray(t, dtype=float)
@@ -129,7 +234,8 @@ def fit(t, v, f_in, tstop, t_en=0.0, log_text="", window=32, min_pp=MIN_PP_V):
     window = int(window)
 
     out = dict(locked=False, reason="", drift_deg=None, resid_deg=None, wake_ns=None,
-               fout_hz=None, phase_deg=None, min_pp_v=None, n_cross=0)
+               fout_hz=None, phase_deg=None, min_pp_v=None, n_cross=0, t_first=None,
+               t_last=None)
     reasons = []
 
     for w in log_errors(log_text):
@@ -169,7 +275,7 @@ def fit(t, v, f_in, tstop, t_en=0.0, log_text="", window=32, min_pp=MIN_PP_V):
     final = float(np.mod(a + b * tc[-1], 180.0))
     pp_min = float(np.min(cycle_pp(t, v, tw)))
     out.update(drift_deg=float(drift), resid_deg=resid, fout_hz=float(window / span),
-               phase_deg=final, min_pp_v=pp_min)
+               phase_deg=final, min_pp_v=pp_min, t_first=float(tw[0]), t_last=float(tw[-1]))
     if pp_min < min_pp:
         reasons.append("amplitude %.4g mVpp in a window cycle < floor %.4g mVpp"
                        % (pp_min * 1e3, min_pp * 1e3))
@@ -188,7 +294,10 @@ def fit(t, v, f_in, tstop, t_en=0.0, log_text="", window=32, min_pp=MIN_PP_V):
     # Missing cycles: a period off by > 20% between two crossings after EN puts the later out.
     is_out[1:] |= np.abs(np.diff(tk) / t_nom - 1.0) > PERIOD_TOL
     idx = np.nonzero(is_out)[0]
-    t_wake = tk[idx[-1]] if idx.size else tk[0]
+    # The first crossing after the last one out: the phase is in the band from there on. The
+    # window's crossings lie within 5 deg of the final phase (drift <= 2, residual <= 3) and
+    # have no gap, so the last crossing is never out and that next crossing exists.
+    t_wake = tk[min(idx[-1] + 1, tk.size - 1)] if idx.size else tk[0]
     out.update(locked=True, wake_ns=float((t_wake - t_en) * 1e9))
     return out
 

@@ -26,7 +26,8 @@ from their Liberty at the slow and fast corners, below). From the project's root
   4. The kit's cell Verilog (timing models with specify blocks, libs.ref/sky130_fd_sc_hd/verilog)
      preprocessed by Icarus, and only the modules the design uses kept (the whole file holds an
      unused cell, lpflow_bleeder_1, whose timing model Icarus rejects).
-  5. benches/logic/tb_logic.sv, with model/lewlock_ilfd.sv (parameters model/lewlock_params.svh),
+  5. benches/logic/tb_logic.sv, with model/lewlock_ilfd.sv (parameters model/lewlock_params.svh
+     and model/lewlock_tables.svh),
      compiled by iverilog -g2012 -gspecify and run by vvp three times:
          rtl   rtl/lewlock_ctrl.sv itself, kit cells at zero delay (BOOST widths not judged)
          slow  the netlist with the slow SDF
@@ -338,7 +339,8 @@ def main():
     os.makedirs(work, exist_ok=True)
 
     run(["make", "--no-print-directory", "-s", "ctrl"], ROOT, os.path.join(work, "make.log"))
-    for f in (TB, RTL, NETLIST, MODEL, os.path.join(MODEL_DIR, "lewlock_params.svh")):
+    for f in (TB, RTL, NETLIST, MODEL, os.path.join(MODEL_DIR, "lewlock_params.svh"),
+              os.path.join(MODEL_DIR, "lewlock_tables.svh")):
         if not os.path.isfile(f):
             raise BenchError("missing file %s" % os.path.relpath(f, ROOT))
 

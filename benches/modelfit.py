@@ -2,18 +2,12 @@
 """Fits of the model bench (benches/model.py): pure functions on numbers and waveforms, no
 simulation. Tested by tests/test_modelfit.py (inputs in tests/cases/, from make_model_cases.py).
 
-Locking half-width from a locked-phase pair. The model (model/lewlock_ilfd.sv) writes Adler's
-equation in theta = 2 psi, psi the output's phase against half the input (mod 180 deg, as
-benches/lockfit.py measures it):
-    d(theta)/dt = 2 * 2 pi [ (f/2 - f0) - (f/2) H sin(theta) ]
-Locked, sin(theta + phi0) = u / H with u = 1 - 2 f0 / f (phi0: whatever fixed offset the
-measured phase carries). Two locked runs at f = 2 f0 / (1 -+ D) (i.e. 2 f0 (1 +- D) to first
-order) have u = +-D, so theta+ - theta- = 2 asin(D / H) and
-    H = D / sin((theta+ - theta-) / 2)
-independent of phi0. theta rises with f on the stable branch, where both theta + phi0 lie in
-(-90, 90) deg: the difference must lie in (0, 180) deg.
-
-H(a) = H0 + H1 a: the line through two (amplitude, H) points.
+The envelope model's steady states (free_running, h_linear): the model (model/lewlock_ilfd.sv)
+integrates 2 C_s dV/dt = -Y V with Y = Y_T(w) + Y_N(a) + Dy0(a, A) + y1(a, A) e^{j theta}
+on tables from the block runs (benches/modelblocks.py). Free-running (no injection) it settles
+where Y_T(w) + Y_N(a) = 0: both parts, solved here on the same tables (linear interpolation),
+give the code's free-running frequency and amplitude, which the parameter file carries. The
+linearised half-width is H = g1 / (4 w C_s) with g1 = 2 |y1| at that amplitude and frequency.
 
 Wake-up constants from the tank's differential voltage after EN rises (wake_fit): the model
 holds the seed amplitude for T_BIAS after EN, then grows as da/dt = (a / TAU) (1 - (a / A)^2),
@@ -28,8 +22,13 @@ the frequency; the edge is its mid-point.
 """
 
 import math
+import os
+import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from lockfit import half_cycle_peaks  # noqa: E402  (the envelope: one function for both)
 
 SEED_WIN = 0.5e-9        # seed: sqrt(2) x rms of the tank voltage over this time after EN
 FINAL_WIN = 5e-9         # final amplitude: median half-cycle peak over the last 5 ns
@@ -37,57 +36,55 @@ GROW_LO = 2.0            # growth fitted from 2 x the seed ...
 GROW_HI = 0.8            # ... to 0.8 x the final amplitude
 
 
-def pair_delta_deg(psi_lo_deg, psi_hi_deg):
-    """theta+ - theta- (deg, in [0, 360)) from the two locked phases psi (deg, mod 180) at the
-    lower and upper frequency of a pair: theta = 2 psi."""
-    return (2.0 * psi_hi_deg - 2.0 * psi_lo_deg) % 360.0
+def interp_c(x, xs, ys):
+    """Linear interpolation of a complex table ys(xs) at x (clamped at the ends)."""
+    ys = np.asarray(ys)
+    return complex(np.interp(x, xs, ys.real), np.interp(x, xs, ys.imag))
 
 
-def h_from_pair(delta_deg, d):
-    """H = D / sin(delta / 2) for a pair at u = +-D; None off the stable branch (delta not in
-    (0, 180) deg) or for D <= 0."""
-    if not (d > 0.0) or not (0.0 < delta_deg < 180.0):
-        return None
-    return d / math.sin(math.radians(delta_deg) / 2.0)
+def free_running(f, y_t, a_grid, y_n):
+    """The free-running state of the tables: (f0, a0) where Y_T(f0) + Y_N(a0) = 0, or None.
+
+    f, y_t: the tank's table (Hz, S); a_grid, y_n: the core's departure Y_N(a) (V, S), rising
+    in a. For each amplitude the frequency where B_T + B_N = 0 (B_T rising through zero, the
+    crossing nearest the table's middle); then the amplitude where G_T + G_N = 0 there, found
+    on a fine grid of amplitudes and refined by the secant. The largest such amplitude is the
+    oscillation (G_T + G_N rising through zero: the net loss grows with amplitude)."""
+    f = np.asarray(f, dtype=float)
+    b_t = np.asarray(y_t).imag
+    g_t = np.asarray(y_t).real
+
+    def f_of(a):
+        b = b_t + interp_c(a, a_grid, y_n).imag
+        k = np.nonzero((b[:-1] < 0.0) & (b[1:] >= 0.0))[0]
+        if k.size == 0:
+            return None
+        k = k[np.argmin(np.abs(f[k] - 0.5 * (f[0] + f[-1])))]
+        return float(f[k] - b[k] * (f[k + 1] - f[k]) / (b[k + 1] - b[k]))
+
+    def g_of(a):
+        fa = f_of(a)
+        if fa is None:
+            return None, None
+        return float(np.interp(fa, f, g_t) + interp_c(a, a_grid, y_n).real), fa
+
+    grid = np.linspace(a_grid[0], a_grid[-1], 141)
+    vals = [g_of(a) for a in grid]
+    best = None
+    for k in range(grid.size - 1):
+        (g1, _), (g2, _) = vals[k], vals[k + 1]
+        if g1 is None or g2 is None:
+            continue
+        if g1 < 0.0 <= g2:
+            a0 = grid[k] - g1 * (grid[k + 1] - grid[k]) / (g2 - g1)
+            best = (g_of(a0)[1], float(a0))
+    return best
 
 
-def pair_freqs(f0, d):
-    """The pair's injection frequencies 2 f0 / (1 + D), 2 f0 / (1 - D): u = 1 - 2 f0 / f = -+D."""
-    if not (0.0 < d < 1.0):
-        raise ValueError("D must lie in (0, 1)")
-    return 2.0 * f0 / (1.0 + d), 2.0 * f0 / (1.0 - d)
-
-
-def model_edges(f0, h):
-    """The model's locking edges at half-width H: 2 f0 / (1 + H), 2 f0 / (1 - H)."""
-    if not (0.0 <= h < 1.0):
-        raise ValueError("H must lie in [0, 1)")
-    return 2.0 * f0 / (1.0 + h), 2.0 * f0 / (1.0 - h)
-
-
-def h_line(a1, h1, a2, h2):
-    """(H0, H1) of the line H = H0 + H1 a through (a1, h1) and (a2, h2)."""
-    if a1 == a2:
-        raise ValueError("the two amplitudes are equal")
-    slope = (h2 - h1) / (a2 - a1)
-    return h1 - slope * a1, slope
-
-
-def half_cycle_peaks(t, v):
-    """(tp, ap): time and magnitude of the largest |v| sample in each half-cycle (between
-    successive sign changes of v)."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
-        raise ValueError("t and v must be 1-D arrays of equal length >= 2")
-    sg = np.where(v >= 0.0, 1, -1)
-    starts = np.concatenate(([0], np.nonzero(sg[1:] != sg[:-1])[0] + 1, [v.size]))
-    tp, ap = [], []
-    for a, b in zip(starts[:-1], starts[1:]):
-        k = a + int(np.argmax(np.abs(v[a:b])))
-        tp.append(t[k])
-        ap.append(abs(v[k]))
-    return np.array(tp), np.array(ap)
+def h_linear(f, y_t, c_s, a_grid, y1_row, f0, a0):
+    """The linearised half-width H = g1 / (4 w C_s), g1 = 2 |y1(a0)|, w and C_s at f0."""
+    g1 = 2.0 * abs(interp_c(a0, a_grid, y1_row))
+    return g1 / (4.0 * 2.0 * math.pi * f0 * float(np.interp(f0, f, c_s)))
 
 
 def wake_fit(t, v, t_en):

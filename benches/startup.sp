@@ -34,7 +34,9 @@ save tp tn tpc tnc xcore.vt sw0 sw1 sw2 secpc secnc
 + xcore.xbank.a0 xcore.xbank.b0 xcore.xbank.a1 xcore.xbank.b1
 + xcore.xbank.a2 xcore.xbank.b2 xcore.xinj.gn xcore.xinj.gp
 + xcore.xinj.xa xcore.xinj.xb
-let vh = 1.8
+* code-pin high level: the supply source's own value ({vdd} of the corner's header), so the
+* pins sit on the rail at every corner (R28)
+let vh = @vdd[dc]
 let stress = 0
 let f = vector(4)
 let code = 0

@@ -1,17 +1,24 @@
 Design review table
-==================
+===================
 
 Every finding of the design reviews of lewlock-divider: the review of the plan (DR1-DR12), the
-case of the second review of the plan (S1) and the review of the first cut (R1-R15). Each row
-gives the failing case, its severity, the fix (or the reason for none) and the test or run
-that covers it. Severity: *high* stops a binding row or voids a measurement; *medium* costs
-margin or hides a fault; *low* is a matter of record.
+case of the second review of the plan (S1), the review of the first cut (R1-R15) and the review
+of the whole divider (R16-R32). Each row gives the failing case, its severity, the fix (or the
+reason for none) and the test or run that covers it. A row is called covered only where a run
+did the check in full on the design it describes; otherwise it says what was run, or what is
+planned and not yet run. Severity: *high* stops a binding row or voids a measurement; *medium*
+costs margin or hides a fault; *low* is a matter of record.
 
-Runs named here: ``make tank``, ``make dcop``, ``make tailwake`` (design benches; the corner
-they ran at is named), ``python3 -m pytest tests``, ``signoff run signoff/lewlock.toml`` and
-``signoff run signoff/core.toml`` (the sign-off of 2026-12-22), ``signoff sim
-signoff/lewlock.toml model --corner tt`` (2026-12-22), and the crossings of
-``doc/crossings.md``.
+Row names are the ``[[spec]]`` names of ``signoff/lewlock.toml``, ``signoff/core.toml`` and
+their limits files (``lock_margin``, ``pd_total``, ``startup_code0`` ...); a name such as
+``margin_pct`` is a bench's printed figure, not a row.
+
+Runs named here: the last full sign-off, ``.ci/run`` on a clean clone of commit ca8c9c7 with
+an empty HOME, 2026-12-23 (``signoff run signoff/core.toml`` and ``signoff run
+signoff/lewlock.toml`` inside it; "the sign-off run of ca8c9c7" below); ``make tank``, ``make
+dcop``, ``make tailwake``, ``make edges`` and ``make budget`` (design benches and a recorded
+sweep; their date and corner are named); ``python3 -m pytest tests``; and the crossings of
+``doc/crossings.md`` (2026-12-22).
 
 Review of the plan
 ------------------
@@ -40,8 +47,8 @@ Review of the plan
      - high
      - bias referred to the tank common mode through replicas, VBN = V_CM + Vgs, VBP =
        V_CM - Vsg (xschem/inj.sch); PMOS injection devices pfet_01v8_lvt
-     - ``make dcop`` at tt, ss_cold, ff_hot and the crossings: Vgs - Vt of the injection NMOS 0.042-0.067 V and Vsg - abs(Vt) of the PMOS
-       0.14-0.45 V, all above zero
+     - ``make dcop`` at tt, ss_cold, ff_hot and the crossings (2026-12-22): Vgs - Vt of the
+       injection NMOS 0.042-0.067 V and Vsg - abs(Vt) of the PMOS 0.14-0.45 V, all above zero
    * - DR3
      - The upper tank mode can win
      - only parasitics on the primary: upper-mode impedance 0.6-2 kOhm at 8-14 GHz
@@ -49,7 +56,9 @@ Review of the plan
      - fixed MIM Cp on the primary; each coil's loss as series and shunt R, Q = 16 each
      - ``make tank``: upper-mode loop gain 0 for every code at tt; 0.66 for code 3 at ss_cold, above
        the 0.5 budget and shown harmless: every code starts in the lower mode on the extracted
-       core at every corner and crossing; start-up rows at every corner and crossing
+       core at every corner and crossing. The rows ``startup_code0`` to ``startup_code3`` at
+       every corner (the sign-off run of ca8c9c7); the start-up bench at the four crossings
+       through ``benches/design/at_corner.py`` (2026-12-22, ``doc/crossings.md``)
    * - DR4
      - Off capacitor units turn on every cycle
      - switch nodes at VSS swing below ground: the off switch conducts, code 0 pulled
@@ -57,7 +66,8 @@ Review of the plan
      - high
      - switch nodes through 20 kOhm to SWB[k] and 20 kOhm to VSS (S1): an off unit's
        nodes sit at VDD/2
-     - start-up rows ``stress`` and the code steps at every corner
+     - the start-up bench's project rows ``stress`` and ``step_01``, ``step_12``, ``step_23`` at
+       every corner (the sign-off run of ca8c9c7: stress_v 1.731-1.911 V, steps 3.71-5.20 %)
    * - DR5
      - Lock range counted with the wrong Q
      - Adler's Q is the phase-slope Q at TP-TN, which counts the secondary's stored energy:
@@ -84,25 +94,29 @@ Review of the plan
      - MIM area and edge spread +14.5/-13.4 %: some centre shifts have no code
      - high
      - code step and H set together (R2); windows +-10 %
-     - start-up rows at every corner; ``margin_pct`` rows; the datasheet's error budget
-       (not written yet, signoff/pending)
+     - the rows ``startup_code0`` to ``startup_code3`` at every corner; ``lock_margin`` and
+       ``lock_margin_mc`` (figure ``margin_pct``); the datasheet's error budget
+       (``doc/datasheet.md``, section 1: ``make budget``, one factor at a time about tt, see
+       R26)
    * - DR9
      - CI time overruns
      - one lock point is >= 400 ns of simulation
      - medium
      - code pick from 10 ns full-amplitude runs; no -16 dBm runs in mismatch samples;
        extra noise draws only for the kept code
-     - the CI log's wall time of the test command (23 min 49 s for `.ci/run` on a clean clone, 2026-12-22)
+     - the CI log's wall time: 20 min 54 s for ``.ci/run`` in the sign-off run of ca8c9c7
+       (2026-12-23), 22 min 28 s on a clean clone of 67144ec the same day
    * - DR10
      - Model fit points use up the 15 %
      - a line through -16 and -4 dBm reads 13 % low at -10 dBm
      - medium
      - H(A) fitted as a line at -13 and -7 dBm from locked-phase pairs (benches/model.py)
-     - the model bench at tt, extracted core (``signoff sim signoff/lewlock.toml model --corner
-       tt``, 2026-12-22): H 7.17 / 11.44 % at -13 / -7 dBm, 8.94 % at -10 dBm (row
-       ``model_halfwidth``); the model's -10 dBm width 891.5 MHz against 1141.9 MHz between
-       bisected edges, 21.9 %: ``model_agreement`` missed (signoff/pending). The fit points are
-       not the cause: the divider's phase law is not Adler's sine (doc/failures.md)
+     - the model bench at tt, extracted core, in the sign-off run of ca8c9c7: H 7.518 / 12.256 %
+       at -13 / -7 dBm (pair offsets 7.0 / 11.3 %), 9.48 % at -10 dBm (row
+       ``model_halfwidth``); the model's -10 dBm width 946.3 MHz against 1142.4 MHz between
+       bisected edges, 17.2 %: ``model_agreement`` missed (signoff/pending). The fit points are
+       not the cause: the divider's phase law is not Adler's sine (doc/failures.md, Model;
+       R21, R22)
    * - DR11
      - A planted capbank fault is not reliably caught
      - with equal units and +-10 % windows, a unit on the wrong bit keeps each code inside
@@ -110,7 +124,8 @@ Review of the plan
      - medium
      - each code step printed; the project's rows ``step_01``, ``step_12``, ``step_23`` hold
        3.0-6.0 % at every corner
-     - the planted fault ``capbank_wrong_bit`` (caught by ``step_12``)
+     - the planted fault ``capbank_wrong_bit``, caught by ``step_12`` (0.07 % under the fault,
+       the sign-off run of ca8c9c7)
    * - DR12
      - A truncated run is judged locked
      - a run aborted at 30 of 40 ns still holds 32 settled cycles
@@ -141,8 +156,9 @@ Second review of the plan
      - each switch node also has 20 kOhm to VSS: an off unit's nodes sit at VDD/2, an on
        unit's at 0 V, nothing flows with EN = 0
      - start-up bench ``stress_v``, the project's row ``stress`` (at most 1.95 V at every
-       corner): 1.731-1.898 V on the extracted core at the corners, at most 1.914 V at the
-       crossings
+       corner): 1.731 / 1.814 / 1.911 V at ss_cold / tt / ff_hot on the extracted core (the
+       sign-off run of ca8c9c7), at most 1.914 V at the crossings (2026-12-22,
+       ``doc/crossings.md``)
 
 Review of the first cut
 -----------------------
@@ -174,10 +190,12 @@ Review of the first cut
        injection PMOS 120 um biased near threshold, injection NMOS without body effect, core
        PMOS 70 um; the capacitor bank set on the extracted core (Cp 6.0 um, units 9.0 um:
        steps 3.7-5.1 % at every corner and crossing)
-     - lock bench ``h_pct``, ``margin_pct`` and the project's rows ``margin`` and
-       ``margin_mismatch`` (at least 1.0 %) at every corner and sample, extracted: extracted, H 8.72 / 7.42 / 9.27 % and margin_pct 6.03 / 4.19 /
-       5.95 % at tt / ss_cold / ff_hot; in the eight samples H 8.08-9.39 %, margin_pct
-       5.12-6.31 % (``.ci/run`` on a clean clone, 2026-12-22)
+     - lock bench ``h_pct`` and ``margin_pct`` in the project's rows ``lock_halfwidth`` and
+       ``lock_halfwidth_mc`` (at least 6 %) and ``lock_margin`` and ``lock_margin_mc`` (at
+       least 1.0 %) at every corner and sample, extracted: H 8.75 / 7.41 / 9.31 % and
+       margin_pct 6.24 / 4.30 / 5.93 % at tt / ss_cold / ff_hot; in the eight samples H
+       8.13-9.23 %, margin_pct 5.29-6.43 % (the sign-off run of ca8c9c7). The three-phase
+       margin over-reads the upper edge at ss_cold (R32)
    * - R3
      - Most of the tank loss is the injection pairs' mean conductance
      - ``make tank`` at tt: 4.4 mS across TP-TN, of which the pairs' g0 about 3.4 mS
@@ -199,16 +217,20 @@ Review of the first cut
      - medium
      - the kept code's locked phases at 4.76, 4.88 and 5.00 GHz give the centre, H and the
        offset; ``margin_pct`` is its worse-edge margin
-     - lock bench; ``make edges`` at tt, code 2, on the design before this revision's bank retune:
-       three-phase H 4.83 % against 6.35 % from edges bisected to 0.15 % (the three-phase
-       figure is the conservative one); not repeated on the final design
+     - not covered on this design. Run: ``make edges`` at tt, code 2, on the design before the
+       bank retune (three-phase H 4.83 % against 6.35 % from edges bisected to 0.15 %), not
+       repeated since; the review's ``make edges`` at ss_cold, code 2, extracted, found the
+       three-phase upper margin over-reading the bisected edge (4.30 % against 2.69 %, R32)
    * - R6
      - Wake-up margin is thin under mismatch
      - mismatch sample 4 woke in 21.3 ns on one noise draw; the corner rows do not see it
      - medium
      - wake-up printed and judged in the samples; at the corners the worst of three draws
        per edge
-     - the wake rows in the mismatch run: see the CI run
+     - the rows ``wake_low_edge_mc`` and ``wake_high_edge_mc`` (eight samples at tt, one noise
+       draw each): 5.39-6.65 / 5.51-6.11 ns (the sign-off run of ca8c9c7); 100 samples at tt in
+       ``make sweep-mismatch`` (4.76-6.86 / 5.11-6.32 ns, commit 5c7975f, 2026-12-23). Not
+       run: wake with mismatch at ss_cold on the extracted core (R27)
    * - R7
      - Size comments do not match the devices
      - negres "W = 80 um" beside a 100 um device; capbank Cp "about twice the primary's
@@ -234,7 +256,8 @@ Review of the first cut
      - medium
      - the power-down bench prints ``out_max_mv``, the highest of OUTP and OUTN after the
        first ns with EN low and -10 dBm injection
-     - the project's row ``pd_out_low``: 0.0035 mV at ff_hot (schematic core), limit 50 mV at every corner
+     - the project's row ``pd_out_low`` (at most 50 mV at every corner): 0.001 / 0.001 /
+       0.004 mV at tt / ss_cold / ff_hot, extracted core (the sign-off run of ca8c9c7)
    * - R11
      - The wake boost barely acts in the whole circuit
      - BOOST from one nor2b_1 into 0.1 pF: the tail at 1 % of final 2 ns after EN at tt
@@ -242,9 +265,12 @@ Review of the first cut
      - BOOST from a kit buf_8 (90 % in 0.33-0.58 ns after EN at the corners and
        crossings), BOOSTB inverter 2/4 um; the tail bench runs the whole divider with the real
        logic netlist
-     - ``make tailwake`` on the real logic netlist at every corner: tail current 2 ns after EN 87-124 % of final: the +-10 % aim is not
-       met (signoff/pending, attempts in doc/failures.md); the wake-up rows are met (5.3-8.2 ns,
-       extracted)
+     - not covered: ``make tailwake`` (2026-12-22, the latest run: the whole divider with that
+       day's logic netlist, every corner and crossing): tail current 2 ns after EN 120 / 87 /
+       124 % of final at tt / ss_cold / ff_hot, 87-124 % over the crossings: the +-10 % aim is
+       not met (signoff/pending review_R11_tail_2ns, attempts in doc/failures.md); the wake-up
+       rows ``wake_low_edge`` and ``wake_high_edge`` are met (4.6-8.0 ns at the corners,
+       extracted, the sign-off run of ca8c9c7)
    * - R12
      - Mirrors have no headroom at ss_cold
      - 81 mV across the IBN mirror, 0.14 V across the tail device at ss_cold
@@ -252,8 +278,9 @@ Review of the first cut
      - injection NMOS and their bias diodes in isolated p-wells (deep n-well in the layout)
        with the body on their own source: IBN at ss_cold 47 to 70 uA. Mirror headroom at ss_cold
        is still negative: open after three attempts (signoff/pending)
-     - ``make dcop`` at every corner and crossing: Vds - Vdsat of M16 / M17: -0.055 / -0.043 V at ss_cold, 0.13 / 0.14 V
-       at tt, 0.33 / 0.35 V at ff_hot
+     - not covered: ``make dcop`` at every corner and crossing (2026-12-22): Vds - Vdsat of
+       M16 / M17 -0.055 / -0.043 V at ss_cold, 0.13 / 0.14 V at tt, 0.33 / 0.35 V at ff_hot
+       (signoff/pending review_R12_headroom; R16)
    * - R13
      - The lock bench's noise seed does nothing
      - sign-off's ``.option seed`` overrides ``set rndseed``: six seeds gave one waveform
@@ -272,12 +299,239 @@ Review of the first cut
        SPICE_USERINIT_DIR to every recipe; model headers per corner equal sign-off's
      - ``make main`` against ``signoff sim signoff/lewlock.toml lock --corner tt``: at tt, extracted core, the same
        figures to the printed digit (code 1, H 8.696 %, margin_pct 6.030 %, wake 6.023 /
-       5.911 ns, swing 3814.7 mVpp, 5.585 mW)
+       5.911 ns, swing 3814.7 mVpp, 5.585 mW; 2026-12-22, with the logic then a Yosys
+       netlist)
    * - R15
      - Power-down leaves out the reference current
      - the IREF diode was always on: 20 uA with EN low
      - high
      - a switch M22 in the IREF diode's source, gated by ENA; the benches feed IREF from a
        PMOS mirror with real compliance
-     - the project's row ``pd_total_current`` (VDD plus IREF, at most 2 uA at ff_hot):
-       0.026 uA at ff_hot (schematic core)
+     - the project's row ``pd_total`` (VDD plus IREF, at most 2 uA at ff_hot): 0.090 uA at
+       ff_hot, extracted core (the sign-off run of ca8c9c7)
+
+Review of the whole divider
+---------------------------
+
+The review of the core as drawn and extracted, the model, the logic and the datasheet. Rows
+R21-R24, R29 and R32 have their fix planned: the last column says what will cover them, and
+none of it has run yet. R16-R20 and R25 wait on the work on the bias, the injection port, the
+layout and the buffer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 25 7 25 18
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R16
+     - The tail is not a current source where it matters
+     - the 90:1 mirror's reference sits at 1.1 V, the tail at 0.13-0.5 V: over VDD 1.71-1.89 V
+       the tail moves +29 % at ss_cold, +11 % at tt, +9 % at ff_hot; at ss_cold the
+       thresholds set the current, not IREF
+     - high
+     - asked: a reference that sees the tail's own drain voltage (a replica branch held at VT,
+       by a small amplifier or a cascode), longer L for output resistance, VT decoupled; not
+       built (waits on the bias work)
+     - not yet: the core row ``itail`` at every corner and at both supply ends, and a design
+       bench sweeping the tail current over supply, once the bias is redesigned. Run so far:
+       ``itail`` 1.233 / 1.836 / 2.179 mA at ss_cold / tt / ff_hot (the sign-off run of
+       ca8c9c7; missed at ss_cold and ff_hot, signoff/pending core:spec:itail); core_dc with
+       the tail devices' operating points over 1.71-1.89 V (schematic core, 2026-12-23):
+       1.744-1.934 mA with tt's models (+11 %), 2.016-2.192 mA with ff_hot's (+9 %)
+   * - R17
+     - The wake "precharge" is a current boost fighting a filter the divider does not need
+     - R1 100 kOhm on about 0.6 pF (70 ns) with a 32x sink, a 32x diode, bypass switches,
+       two dummies and an inverter; the tail is 87-124 % of final 2 ns after EN
+     - medium
+     - asked: R1 a few kOhm, a real precharge of the tail and injection-bias gates to a
+       replica's voltage for a short time after EN, the bypass removed; not built (waits on
+       the bias work)
+     - not yet: ``make tailwake`` (R11: 87-124 %, 2026-12-22) and the wake rows, and a wake
+       sweep with mismatch at ss_cold, once the bias is redesigned
+   * - R18
+     - The output duty is not fit for a mixer at ss_cold
+     - OUTP / OUTN 35.8 / 35.5 % at ss_cold, 53.6 % at ff_hot (``make sweep-duty``,
+       results/duty.csv); the last stage pulls up through two standard-Vt PMOS in series
+     - medium
+     - asked: one pull-up device sized for 50 fF at ss, the enable moved to an earlier stage
+       with a clamp on the output, weak cross-coupling of the two sides; not built (waits on
+       the buffer work; no attempt at the buffer since the miss was found, signoff/pending
+       buffer_duty_ss)
+     - not yet: a project row on single-ended duty 45-55 % at every corner, in the buffer's
+       own configuration once drawn. Run so far: ``make sweep-duty`` (commit 5c7975f,
+       2026-12-23)
+   * - R19
+     - The injection port is lopsided
+     - tt, code 1, 4.88 GHz: Zin(INJP) = 282 - j503 Ohm, Zin(INJN) = 59 - j84 Ohm (0.5 pF
+       against 1.3 pF of gates): a 5.6:1 load imbalance for a real VCO buffer
+     - medium
+     - asked: balance the two gate loads (NMOS and PMOS g1, a dummy load or an input stage);
+       the datasheet gives both pins' admittance; not built (waits on the port work)
+     - not yet: a design bench printing both pins' admittance and a project row on their
+       ratio. No project run of the pins' admittance yet
+   * - R20
+     - Layout matching stops at the cross pairs
+     - injection pairs at the two ends of their rows with no common centroid and an edge
+       device without a dummy; bias replicas far from their devices; every bank unit and Cp
+       turns the same plate to the same side (SECN 44 fF against SECP 37 fF, TN 69 fF
+       against TP 72.5 fF)
+     - medium
+     - asked: injection pairs interleaved about the core's axis with dummies, replicas beside
+       what they copy, anti-parallel halves for Cp and the units; not built (waits on the
+       layout work)
+     - not yet: LVS, ``make netcap`` per side within 5 % and a gradient stated in
+       ``doc/crossings.md``. Run so far: LVS match and ``make netcap`` (the figures above)
+   * - R21
+     - The model-agreement row judges width only
+     - with H moved to read the width right, the model locks 4.43-5.59 GHz against the
+       transistors' 4.33-5.48 GHz: width error 1.3 %, passes, yet claims 112 MHz of lock the
+       divider does not have
+     - high
+     - planned: the model's two edges each within 15 % of the transistors' half-width as
+       project rows, besides the width
+     - planned, not yet run: the model bench with the two edge rows
+   * - R22
+     - The model's form cannot describe the divider, and its points were chosen by the score
+     - Adler's sine puts the model's range 8.7 % below and 10.5 % above 2 f0, the divider's
+       12.3 % below and 10.8 % above; the pair offsets were kept by their scores against the
+       bisected edges
+     - high
+     - planned: a model from the circuit's equations (tank admittance against frequency, the
+       core's large-signal conductance against amplitude, the injection pairs' g0 and g1
+       against amplitude and input level), its parameters from block runs at points fixed
+       beforehand, never from the compared edges
+     - planned, not yet run: the model bench's rows at tt with the edge rows (R21), its width
+       and edges reported at ss_cold and ff_hot
+   * - R23
+     - Edge trials see only the rail-to-rail output
+     - lockfit's floor judges the 3.8 Vpp CMOS output, so a collapsing or wobbling tank can
+       pass a 30 ns trial; a point at 5.4777 GHz locked only after 40-60 ns
+     - high
+     - planned: edge trials save TP-TN and require a steady tank envelope and amplitude; the
+       last locked and first unlocked point of each edge confirmed over 200 ns
+     - planned, not yet run: the edge and model benches judged on the tank as well, and tests
+       of the lock measurement on collapsing and wobbling tanks
+   * - R24
+     - Wake draws barely vary and EN always meets the injection at one phase
+     - results/wake.csv: 16 draws at ff_hot, 4.76 GHz, all at 5.348 ns; EN fixed at 1 ns from
+       an injection starting at phase 0; the wake time read up to one period early
+     - medium
+     - planned: EN stepped over one output period at each band edge and corner; the wake time
+       taken after the last out-of-band phase
+     - planned, not yet run: the lock bench's wake rows as the worst of the EN phases, and the
+       wake sweep over the phases
+   * - R25
+     - The coils' Q does not move with temperature
+     - Q 8 at -40 and 85 C alike; a copper-like TCR gives about 10.8 at -40 C and 6.5 at 85 C
+     - medium
+     - asked: the specification's Q 8 stays in every row; crossings with Q from the coil's
+       metal at -40 and 85 C, and +-10 % L; not built (waits with the bias, port, layout and
+       buffer work)
+     - not yet: those crossings in ``doc/crossings.md``. None run
+   * - R26
+     - Documents hold stale or false statements
+     - the budget ran before the routed logic; the edge sweep from an uncommitted tree; this
+       table named rows that do not exist (margin, pd_total_current) and called a check on the
+       earlier design covered; a failure note said a duty row was in this table; R11 figures
+       differed between notes
+     - medium
+     - every row name in this table is a real row (R2, R6, R15, DR3, DR4, DR8); figures carry
+       their run, brought to the sign-off run of ca8c9c7 where that run made them; "covered"
+       only where a run did the check in full (R5, R11, R12 now say what was run); the duty
+       note in doc/failures.md (Buffer) corrected: there was no duty entry before R18; the R11
+       figures one set, the latest ``make tailwake`` (2026-12-22: 120 / 87 / 124 %, 87-124 %
+       over the crossings) in doc/failures.md, signoff/pending and here; ``make budget``
+       rerun on the routed logic (2026-12-23, uncommitted tree on top of d8ee2a2: f0 at tt
+       2.5872 / 2.4718 / 2.3667 / 2.2673 GHz, no f0 more than 0.11 % from the earlier run;
+       doc/datasheet.md, section 1)
+     - reading, and ``git log`` against each figure's commit. Not corrected yet:
+       results/edges_tt.csv stays the edge sweep of an uncommitted tree on 92c973c (not
+       rerun); the results CSVs' netlist line (written by the sweeps' scripts) and the
+       datasheet's opening still call the logic schematic; the sweeps' duty note in
+       doc/failures.md quotes 36.1 / 35.9 % from the earlier duty run, results/duty.csv reads
+       35.8 / 35.5 %; the tail wake bench's header comment still gives the earlier 117 / 86 /
+       124 %
+   * - R27
+     - An open miss is not listed
+     - one ss_cold mismatch sample drifts about 50 deg until 35 ns (failure notes), never run
+       on the extracted core; ``itail``'s ff_hot miss has no cause; the duty row records no
+       attempt
+     - medium
+     - signoff/pending core:spec:itail gives the ff_hot cause with its figures: M16 copies its
+       diode at VDD - VT, 0.566 V at ff_hot against 0.337 V at tt, so its ratio to the diode
+       rises from 94.0 to 106.6 and the reference mirror adds 5 % (2.192 mA; core_dc with the
+       tail devices' operating points, schematic core, 2026-12-23); buffer_duty_ss its
+       attempts (none at the buffer since the miss; the one duty fix inside the first cut)
+     - signoff/pending, reading. Not yet: a pending row for wake in mismatch at ss_cold, and a
+       recorded wake sweep with mismatch samples at ss_cold on the extracted core (none run)
+   * - R28
+     - The start-up bench drives the code pins at 1.8 V at every corner
+     - ``let vh = 1.8`` with VDD 1.71 V at ss_cold (90 mV above the rail) and 1.89 V at ff_hot
+     - low
+     - the pins' high level is the supply source's own value (``@vdd[dc]``, the corner
+       header's ``vdd``)
+     - the start-up bench on the extracted core at ss_cold through at_corner's rewrite
+       (2026-12-23): f0 2.5786 / 2.4545 / 2.3359 / 2.2223 GHz, steps 5.06 / 5.08 / 5.11 %,
+       stress_v 1.731 V; the same day on the same netlist with the pins at 1.8 V: code 2 at
+       2.3331 GHz, steps 5.06 / 5.20 / 4.98 %, the rest the same, as in the sign-off run of
+       ca8c9c7. Only code 2 (CODE1 high, CODE0 low) moved, by +0.12 %. The start-up rows at
+       every corner see it at the next sign-off run (not yet run)
+   * - R29
+     - A planted fault is caught through a placeholder
+     - under ``inj_gate_r_vdd`` all four pair runs fail and the bench prints h_pct = 0, its
+       fallback; the patch's header says three of four
+     - high
+     - planned: a fault that keeps the divider locking and moves H (a halved injection
+       coupling capacitor or device), caught by the model or lock rows through figures the
+       circuit produced; the header true
+     - planned, not yet run: the new fault in sign-off
+   * - R30
+     - The datasheet leaves an integrator guessing
+     - no input admittance, no coil interface, no code-selection procedure, no pin positions
+       or scale on the layout picture, no output rise/fall or common mode, no supply pushing,
+       no power per block; lock against power at tt only
+     - medium
+     - asked: those sections, each from a named run, or "not characterised" stated; not
+       written yet
+     - reading ``doc/datasheet.md`` as it stands: it has the centre-frequency error budget
+       (f0 against process, supply, temperature and extraction), the design, pins, operating
+       conditions, a results table naming each figure's run, curves (locking edges against
+       power at tt, wake phase, output waveform, mismatch), a phase-noise estimate, the
+       recorded sweeps and what was not run. It lacks the injection pins' admittance, the coil
+       interface (TP/TN and SECP/SECN, the L, k and Q the core expects), a code-selection
+       procedure (only the code sign-off's lock bench keeps per corner), pin positions and a
+       scale on the layout picture, output rise and fall times and common mode, supply
+       pushing (only the free-running f0 at 1.71 and 1.89 V in the budget; nothing locked),
+       power per block (only the whole supply power), and lock against power at ss_cold and
+       ff_hot (the edge sweep is at tt; -16 dBm at three points per corner)
+   * - R31
+     - ``make edges`` fails on a fresh clone
+     - it depends on ``all`` but reads build/extracted/core.spice, which only ``make main``,
+       ``netcap`` or the sweeps make
+     - low
+     - every target lists the built files its recipe, script or decks read: the extraction
+       (edges, main, model-params, netcap, the sweeps), the corner's model header and the
+       start-up file (main, edges: LEWLOCK_CORNER; buf-check and ctrl-tran: tt; the wake and
+       duty sweeps: SWEEP_CORNERS), the whole divider's netlists (the design benches and the
+       sweeps), the routed gate-level netlist and the model's sources (logic), and the
+       sweeps' files that ``make plots`` reads
+     - a fresh clone of d8ee2a2 (2026-12-23), dry runs only: with the committed Makefile
+       ``make -n edges`` lists no extraction; with this revision's, ``make -n edges``,
+       ``netcap``, ``model-params`` and ``plots`` list ``signoff extract signoff/core.toml
+       core``, and ``make -n buf-check`` and ``ctrl-tran`` the tt model header and the
+       start-up file. Not run in the clone beyond the dry runs
+   * - R32
+     - The three-phase margin over-reads the upper edge at ss_cold
+     - ``make edges`` at ss_cold, code 2, extracted: bisected edges 4.1858-5.1344 GHz, upper
+       margin 2.69 % where the lock bench's fit prints 4.30 %, lower 12.06 % against 5.54 %;
+       the two edges fail differently (slips below, a slow drift above)
+     - high
+     - planned: the margin row's figure never reads more than the runs show: direct runs
+       beyond each band edge in the lock bench
+     - planned, not yet run: the lock bench's margin from those runs, checked against ``make
+       edges`` at the three corners

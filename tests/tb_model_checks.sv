@@ -1,5 +1,6 @@
 // tb_model_checks: self-checking Icarus bench of model/lewlock_ilfd.sv alone, with the fixed
-// test parameters tests/cases/model_params.svh (first on the include path). Run by
+// test parameters tests/cases/model_params.svh and model_tables.svh (synthetic Adler tables,
+// first on the include path). Run by
 // tests/test_model.py. Prints "checks_failed = N" and one line per failed check; the model's
 // own $error reports (four are expected: an invalid thermometer pattern, an SWB bit that is
 // not the complement, an unknown ENA, a negative injection frequency) are counted by the test
@@ -19,7 +20,7 @@ module tb_model_checks;
 `include "lewlock_params.svh"
 
   localparam real A10 = 0.283;
-  localparam real H10 = H0 + H1_PER_V * A10;
+  localparam real H10 = H_LIN_10;      // the tables' half-width at -10 dBm: f_inj = 2 f0 (1 +- H10)
 
   int failed = 0;
   int n_rise = 0;
@@ -78,7 +79,7 @@ module tb_model_checks;
     f_inj_hz = fc; a_inj_v = A10;
     wake(1);
     #(T_BIAS * 1e12 - 100.0);
-    check(v_outp + v_outn <= 0.5 * AMP_VPP * A_SEED / A_TANK * 1.001, "seed-level output before T_BIAS");
+    check(v_outp + v_outn <= 0.5 * AMP_VPP * A_SEED / A_FREE * 1.001, "seed-level output before T_BIAS");
     check(locked === 1'b0, "not locked before the amplitude rises");
     #10000;
     check(locked === 1'b1, "locked at the centre 10 ns after ENA");

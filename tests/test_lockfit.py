@@ -1,4 +1,5 @@
-"""Tests of the lock measurement benches/lockfit.py (DR12 and R1 in the review table).
+"""Tests of the lock measurement benches/lockfit.py (DR12, R1, R23 and R24 in the review
+table), and of the edge trial's verdict (benches/edgetrial.py's judge: output and tank).
 
 Inputs are in tests/cases/, made by tests/cases/make_cases.py (synthetic tones, fixed seed)."""
 
@@ -26,6 +27,7 @@ def _load(name, path):
 
 lockfit = _load("lockfit", SCRIPT)
 cases = _load("make_cases", os.path.join(CASES, "make_cases.py"))
+edgetrial = _load("edgetrial", os.path.join(ROOT, "benches", "edgetrial.py"))
 
 F_IN = cases.F_IN
 TSTOP = cases.TSTOP
@@ -35,10 +37,12 @@ P_OUT_NS = 2.0 / F_IN * 1e9            # output period, 0.4098 ns
 # Tolerances, from the cases' own numbers:
 # - phase noise per crossing: SIGMA / A_FINAL = 1 mV / 0.7 V = 1.43 mrad = 0.082 deg rms.
 # - the fitted drift's noise: 0.082 deg * sqrt(12 / 33) = 0.05 deg rms (line over 33 points).
-# - wake: the decisive crossings sit 1.9 and 0.3 deg (locked), 0.7 and 1.3 deg (swapped) from
-#   the 10 deg band (make_cases.py prints them), many noise sigmas, so the noiseless crossing
-#   is the one found; its time moves by 0.082 deg / 360 deg * 410 ps = 0.1 ps of noise and
-#   the 20 ps linear interpolation adds well under 1 ps: 0.01 ns is ample.
+# - wake: the decisive crossings (the last one out of the band and the next, the wake
+#   crossing) sit 1.9 and 0.3 deg (locked: 11.863 and 9.677 deg from the final phase), 0.7 and
+#   1.3 deg (swapped: 10.715 and 8.739 deg) from the 10 deg band (make_cases.py prints them),
+#   many noise sigmas, so the noiseless crossing is the one found; its time moves by
+#   0.082 deg / 360 deg * 410 ps = 0.1 ps of noise and the 20 ps linear interpolation adds
+#   well under 1 ps: 0.01 ns is ample.
 DRIFT_TOL_DEG = 0.15                   # 3 sigma of the fitted drift
 PHASE_TOL_DEG = 0.3                    # final phase, a few sigma of one line value
 WAKE_TOL_NS = 0.01
@@ -98,12 +102,18 @@ def test_locked_tone():
     assert r["drift_deg"] < DRIFT_TOL_DEG and r["resid_deg"] < 0.5
     assert abs(r["fout_hz"] / (F_IN / 2) - 1) < 1e-5
     assert abs(lockfit.dist_mod180_deg(r["phase_deg"], cases.THETA_F)) < PHASE_TOL_DEG
-    want, _, _ = cases.expected_wake_ns()
+    # R24: the wake crossing is the first after the last one out of the band. make_cases.py
+    # prints 3.9575 ns: the last crossing out is 11.863 deg from the final phase at 3.5502 ns
+    # after EN, the next (one period later: 0.4098 ns less 2.2 deg of pull-in, 0.4073 ns)
+    # 9.677 deg at 3.9575 ns.
+    t_out, want, _, _ = cases.decisive_crossings()
+    assert want == pytest.approx(3.9575, abs=1e-4) and t_out == pytest.approx(3.5502, abs=1e-4)
+    assert want - t_out == pytest.approx(0.4073, abs=1e-4)
     assert abs(r["wake_ns"] - want) < WAKE_TOL_NS
-    # The found crossing is the last one out: within one output period before the phase
-    # enters the 10 deg band (T_SETTLE = tau ln(70/10) = 3.89 ns after EN).
+    # The phase enters the 10 deg band T_SETTLE = tau ln(70/10) = 3.892 ns after EN; the wake
+    # crossing is the first crossing after that, within one output period (3.892-4.302 ns).
     ts = cases.T_SETTLE * 1e9
-    assert ts - P_OUT_NS - WAKE_TOL_NS < r["wake_ns"] <= ts + WAKE_TOL_NS
+    assert ts - WAKE_TOL_NS <= r["wake_ns"] < ts + P_OUT_NS + WAKE_TOL_NS
 
 
 # --- 1b. amplitude floor (R1) -------------------------------------------------------------
@@ -158,6 +168,133 @@ def test_cli_dying_and_floor_option():
     assert rc == 0 and f["locked"] == 1
 
 
+# --- 1c. the tank's envelope over the window (R23) ----------------------------------------
+# The output of every tank case is tone_locked.txt (locked, 1.4 Vpp); the tank cases hold
+# v(TP) - v(TN) from 25 ns on (the window is 26.67-39.78 ns). a_ref is the steady case's
+# nominal amplitude, A_TANK = 0.42 V. The steady case reads 0.418 V (the 20 ps grid reads a
+# peak up to 1.2 % low), spread 1.7 % (that sampling and 1 mV noise), trend 0.2 %.
+
+def load_tank(name):
+    """A tank case (R23), made by the generator in memory (tests/cases/make_cases.py: tank_grid,
+    tank_envelopes, tank_wave): the three tank waveforms are not written to files, which keeps
+    the committed cases small."""
+    tt = cases.tank_grid()
+    return tt, cases.tank_wave(tt, cases.tank_envelopes(tt)[name])
+
+
+def tank_case(name, scale=1.0, a_ref=cases.A_TANK):
+    t, v = load_case("tone_locked.txt")
+    r = lockfit.fit(t, v, F_IN, TSTOP, t_en=T_EN)
+    assert r["locked"]
+    tt, vt = load_tank(name)
+    return r, lockfit.tank_check(tt, scale * vt, r["t_first"], r["t_last"], a_ref)
+
+
+def test_fit_gives_the_window():
+    t, v = load_case("tone_locked.txt")
+    r = lockfit.fit(t, v, F_IN, TSTOP, t_en=T_EN)
+    tk = lockfit.rising_crossings(t, v)
+    assert r["t_last"] == tk[-1] and r["t_first"] == tk[-33]
+    assert r["t_last"] - r["t_first"] == pytest.approx(32 * P_OUT_NS * 1e-9, rel=1e-4)
+    assert lockfit.fit(t, v, F_IN, TSTOP, t_en=TSTOP - 31 * P_OUT_NS * 1e-9)["t_first"] is None
+
+
+def test_tank_steady_accepted():
+    _, c = tank_case("tank_steady")
+    assert c["ok"] and c["reason"] == ""
+    assert c["a_mean_v"] == pytest.approx(cases.A_TANK, rel=0.013)
+    assert c["rel"] == pytest.approx(c["a_mean_v"] / cases.A_TANK)
+    assert c["n_peaks"] == 64                      # two half-cycles a cycle, 32 cycles
+    assert c["spread"] < 0.025 and abs(c["trend"]) < 0.005
+
+
+def test_tank_collapsing_refused():
+    # The envelope falls from 0.42 V at 26 ns to 0.14 V at 40 ns under a clean, locked
+    # output; its mean (0.27 V, 0.65 of a_ref) is above the half-amplitude floor, so it is the
+    # envelope's steadiness that refuses it: trend -95 %, spread 93 %.
+    _, c = tank_case("tank_collapsing")
+    assert not c["ok"] and "trend" in c["reason"] and "spread" in c["reason"]
+    assert "amplitude" not in c["reason"] and c["rel"] > lockfit.TANK_MIN_REL
+    assert c["trend"] == pytest.approx(-0.95, abs=0.03)
+
+
+def test_tank_wobbling_refused():
+    # +-20 % at 76.3 MHz, one whole period across the window, even about its middle: the trend
+    # stays near zero and the spread (40 %) alone refuses it.
+    _, c = tank_case("tank_wobbling")
+    assert not c["ok"] and "spread" in c["reason"] and "trend" not in c["reason"]
+    assert c["spread"] == pytest.approx(0.40, abs=0.02)
+    assert abs(c["trend"]) < 0.03
+    assert c["a_mean_v"] == pytest.approx(cases.A_TANK, rel=0.013)
+
+
+@pytest.mark.parametrize("scale,ok", [(0.52, True), (0.48, False)])
+def test_tank_half_amplitude_floor(scale, ok):
+    # The steady case scaled to 0.52 and 0.48 of its level against a_ref = 0.42 V: 0.52 x
+    # 0.996 = 0.518 of a_ref passes, 0.48 x 0.996 = 0.478 fails, by its amplitude alone.
+    _, c = tank_case("tank_steady", scale=scale)
+    assert c["ok"] is ok
+    assert c["rel"] == pytest.approx(scale * 0.996, abs=0.003)
+    if not ok:
+        assert c["reason"].startswith("tank amplitude")
+
+
+def test_tank_without_reference():
+    # a_ref None (the centre run that sets a_ref): steadiness only, no amplitude judgement.
+    _, c = tank_case("tank_steady", scale=0.1, a_ref=None)
+    assert c["ok"] and c["rel"] is None
+    _, c = tank_case("tank_collapsing", a_ref=None)
+    assert not c["ok"] and "trend" in c["reason"]
+
+
+def test_tank_too_few_peaks():
+    # A window before the tank data starts (25 ns) holds no half-cycle peak.
+    tt, vt = load_tank("tank_steady")
+    c = lockfit.tank_check(tt, vt, 10e-9, 20e-9, cases.A_TANK)
+    assert not c["ok"] and "half-cycle peaks" in c["reason"] and c["a_mean_v"] is None
+
+
+def test_tank_rejects_bad_input():
+    tt, vt = load_tank("tank_steady")
+    with pytest.raises(ValueError):
+        lockfit.tank_check(tt, vt[:-1], 30e-9, 39e-9, 0.42)
+    with pytest.raises(ValueError):
+        lockfit.tank_check(tt, vt, 39e-9, 30e-9, 0.42)
+    with pytest.raises(ValueError):
+        lockfit.tank_check(tt, vt, 30e-9, 39e-9, 0.0)
+
+
+def test_half_cycle_peaks():
+    t = np.linspace(0, 1, 1001)
+    tp, ap = lockfit.half_cycle_peaks(t, np.sin(2 * np.pi * 2 * t + 0.1))
+    assert tp.size == 5 and np.all(ap[1:-1] > 0.999)
+
+
+@pytest.mark.parametrize("name,locked", [("tank_steady", True),
+                                         ("tank_collapsing", False),
+                                         ("tank_wobbling", False)])
+def test_edge_trial_verdict(name, locked):
+    # A tank the check refuses is never a lock, however clean the output (edgetrial's judge,
+    # the verdict of every edge trial).
+    t, v = load_case("tone_locked.txt")
+    r = lockfit.fit(t, v, F_IN, TSTOP, t_en=T_EN)
+    tt, vt = load_tank(name)
+    j = edgetrial.judge(r, tt, vt, cases.A_TANK)
+    assert j["out_locked"] and j["locked"] is locked and j["tank_ok"] is locked
+    assert (j["reason"] == "") is locked
+    assert j["a_mean_v"] is not None and j["spread"] is not None
+
+
+def test_edge_trial_verdict_output_unlocked():
+    # An unlocked output is not a lock, whatever the tank; the output's reason comes first.
+    t, v = load_case("tone_drift_1mhz.txt")
+    r = lockfit.fit(t, v, F_IN, TSTOP, t_en=T_EN)
+    tt, vt = load_tank("tank_steady")
+    j = edgetrial.judge(r, tt, vt, cases.A_TANK)
+    assert not j["locked"] and not j["out_locked"] and j["tank_ok"]
+    assert j["reason"].startswith("drift")
+
+
 # --- 2. drifting tone ---------------------------------------------------------------------
 
 def test_drift_1mhz_expected_figure():
@@ -188,8 +325,10 @@ def test_swapped_pair():
     assert r1["locked"]
     assert lockfit.dist_mod180_deg(r1["phase_deg"], r0["phase_deg"]) < 0.2
     # Same wake: the swapped pair's rising crossings are the other's falling ones, so its
-    # last crossing out of the band is half an output period from the first's (never more).
+    # first crossing in the band is half an output period from the first's (never more):
+    # make_cases.py prints 4.1614 ns = 3.9575 + 0.2039 ns.
     want, _, _ = cases.expected_wake_ns(swapped=True)
+    assert want == pytest.approx(4.1614, abs=1e-4)
     assert abs(r1["wake_ns"] - want) < WAKE_TOL_NS
     assert abs(r1["wake_ns"] - r0["wake_ns"]) <= P_OUT_NS / 2 + WAKE_TOL_NS
 
@@ -256,11 +395,13 @@ def test_gap_in_window_not_locked():
 
 def test_gap_after_en_counts_as_out():
     # A missing cycle at 12 ns, settled in phase but before the window (the last 32 cycles
-    # start at 26.9 ns): the crossing after the gap is out, so wake moves there.
+    # start at 26.7 ns): the crossing after the gap (within two output periods of 12 ns, i.e.
+    # 11.0-11.82 ns after EN) is out, so wake moves to the crossing after it, one period
+    # later (11.41-12.23 ns after EN; this case gives 12.143 ns).
     t, v = load_case("tone_locked.txt")
     r = lockfit.fit(t, _lose_cycle(t, v, 12e-9), F_IN, TSTOP, t_en=T_EN)
     assert r["locked"]
-    assert 11.0 < r["wake_ns"] < 11.0 + 2 * P_OUT_NS + WAKE_TOL_NS
+    assert 11.0 + P_OUT_NS - WAKE_TOL_NS < r["wake_ns"] < 11.0 + 3 * P_OUT_NS + WAKE_TOL_NS
 
 
 def test_all_in_band_wake_is_first_crossing():

@@ -1,12 +1,15 @@
 """Tests of the timed model model/lewlock_ilfd.sv in Icarus (iverilog -g2012), with the fixed
-test parameters tests/cases/model_params.svh copied first on the include path as
-lewlock_params.svh. A missing iverilog or vvp fails these tests; it never skips them.
+test parameters tests/cases/model_params.svh and model_tables.svh (synthetic Adler tables,
+written by tests/cases/make_model_cases.py) copied first on the include path as
+lewlock_params.svh and lewlock_tables.svh. A missing iverilog or vvp fails these tests; it
+never skips them.
 
 - tests/tb_model_checks.sv: power-down, wake-up, lock, free-running frequency, code change,
   invalid control patterns and injection inputs (four $error reports expected), outputs after
   an error.
-- model/tb_width.sv: the width that the model bench takes from the model, against Adler's lock
-  range 2 f0 / (1 +- H) of the model's own equation."""
+- model/tb_width.sv: the width that the model bench takes from the model, against the lock
+  range that the Adler tables give exactly, f_inj = 2 f0 (1 +- H) with H = H_LIN_10 a / A10:
+  the model linearised is Adler's law with H = g1 / (4 w C_s)."""
 
 import os
 import re
@@ -25,7 +28,7 @@ def params(path):
     out = {}
     with open(path) as fh:
         for ln in fh:
-            m = re.match(r"\s*localparam real (\w+)\s*=\s*([-+0-9.eE]+);", ln)
+            m = re.match(r"\s*localparam (?:real|int) +(\w+)\s*=\s*([-+0-9.eE]+);", ln)
             if m:
                 out[m.group(1)] = float(m.group(2))
     return out
@@ -35,6 +38,7 @@ def params(path):
 def incdir(tmp_path_factory):
     d = tmp_path_factory.mktemp("model")
     shutil.copyfile(os.path.join(HERE, "cases", "model_params.svh"), str(d / "lewlock_params.svh"))
+    shutil.copyfile(os.path.join(HERE, "cases", "model_tables.svh"), str(d / "lewlock_tables.svh"))
     return d
 
 
@@ -66,8 +70,8 @@ def test_model_checks(incdir):
 @pytest.mark.parametrize("a_inj_v", [0.2, 0.4])
 def test_width_is_the_adler_range(incdir, a_inj_v):
     p = params(str(incdir / "lewlock_params.svh"))
-    h = p["H0"] + p["H1_PER_V"] * a_inj_v
-    f_lo, f_hi = 2 * p["F0_C1_HZ"] / (1 + h), 2 * p["F0_C1_HZ"] / (1 - h)
+    h = p["H_LIN_10"] * a_inj_v / 0.283
+    f_lo, f_hi = 2 * p["F0_C1_HZ"] * (1 - h), 2 * p["F0_C1_HZ"] * (1 + h)
     log = build_and_run(incdir, os.path.join(ROOT, "model", "tb_width.sv"), "+code=1",
                         "+a_inj_v=%g" % a_inj_v)
     fig = figures(log)

@@ -29,61 +29,41 @@ cases = _load("make_model_cases", os.path.join(CASES, "make_model_cases.py"))
 F0 = 2.47e9
 
 
-def locked_psi_deg(f, f0, h, phi0_deg):
-    """The model's locked phase psi (deg, mod 180) at f: sin(2 psi + phi0) = (1 - 2 f0 / f) / H
-    on the stable branch."""
-    u = 1.0 - 2.0 * f0 / f
-    theta = math.degrees(math.asin(u / h)) - phi0_deg
-    return (theta / 2.0) % 180.0
+# --- the envelope model's steady states, on the Adler tables ------------------------------------
+
+def adler_tables():
+    """The generator's Adler tables of code 1 as arrays: f, Y_T, C_s, the amplitude grid, Y_N and
+    the -10 dBm row of y1."""
+    f, y_t = cases.tank_table(1)
+    a_grid = [cases.DA * k for k in range(cases.NA)]
+    y_n = [-cases.G_REST * a / cases.A_FREE + 0j for a in a_grid]
+    y1 = [cases.y1_of(cases.A_LEVELS[1]) + 0j] * cases.NA
+    return f, y_t, np.full(f.size, cases.C_S), a_grid, y_n, y1
 
 
-# --- H from a locked-phase pair -----------------------------------------------------------------
-
-@pytest.mark.parametrize("h,d,phi0", [(0.07, 0.05, 0.0), (0.10, 0.085, 37.0), (0.12, 0.03, -151.0),
-                                      (0.09, 0.0899, 200.0)])
-def test_pair_gives_h_whatever_the_offset(h, d, phi0):
-    f_lo, f_hi = modelfit.pair_freqs(F0, d)
-    delta = modelfit.pair_delta_deg(locked_psi_deg(f_lo, F0, h, phi0),
-                                    locked_psi_deg(f_hi, F0, h, phi0))
-    assert modelfit.h_from_pair(delta, d) == pytest.approx(h, rel=1e-9)
+def test_free_running_is_where_the_tables_balance():
+    f, y_t, c_s, a_grid, y_n, _ = adler_tables()
+    f0, a0 = modelfit.free_running(f, y_t, a_grid, y_n)
+    assert f0 == pytest.approx(cases.F0_CODES[1], rel=1e-9)
+    assert a0 == pytest.approx(cases.A_FREE, rel=1e-6)
 
 
-def test_pair_freqs_sit_at_u_of_plus_minus_d():
-    f_lo, f_hi = modelfit.pair_freqs(F0, 0.06)
-    assert 1.0 - 2.0 * F0 / f_lo == pytest.approx(-0.06)
-    assert 1.0 - 2.0 * F0 / f_hi == pytest.approx(0.06)
-    with pytest.raises(ValueError):
-        modelfit.pair_freqs(F0, 0.0)
+def test_free_running_none_when_the_core_never_wins():
+    f, y_t, c_s, a_grid, y_n, _ = adler_tables()
+    assert modelfit.free_running(f, y_t - 2 * cases.G_REST, a_grid, y_n) is None
 
 
-def test_pair_off_the_stable_branch_gives_none():
-    assert modelfit.h_from_pair(0.0, 0.05) is None
-    assert modelfit.h_from_pair(180.0, 0.05) is None
-    assert modelfit.h_from_pair(250.0, 0.05) is None      # theta falling with f
-    assert modelfit.h_from_pair(90.0, 0.0) is None
-    # psi is taken mod 180, theta = 2 psi mod 360: a pair across psi's wrap still reads right
-    assert modelfit.pair_delta_deg(170.0, 20.0) == pytest.approx(60.0)
-
-
-def test_model_edges_are_where_the_pair_law_ends():
-    f_lo, f_hi = modelfit.model_edges(F0, 0.1)
-    assert 1.0 - 2.0 * F0 / f_lo == pytest.approx(-0.1)
-    assert 1.0 - 2.0 * F0 / f_hi == pytest.approx(0.1)
-
-
-def test_h_line_through_two_points():
-    h0, h1 = modelfit.h_line(0.2, 0.07, 0.4, 0.11)
-    assert h0 == pytest.approx(0.03)
-    assert h1 == pytest.approx(0.2)
-    with pytest.raises(ValueError):
-        modelfit.h_line(0.2, 0.07, 0.2, 0.11)
+def test_h_linear_is_g1_over_4_w_c_s():
+    f, y_t, c_s, a_grid, _, y1 = adler_tables()
+    h = modelfit.h_linear(f, y_t, c_s, a_grid, y1, cases.F0_CODES[1], cases.A_FREE)
+    assert h == pytest.approx(cases.H10 * cases.A_LEVELS[1] / cases.A10, rel=1e-9)
 
 
 # --- wake-up constants ------------------------------------------------------------------------
 
 def test_wake_cases_match_generator(tmp_path):
     cases.write_cases(str(tmp_path))
-    for name in ("wake_tank.txt", "wake_flat.txt"):
+    for name in ("wake_tank.txt", "wake_flat.txt", "model_params.svh", "model_tables.svh"):
         with open(os.path.join(CASES, name)) as a, open(str(tmp_path / name)) as b:
             assert a.read() == b.read(), name
 

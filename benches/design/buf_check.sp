@@ -1,8 +1,6 @@
 buf_check: buf leaf (xschem/buf.sch) - power, output swing, duty, tank load, bias settling, idle
-* Netlist first (from the repository root):
-*   xschem -n -s -q -x --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc \
-*     --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem -N buf.spice xschem/buf.sch
-* Run from benches/design:  ngspice -b buf_check.sp
+* Run: make buf-check (it writes the buffer's netlist, build/xschem/buf.spice, by xschem and the
+* model header first), or from benches/design:  ngspice -b buf_check.sp
 *
 * Drive: TP, TN from ideal sources, 2.44 GHz sine, 0.8 V common mode, amp volts peak per side,
 * in antiphase. ENA rises (ENB falls) at 2 ns, 50 ps edges; 30 ns run. Each output carries 50 fF.
@@ -16,13 +14,13 @@ buf_check: buf leaf (xschem/buf.sch) - power, output swing, duty, tank load, bia
 *   settle_ns      time after ENA from which every one-period window of both outputs has a duty
 *                  of 45-55 % and reaches both rails (above 0.9 VDD and below 0.1 VDD)
 *   idd_off_ua     VDD current of the EN = 0 copy, mean over the last 3 whole periods (1.23 ns)
-* Corner: tt, 1.8 V, 27 C, 0.35 V per side here. For ss / ff edit the .lib section, .temp, vdd
-* and amp in a copy (ss: -40 C, 1.71 V, amp 0.3; ff: 85 C, 1.89 V).
+* Corner: tt here (the project's model header build/models_tt.spice, written by the Makefile
+* from the kit under $PDK_ROOT: its models, .temp 27 and vdd = 1.8 V), 0.35 V per side. At
+* another corner: python3 benches/design/at_corner.py CORNER benches/design/buf_check.sp (the
+* corner's header in place of this one, vdd from it); edit amp in a copy (ss: 0.3).
 
-.param vdd=1.8 amp=0.35 vcm=0.8 fin=2.44g
-.temp 27
-* typical corner of the full kit library; switch this line to another corner's model header to run there
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../build/models_tt.spice
+.param amp=0.35 vcm=0.8 fin=2.44g
 .include ../../build/xschem/buf.spice
 
 Vdd    vdd    0 {vdd}

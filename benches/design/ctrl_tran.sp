@@ -14,11 +14,11 @@ ctrl_tran: lewlock_ctrl (kit cells at transistor level) - levels per code, BOOST
 *                            distance of any output from its rail (ENB = VDD, others 0)
 *   level_errors             outputs more than 10 % of VDD off their rail, all states
 *   idle_ua                  VDD current with EN = 0, code 0, mean of the last ns
-* Corner: tt here. For ss / ff edit the .lib section, .temp and vdd in a copy.
+* Corner: tt here (the project's model header build/models_tt.spice, written by the Makefile
+* from the kit under $PDK_ROOT: its models, .temp 27 and vdd = 1.8 V). At another corner:
+* python3 benches/design/at_corner.py CORNER benches/design/ctrl_tran.sp.
 
-.param vdd=1.8
-.temp 27
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../build/models_tt.spice
 .include ../../build/ctrl/lewlock_ctrl.spice
 
 Vdd vdd 0 {vdd}

@@ -100,9 +100,11 @@ Each note: what failed, its cause, and the fix. Newest last within each block.
   transmission gate at the gate-node end of the feedback resistor.
 - **pfet_01v8_hvt at W = 5.4 or 6 um stops ngspice at ff, 85 C** (a model check, u0 < 0).
   Fix: 8 and 12 um.
-- **Open: output duty 42 % at ss, -40 C, 1.71 V** with 0.3 V per side (the NOR and stage 2
-  slow down); the lock measurement uses rising crossings of the differential output only, so
-  the duty does not enter a row. Listed in the review table as open work on the buffer.
+- **Open: output duty 42 % at ss, -40 C, 1.71 V** with 0.3 V per side (buf_check.sp on the
+  first cut; the NOR and stage 2 slow down); the lock measurement uses rising crossings of the
+  differential output only, so the duty does not enter a row. No row judges it and the review
+  table had no duty entry: it stands open in signoff/pending (buffer_duty_ss), and R18 of the
+  review table records the whole divider's 35.8 / 35.5 % at ss_cold (make sweep-duty).
 
 ## Benches and flow
 
@@ -243,17 +245,22 @@ Each note: what failed, its cause, and the fix. Newest last within each block.
   Fix: M22, a switch in M0's source gated by ENA; in the source, not the drain, so the mirror
   gates sit at the source's compliance while asleep and come down through M0 after EN rather
   than charging up from VSS at 20 uA.
-- **Open: tail current 2 ns after EN 117 % (tt), 86 % (ss_cold), 124 % (ff_hot) of final;
-  target within 10 %.** Cause: the IREF node starts at the source's compliance (VDD) and settles
-  through M0 alone (0.92 V against 0.89 V final at EN + 2 ns, tt), so the 32x boost sink draws
-  more than 640 uA and PG sits 30-40 mV under its level; at ss_cold the PG slew is still
-  running. With the reference settled (M22 held on, an experiment) the tail reads 81 / 58 /
-  91 %: the boost alone is too slow for 2 ns; a 48x boost gives 135 / 96 / 143 %; M0, M1, M3
-  at 0.6/0.15 um (2.8x less IREF node capacitance) with a 48x boost gives 106 / 89 / 107 % but
-  moves the final tail current by -12 % (tt) and -15 % (ss_cold) through M1's channel-length
-  modulation, so it was not taken. Next: a slew
-  phase whose level does not rest on the IREF node (a short strong pull-down of PG), then the
-  ratioed diode for the level.
+- **Open: tail current 2 ns after EN 120 % (tt), 87 % (ss_cold), 124 % (ff_hot) of final,
+  87-124 % over the corners and crossings; target within 10 %.** These are the latest `make
+  tailwake` figures: its run of 2026-12-22 on the tail with M16 at 64 fingers, every corner and
+  crossing in one run, with the logic as that day's Yosys netlist (not yet the routed cells;
+  not rerun since), as signoff/pending (review_R11_tail_2ns) and doc/crossings.md give them.
+  Cause: the IREF node starts at the source's compliance (VDD) and settles through M0 alone (0.92 V
+  against 0.89 V final at EN + 2 ns, tt), so the 32x boost sink draws more than 640 uA and PG
+  sits 30-40 mV under its level; at ss_cold the PG slew is still running. The experiments
+  below were measured against an earlier `make tailwake` reading of the same day, 117 / 86 /
+  124 % (the first two on the tail with M16 at 45 fingers), and were not repeated on the
+  current tail: with the reference settled (M22 held on, an experiment) the tail reads
+  81 / 58 / 91 %: the boost alone is too slow for 2 ns; a 48x boost gives 135 / 96 / 143 %;
+  M0, M1, M3 at 0.6/0.15 um (2.8x less IREF node capacitance) with a 48x boost gives 106 / 89 /
+  107 % but moves the final tail current by -12 % (tt) and -15 % (ss_cold) through M1's
+  channel-length modulation, so it was not taken. Next: a slew phase whose level does not rest
+  on the IREF node (a short strong pull-down of PG), then the ratioed diode for the level.
 
 ## Layout (core), third round: isolated p-wells
 
@@ -279,31 +286,37 @@ Each note: what failed, its cause, and the fix. Newest last within each block.
 
 ## Model (model/lewlock_ilfd.sv, benches/model.py)
 
-- **Open: the model's locking width at -10 dBm is 22 % narrower than the transistors'**
-  (model_agreement, limit 15 %). `make model-params` at tt on the extracted core (2026-12-22):
-  model 891.5 MHz (4.5403-5.4318 GHz, from H = 8.94 % of the line through the pairs' 7.17 % at
-  -13 dBm and 11.44 % at -7 dBm) against bisected edges 4.3340-5.4760 GHz, 1141.9 MHz. Cause:
-  the tank's locked phase is not Adler's sine law. A scan of the locked phase at -10 dBm (code 1,
-  ten 40 ns runs from full amplitude, u = 1 - 2 f0 / f_in from -0.13 to +0.095) gives
-  theta = 2 psi rising almost linearly, 6.2-7.5 deg per 0.01 of u over u = -0.13..+0.03, and
-  steeply only near the upper edge (17 deg per 0.01 at u = +0.09); the range reaches u = -0.141
-  below 2 f0 but +0.097 above, and the tank amplitude falls towards the low edge (0.31 V at
-  u = -0.13 against 0.52 V at the centre), so the injection is relatively stronger there. A sine
-  fitted to the whole scan (centre, H, offset) gives H 10.2 % with edges at -0.108 and +0.097
-  and a 0.010 rms misfit in u. A pair placed at u = +-D about 2 f0 can reach only the nearer,
-  upper edge: the same scan read at D = 0.095 (2.5 % of f inside the upper edge) gives H 9.8 %,
-  still 14 % narrow and too near an edge to be a robust fit. Three attempts at the pair
-  offsets (tt, extracted core, code 1, 2026-12-22): (1) D 5.5 % at -13 dBm and 8.5 % at -7 dBm
-  (0.77 and 0.74 of the H they read; the model bench under sign-off): 21.9 %; (2) D 6.5 / 10.3 %
-  (0.9 of those H; the four pair runs alone, width from the line by the model's edge formula,
-  which the Icarus run reproduces, against the same bisected 1141.9 MHz): H 7.37 / 11.92 %,
-  19.1 %; (3) D 7.0 / 11.3 % (0.93 / 0.92): H 7.49 / 12.23 %, H(-10 dBm) 9.46 %, 17.4 %. The
-  bench keeps (3). Analysis: a symmetric pair about 2 f0 is bounded by the upper edge (+9.7 % of
-  u at -10 dBm), so a sine-law H reads at most about that, where the width needs the mean of
-  12.4 % and 10.7 %; the last few tenths come only with the upper point on the edge itself,
-  where the lock verdict is not robust. Not done: H from edges bisected at -13 and -7 dBm
-  (about 30 more runs, beyond the bench's CI budget), or a model whose half-width follows the
-  tank amplitude or whose centre moves with injection (a change of the model's form).
+- **The Adler model's locking width at -10 dBm was 17-22 % narrower than the transistors'**
+  (model_agreement, limit 15 %; its last reading 17.2 % in the sign-off run of ca8c9c7). Cause:
+  the model was Adler's sine with a half-width read from locked-phase pairs about 2 f0, but this
+  divider's range is not Adler's: the tank amplitude falls towards the lower edge (0.31 V at
+  u = -0.13 against 0.52 V at the centre, u = 1 - 2 f0 / f_in), so the injection is relatively
+  stronger there and the range reaches further below 2 f0 (12.3 %) than above (10.8 %); no phase
+  law fitted inside the range places that edge. Three attempts at the pair offsets (21.9, 19.1,
+  17.4 %) kept the form and only moved the points, and were kept by their scores against the
+  bisected edges, so the row no longer checked the model. Fix: a change of the model's form, to
+  an amplitude-and-phase model from the circuit's own admittances (model/lewlock_ilfd.sv's
+  header), with its tables from block runs at points fixed in benches/modelblocks.py (the tank's
+  AC, the core driven by a sine, the injection pairs at three levels and four phases) and the
+  compared edges bisected only after the parameter files are written. The model bench at tt
+  (standalone, extracted core, 2026-12-23, 117 ngspice runs): model 4.3459-5.4371 GHz against
+  the transistors' 4.3338-5.4756 GHz (trials judged on the tank too): width 4.4 %, lower edge
+  2.1 %, upper edge 6.7 % of the half-width; the last locked trial at the lower edge
+  (4.3363 GHz) held its tank at 0.27 V, 0.51 of the centre's.
+- **Block runs with the injection at 90 and 270 deg drifted through their window** (the core's
+  conductance moved 0.2 mS over 8 cycles at -7 dBm; 4.2 % worst drift, and the model's g1 read
+  19 % high). Cause: the sources' phase offset set the DC point at +-A, so the coupling
+  capacitors were stepped at t = 0 and the injection bias settled through the window. Fix: the
+  phase as a delay of less than one period (each source starts at 0 V): 0.5 % worst drift.
+- **At ss_cold the model's edges sit high** (the model bench at ss_cold, standalone, 2026-12-23:
+  model 4.4866-5.6018 GHz against the transistors' 4.4001-5.4453 GHz, code 1; width 6.7 %,
+  edges 16.6 % and 30.0 % of the half-width; no row holds them there, the model being compared
+  at tt). Cause, as far as read: the model's free-running f0 is 1.7 % above the transistors'
+  at ss_cold (2.4934 against 2.4523 GHz, code 1) where it is 1.1 % below at tt: the core's
+  large-signal susceptance is taken at the small-signal resonance and applied at every
+  frequency, and at ss_cold, where the tail runs in triode on the core's thresholds (R16), it
+  moves the centre more. Not attempted: the core's and the pairs' runs at two frequencies, which
+  would double the block runs.
 - **Envelope from the analytic signal read the seed 10x high** (7.6 mV against about 0.7 mV of
   noise before the growth). Cause: the Hilbert transform's 1/t kernel spreads the 0.5 V
   oscillation into the quiet start. Fix: the envelope is the half-cycle peaks, the seed
@@ -315,7 +328,10 @@ Each note: what failed, its cause, and the fix. Newest last within each block.
 - **The model ran 12 us of CPU per 1 ps step in Icarus** (the width bench's 29 trials of 100 ns
   took 37 s). Cause: every step decoded the control pattern and wrote every output. Fix: the
   control and injection inputs are decoded on change, the logic outputs written only when they
-  change: 4.7 us a step.
+  change: 4.7 us a step. The envelope model looks up its tables (Y_T, C_s) only when the code or
+  the injection changes and steps the envelope every 4 ps: 13.7 us of CPU a step against the
+  Adler model's 10.4 us in the same width bench run side by side on a loaded machine (1.32
+  times; 2026-12-23).
 
 ## Control logic: stock flow and logic bench
 
