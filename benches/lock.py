@@ -30,28 +30,52 @@ Runs, all from the project's own circuit, with the logic at transistor level:
      the code that locks more edges is kept; where both lock both edges, the one with the larger
      three-phase worse-edge margin (below; its 4.88 GHz run is made for both) (DR7).
   4. the kept code at 4.88 GHz: lock, output swing, supply power.
-  4b. at a corner (SIGNOFF_SEED unset), two more noise draws of the kept code's two band-edge
-     runs: the wake-up time of each edge is the worst of the three draws, and an edge locks only
-     if every draw locks (R6, R13). A mismatch sample makes one draw.
+  4b. at a corner (SIGNOFF_SEED unset), two more runs of each of the kept code's two band edges
+     with EN stepped across one output period (R24): run k of N_DRAWS = 3 (k = 0, 1, 2) has EN
+     rising at T_EN + k / 3 x (2 / f_in), so that EN meets the injection at three phases of
+     the output cycle; run 0 is the code choice's run of step 3. Each run has its own noise
+     draw as well (draw k; R13: one draw of seed noise is one start-up of many). The wake-up
+     time of an edge is the worst of the three runs, each measured from its own EN rise
+     (lockfit's t_en), and an edge locks only if every run locks (R6, R24). A mismatch sample
+     makes one run per edge (k = 0).
+  4c. two direct edge trials of the kept code, 1.0 % beyond each band edge (4.76 GHz / 1.01
+     and 5.00 GHz x 1.01; R32): benches/edgetrial.py, 30 ns from full amplitude (EN = 1 from
+     the DC point, the 7 mA kick, injection from t = 0), judged on the output and on the tank's
+     envelope against the envelope of the 4.88 GHz run of step 4 (its TP-TN over the last
+     32 output cycles, where it is locked; no run of its own). Mismatch samples too.
   5. -16 dBm at 4.82, 4.89, 4.96 GHz with the kept code, unless SIGNOFF_SEED is set (a
      mismatch sample).
 Runs that do not wait on each other go to a pool of LOCK_JOBS threads (default 2), each
 waiting on one single-threaded ngspice: the four code picks, the bracketing codes' edge runs,
-their 4.88 GHz runs, and the kept code's further draws with its -16 dBm runs. A result is
-printed in the order above whatever order the runs end in.
-Margins (percent of the band edge, positive inside the lock range; R5): the locked phases at
-4.76, 4.88 and 5.00 GHz (theta_i, twice the tank's phase against half the input, from TP-TN so
-that the buffer's delay does not tilt them) give the centre fc, the half-width H and the phase
-offset phi0 of Adler's sin(theta_i + phi0) = (f_i - fc) / (H fc): three equations, three
-unknowns, on the stable branch (|theta_i + phi0| < 90 deg). margin_low = (f_lo - fc (1 - H)) /
-f_lo, margin_high = (fc (1 + H) - f_hi) / f_hi; margin_pct is the worse of the two. Checked once
-against bisected edges by benches/design/edges.py (make edges).
+their 4.88 GHz runs, and the kept code's further EN phases with its -16 dBm runs and its two
+edge trials. A result is printed in the order above whatever order the runs end in.
+Margins (percent of the band edge; R5, R32): what the runs show, never more. margin_low_pct is
+1.0 when the edge trial at 4.76 GHz / 1.01 locks and every 4.76 GHz run of step 3/4b locks;
+0.0 when those 4.76 GHz runs lock and the trial does not; -100 when a 4.76 GHz run does not
+lock, or when the 4.88 GHz run does not lock or its tank envelope is not steady over the
+window (lockfit.tank_check: no reference envelope, so no trials are run). The same for
+margin_high_pct at 5.00 GHz x 1.01. margin_pct is the worse of the two: the lock_margin rows
+ask for 1.0, i.e. both trials locked.
+The three-phase fit (printed with the prefix fit_, and h_pct): the locked phases at 4.76, 4.88
+and 5.00 GHz (theta_i, twice the tank's phase against half the input, from TP-TN so that the
+buffer's delay does not tilt them; the phase-0 runs) give the centre fc, the half-width H and
+the phase offset phi0 of Adler's sin(theta_i + phi0) = (f_i - fc) / (H fc): three equations,
+three unknowns, on the stable branch (|theta_i + phi0| < 90 deg). fit_margin_low = (f_lo - fc
+(1 - H)) / f_lo, fit_margin_high = (fc (1 + H) - f_hi) / f_hi. It chooses between the two
+bracketing codes (step 3) and gives h_pct; it is no margin figure, since it over-reads an edge
+that does not follow Adler's law (R32: at ss_cold, code 2, the fit's upper margin is 4.30 %
+where bisected edges show 2.69 %; benches/design/edges.py, make edges).
 The two-phase figures of each bracketing code (centre 2 f0 from the code pick) are printed as
 well, with the suffix _cK.
-Prints "name = number": band_locked, code, wake_ns_low, wake_ns_high, swing_mvpp, supply_mw,
-margin_pct, h_pct, margin_low_pct, margin_high_pct, fc_ghz (three-phase, kept code), band16_locked
-(not in mismatch samples), fosc_cK_ghz, h_pct_cK, margin_low_pct_cK, margin_high_pct_cK.
-margin_pct = -100 when the kept code does not lock all three points or no stable solution exists.
+Prints "name = number": band_locked, code, noise_draws, en_phases, wake_ns_low, wake_ns_high
+(worst of the EN phases), wake_ns_low_phK, wake_ns_high_phK (each phase's run, from its own EN
+rise; 40 when not locked), swing_mvpp, supply_mw, margin_pct, margin_low_pct, margin_high_pct
+(edge trials), trial_low_locked, trial_high_locked, trial_low_ghz, trial_high_ghz,
+trial_low_a_mean_v, trial_high_a_mean_v, a_ref_v (the 4.88 GHz run's tank envelope), h_pct,
+fit_fc_ghz, fit_h_pct, fit_margin_low_pct, fit_margin_high_pct, fit_margin_pct (three-phase,
+kept code), band16_locked (not in mismatch samples), fosc_cK_ghz, h_pct_cK, margin_low_pct_cK,
+margin_high_pct_cK. margin_pct = -100 also when no code oscillates; h_pct is left out when the
+kept code does not lock all three points or no stable solution exists.
 A circuit that does not lock prints band_locked = 0 and wake times of the whole run (40 ns);
 the bench exits non-zero only when a simulation fails.
 """
@@ -81,7 +105,10 @@ TMAX = 5e-12              # largest time step of every transient here, as in the
 NOISE_BAND = (0.5, 1.5)   # seed-noise tones from 0.5 f0 to 1.5 f0 of the code
 SEED_BASE = 4242
 JOBS = max(1, int(os.environ.get("LOCK_JOBS", "2")))   # ngspice runs of one bench at once
-N_DRAWS = 3               # noise draws of the kept code's edge runs at a corner (R6)
+N_DRAWS = 3               # runs of the kept code's band edges at a corner: EN phases and noise
+                          # draws 0..N_DRAWS-1 (R6, R13, R24)
+MARGIN_STEP = 0.01        # the edge trials sit 1.0 % beyond each band edge (R32): the margin row
+T_TRIAL = 30e-9           # edge trial length, as the model bench's trials
 
 
 # Held around every ngspice run of this module: a context manager factory. The lock bench and
@@ -242,14 +269,22 @@ def noise_tones(noise, tstop, seed, draw):
                      for i in range(ks.size))
 
 
-def wake_run(e, code, fin, amp, noise, tag, draw=0):
-    """EN rises at T_EN with injection present; returns lockfit's result on the output, the
-    run's figures, and the tank's locked phase (deg, mod 180, from TP-TN; None if not locked)."""
+def en_time(fin, k, n):
+    """EN's rise of EN phase k of n at input fin: T_EN + k / n x one output period (2 / fin);
+    the injection starts at phase 0 at t = 0 (R24)."""
+    return T_EN + float(k) / n * 2.0 / fin
+
+
+def wake_run(e, code, fin, amp, noise, tag, draw=0, t_en=T_EN):
+    """EN rises at t_en (default T_EN; en_time for another EN phase) with injection present and
+    the run lasts T_RUN after it; returns lockfit's result on the output (wake_ns from t_en),
+    the run's figures, and the tank's locked phase (deg, mod 180, from TP-TN; None if not
+    locked)."""
     name = "run_%s" % tag
     data = os.path.join(e["rundir"], name + ".txt")
     tank = os.path.join(e["rundir"], name + "_tank.txt")
-    tstop = T_EN + T_RUN
-    en = "pwl(0 0 %g 0 %g {vdd})" % (T_EN, T_EN + 50e-12)
+    tstop = t_en + T_RUN
+    en = "pwl(0 0 %.8g 0 %.8g {vdd})" % (t_en, t_en + 50e-12)
     seed = int(e["seed"]) if e["seed"] else 0
     deck = """lock run %s
 %s
@@ -273,7 +308,7 @@ echo "run_supply_mw = $&pmw"
        data, tank, tstop - 5e-9, tstop, tstop - 10e-9, tstop, e["vdd"])
     text = run(e, name, deck)
     t, v = lockfit.load_wrdata(data)
-    res = lockfit.fit(t, v, fin, tstop, t_en=T_EN, log_text=text)
+    res = lockfit.fit(t, v, fin, tstop, t_en=t_en, log_text=text)
     figs = {}
     for ln in text.splitlines():
         if ln.startswith("run_") and " = " in ln:
@@ -282,7 +317,7 @@ echo "run_supply_mw = $&pmw"
     phase = None
     if res["locked"]:
         tt, vt = lockfit.load_wrdata(tank)
-        rt = lockfit.fit(tt, vt, fin, tstop, t_en=T_EN, log_text=text, min_pp=0.0)
+        rt = lockfit.fit(tt, vt, fin, tstop, t_en=t_en, log_text=text, min_pp=0.0)
         phase = rt["phase_deg"] if rt["locked"] else None
     return res, figs, phase
 
@@ -371,28 +406,59 @@ def adler3(runs):
     return min(sols, key=lambda r: r["spread"])
 
 
-def start_edges(ex, e, code, noise, draws):
-    """Submit the two band-edge runs of one code for the given noise draws to the pool ex."""
-    return [(f, d, ex.submit(wake_run, e, code, f, A10, noise, "c%d_%s_d%d" % (code, tag, d), d))
-            for f, tag in ((F_LO, "lo"), (F_HI, "hi")) for d in draws]
+def start_edges(ex, e, code, noise, draws, n_phases=N_DRAWS):
+    """Submit the two band-edge runs of one code to the pool ex: run k of draws has noise draw k
+    and EN at en_time(f, k, n_phases). Returns [(frequency, k, EN time, future)]."""
+    runs = []
+    for f, tag in ((F_LO, "lo"), (F_HI, "hi")):
+        for d in draws:
+            t_en = en_time(f, d, n_phases)
+            runs.append((f, d, t_en, ex.submit(wake_run, e, code, f, A10, noise,
+                                               "c%d_%s_d%d" % (code, tag, d), d, t_en=t_en)))
+    return runs
 
 
-def edge_results(code, runs):
-    """The band-edge runs of start_edges, in their order. Returns {f: (locked, worst wake_ns or
-    None, result of the first draw, tank phase of the first draw)}; an edge is locked only if
-    every draw locks."""
-    out = {}
-    for f, d, fut in runs:
+def edge_results(code, runs, n_phases=N_DRAWS, edges=None):
+    """The band-edge runs of start_edges, in their order, added to edges (a result of this
+    function, or None). Returns {f: dict(locked, wake, first, phase, runs)}: locked only if every
+    run locks; wake the worst wake_ns of the runs (ns from each run's own EN; None unless
+    locked); first and phase lockfit's result and the tank phase of the first run (EN phase 0);
+    runs [(k, EN time, lockfit result)]."""
+    out = edges if edges is not None else {}
+    for f, d, t_en, fut in runs:
         res, _, ph = fut.result()
-        locked, wake, first, ph0 = out.get(f, (True, None, res, ph))
-        locked = locked and res["locked"]
-        if res["locked"]:
-            wake = res["wake_ns"] if wake is None else max(wake, res["wake_ns"])
-        out[f] = (locked, wake, first, ph0)
-        print("c%d %.2f GHz draw %d: %s" % (code, f * 1e-9, d, "locked, wake %.3f ns"
-                                            % res["wake_ns"] if res["locked"] else
-                                            "not locked, " + res["reason"].replace("=", " ")))
-    return {f: (lk, w if lk else None, r0, p0) for f, (lk, w, r0, p0) in out.items()}
+        ed = out.setdefault(f, dict(locked=True, wake=None, first=res, phase=ph, runs=[]))
+        ed["runs"].append((d, t_en, res))
+        ed["locked"] = ed["locked"] and res["locked"]
+        w = [r["wake_ns"] for _, _, r in ed["runs"] if r["locked"]]
+        ed["wake"] = max(w) if ed["locked"] else None
+        print("c%d %.2f GHz EN phase %d/%d (EN at %.4f ns), draw %d: %s" % (
+            code, f * 1e-9, d, n_phases, t_en * 1e9, d, "locked, wake %.3f ns" % res["wake_ns"]
+            if res["locked"] else "not locked, " + res["reason"].replace("=", " ")))
+    return out
+
+
+def centre_envelope(e, tag, res):
+    """The tank's mean envelope (V) in the locked run run_<tag> (wake_run's result res on the
+    output): lockfit.tank_check's mean half-cycle peak of TP-TN over the output's fit window,
+    as benches/edgetrial.py takes it (R23). None, and the reason, when the run is not locked or
+    its envelope is not steady there."""
+    if not res["locked"]:
+        return None, "the 4.88 GHz run is not locked"
+    tt, vt = lockfit.load_wrdata(os.path.join(e["rundir"], "run_%s_tank.txt" % tag))
+    tc = lockfit.tank_check(tt, vt, res["t_first"], res["t_last"], None)
+    if not tc["ok"]:
+        return None, "the 4.88 GHz run's tank envelope is not steady: " + tc["reason"]
+    return tc["a_mean_v"], ""
+
+
+def start_trials(ex, e, code, a_ref):
+    """Submit the two edge trials of one code, MARGIN_STEP beyond each band edge (R32), to the
+    pool ex. Returns [(side, frequency, future of edgetrial.trial)]."""
+    import edgetrial                     # here: edgetrial imports this module
+    return [(side, f, ex.submit(edgetrial.trial, e, code, f, "c%d_m%s" % (code, side), T_TRIAL,
+                                a_ref))
+            for side, f in (("low", F_LO / (1 + MARGIN_STEP)), ("high", F_HI * (1 + MARGIN_STEP)))]
 
 
 def main():
@@ -426,8 +492,8 @@ def measure(e, ex):
         runs = {code: start_edges(ex, e, code, results[code]["noise"], [0]) for code in cand}
         for code in cand:
             r = results[code]["edges"] = edge_results(code, runs[code])
-            if r[F_LO][0] and r[F_HI][0]:
-                marg = adler_margins(2 * f0[code], {f: r[f][2]["phase_deg"] for f in r})
+            if r[F_LO]["locked"] and r[F_HI]["locked"]:
+                marg = adler_margins(2 * f0[code], {f: r[f]["first"]["phase_deg"] for f in r})
                 if marg:
                     out.append("h_pct_c%d = %.3f" % (code, 100 * marg[0]))
                     out.append("margin_low_pct_c%d = %.3f" % (code, 100 * marg[1]))
@@ -436,19 +502,21 @@ def measure(e, ex):
         mids = {code: ex.submit(wake_run, e, code, F_MID, A10, results[code]["noise"],
                                 "c%d_mid" % code)
                 for code in cand
-                if results[code]["edges"][F_LO][0] and results[code]["edges"][F_HI][0]}
+                if all(results[code]["edges"][f]["locked"] for f in (F_LO, F_HI))}
         for code in cand:
             rc = results[code]
             if code in mids:
                 mid, figs, ph = mids[code].result()
                 rc["mid"] = (mid, figs)
-                phases = {F_LO: rc["edges"][F_LO][3], F_MID: ph, F_HI: rc["edges"][F_HI][3]}
+                phases = {F_LO: rc["edges"][F_LO]["phase"], F_MID: ph,
+                          F_HI: rc["edges"][F_HI]["phase"]}
                 if mid["locked"] and None not in phases.values():
                     rc["a3"] = adler3(phases)
+        # the code that locks more edges; between two that lock both, the larger fitted margin
         best = None
         for code in cand:
             rc = results[code]
-            nlock = sum(1 for f in (F_LO, F_HI) if rc["edges"][f][0])
+            nlock = sum(1 for f in (F_LO, F_HI) if rc["edges"][f]["locked"])
             score = (nlock, min(rc["a3"]["m_low"], rc["a3"]["m_high"]) if rc["a3"] else -1.0)
             if best is None or score > best[0]:
                 best = (score, code)
@@ -465,36 +533,62 @@ def measure(e, ex):
             mid, figs = rc["mid"]
             edges = rc["edges"]
             if not mismatch:
-                # more noise draws of the kept code's edge runs: wake is the worst (R6, R13);
-                # the -16 dBm runs go to the pool at once
+                # the kept code's band edges at further EN phases, each with its own noise
+                # draw: an edge's wake is the worst (R6, R13, R24); the -16 dBm runs go to the
+                # pool at once
                 more_runs = start_edges(ex, e, code, noise, list(range(1, N_DRAWS)))
                 runs16 = [ex.submit(wake_run, e, code, f, A16, noise, "c%d_16_%d" % (code, i))
                           for i, f in enumerate(F16)]
-                more = edge_results(code, more_runs)
-                for f in (F_LO, F_HI):
-                    lk0, w0, r0, p0 = edges[f]
-                    lk1, w1, _, _ = more[f]
-                    lk = lk0 and lk1
-                    edges[f] = (lk, max(w0, w1) if lk else None, r0, p0)
-            band = edges[F_LO][0] and edges[F_HI][0] and mid["locked"]
+            # the edge trials 1 % beyond each band edge, against the 4.88 GHz run's tank (R32)
+            a_ref, why = centre_envelope(e, "c%d_mid" % code, mid)
+            trials = start_trials(ex, e, code, a_ref) if a_ref else []
+            if not mismatch:
+                edge_results(code, more_runs, edges=edges)
+            band = edges[F_LO]["locked"] and edges[F_HI]["locked"] and mid["locked"]
             out.append("code = %d" % code)
             out.append("band_locked = %d" % (1 if band else 0))
             out.append("noise_draws = %d" % (1 if mismatch else N_DRAWS))
+            out.append("en_phases = %d" % (1 if mismatch else N_DRAWS))
             for f, nm in ((F_LO, "wake_ns_low"), (F_HI, "wake_ns_high")):
-                w = edges[f][1]
+                w = edges[f]["wake"]
                 out.append("%s = %.3f" % (nm, w if w is not None else T_RUN * 1e9))
+            for f, nm in ((F_LO, "wake_ns_low"), (F_HI, "wake_ns_high")):
+                for k, _, r in sorted(edges[f]["runs"], key=lambda x: x[0]):
+                    out.append("%s_ph%d = %.3f" % (nm, k, r["wake_ns"] if r["locked"]
+                                                   else T_RUN * 1e9))
             out.append("swing_mvpp = %.1f" % figs["swing_mvpp"])
             out.append("supply_mw = %.3f" % figs["supply_mw"])
+            # margins: what the edge trials and the band-edge runs show (R32)
+            margins = {}
+            if not trials:
+                print("no edge trials for code %d: %s" % (code, why))
+            else:
+                out.append("a_ref_v = %.4f" % a_ref)
+            for side, f, fut in trials:
+                tr = fut.result()
+                edge = edges[F_LO if side == "low" else F_HI]["locked"]
+                margins[side] = (100 * MARGIN_STEP if tr["locked"] and edge else
+                                 0.0 if edge else -100.0)
+                out.append("trial_%s_ghz = %.4f" % (side, f * 1e-9))
+                out.append("trial_%s_locked = %d" % (side, 1 if tr["locked"] else 0))
+                if tr["a_mean_v"] is not None:
+                    out.append("trial_%s_a_mean_v = %.4f" % (side, tr["a_mean_v"]))
+                if not tr["locked"]:
+                    print("edge trial %.4f GHz not locked: %s" % (f * 1e-9, tr["reason"]))
+            for side in ("low", "high"):
+                margins.setdefault(side, -100.0)
+                out.append("margin_%s_pct = %.1f" % (side, margins[side]))
+            out.append("margin_pct = %.1f" % min(margins.values()))
             a3 = rc["a3"]
             if a3:
-                out.append("fc_ghz = %.4f" % (a3["fc"] * 1e-9))
                 out.append("h_pct = %.3f" % (100 * a3["h"]))
-                out.append("margin_low_pct = %.3f" % (100 * a3["m_low"]))
-                out.append("margin_high_pct = %.3f" % (100 * a3["m_high"]))
-                out.append("margin_pct = %.3f" % (100 * min(a3["m_low"], a3["m_high"])))
+                out.append("fit_fc_ghz = %.4f" % (a3["fc"] * 1e-9))
+                out.append("fit_h_pct = %.3f" % (100 * a3["h"]))
+                out.append("fit_margin_low_pct = %.3f" % (100 * a3["m_low"]))
+                out.append("fit_margin_high_pct = %.3f" % (100 * a3["m_high"]))
+                out.append("fit_margin_pct = %.3f" % (100 * min(a3["m_low"], a3["m_high"])))
             else:
-                out.append("margin_pct = -100")
-                print("no three-phase margin for code %d (an edge or 4.88 GHz not locked, or no "
+                print("no three-phase fit for code %d (an edge or 4.88 GHz not locked, or no "
                       "stable Adler solution)" % code)
             if not mismatch:
                 ok = True
@@ -513,4 +607,5 @@ def measure(e, ex):
 
 
 if __name__ == "__main__":
+    sys.modules.setdefault("lock", sys.modules[__name__])   # edgetrial's `import lock`: this one
     sys.exit(main())

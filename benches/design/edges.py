@@ -22,7 +22,9 @@ A design script (make edges), not a sign-off bench. For one tank code at one cor
 EDGE_CONFIRM (GHz, comma-separated, e.g. "4.33,4.34,5.47,5.48"): no bisection and no
 three-phase runs; the centre run (a_ref) and then a trial at each of these points (two at a
 time, EDGE_T_NS long, e.g. 200 to confirm the last locked and first unlocked point of each
-edge over a longer run), each printed with its verdict and figures.
+edge over a longer run), each printed with its verdict and figures. EDGE_A_REF_MV (mV): the
+reference amplitude given instead of the centre run, e.g. the model bench's a_centre_v, so that
+its trials are confirmed against the same floor.
 
 A long run from full amplitude measures the static lock range (what Adler's H describes);
 the lock bench's 40 ns EN-rise runs also need the wake-up to finish, so they are stricter.
@@ -189,8 +191,10 @@ def _tank_lines(name, r):
 
 
 def confirm(e, code, points):
-    """EDGE_CONFIRM: the centre run, then one trial at each point (Hz), two at a time."""
-    a_ref = centre_ref(e, code)
+    """EDGE_CONFIRM: the centre run (or EDGE_A_REF_MV), then one trial at each point (Hz), two at
+    a time."""
+    given = os.environ.get("EDGE_A_REF_MV", "").strip()
+    a_ref = float(given) * 1e-3 if given else centre_ref(e, code)
     with ThreadPoolExecutor(max_workers=2) as ex:
         futs = [(f, ex.submit(edgetrial.trial, e, code, f, "confirm_%dns_%d"
                               % (round(T_EDGE * 1e9), i), T_EDGE, a_ref))
