@@ -26,7 +26,6 @@ modelfit = _load("modelfit", os.path.join(ROOT, "benches", "modelfit.py"))
 lockfit = _load("lockfit", os.path.join(ROOT, "benches", "lockfit.py"))
 cases = _load("make_model_cases", os.path.join(CASES, "make_model_cases.py"))
 
-F0 = 2.47e9
 
 
 # --- the envelope model's steady states, on the Adler tables ------------------------------------

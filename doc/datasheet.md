@@ -12,44 +12,54 @@ ends SIGNOFF OPEN, with what is unmet in signoff/pending; only SIGNOFF PASS woul
 
 The tank's free-running frequency f0 of each code moves with process, supply, temperature and
 the layout's capacitance. The divider copes in two steps: the code pick (one of four codes,
-3.7-5.1 % apart over the corners) brings a centre near 4.88 GHz, and the injection locks what
-is left as long as it lies inside the locking half-width H (7.4-9.3 % of the centre over the
-corners, three-phase fit of the kept code, sign-off run of section 5) minus the band's own
-half-width (4.76-5.00 GHz is +-2.46 % about 4.88 GHz).
+3.7-5.1 % apart at the three corners in the run below) brings a centre near 4.88 GHz, and the
+injection locks what is left as long as it lies inside the locking half-width H (7.4-9.3 % of
+the centre over the corners, three-phase fit of the kept code, sign-off run [S] of section 5)
+minus the band's own half-width (4.76-5.00 GHz is +-2.46 % about 4.88 GHz).
 
-Runs: `make budget` (benches/sweeps/budget.py, results/centre_budget.csv): the start-up bench
-benches/startup.sp one factor at a time about tt (tt transistors, nominal res/cap, 1.8 V,
-27 C), on the extracted core unless marked, each case's model header written by the Makefile
-and the deck rewritten for it by benches/design/at_corner.py. Its tt case agrees with
-`signoff sim signoff/lewlock.toml startup --corner tt` (sign-off's own header and netlist;
-see the check line below the table).
+Run: `SWEEP_SLOTS=2 make -o build/model/tb_width.vvp budget` (benches/sweeps/budget.py,
+results/centre_budget.csv), 2026-12-23 06:05-07:14 UTC, 69 min of wall time, at most two ngspice
+runs at once, on the uncommitted tree on top of commit d8ee2a2 (the CSV's commit line): the
+start-up bench with its code pins at the corner's supply (R28 in doc/design_review.rst; the rest
+of what the budget reads, benches/design/at_corner.py, benches/sweeps/budget.py and sweeplib.py,
+the run helper of benches/lock.py and the circuit's sources, as committed). `-o` kept make from
+recompiling the timed model, which the budget does not read. The start-up bench
+benches/startup.sp runs one factor at a time about tt (tt transistors, nominal res/cap, 1.8 V,
+27 C), each case's model header written by the Makefile and the deck rewritten for it by
+benches/design/at_corner.py. Netlist: the core's capacitance-only extraction (the schematic core
+in the extraction case), the buffer schematic, the control logic as its routed kit cells at
+transistor level (build/ctrl/lewlock_ctrl.spice; the CSV's netlist line, a fixed text of the
+script, still calls the logic schematic). This run replaces the budget of 2026-12-22 (commit
+00959ec), made while the logic was still a Yosys netlist: no f0 moved by more than 0.11 %
+between the two (ss_cold, code 3).
 
 Shift of each code's f0 against the same code at tt, extracted (reference f0, codes 0-3:
-2.5867 / 2.4716 / 2.3665 / 2.2672 GHz). `make budget`, 2026-12-22, commit 00959ec (the
-design of 6a5995c; the later commits add sweep scripts, hooks in the benches' helpers that
-leave their results alone, and documents).
+2.5872 / 2.4718 / 2.3667 / 2.2673 GHz).
 
 | factor | case | code 0 | code 1 | code 2 | code 3 |
 |---|---|---|---|---|---|
-| process, as the kit pairs it | ss, res/cap high, 1.8 V, 27 C | -1.31 % | -1.78 % | -2.28 % | -2.78 % |
-| | ff, res/cap low, 1.8 V, 27 C | +1.35 % | +1.85 % | +2.26 % | +2.79 % |
-| of it: transistors alone | ss, res/cap nominal | +0.24 % | +0.32 % | +0.32 % | +0.32 % |
-| | ff, res/cap nominal | -0.14 % | -0.21 % | -0.26 % | -0.28 % |
-| of it: passives alone (MIM, poly) | tt, res/cap high | -1.54 % | -2.05 % | -2.56 % | -3.07 % |
-| | tt, res/cap low | +1.49 % | +2.05 % | +2.55 % | +3.09 % |
-| supply | 1.71 V, tt, 27 C | +0.07 % | +0.11 % | +0.09 % | +0.09 % |
-| | 1.89 V, tt, 27 C | -0.06 % | -0.06 % | -0.07 % | -0.07 % |
-| temperature | -40 C, tt, 1.8 V | +1.66 % | +1.57 % | +1.44 % | +1.30 % |
-| | 85 C, tt, 1.8 V | -1.64 % | -1.44 % | -1.34 % | -1.21 % |
-| extraction | schematic against extracted, tt | +8.65 % | +7.89 % | +6.61 % | +5.52 % |
-| all together (sign-off corners) | ss_cold (ss, high, -40 C, 1.71 V) | -0.34 % | -0.69 % | -1.30 % | -1.88 % |
-| | ff_hot (ff, low, 85 C, 1.89 V) | -0.76 % | -0.01 % | +0.47 % | +1.12 % |
-| **set against** | code step (start-up bench, corners) | 3.7-5.1 % | | | |
-| | locking half-width H of the kept code (corners) | 7.4-9.3 % | | | |
+| process, as the kit pairs it | ss, res/cap high, 1.8 V, 27 C | -1.30 % | -1.78 % | -2.28 % | -2.78 % |
+| | ff, res/cap low, 1.8 V, 27 C | +1.34 % | +1.84 % | +2.24 % | +2.77 % |
+| of it: transistors alone | ss, res/cap nominal | +0.25 % | +0.30 % | +0.32 % | +0.32 % |
+| | ff, res/cap nominal | -0.14 % | -0.21 % | -0.27 % | -0.28 % |
+| of it: passives alone (MIM, poly) | tt, res/cap high | -1.54 % | -2.07 % | -2.58 % | -3.07 % |
+| | tt, res/cap low | +1.49 % | +2.04 % | +2.54 % | +3.08 % |
+| supply | 1.71 V, tt, 27 C | +0.07 % | +0.10 % | +0.10 % | +0.09 % |
+| | 1.89 V, tt, 27 C | -0.06 % | -0.06 % | -0.08 % | -0.07 % |
+| temperature | -40 C, tt, 1.8 V | +1.67 % | +1.56 % | +1.43 % | +1.29 % |
+| | 85 C, tt, 1.8 V | -1.64 % | -1.45 % | -1.35 % | -1.22 % |
+| extraction | schematic against extracted, tt | +8.66 % | +7.89 % | +6.60 % | +5.51 % |
+| all together (sign-off corners) | ss_cold (ss, high, -40 C, 1.71 V) | -0.33 % | -0.70 % | -1.30 % | -1.99 % |
+| | ff_hot (ff, low, 85 C, 1.89 V) | -0.76 % | -0.01 % | +0.48 % | +1.14 % |
+| **set against** | code step (this run: tt, ss_cold, ff_hot cases) | 3.7-5.1 % | | | |
+| | locking half-width H of the kept code (corners, [S]) | 7.4-9.3 % | | | |
 
-Check: the tt case gives the same four f0 to the last printed digit as `signoff sim
-signoff/lewlock.toml startup --corner tt` (extracted), and the schematic case the same as
-`... --corner tt --schematic` (2.8106 / 2.6667 / 2.5230 / 2.3925 GHz), both run 2026-12-22.
+Check against the sign-off run [S]: the tt case's f0 and steps (2.5872 / 2.4718 / 2.3667 /
+2.2673 GHz; 4.67 / 4.44 / 4.38 %) and the ff_hot case's (2.5675 / 2.4716 / 2.3781 / 2.2931 GHz;
+3.88 / 3.93 / 3.71 %) equal that run's start-up figures to their printed digits. The ss_cold
+case differs from it in code 2 only: 2.3359 GHz against 2.333 GHz, steps 5.06 / 5.08 / 5.11 %
+against 5.06 / 5.20 / 4.98 %, since [S] drove the code pins at 1.8 V above the 1.71 V supply;
+the start-up bench with the pins at 1.8 V on this run's netlist gives 2.3331 GHz again (R28).
 
 Reading the budget:
 - **Passives** dominate process: the MIM capacitance corner moves f0 by +-1.5 to 3.1 %, more
@@ -57,9 +67,10 @@ Reading the budget:
   at most, in the opposite sense to the passives that the kit pairs with it.
 - **Temperature** is the next term (+-1.2 to 1.7 % over -40 to 85 C); **supply** is negligible
   (0.1 %).
-- Stacked by magnitude, process, temperature and supply give up to 4.6 % (code 3), about one
-  code step; the sign-off corners see only 1.9 % at most, since the kit pairs cold with high
-  capacitance and hot with low (the two terms cancel in part).
+- Stacked by magnitude, each factor at its worse side (passives, transistors, temperature and
+  supply apart), they give up to 4.8 % (code 3: +4.79 / -4.64 %), about one code step; with
+  the process as the kit pairs it, 4.2 %. The sign-off corners see 2.0 % at most, since the
+  kit pairs cold with high capacitance and hot with low (the two terms cancel in part).
 - **Extraction** is the largest single term, 5.5-8.7 %, more than a code step: the core's
   wiring and device capacitance on the tank nodes (about 70 fF on each, `make netcap`). The
   capacitor bank was sized on the extracted core for that reason (doc/failures.md); a design
@@ -67,9 +78,10 @@ Reading the budget:
 - **Against the lock**: after the code pick, the kept code's centre lies within half a code
   step (at most 2.6 %) of 4.88 GHz, and the band adds +-2.46 %: 5.0 % of H is used at worst,
   which leaves at least 2.4 % at the narrowest corner (H 7.4 % at ss_cold). The sign-off run's
-  worse-edge margins are 4.3-6.2 % (section 5). One fixed code for all corners would have to
-  carry the stacked 4.6 % plus the band: 7.1 % plus the centre's own offset from 4.88 GHz,
-  at or beyond H at ss_cold; this is why the code is picked per corner.
+  worse-edge margins are 4.3-6.2 % (section 5; at ss_cold the three-phase fit over-reads the
+  upper edge, R32). One fixed code for all corners would have to carry the stacked 4.8 % plus
+  the band, 7.3 %, plus the centre's own offset from 4.88 GHz: about H at ss_cold; this is why
+  the code is picked per corner.
 - The locked centre is not 2 f0: injection pulls it (at tt, code 1: fc 4.885 GHz from the
   three-phase fit against 2 f0 = 4.944 GHz, -1.2 %; section 5).
 
@@ -173,10 +185,46 @@ One table, to be refreshed in place after each full sign-off run. Netlist: *ext*
 | mismatch, 8 samples at tt: H / margin / wake 4.76 / wake 5.00 GHz | 8.13-9.23 % / 5.29-6.43 % / 5.39-6.65 ns / 5.51-6.11 ns | - | - | as the rows above | [S] ext |
 | mismatch, 100 samples at tt: band locked / H / margin / wake 4.76 / 5.00 GHz | 100 of 100 / 7.45-9.78 % / 3.71-6.58 % / 4.76-6.86 ns / 5.11-6.32 ns | - | - | as the rows above | [M] ext |
 | added phase noise at 2.44 GHz, locked, 100 kHz-10 MHz offset (estimate) | about -151.5 dBc/Hz (free-running: -105 dBc/Hz at 1 MHz) | not run | not run | - | [P] ext |
-| model's -10 dBm locking width against the transistors' bisected edges (code 1) | 946.3 against 1142.4 MHz: 17.2 % ([F]: 946.3 against 1148.9 MHz, 17.6 %) | - | - | within 15 % (missed, signoff/pending) | [S] model and ext |
-| model's half-width at -10 dBm (line through the pairs at -13 / -7 dBm) | 9.48 % | - | - | >= 6 % (project row) | [S], [F] model fit on ext |
+MODELROWS
 | logic bench failures / unknown outputs in reset / BOOST width slow-fast | 0 / 0 / 5.39-2.76 ns | - | - | 0 / 0 / 2-6 ns | [S] routed cells with SDF |
 | stock flow: violations / worst slack slow / fast (5 % derate) | 0 / 1.871 / 2.042 ns | - | - | 0 / >= 0 / >= 0 | [S] |
+
+## 5a. The timed model against the transistors
+
+The model bench (benches/model.py) at each corner, standalone, on the extracted core with the
+routed logic cells, 2026-12-23, on the tree of this change before it was committed (the tt run
+wrote the committed model/lewlock_params.svh and lewlock_tables.svh; ss_cold and ff_hot were
+run once, outside CI, and their parameters are not used). Each is code 1 (2 f0 nearest
+4.88 GHz), the block runs' tables, the model's own -10 dBm range in Icarus, and the
+transistors' -10 dBm edges bisected to 0.15 % with 30 ns trials judged on the output and the
+tank. The errors are the rows' figures: the width against the transistors' width, each edge
+against the transistors' half-width. The rows hold at tt (limit 15 % each); at ss_cold and
+ff_hot they are recorded, not held.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| transistors' free-running f0, code 1 (code pick) | 2.4720 GHz | 2.4523 GHz | 2.4702 GHz |
+| model's free-running f0, code 1 (the tables) / amplitude | 2.4449 GHz / 0.361 V | 2.4934 GHz / 0.374 V | 2.4767 GHz / 0.393 V |
+| g1 at -10 dBm, C_s, linearised H = g1 / (4 w C_s) | 2.916 mS, 444.7 fF, 10.67 % | 2.709 mS, 416.5 fF, 10.38 % | 2.848 mS, 426.3 fF, 10.73 % |
+| model's -10 dBm range (Icarus) | 4.3459-5.4371 GHz, 1091.1 MHz | 4.4866-5.6018 GHz, 1115.2 MHz | 4.4109-5.5033 GHz, 1092.3 MHz |
+| transistors' -10 dBm edges (bisected) | 4.3338-5.4756 GHz, 1141.7 MHz | 4.4001-5.4453 GHz, 1045.2 MHz | 4.3504-5.4517 GHz, 1101.2 MHz |
+| width_error_pct / edge_low_error_pct / edge_high_error_pct | 4.43 / 2.12 / 6.75 % | 6.70 / 16.55 / 29.95 % | 0.81 / 10.99 / 9.37 % |
+| block runs: worst drift through the window / part left by the first-order fit in theta | 0.50 % / 16.2 % | 1.07 % / 12.2 % | 1.10 % / 14.5 % |
+| bias delay T_BIAS / seed / output swing (one EN-rise run) | 1.216 ns / 0.385 mV / 3.805 Vpp | 1.887 ns / 0.456 mV / 3.176 Vpp | 1.036 ns / 0.458 mV / 3.948 Vpp |
+| ngspice runs, wall time (3, 2, 2 at once on a shared machine) | 117, 24.6 min | 118, 23.6 min | 117, 23.6 min |
+
+At tt the last locked and first unlocked trials were 4.3363 / 4.3314 GHz (lower edge) and
+5.4733 / 5.4778 GHz (upper edge). Each was run again over 200 ns with the same judgement (the
+bench's centre amplitude, 520.2 mV; build/lead-style script calling benches/edgetrial.py,
+2026-12-23): 4.3363 GHz locked (tank 0.51 of the centre, spread 0.2 %), 4.3314 GHz not locked
+(the output locks by 200 ns, but the tank holds 0.49 of the centre's amplitude, under the
+half-amplitude floor; at 30 ns it still slipped), 5.4733 GHz locked (0.84, spread 0.3 %),
+5.4778 GHz not locked (the output drifts 228 deg across the window). The verdicts stand; at the
+lower edge a longer trial moves the reason from a slip to the amplitude floor.
+At ss_cold the model's range sits high: its free-running f0 is 1.7 % above the transistors'
+(1.1 % below at tt), so both edges move up, the upper one by 30 % of the half-width
+(doc/failures.md, Model). Icarus runs the model at 13.7 us of CPU a 1 ps step against the Adler
+model's 10.4 us, both in the width bench side by side on the same loaded machine (1.32 times).
 
 ## 6. Curves
 
