@@ -27,7 +27,6 @@ lockfit = _load("lockfit", os.path.join(ROOT, "benches", "lockfit.py"))
 cases = _load("make_model_cases", os.path.join(CASES, "make_model_cases.py"))
 
 
-
 # --- the envelope model's steady states, on the Adler tables ------------------------------------
 
 def adler_tables():
