@@ -18,9 +18,9 @@ tail_wake: wake of the tail current and of IBN after EN rises, in the whole divi
 *   vibn_settle_ns    last time after EN that v(IBN) is more than 5 % off its final value
 *   boost_90_ns       BOOST at 90 % of VDD, from EN; boost_ns: BOOST's width at 50 %
 * The idle current is the power-down bench's (benches/pd.sp), with IREF counted.
-* Measured on 2026-12-22 (BOOST from a kit buf_8; R11): tail 2 ns after EN 117 % (tt),
-* 86 % (ss_cold), 124 % (ff_hot) of final: the target (within 10 %) is not met yet, see
-* doc/failures.md; BOOST at 90 % 0.41 / 0.58 / 0.33 ns after EN.
+* Measured on 2026-12-22 (BOOST from a kit buf_8, the real logic netlist; R11): tail 2 ns after
+* EN 120 % (tt), 87 % (ss_cold), 124 % (ff_hot) of final (the latest make tailwake, as
+* signoff/pending and doc/failures.md quote it): the target (within 10 %) is not met yet.
 .control
 set num_threads=1
 * (ngspice ends a variable's name at a dot only in some places, so the loop runs over the model

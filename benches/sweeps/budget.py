@@ -80,8 +80,8 @@ def main():
     out = sl.Csv("results/centre_budget.csv", "budget", "benches/sweeps/budget.py", COLS,
                  "one factor at a time about tt (tt, res/cap nominal, 1.8 V, 27 C); the cases' "
                  "columns fet, rescap, temp_c, vdd_v",
-                 "core extracted (capacitance only) unless netlist says schematic; buffer and "
-                 "logic schematic",
+                 "core extracted (capacitance only) unless netlist says schematic; buffer "
+                 "schematic, logic as routed kit cells",
                  ["bench: benches/startup.sp (free-running, no injection, 40 ns a code, f0 from "
                   "ten periods of TP-TN in the last 10 ns), rewritten per case by "
                   "benches/design/at_corner.py; model headers from the Makefile",

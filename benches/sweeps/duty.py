@@ -101,7 +101,7 @@ def main():
     base = os.path.join(sl.ROOT, "build", "sweeps", "duty")
     out = sl.Csv("results/duty.csv", "sweep-duty", "benches/sweeps/duty.py", COLS,
                  sl.CORNERS_TEXT,
-                 "core extracted (capacitance only), buffer and logic schematic",
+                 sl.NETLIST_TEXT,
                  [sl.KEPT_CODE_TEXT,
                   "run: lock.wake_run at 4.88 GHz, -10 dBm, noise draw 0; duty over whole "
                   "periods of the last 10 ns: OUTP and OUTN above VDD/2, differential above 0",

@@ -5,8 +5,10 @@ At tt, on the core's extraction, code 1 (the code sign-off's lock bench keeps at
 -16 to -4 dBm in 2 dB steps (SWEEP_DBM overrides, e.g. "-16,-10"): the lower and the upper
 locking edge bisected by benches/design/edges.py (trial: a 100 ns run started at full
 amplitude by the 7 mA kick, EN = 1 from the DC point, injection from t = 0, locked when lockfit
-judges the last 32 output cycles locked; bisect: the bracket halved until it is below 0.15 % of
-f, the edge its mid-point, so within +-0.075 % of the edge found by this criterion).
+judges the last 32 output cycles locked and the tank's envelope there is steady and at least
+half the centre's (benches/edgetrial.py; one centre run at 4.88 GHz a power gives the centre's
+amplitude); bisect: the bracket halved until it is below 0.15 % of f, the edge its mid-point,
+so within +-0.075 % of the edge found by this criterion).
 
 Brackets: at the first power, -16 dBm, the trials of two first runs of this sweep that were
 stopped to make it faster (2026-12-22, same design and trial; the trials have no noise and repeat
@@ -117,13 +119,13 @@ def main():
     powers = [int(x) for x in os.environ.get("SWEEP_DBM", "-16,-14,-12,-10,-8,-6,-4").split(",")]
     base = os.path.join(sl.ROOT, "build", "sweeps", "edges")
     out = sl.Csv("results/edges_tt.csv", "sweep-edges", "benches/sweeps/edges_power.py", COLS,
-                 "tt (1.8 V, 27 C)", "core extracted (capacitance only), buffer and logic "
-                 "schematic",
+                 "tt (1.8 V, 27 C)", sl.NETLIST_TEXT,
                  ["code %d (the code sign-off keeps at tt); powers %s dBm available from 100 Ohm "
                   "differential (amp_mv_pk_side: open-circuit peak of each side's source, "
                   "amp_mv_pk_diff: differential)" % (CODE, ",".join(str(p) for p in powers)),
                   "edges: benches/design/edges.py bisect (100 ns runs from full amplitude, 7 mA "
-                  "kick, injection from t = 0; lockfit over the last 32 cycles), bracket below "
+                  "kick, injection from t = 0; lockfit over the last 32 cycles and the tank's "
+                  "envelope there, benches/edgetrial.py), bracket below "
                   "0.15 % of f, edge = its mid-point (+-0.075 %); two points a round (width 2)",
                   "brackets: at -16 dBm from two first, stopped runs' trials; then from the "
                   "previous powers' edges (script docstring); trials_* count the 100 ns runs of "

@@ -47,6 +47,8 @@ CORNERS_TEXT = ("tt (1.8 V, 27 C), ss_cold (ss, res/cap high, 1.71 V, -40 C), ff
                 "res/cap low, 1.89 V, 85 C)")
 KEPT_CODE_TEXT = ("code per corner: the one sign-off's lock bench keeps (tt 1, ss_cold 2, "
                   "ff_hot 1); the code pick is left out")
+# what every sweep simulates (the netlist line of each CSV)
+NETLIST_TEXT = "core extracted (capacitance only), buffer schematic, logic as routed kit cells"
 
 
 def sweep_corners():

@@ -187,7 +187,7 @@ def main():
     corners = [c for c in sl.sweep_corners() if c]
     samples = list(range(1, nsamp + 1))
     base = os.path.join(sl.ROOT, "build", "sweeps", "wake")
-    netlist = "core extracted (capacitance only), buffer schematic, logic as routed kit cells"
+    netlist = sl.NETLIST_TEXT
     runs_text = ("runs: lock.wake_run, -10 dBm, 40 ns after EN; EN phase k of %d: EN rises at "
                  "1 ns + k/%d x (2 / f_in) (lock.en_time), the injection from phase 0 at t = 0; "
                  "noise draw k")
