@@ -21,6 +21,11 @@ bench `benches/design/tank_ac.sp`, the buffer's `buf_check.sp` and the logic's `
 
 ## Start-up on the extracted core (capacitor bank, core)
 
+These runs drove the code pins at 1.8 V at every crossing (the start-up bench before its pins
+took the supply's level, R28): 90 mV above the 1.71 V rail at ss_cold, ff_hot_lv and ss_rclow.
+At ss_cold the bench with the pins at 1.71 V moved only code 2, by +0.12 % (2.33585 against
+2.33307 GHz on the same extraction, 2026-12-23); the other crossings were not run again.
+
 | crossing | f0 codes 0-3 (GHz) | steps (%) | stress_v (V) | verdict |
 |---|---|---|---|---|
 | ss_cold | 2.574 / 2.450 / 2.332 / 2.222 | 5.04 / 5.06 / 4.98 | 1.727 | every code in its window, steps in 3.0-6.0 %, stress under 1.95 V |

@@ -158,6 +158,26 @@ Each note: what failed, its cause, and the fix. Newest last within each block.
   frequency and the centre comes from the small curvature. The margins stay five times the
   1 % floor.
 
+- **Edge trials judged on the rail-to-rail output only (R23).** Cause: lockfit's floor
+  judges the 3.8 Vpp CMOS output, which is clean whatever the tank does, so a slipping or
+  collapsing tank near the lower edge could pass a 30 ns trial. Fix: every edge trial
+  (benches/edgetrial.py, used by the model bench, make edges, the edge sweep and the lock bench's
+  margin trials) saves TP-TN and locks only when the tank's envelope over the output's window is
+  steady (spread <= 5 %, trend <= 3 %) and at least half the centre's. At tt, code 1 (make
+  edges, 2026-12-23) one trial the output passed was refused: 4.3316 GHz, 0.49 of the centre.
+- **The wake time was read up to one output period early, and EN met the injection at one
+  phase (R24).** Cause: lockfit took the time of the last out-of-band crossing, not of the
+  first in-band one after it; every wake-up run's EN rose at 1 ns against an injection from
+  phase 0, so 16 noise draws at ff_hot, 4.76 GHz, all read 5.348 ns. Fix: the wake time is the
+  first crossing after the last out-of-band one (the synthetic case moves from 3.550 to
+  3.958 ns), and the lock bench's extra wake-up runs step EN across one output period (three
+  phases, the run count unchanged); the wake sweep steps 16 phases.
+- **The three-phase margin over-read the upper edge at ss_cold (R32).** Cause: the Adler fit
+  of three locked phases assumes a sine phase law, which this divider's edges do not follow
+  (make edges at ss_cold, code 2: bisected upper margin 2.69 % where the fit printed 4.30 %).
+  Fix: margin_pct comes from two edge trials 1 % beyond the band edges (1.0 when both lock);
+  the fit is kept, as fit_*, to choose between the bracketing codes.
+
 ## Layout (core)
 
 - **Every high-po resistor extracted as res_generic_po.** Cause: the layout script ran Magic's
