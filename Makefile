@@ -245,7 +245,8 @@ sweep-mismatch: $(SWEEP_DEPS)
 # locking edges against injection power, -16 to -4 dBm, tt, code 1, bisected to 0.15 %
 sweep-edges: $(SWEEP_DEPS)
 	SWEEP_POLL=0.2 $(PYTHON) benches/sweeps/edges_power.py
-# wake-up over 16 noise draws at tt, ss_cold, ff_hot, both band edges, the kept code per corner
+# wake-up over 16 EN phases at tt, ss_cold, ff_hot, both band edges, the kept code per corner,
+# and 8 mismatch samples at ss_cold
 sweep-wake: $(SWEEP_DEPS) $(SWEEP_CORNER_LIST:%=build/models_%.spice)
 	$(PYTHON) benches/sweeps/wake.py
 # output duty (OUTP, OUTN, differential) at each corner, locked at 4.88 GHz, kept code

@@ -32,22 +32,29 @@ build/sweeps/wake/phase_<corner>_<edge>.csv, and that of every sample run with a
 in build/sweeps/wake/phase_ss_cold_s<K>_<edge>_p<j>.csv (neither committed).
 Results: results/wake.csv (corners), results/wake_mismatch_ss_cold.csv (samples); runs in
 build/sweeps/wake/wN/. SWEEP_PHASES and SWEEP_MM_PHASES set the phase counts, SWEEP_MM_SAMPLES
-the samples (0: none), SWEEP_CORNERS the corners.
+the samples (0: none), SWEEP_CORNERS the corners. Rows are recorded as their runs end, so a
+stopped sweep keeps every finished run in its CSVs; SWEEP_RESUME=1 takes each run that a stopped
+sweep finished from its files (earlier_run) instead of running it again (the code picks and
+noise runs are made again: they are short).
 """
 
+import glob
 import os
 import statistics
 import sys
+from concurrent.futures import as_completed
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import sweeplib as sl   # noqa: E402
-from sweeplib import lock  # noqa: E402
+from sweeplib import lock, lockfit  # noqa: E402
 
 EDGES = ((lock.F_LO, "476"), (lock.F_HI, "500"))
 LIMIT_NS = 20.0
 MM_CORNER = "ss_cold"
 T_LATE = 15.0            # ns after EN: a phase still off by > 10 deg here settles slowly
-BAND = sl.lockfit.WAKE_BAND_DEG
+BASE = os.path.join(sl.ROOT, "build", "sweeps", "wake")
+RESUME = bool(os.environ.get("SWEEP_RESUME"))
+BAND = lockfit.WAKE_BAND_DEG
 COLS = ["corner", "code", "f_in_ghz", "phase", "en_ns", "draw", "locked", "wake_ns",
         "swing_mvpp", "status", "reason"]
 MM_COLS = ["sample", "code", "fosc_ghz", "f_in_ghz", "phase", "en_ns", "draw", "locked",
@@ -76,6 +83,41 @@ def write_trace(path, what, t, d):
             fh.write("%.4f,%.3f\n" % (a, b))
 
 
+def earlier_run(name, sample, noise, f, k, t_en):
+    """With SWEEP_RESUME set: a complete run of this name left by a stopped sweep in
+    build/sweeps/wake/wN/ (or wN/s<K>/): its deck holds the same EN rise and the same noise
+    tones (density, draw, sample, run length), its log exists (lock.run writes it once ngspice
+    has ended) with no error, and its data reach tstop. Returns (lockfit result, figures, data
+    path), judged as lock.wake_run judges its own run, or None."""
+    if not RESUME:
+        return None
+    sub = "" if sample is None else "s%d" % sample
+    en = "Ven en 0 pwl(0 0 %.8g 0 %.8g {vdd})" % (t_en, t_en + 50e-12)
+    tones = lock.noise_tones(noise, t_en + lock.T_RUN, sample or 0, k)
+    for sp in sorted(glob.glob(os.path.join(BASE, "w*", sub, "run_%s.sp" % name))):
+        stem = sp[:-3]
+        if not (os.path.isfile(stem + ".log") and os.path.isfile(stem + ".txt")):
+            continue
+        with open(sp) as fh:
+            deck = fh.read()
+        if en not in deck or tones not in deck:
+            continue
+        with open(stem + ".log") as fh:
+            text = fh.read()
+        if lockfit.log_errors(text) or any(ln.lower().startswith("error")
+                                           for ln in text.splitlines()):
+            continue
+        t, v = lockfit.load_wrdata(stem + ".txt")
+        res = lockfit.fit(t, v, f, t_en + lock.T_RUN, t_en=t_en, log_text=text)
+        figs = {}
+        for ln in text.splitlines():
+            if ln.startswith("run_") and " = " in ln:
+                a, b = ln.split(" = ")
+                figs[a[4:]] = float(b)
+        return res, figs, stem + ".txt"
+    return None
+
+
 def one(folder, corner, code, noise, f, tag, k, nph, sample=None):
     """One EN-rise run: EN phase k of nph, noise draw k."""
     t_en = lock.en_time(f, k, nph)
@@ -89,11 +131,17 @@ def one(folder, corner, code, noise, f, tag, k, nph, sample=None):
         name = "%s_s%d_%s_p%02d" % (corner, sample, tag, k)
     row.update(code=code, f_in_ghz=f * 1e-9, phase=k, en_ns=t_en * 1e9, draw=k, status="ok",
                reason="")
-    try:
-        res, figs, _ = lock.wake_run(e, code, f, lock.A10, noise, name, k, t_en=t_en)
-    except lock.SimError as err:
-        row.update(status="sim_failed", reason=str(err), locked=False)
-        return row
+    data = os.path.join(e["rundir"], "run_%s.txt" % name)
+    prev = earlier_run(name, sample, noise, f, k, t_en)
+    if prev:
+        res, figs, data = prev
+        row["resumed"] = True
+    else:
+        try:
+            res, figs, _ = lock.wake_run(e, code, f, lock.A10, noise, name, k, t_en=t_en)
+        except lock.SimError as err:
+            row.update(status="sim_failed", reason=str(err), locked=False)
+            return row
     row["locked"] = res["locked"]
     row["swing_mvpp"] = figs.get("swing_mvpp")
     if res["locked"]:
@@ -101,7 +149,7 @@ def one(folder, corner, code, noise, f, tag, k, nph, sample=None):
     else:
         row.update(status="not_locked", reason=res["reason"])
     try:
-        t, d = sl.phase_trace(os.path.join(e["rundir"], "run_%s.txt" % name), f, t_en)
+        t, d = sl.phase_trace(data, f, t_en)
     except (ValueError, IndexError):          # no crossings after EN
         t, d = [], []
     top = os.path.dirname(folder)
@@ -186,7 +234,6 @@ def main():
     nsamp = int(os.environ.get("SWEEP_MM_SAMPLES", "8"))
     corners = [c for c in sl.sweep_corners() if c]
     samples = list(range(1, nsamp + 1))
-    base = os.path.join(sl.ROOT, "build", "sweeps", "wake")
     netlist = sl.NETLIST_TEXT
     runs_text = ("runs: lock.wake_run, -10 dBm, 40 ns after EN; EN phase k of %d: EN rises at "
                  "1 ns + k/%d x (2 / f_in) (lock.en_time), the injection from phase 0 at t = 0; "
@@ -214,10 +261,10 @@ def main():
                      "180) after %g ns from EN; above 10 deg a slow phase settling" % T_LATE,
                      "summary rows (phase = worst): per sample and edge the worst wake and "
                      "late_dev_deg; sample = all: worst, median, locked over the samples"])
-    pool = sl.Workers(base, 6)
+    pool = sl.Workers(BASE, 6)
     setups = [(c, None, pool.submit(setup, c)) for c in corners]
     setups += [(MM_CORNER, s, pool.submit(setup, MM_CORNER, s)) for s in samples]
-    futs = []
+    futs = {}
     for c, s, fu in setups:
         dest = out if s is None else mm
         try:
@@ -233,9 +280,10 @@ def main():
         n = nph if s is None else mm_nph
         for k in range(n):
             for f, tag in EDGES:
-                futs.append((s, f0, pool.submit(one, c, code, noise, f, tag, k, n, s)))
+                futs[pool.submit(one, c, code, noise, f, tag, k, n, s)] = (s, f0)
     rows, mm_rows = [], []
-    for s, f0, fu in futs:
+    for fu in as_completed(futs):         # each row is recorded as soon as its run ends
+        s, f0 = futs[fu]
         r = fu.result()
         if s is None:
             rows.append(r)
@@ -248,10 +296,21 @@ def main():
             who = "%s sample %d" % (MM_CORNER, s)
         print("%s %.2f GHz phase %d: %s %s" % (who, r["f_in_ghz"], r["phase"], r["status"],
                                                sl.fmt(r.get("wake_ns"))), flush=True)
+    order = {c: i for i, c in enumerate(corners)}
+    rows.sort(key=lambda r: (order[r["corner"]], r["phase"], r["f_in_ghz"]))
+    mm_rows.sort(key=lambda r: (r["sample"], r["phase"], r["f_in_ghz"]))
+    for csv_, rs in ((out, rows), (mm, mm_rows)):
+        nres = sum(1 for r in rs if r.get("resumed"))
+        if csv_ is not None and nres:
+            csv_.meta.append("resumed: %d of %d runs taken from the files of a stopped run of "
+                             "this sweep (SWEEP_RESUME; same EN rise and noise tones in the "
+                             "deck, log complete), judged again by lockfit" % (nres, len(rs)))
+    out.rows = list(rows)
     corner_summary(out, rows, corners, nph)
     out.write("complete")
     print(open(out.path).read())
     if mm is not None:
+        mm.rows = list(mm_rows)
         mm_summary(mm, mm_rows, samples)
         mm.write("complete")
         print(open(mm.path).read())
