@@ -13,9 +13,10 @@ Row names are the ``[[spec]]`` names of ``signoff/lewlock.toml``, ``signoff/core
 their limits files (``lock_margin``, ``pd_total``, ``startup_code0`` ...); a name such as
 ``margin_pct`` is a bench's printed figure, not a row.
 
-Runs named here: the last full sign-off, ``.ci/run`` on a clean clone of commit ca8c9c7 with
-an empty HOME, 2026-12-23 (``signoff run signoff/core.toml`` and ``signoff run
-signoff/lewlock.toml`` inside it; "the sign-off run of ca8c9c7" below); ``make tank``, ``make
+Runs named here: the full sign-off runs, ``.ci/run`` on a clean clone with an empty HOME, of
+commit ca8c9c7 and of commit c5929dd, both 2026-12-23 (``signoff run signoff/core.toml`` and
+``signoff run signoff/lewlock.toml`` inside each; "the sign-off run of ca8c9c7" and "of
+c5929dd" below); ``make tank``, ``make
 dcop``, ``make tailwake``, ``make edges`` and ``make budget`` (design benches and a recorded
 sweep; their date and corner are named); ``python3 -m pytest tests``; and the crossings of
 ``doc/crossings.md`` (2026-12-22).
@@ -110,13 +111,12 @@ Review of the plan
      - Model fit points use up the 15 %
      - a line through -16 and -4 dBm reads 13 % low at -10 dBm
      - medium
-     - H(A) fitted as a line at -13 and -7 dBm from locked-phase pairs (benches/model.py)
-     - the model bench at tt, extracted core, in the sign-off run of ca8c9c7: H 7.518 / 12.256 %
-       at -13 / -7 dBm (pair offsets 7.0 / 11.3 %), 9.48 % at -10 dBm (row
-       ``model_halfwidth``); the model's -10 dBm width 946.3 MHz against 1142.4 MHz between
-       bisected edges, 17.2 %: ``model_agreement`` missed (signoff/pending). The fit points are
-       not the cause: the divider's phase law is not Adler's sine (doc/failures.md, Model;
-       R21, R22)
+     - first H(A) as a line at -13 and -7 dBm from locked-phase pairs; now no fit of H at all:
+       the injection pairs' Dy0 and y1 measured at -13, -10 and -7 dBm in block runs and
+       interpolated (benches/modelblocks.py; R22)
+     - the model bench at tt: the model's -10 dBm width 4.43 % from the transistors' (the
+       standalone run of 2026-12-23; in the sign-off run of c5929dd 4.49 %). The Adler model's 17.2 % in the
+       sign-off run of ca8c9c7 came from its form, not its points (doc/failures.md, Model)
    * - DR11
      - A planted capbank fault is not reliably caught
      - with equal units and +-10 % windows, a unit on the wrong bit keeps each code inside
@@ -392,39 +392,53 @@ layout and the buffer.
        transistors' 4.33-5.48 GHz: width error 1.3 %, passes, yet claims 112 MHz of lock the
        divider does not have
      - high
-     - planned: the model's two edges each within 15 % of the transistors' half-width as
-       project rows, besides the width
-     - planned, not yet run: the model bench with the two edge rows
+     - the model's two edges each within 15 % of the transistors' half-width as project rows
+       (``model_edge_low``, ``model_edge_high``), besides the width
+     - the model bench at tt (standalone, 2026-12-23, the committed parameters): width 4.43 %,
+       edges 2.12 / 6.75 % of the half-width; in the sign-off run of c5929dd
+       4.49 %, 2.11 / 6.87 %: met
    * - R22
      - The model's form cannot describe the divider, and its points were chosen by the score
      - Adler's sine puts the model's range 8.7 % below and 10.5 % above 2 f0, the divider's
        12.3 % below and 10.8 % above; the pair offsets were kept by their scores against the
        bisected edges
      - high
-     - planned: a model from the circuit's equations (tank admittance against frequency, the
-       core's large-signal conductance against amplitude, the injection pairs' g0 and g1
-       against amplitude and input level), its parameters from block runs at points fixed
-       beforehand, never from the compared edges
-     - planned, not yet run: the model bench's rows at tt with the edge rows (R21), its width
-       and edges reported at ss_cold and ff_hot
+     - an amplitude-and-phase model from the circuit's admittances (model/lewlock_ilfd.sv:
+       the tank against frequency per code, the core's large-signal departure against
+       amplitude, the injection pairs' Dy0 and y1 against amplitude and input level), its
+       tables from block runs at points fixed in benches/modelblocks.py; the compared edges are
+       bisected only after the parameter files are written
+     - the model bench at tt (rows ``model_agreement``, ``model_edge_low``,
+       ``model_edge_high``, ``model_g1``, ``model_halfwidth``) and once at ss_cold and ff_hot
+       outside CI (doc/datasheet.md, section 5a: width 6.70 / 0.81 %, edges 16.55 / 10.99 %
+       and 29.95 / 9.37 %; at ss_cold the model's centre sits high, doc/failures.md, Model)
    * - R23
      - Edge trials see only the rail-to-rail output
      - lockfit's floor judges the 3.8 Vpp CMOS output, so a collapsing or wobbling tank can
        pass a 30 ns trial; a point at 5.4777 GHz locked only after 40-60 ns
      - high
-     - planned: edge trials save TP-TN and require a steady tank envelope and amplitude; the
-       last locked and first unlocked point of each edge confirmed over 200 ns
-     - planned, not yet run: the edge and model benches judged on the tank as well, and tests
-       of the lock measurement on collapsing and wobbling tanks
+     - every edge trial (benches/edgetrial.py) saves TP-TN and locks only when lockfit locks
+       the output and lockfit.tank_check finds the envelope steady and at least half the
+       centre's; the last locked and first unlocked point of each -10 dBm edge at tt run again
+       over 200 ns
+     - ``pytest tests``: collapsing and wobbling tanks under a clean output refused, a steady
+       one accepted, the half-amplitude floor both ways; ``make edges`` at tt, code 1
+       (2026-12-23): one trial refused by the tank that the output passed (4.3316 GHz, 0.49 of
+       the centre); the model bench's last locked and first unlocked trial of each edge at tt over
+       200 ns (``make edges`` with EDGE_CONFIRM): verdicts unchanged
    * - R24
      - Wake draws barely vary and EN always meets the injection at one phase
      - results/wake.csv: 16 draws at ff_hot, 4.76 GHz, all at 5.348 ns; EN fixed at 1 ns from
        an injection starting at phase 0; the wake time read up to one period early
      - medium
-     - planned: EN stepped over one output period at each band edge and corner; the wake time
-       taken after the last out-of-band phase
-     - planned, not yet run: the lock bench's wake rows as the worst of the EN phases, and the
-       wake sweep over the phases
+     - the lock bench's extra wake-up runs step EN across one output period (three phases at
+       a corner, the run count unchanged); the wake time is the first crossing after the last
+       out-of-band one; the wake sweep steps 16 phases per band edge and corner
+     - the rows ``wake_low_edge``, ``wake_high_edge`` as the worst of the phases (the sign-off run of c5929dd: 6.51 / 6.37 ns at tt, 6.01 / 8.38 ns at ss_cold,
+       5.77 / 5.67 ns at ff_hot);
+       ``make sweep-wake`` (results/wake.csv, 2026-12-23, complete: 16 phases a band edge at each
+       corner, all 96 runs locked, worst 8.43 ns at ss_cold; the output period spans two input
+       periods, so eight of the phases are distinct against the injection)
    * - R25
      - The coils' Q does not move with temperature
      - Q 8 at -40 and 85 C alike; a copper-like TCR gives about 10.8 at -40 C and 6.5 at 85 C
@@ -467,8 +481,10 @@ layout and the buffer.
        rises from 94.0 to 106.6 and the reference mirror adds 5 % (2.192 mA; core_dc with the
        tail devices' operating points, schematic core, 2026-12-23); buffer_duty_ss its
        attempts (none at the buffer since the miss; the one duty fix inside the first cut)
-     - signoff/pending, reading. Not yet: a pending row for wake in mismatch at ss_cold, and a
-       recorded wake sweep with mismatch samples at ss_cold on the extracted core (none run)
+     - signoff/pending, reading; ``make sweep-wake`` (results/wake_mismatch_ss_cold.csv,
+       2026-12-23, complete): 8 mismatch samples at ss_cold on the extracted core, two EN
+       phases each, all 32 runs locked, worst 8.42 / 10.00 ns at 4.76 / 5.00 GHz, the largest
+       phase error after 15 ns 2.1 deg: no slow settling, so no pending row for it
    * - R28
      - The start-up bench drives the code pins at 1.8 V at every corner
      - ``let vh = 1.8`` with VDD 1.71 V at ss_cold (90 mV above the rail) and 1.89 V at ff_hot
@@ -486,10 +502,12 @@ layout and the buffer.
      - under ``inj_gate_r_vdd`` all four pair runs fail and the bench prints h_pct = 0, its
        fallback; the patch's header says three of four
      - high
-     - planned: a fault that keeps the divider locking and moves H (a halved injection
-       coupling capacitor or device), caught by the model or lock rows through figures the
-       circuit produced; the header true
-     - planned, not yet run: the new fault in sign-off
+     - ``inj_gate_r_vdd`` replaced by ``inj_pmos_half``: the PMOS injection devices entered
+       with 12 fingers instead of 24; on a patched copy (the model bench standalone, tt,
+       2026-12-23) the divider still locks 4.630-5.171 GHz at -10 dBm and the block runs' g1
+       falls to 1.321 mS (2.916 mS unpatched), so the row ``model_g1`` fails through the
+       circuit's own figures
+     - the fault in the sign-off run of c5929dd: CI2FAULTR29
    * - R30
      - The datasheet leaves an integrator guessing
      - no input admittance, no coil interface, no code-selection procedure, no pin positions
@@ -531,7 +549,10 @@ layout and the buffer.
        margin 2.69 % where the lock bench's fit prints 4.30 %, lower 12.06 % against 5.54 %;
        the two edges fail differently (slips below, a slow drift above)
      - high
-     - planned: the margin row's figure never reads more than the runs show: direct runs
-       beyond each band edge in the lock bench
-     - planned, not yet run: the lock bench's margin from those runs, checked against ``make
-       edges`` at the three corners
+     - ``margin_pct`` from two edge trials 1 % beyond the band edges (1.0 when both lock, 0.0
+       when a band edge locks and its trial does not); the three-phase fit kept as ``fit_*``
+       to choose between the bracketing codes
+     - the rows ``lock_margin``, ``lock_margin_mc`` (the sign-off run of c5929dd: 1.0 at every corner and in all eight samples); ``make edges`` at the three
+       corners (2026-12-23): bisected margins 8.94 / 9.56 % (tt), 11.94 / 2.69 % (ss_cold,
+       where the fit read 4.30 % above), 8.56 / 9.06 % (ff_hot), each above the 1.0 % that
+       margin_pct reads

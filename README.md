@@ -13,9 +13,10 @@ State: the whole divider as transistors; the core (cross pairs, injection pairs 
 capacitor bank, tail) is drawn in Magic (`layout/core.tcl`), DRC-clean and LVS-matched, and
 every row runs on its capacitance-only extraction. The buffer stays schematic; the control logic
 goes through the kit's stock digital flow (placed and routed, below), and every whole-circuit
-run simulates its routed cells at transistor level. The timed model (model/) and the logic's
-bench around it are built; the model misses the model-agreement row (below). The datasheet,
-doc/datasheet.md, opens with the centre-frequency error budget.
+run simulates its routed cells at transistor level. The timed model (model/), an
+amplitude-and-phase model whose tables come from block runs of the circuit, meets the
+model-agreement row and its two edge rows at tt, and the logic's bench runs around it. The
+datasheet, doc/datasheet.md, opens with the centre-frequency error budget.
 
 ## Block diagram
 
@@ -42,107 +43,131 @@ it between them), SECP 37 fF, SECN 44 fF.
 
 Each figure names its run. "Extracted": the core's capacitance-only extraction by sign-off; the
 buffer schematic and the control logic as routed kit cells (Control logic, below). The run:
-`.ci/run` on a clean clone of commit ca8c9c7 with an empty HOME, 2026-12-23 (`signoff run
-signoff/core.toml` and `signoff/lewlock.toml` inside it; both SIGNOFF OPEN, exit 0, every open
-item in signoff/pending). Only SIGNOFF PASS would be signed off.
+`.ci/run` on a clean clone of commit c5929dd with an empty HOME, 2026-12-23 (`signoff run
+signoff/core.toml` and `signoff/lewlock.toml` inside it; CI2VERDICTS, exit 0, every open item in
+signoff/pending). Only SIGNOFF PASS would be signed off.
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
 | lock, one code covers 4.76 / 4.88 / 5.00 GHz at -10 dBm | 1 (code 1) | 1 (code 2) | 1 (code 1) | 1 |
+| lock margin shown by runs: edge trials 1 % beyond each band edge (4.7129, 5.0500 GHz) lock | 1.0 % | 1.0 % | 1.0 % | >= 1.0 % (project row) |
 | half-width H of the kept code (three locked phases) | 8.75 % | 7.41 % | 9.31 % | >= 6 % (project row) |
-| worse-edge lock margin `margin_pct` | 6.24 % | 4.30 % | 5.93 % | >= 1.0 % (project row) |
-| centre of the kept code (fit) | 4.885 GHz | 4.856 GHz | 4.846 GHz | - |
-| wake-up at 4.76 / 5.00 GHz, worst of three noise draws | 6.0 / 5.9 ns | 4.6 / 8.0 ns | 5.3 / 5.3 ns | <= 20 ns |
+| the three-phase fit's centre and worse-edge margin (chooses the code; no row) | 4.885 GHz, 6.24 % | 4.856 GHz, 4.30 % | 4.846 GHz, 5.93 % | - |
+| wake-up at 4.76 / 5.00 GHz, worst of three EN phases over one output period | 6.51 / 6.37 ns | 6.01 / 8.38 ns | 5.77 / 5.67 ns | <= 20 ns |
 | output swing, differential | 3811 mVpp | 3157 mVpp | 3953 mVpp | >= 600 mVpp |
 | supply power, locked at 4.88 GHz | 5.54 mW | 3.63 mW | 7.63 mW | <= 9 mW (tt) |
 | lock at -16 dBm, 4.82 / 4.89 / 4.96 GHz | 1 | 0 | 1 | 1 (stretch, missed at ss_cold) |
-| free-running f0, codes 0-3 (GHz) | 2.587 / 2.472 / 2.367 / 2.267 | 2.579 / 2.454 / 2.333 / 2.222 | 2.568 / 2.472 / 2.378 / 2.293 | windows of the limits |
-| code steps | 4.67 / 4.44 / 4.38 % | 5.06 / 5.20 / 4.98 % | 3.88 / 3.93 / 3.71 % | 3.0-6.0 % (project rows) |
+| free-running f0, codes 0-3 (GHz) | 2.587 / 2.472 / 2.367 / 2.267 | 2.579 / 2.454 / 2.336 / 2.222 | 2.568 / 2.472 / 2.378 / 2.293 | windows of the limits |
+| code steps | 4.67 / 4.44 / 4.38 % | 5.06 / 5.08 / 5.11 % | 3.88 / 3.93 / 3.71 % | 3.0-6.0 % (project rows) |
 | stress_v (largest voltage across a device) | 1.814 V | 1.731 V | 1.911 V | <= 1.95 V (project row) |
 | power-down, VDD / VDD plus IREF | - | - | 0.090 / 0.090 uA | <= 2 uA (ff_hot) |
 | outputs' highest level, EN low, injection on | 0.001 mV | 0.001 mV | 0.004 mV | <= 50 mV (project row) |
 | tail current of the core alone | 1.836 mA | 1.233 mA | 2.179 mA | 1.8 mA +-15 % (project row; missed at ss_cold and ff_hot, signoff/pending) |
-| model's -10 dBm width against the transistors' (model bench) | 17.2 % | - | - | <= 15 % (missed, signoff/pending) |
-| model's half-width at -10 dBm | 9.48 % | - | - | >= 6 % (project row) |
+| model's -10 dBm width / lower edge / upper edge against the transistors' (model bench) | 4.49 / 2.11 / 6.87 % | - | - | <= 15 % each (model_agreement, model_edge_low, model_edge_high) |
+| model's g1 at -10 dBm / linearised half-width g1 / (4 w C_s) | 2.916 mS / 10.67 % | - | - | >= 2.4 mS / >= 6 % (project rows) |
 | logic bench failures / unknown outputs in reset | 0 / 0 | - | - | 0 / 0 |
 | flow: violations / worst slack slow / fast (5 % derate) | 0 / 1.871 / 2.042 ns | - | - | 0 / >= 0 / >= 0 |
 
-Mismatch, eight fixed-seed samples at tt (same run): all lock with code 1; H 8.13-9.23 %,
-margin_pct 5.29-6.43 %, wake-up 5.39-6.65 ns (4.76 GHz) and 5.51-6.11 ns (5.00 GHz), one
-noise draw each. The drawn core: DRC 0 (Magic full rules and KLayout's deck), LVS match
-(netgen), and its planted fault caught (a missing via on a cross-pair gate, by LVS). The three
-planted faults of the whole divider failed their rows: a bank unit on the wrong thermometer
-bit (step_12, 0.07 %), the injection gate resistor returned to VDD (model_halfwidth, 0 %: the
-model bench's pair runs do not lock), two thermometer bits swapped in the logic (logic_bench,
-84 failed checks).
+The start-up bench now drives the code pins at the corner's supply (R28); at ss_cold this moves
+code 2 by +0.12 % against the earlier 1.8 V levels. Mismatch, eight fixed-seed samples at tt
+(same run): all lock with code 1 and both edge trials 1 % beyond the band lock (margin_pct
+1.0); H 8.13-9.23 %, the fit's margin 5.29-6.43 %, wake-up 5.81-7.07 ns (4.76 GHz) and
+5.91-6.51 ns (5.00 GHz), one run each. The wake-up times are about a period (0.4 ns) later than
+the earlier run's: the wake time is now the first crossing after the last out-of-band one (R24).
+The drawn core: DRC 0 (Magic full rules and KLayout's deck), LVS match (netgen), and its planted
+fault caught (a missing via on a cross-pair gate, by LVS). The three planted faults of the whole
+divider failed their rows: CI2FAULTS.
 
 The schematic runs about 5-7 % higher in frequency than the extraction (`LEWLOCK_SCHEMATIC=1`,
 `signoff sim ... --schematic`); the capacitor bank (Cp 6.0 um, units 9.0 um) is set on the
 extracted core, so that code 1 sits at 2.47 GHz at tt. Crossings of process, supply,
 temperature and passives are recorded in `doc/crossings.md`; the review findings and what
 covers each in `doc/design_review.rst`; design failures in `doc/failures.md`; the datasheet,
-with the error budget and the recorded sweeps (100 mismatch samples, locking edges from -16
-to -4 dBm, wake-up over 16 noise draws a corner, output duty, a phase-noise estimate), in
-`doc/datasheet.md`.
+with the error budget and the recorded sweeps, in `doc/datasheet.md`.
 
-Still open (signoff/pending): the model's agreement with the transistors (below), the tail
-current over corners and mirror headroom at ss_cold (R12), the tail current 2 ns after EN
-(R11), and the buffer's duty at ss.
+Still open (signoff/pending): the tail current over corners and mirror headroom at ss_cold
+(R12), the tail current 2 ns after EN (R11) and the buffer's duty at ss. Wake-up in mismatch
+at ss_cold (R27) now has its record: 8 samples x 2 EN phases, all locked, worst 10.00 ns, no
+slow settling (make sweep-wake, results/wake_mismatch_ss_cold.csv).
 
-Wall time of that run: 20 min 54 s on 8 cores (`make test` 1253 s: the lewlock spec check
-836 s, its faults 322 s). A repeat on a clean clone of 67144ec (the same benches, one helper of
-the lock bench tidied) gave the same figures and verdicts in 22 min 28 s. A lock corner is 17 ngspice runs, two at once (LOCK_JOBS): about
-11 minutes beside the other benches; a mismatch sample about 5 minutes; the model bench
-3.3 minutes (28 runs, four at once); an extracted start-up run about 5 minutes a corner. The
-earlier full runs took 36-38 minutes, over CI's 30, until the lock bench's seed noise stopped
-setting a breakpoint every 5 ps (doc/failures.md, Benches and flow).
+Wall time of that run: CI2WALL on 8 cores (CI2BREAKDOWN). This machine ran slower on 2026-12-23
+than the day before: one 41 ns lock run (the tt 4.88 GHz run of the lock bench) took 105 s
+alone against about 31 s then, and the earlier full runs took 21-22 minutes. A lock corner is
+now 19 ngspice runs, two at once (LOCK_JOBS), and sign-off runs eight lock benches at once; the
+model bench is 118 runs, four at once. A red run before it (the same code but the start-up
+bench's 10 min time-out, which two of its three corners overran in a 54 min run) gave the same
+lock and model figures.
 
 ## Model
 
 `model/lewlock_ilfd.sv` is a timed real-number SystemVerilog model of the analog part (core,
 tank, injection, tail, buffer) for chip simulations in Icarus 13 (`-g2012`), driven by the
 control logic's outputs (ENA, ENB, BOOST, SW0-2, SWB0-2) with the injection as two reals
-(frequency, peak open-circuit differential amplitude). It integrates with a fixed 1 ps step:
-Adler's equation in theta = 2 psi (psi the output's phase against half the input, as the lock
-measurement takes it), d(theta)/dt = 2 * 2 pi [(f_inj/2 - f0) - (f_inj/2) H sin(theta)], with
-f0 per code and H(a) = H0 + H1 a; after ENA rises the tank amplitude holds its seed for T_BIAS
-and then grows as da/dt = (a / TAU) (1 - (a / A_TANK)^2); the outputs are raised cosines of the
-fitted swing, and `locked` is 1 while |d(theta)/dt| is within the lock measurement's drift
-limit and the swing above its floor. A control pattern that is not a thermometer code with its
-complement (SW[k+1] -> SW[k], SWB = !SW), an unknown enable, or an injection input that is not a
+(frequency, peak open-circuit differential amplitude). It is an amplitude-and-phase (envelope)
+model from the circuit's own admittances across TP-TN: with a the tank amplitude, theta twice
+the tank's phase lag against half the input, w = pi f_inj and C_s = (1/2) dB_T/dw,
+
+    2 C_s da/dt     = -a [ G_T(w) + G_N(a) + Re Dy0(a, A) + Re(y1(a, A) e^{j theta}) ]
+    C_s d(theta)/dt =      B_T(w) + B_N(a) + Im Dy0(a, A) + Im(y1(a, A) e^{j theta})
+
+the real and imaginary parts of 2 C_s dV/dt = -Y V for the envelope V = a e^{-j theta / 2}.
+Y_T = G_T + j B_T is the tank against frequency per code (every device at its DC point), Y_N =
+G_N + j B_N the core's large-signal departure from rest against amplitude, Dy0 and y1 the
+injection pairs' change of mean admittance and their second-harmonic conductance (|y1| = g1 /
+2) against amplitude and input level. Linearised (B_T = 2 C_s (w - w0), y1 constant) the phase
+equation is Adler's law with H = g1 / (4 w C_s); the amplitude equation gives the wake-up's
+growth from the seed (the core's conductance against the tank's and the pairs' loss, and the
+pumping) and the fall of the tank towards the lower locking edge that Adler's sine alone does
+not have. The model's header says how each term is taken. The outputs are raised cosines of the
+buffer's swing, and `locked` is 1 while the injection is on, |d(theta)/dt| is within the lock
+measurement's drift limit and the swing above its floor. A control pattern that is not a
+thermometer code with its complement, an unknown enable, or an injection input that is not a
 number, held longer than 300 ps, is reported by `$error` and drives OUTP/OUTN to 'x. Its
-parameters are `model/lewlock_params.svh`, written by the model bench (`make model-params`).
+parameters are `model/lewlock_params.svh` (scalars) and `model/lewlock_tables.svh` (the
+tables), both written by the model bench (`make model-params`).
 
-The model bench (`benches/model.py`, sign-off bench `model`, tt only) takes f0 per code from the
-code pick's runs, H from locked-phase pairs at -13 and -7 dBm (H = D / sin((theta+ - theta-) /
-2) at f = 2 f0 / (1 -+ D)), the wake-up constants from the same four EN-rise runs, finds the
-model's own -10 dBm range by running it in Icarus (`model/tb_width.sv`), and bisects the
-transistors' -10 dBm edges to 0.15 % (never a parameter of the model). Runs: `make
-model-params` (the bench standalone; tt, core as extracted, control logic as routed cells,
-2026-12-23 01:41 UTC, two ngspice runs at once beside `make main`), which wrote the committed
-parameters, and the model bench inside the sign-off run above (four at once):
+The model bench (`benches/model.py`, sign-off bench `model`, tt only) takes its tables from block
+runs of the circuit at points fixed in `benches/modelblocks.py`: an AC run of the whole
+divider's tank per code (281 points, 1.8-3.2 GHz), the core alone with ideal control levels
+driven by a sine across TP-TN at 8 amplitudes (20 mV, 0.1-0.7 V) at the small-signal resonance
+of the kept code, and the same with the injection at -13, -10 and -7 dBm in 4 phases at the
+7 amplitudes from 0.1 V (84 runs, the phases giving Dy0 and y1 by a Fourier fit). One EN-rise
+run gives the bias delay T_BIAS, the seed and the output swing. It writes both parameter files,
+finds the model's own -10 dBm range by running it in Icarus (`model/tb_width.sv`), and only
+then bisects the transistors' -10 dBm edges to 0.15 % with trials judged on the output and on
+the tank's envelope (`benches/edgetrial.py`): the compared edges are never read before the
+parameters are written, and no parameter is chosen by them.
 
-| figure | make model-params | sign-off run | row |
+Runs: the model bench standalone at tt (`benches/model.py --out`, as `make model-params` runs
+it; core as extracted, control logic as routed cells, 2026-12-23 06:16 UTC, three ngspice runs
+at once on a machine shared with five to seven others), which wrote the committed parameters,
+and the model bench inside the sign-off run above (four at once):
+
+| figure | standalone (committed parameters) | sign-off run | row |
 |---|---|---|---|
-| f0, codes 0-3 | 2.5872 / 2.4720 / 2.3668 / 2.2674 GHz | the same | - |
-| H at -13 / -7 dBm (code 1, D 7.0 / 11.3 %) | 7.518 / 12.256 % | the same | - |
-| H line: H0, H1 | 2.757 %, 23.762 % per V | the same | - |
-| H at -10 dBm (the line) | 9.48 % | 9.48 % | model_halfwidth >= 6 %: met |
-| T_BIAS, TAU, seed, final tank amplitude | 1.267 ns, 0.153 ns, 0.488 mV, 0.423 V | the same | - |
-| output swing AMP_VPP | 3.776 V | the same | - |
-| model's -10 dBm range (Icarus) | 4.5157-5.4620 GHz, 946.3 MHz | the same | - |
-| transistors' -10 dBm edges (bisected, 30 ns trials) | 4.3302-5.4790 GHz, 1148.9 MHz | 4.3347-5.4771 GHz, 1142.4 MHz | - |
-| width_error_pct | 17.6 % | 17.2 % | model_agreement <= 15 %: missed (signoff/pending) |
+| transistors' f0, codes 0-3 (code pick) | 2.5872 / 2.4720 / 2.3668 / 2.2674 GHz | 2.5872 / 2.4720 / 2.3668 / 2.2674 GHz | - |
+| model's free-running f0, codes 0-3 (the tables) | 2.5448 / 2.4449 / 2.3473 / 2.2534 GHz | 2.5448 / 2.4449 / 2.3473 / 2.2534 GHz | - |
+| free-running tank amplitude, code 1 | 0.361 V | 0.361 V | - |
+| g1 at -10 dBm, C_s, H = g1 / (4 w C_s) | 2.916 mS, 444.7 fF, 10.67 % | 2.916 mS, 444.7 fF, 10.67 % | model_g1 >= 2.4 mS, model_halfwidth >= 6 %: met |
+| block runs: worst drift / part left by the first-order fit in theta | 0.50 % / 16.2 % | 0.50 % / 16.2 % | - |
+| T_BIAS, seed, output swing AMP_VPP (one EN-rise run) | 1.216 ns, 0.385 mV, 3.805 Vpp | 1.216 ns, 0.385 mV, 3.804 Vpp | - |
+| model's -10 dBm range (Icarus) | 4.3459-5.4371 GHz, 1091.1 MHz | 4.3459-5.4371 GHz, 1091.1 MHz | - |
+| transistors' -10 dBm edges (bisected, 30 ns trials, judged on output and tank) | 4.3338-5.4756 GHz, 1141.7 MHz | 4.3338-5.4763 GHz, 1142.5 MHz | - |
+| width_error_pct / edge_low_error_pct / edge_high_error_pct | 4.43 / 2.12 / 6.75 % | 4.49 / 2.11 / 6.87 % | model_agreement, model_edge_low, model_edge_high <= 15 %: met |
+| ngspice runs, wall time | 117, 24.6 min | 118, 15.3 min | - |
 
-The two bisections differ within their 0.15 % brackets: with two or four trials a round they
-end on different points. The model reads the width 17-18 % narrow: this divider's locked tank
-phase is close to linear in frequency rather than Adler's sine, and its range reaches 12.4 %
-below 2 f0 but 10.8 % above, so no sine-law pair about 2 f0 sees the far (lower) edge. Three
-pair placements were tried (21.9, 19.1 and 17.4 % at tt; the phase scan and the attempts:
-`doc/failures.md`, Model). The standalone bench made 24 ngspice runs in 5.3 min of wall time,
-the sign-off one 28 in 3.3 min. Under the planted fault `inj_gate_r_vdd` (the PMOS injection
-gate resistor returned to VDD) the sign-off run's copy found its pair runs unlocked, no H line,
-and printed h_pct = 0.
+The last locked and first unlocked trials of the standalone run's edges, run again over 200 ns
+with the same judgement (`make edges` with EDGE_CONFIRM, EDGE_T_NS=200, EDGE_A_REF_MV=520.2):
+4.3363 GHz locked (tank 0.51 of the centre), 4.3314 GHz not locked (its output locks by
+200 ns, but the tank holds 0.49 of the centre's amplitude), 5.4733 GHz locked, 5.4778 GHz not
+locked (a 228 deg drift): both edges stand. At ss_cold and ff_hot the bench was run once outside CI (doc/datasheet.md,
+section 5a): width 6.70 / 0.81 %, lower edge 16.55 / 10.99 %, upper edge 29.95 / 9.37 % of the
+half-width; at ss_cold the model's free-running f0 sits 1.7 % above the transistors'
+(doc/failures.md, Model). The model runs in Icarus at 13.7 us of CPU a 1 ps step against the
+Adler model's 10.4 us, both in the width bench side by side on one loaded machine: 1.32 times.
+The planted fault `inj_pmos_half` (the PMOS injection devices entered with 12 fingers instead
+of 24) leaves the divider locking (4.630-5.171 GHz at -10 dBm on a patched copy) and drops the
+block runs' g1 to 1.321 mS: the row model_g1 fails (CI_FAULT).
 
 ## Control logic
 
@@ -236,7 +261,8 @@ sample of the sign-off run above simulates the routed cells.
                   # default tt): code pick, wake-up at both band edges, locked at 4.88 GHz
     make test     # build from source, pytest, then `signoff run` on each configuration in signoff/
     make model-params  # the model bench standalone at tt, extracted core: rewrites
-                       # model/lewlock_params.svh (about 24 ngspice runs, MODEL_JOBS at once, <= 4)
+                       # model/lewlock_params.svh and lewlock_tables.svh (about 117 ngspice
+                       # runs, MODEL_JOBS at once, <= 4)
     make flow     # the control logic's stock ORFS flow alone (work folders in build/flow)
     make logic    # the logic bench alone (Icarus; work files in build/logic)
 
@@ -249,7 +275,8 @@ Design benches: `make tank` (tank impedance, C_s, predicted H, loop gains per co
 `make dcop` (DC point, mirror headroom and injection overdrives at the corners and crossings),
 `make tailwake` (tail current and IBN 2 ns after EN in the whole divider, corners and
 crossings), `make buf-check`, `make ctrl-tran`, `make edges` (locking edges of one code
-bisected to 0.15 %, against the three-phase margin), and
+bisected to 0.15 % with trials judged on the output and the tank, against the three-phase
+margin; EDGE_CONFIRM with EDGE_T_NS and EDGE_A_REF_MV runs given points only), and
 `python3 benches/design/at_corner.py [--extracted] CORNER DECK` (any plain deck at a corner or
 crossing; `make models crossing-models` writes the model headers).
 Model: `make model` compiles the model and its width bench (part of `make all`), `make
@@ -257,7 +284,7 @@ model-width` prints the committed model's -10 dBm range for code 1 (MODEL_CODE, 
 Recorded sweeps (long, not in CI; CSVs in results/, each naming its target, script, commit,
 date, corner and netlist in its first lines): `make sweep-mismatch` (100 mismatch samples at
 tt), `make sweep-edges` (locking edges against injection power), `make sweep-wake` (wake-up
-over 16 noise draws per corner), `make sweep-duty` (output duty per corner), `make budget`
+over 16 EN phases per band edge and corner, and 8 mismatch samples at ss_cold), `make sweep-duty` (output duty per corner), `make budget`
 (centre-frequency budget), `make pnoise` (added phase noise, an estimate) and `make plots`
 (the datasheet's PNGs, matplotlib). At most five ngspice runs at once across them
 (benches/sweeps/sweeplib.py). The datasheet is doc/datasheet.md.
@@ -276,11 +303,11 @@ SIGNOFF OPEN means that all that failed stands in signoff/pending.
 ## Layout of the repository
 
 `xschem/` leaves (negres, capbank, inj, tail, buf); `spice/` the core over its leaves
-(core.spice), the top (lewlock.spice, its body lewlock_body.spice) and the coil model;
-`layout/` the core's Magic script, the picture script and the per-net capacitance script;
-`rtl/` control logic and the converter of its routed netlist (cdl2spice.py); `flow/` the
-stock flow's script, configuration, constraints, chain hook and report; `model/` the timed
-model, its parameters and its width bench; `benches/` (startup.sp, pd.sp, core_dc.sp, lock.py, lockfit.py, logic.py with logic/,
-model.py, modelfit.py, design/); `signoff/` (lewlock.toml and core.toml with their locked limits,
-pending); `tests/` (cases/, faults/); `doc/` (review table, crossings, failure notes, layout
-picture).
+(core.spice), the top (lewlock.spice, its body lewlock_body.spice) and the coil model; `layout/`
+the core's Magic script, the picture script and the per-net capacitance script; `rtl/` control
+logic and the converter of its routed netlist (cdl2spice.py); `flow/` the stock flow's script,
+configuration, constraints, chain hook and report; `model/` the timed model, its parameters and
+its width bench; `benches/` (startup.sp, pd.sp, core_dc.sp, lock.py, lockfit.py, edgetrial.py,
+logic.py with logic/, model.py, modelblocks.py, modelfit.py, design/); `signoff/` (lewlock.toml
+and core.toml with their locked limits, pending); `tests/` (cases/, faults/); `doc/` (review
+table, crossings, failure notes, layout picture).

@@ -3,9 +3,9 @@
 Divide-by-2 injection-locked frequency divider on SKY130 (sky130A): 4.76-5.00 GHz in, -10 dBm
 from 100 Ohm differential, CMOS differential 2.38-2.50 GHz out into 50 fF a side, locked within
 20 ns of EN. Every figure below names the run that made it and its netlist: *extracted* (the
-core's capacitance-only extraction by sign-off, the buffer and the logic schematic, the coils a
-SPICE model), *schematic* (the core's schematic) or *model* (the timed real-number model,
-model/lewlock_ilfd.sv, with its parameters fitted at tt). Nothing here is signed off: sign-off
+core's capacitance-only extraction by sign-off, the buffer schematic, the logic as routed kit
+cells, the coils a SPICE model), *schematic* (the core's schematic) or *model* (the timed
+real-number model, model/lewlock_ilfd.sv, with its tables from block runs at tt). Nothing here is signed off: sign-off
 ends SIGNOFF OPEN, with what is unmet in signoff/pending; only SIGNOFF PASS would be.
 
 ## 1. Error budget: the centre frequency
@@ -29,7 +29,7 @@ benches/startup.sp runs one factor at a time about tt (tt transistors, nominal r
 benches/design/at_corner.py. Netlist: the core's capacitance-only extraction (the schematic core
 in the extraction case), the buffer schematic, the control logic as its routed kit cells at
 transistor level (build/ctrl/lewlock_ctrl.spice; the CSV's netlist line, a fixed text of the
-script, still calls the logic schematic). This run replaces the budget of 2026-12-22 (commit
+script at the time, still calls the logic schematic). This run replaces the budget of 2026-12-22 (commit
 00959ec), made while the logic was still a Yosys netlist: no f0 moved by more than 0.11 %
 between the two (ss_cold, code 3).
 
@@ -153,39 +153,47 @@ the logic are schematic.
 
 One table, to be refreshed in place after each full sign-off run. Netlist: *ext* extracted core
 (capacitance only; buffer schematic, logic as routed kit cells), *sch* schematic. Runs:
-- **[S]** the last full sign-off, `.ci/run` on a clean clone of commit ca8c9c7 with an empty
-  HOME, 2026-12-23, 20 min 54 s (`signoff run signoff/core.toml` and `signoff/lewlock.toml`;
-  both SIGNOFF OPEN), as in README.md;
-- **[B]** `make budget` (2026-12-22, commit 00959ec); **[D]** `make sweep-duty`; **[W]** `make
-  sweep-wake`; **[E]** `make sweep-edges`; **[M]** `make sweep-mismatch`; **[P]** `make pnoise`
-  (results/*.csv; all but [B] 2026-12-23 from commit 5c7975f, [E] from 92c973c; each CSV's
-  first lines name its commit and state);
-- **[F]** `make model-params`, 2026-12-23 (the committed model parameters).
+- **[S]** the last full sign-off, `.ci/run` on a clean clone of commit c5929dd with an empty
+  HOME, 2026-12-23, CI2WALL (`signoff run signoff/core.toml` and `signoff/lewlock.toml`;
+  CI2VERDICTS), as in README.md;
+- **[B]** `make budget` (section 1: 2026-12-23, the tree on top of d8ee2a2); **[D]** `make
+  sweep-duty`; **[W]** `make sweep-wake` (2026-12-23, complete, resumed on the tree of
+  c5929dd; the CSVs' first lines); **[E]** `make sweep-edges`; **[M]**
+  `make sweep-mismatch`; **[P]** `make pnoise` (results/*.csv; [D], [M], [P] 2026-12-23 from
+  commit 5c7975f, [E] from 92c973c with uncommitted changes, its trials judged on the output
+  alone, before R23; each CSV's first lines name its commit and state);
+- **[F]** the model bench standalone (benches/model.py, as `make model-params` runs it) at tt,
+  ss_cold and ff_hot, 2026-12-23, section 5a (the tt run wrote the committed parameters);
+- **[X]** `make edges` at each corner with the code sign-off keeps (tt 1, ss_cold 2, ff_hot 1),
+  2026-12-23, on the tree of this change before it was committed.
 
 | figure | tt | ss_cold | ff_hot | limit | run, netlist |
 |---|---|---|---|---|---|
 | one code locks 4.76 / 4.88 / 5.00 GHz at -10 dBm (code kept) | 1 (code 1) | 1 (code 2) | 1 (code 1) | 1 | [S] ext |
 | half-width H of the kept code, three locked phases | 8.75 % | 7.41 % | 9.31 % | >= 6 % (project row) | [S] ext |
-| worse-edge lock margin | 6.24 % | 4.30 % | 5.93 % | >= 1.0 % (project row) | [S] ext |
-| centre of the kept code (fit) | 4.885 GHz | 4.856 GHz | 4.846 GHz | - | [S] ext |
-| wake-up at 4.76 / 5.00 GHz, worst of three noise draws | 6.0 / 5.9 ns | 4.6 / 8.0 ns | 5.3 / 5.3 ns | <= 20 ns | [S] ext |
-| wake-up at 4.76 / 5.00 GHz, worst of 16 noise draws (all 96 runs locked; the kept code as sign-off keeps it) | 6.02 / 5.91 ns | 4.60 / 7.99 ns | 5.35 / 5.27 ns | <= 20 ns | [W] ext |
+| lock margin shown by runs: both edge trials 1 % beyond the band edges lock | 1.0 % | 1.0 % | 1.0 % | >= 1.0 % (project row) | [S] ext |
+| the three-phase fit's centre / worse-edge margin (chooses the code; over-reads, no row) | 4.885 GHz / 6.24 % | 4.856 GHz / 4.30 % | 4.846 GHz / 5.93 % | - | [S] ext |
+| locking edges of the kept code bisected (100 ns trials, output and tank): margins low / high | 8.94 / 9.56 % (code 1: 4.3346-5.4781 GHz) | 11.94 / 2.69 % (code 2: 4.1918-5.1344 GHz) | 8.56 / 9.06 % (code 1: 4.3524-5.4531 GHz) | - | [X] ext |
+| wake-up at 4.76 / 5.00 GHz, worst of three EN phases | 6.51 / 6.37 ns | 6.01 / 8.38 ns | 5.77 / 5.67 ns | <= 20 ns | [S] ext |
+| wake-up at 4.76 / 5.00 GHz over 16 EN phases (all locked; the kept code) | 6.13-6.52 / 6.03-6.41 ns | 4.79-6.25 / 7.74-8.43 ns | 5.69-5.79 / 5.58-5.66 ns (median-worst) | <= 20 ns | [W] ext |
+| wake-up with mismatch, 8 samples x 2 EN phases: worst 4.76 / 5.00 GHz | - | 8.42 / 10.00 ns, all locked, no slow settling | - | <= 20 ns | [W] ext |
 | output swing, differential | 3811 mVpp | 3157 mVpp | 3953 mVpp | >= 600 mVpp | [S] ext |
 | supply power, locked at 4.88 GHz | 5.54 mW | 3.63 mW | 7.63 mW | <= 9 mW (tt) | [S] ext |
 | lock at -16 dBm, 4.82 / 4.89 / 4.96 GHz | 1 | 0 | 1 | 1 (stretch) | [S] ext |
 | locking edges (static, from full amplitude), half-width: -16 / -10 / -4 dBm | 4.636-5.235 GHz, 6.07 % / 4.332-5.477 GHz, 11.67 % / 3.822-5.819 GHz, 20.7 % | not run | not run | - | [E] ext |
-| free-running f0, codes 0-3 (GHz) | 2.587 / 2.472 / 2.367 / 2.267 | 2.579 / 2.454 / 2.333 / 2.222 | 2.568 / 2.472 / 2.378 / 2.293 | windows | [S] ext |
+| free-running f0, codes 0-3 (GHz) | 2.587 / 2.472 / 2.367 / 2.267 | 2.579 / 2.454 / 2.336 / 2.222 | 2.568 / 2.472 / 2.378 / 2.293 | windows | [S] ext |
 | free-running f0, codes 0-3, schematic core (GHz) | 2.811 / 2.667 / 2.523 / 2.393 | not run | not run | windows | [B] sch |
-| code steps | 4.67 / 4.44 / 4.38 % | 5.06 / 5.20 / 4.98 % | 3.88 / 3.93 / 3.71 % | 3.0-6.0 % (project rows) | [S] ext |
+| code steps | 4.67 / 4.44 / 4.38 % | 5.06 / 5.08 / 5.11 % | 3.88 / 3.93 / 3.71 % | 3.0-6.0 % (project rows) | [S] ext |
 | output duty OUTP / OUTN / differential, locked at 4.88 GHz | 49.6 / 49.6 / 50.0 % | 35.8 / 35.5 / 50.1 % | 53.6 / 53.6 / 50.0 % | 45-55 % (the buffer's own aim; no row) | [D] ext |
 | stress (largest voltage across a device) | 1.814 V | 1.731 V | 1.911 V | <= 1.95 V (project row) | [S] ext |
 | power-down, VDD / VDD plus IREF | - | - | 0.090 / 0.090 uA | <= 2 uA (ff_hot) | [S] ext |
 | outputs' highest level, EN low, injection on | 0.001 mV | 0.001 mV | 0.004 mV | <= 50 mV (project row) | [S] ext |
 | tail current of the core alone | 1.836 mA | 1.233 mA | 2.179 mA | 1.8 mA +-15 % (project row; missed at ss_cold and ff_hot) | [S] ext |
-| mismatch, 8 samples at tt: H / margin / wake 4.76 / wake 5.00 GHz | 8.13-9.23 % / 5.29-6.43 % / 5.39-6.65 ns / 5.51-6.11 ns | - | - | as the rows above | [S] ext |
+| mismatch, 8 samples at tt: H / margin shown by runs / the fit's margin / wake 4.76 / wake 5.00 GHz | 8.13-9.23 % / 1.0 % in every sample / 5.29-6.43 % / 5.81-7.07 ns / 5.91-6.51 ns | - | - | as the rows above | [S] ext |
 | mismatch, 100 samples at tt: band locked / H / margin / wake 4.76 / 5.00 GHz | 100 of 100 / 7.45-9.78 % / 3.71-6.58 % / 4.76-6.86 ns / 5.11-6.32 ns | - | - | as the rows above | [M] ext |
 | added phase noise at 2.44 GHz, locked, 100 kHz-10 MHz offset (estimate) | about -151.5 dBc/Hz (free-running: -105 dBc/Hz at 1 MHz) | not run | not run | - | [P] ext |
-MODELROWS
+| model's -10 dBm width / lower edge / upper edge against the transistors' (code 1) | 4.49 / 2.11 / 6.87 % ([F]: 4.43 / 2.12 / 6.75 %) | 6.70 / 16.55 / 29.95 % ([F], not held) | 0.81 / 10.99 / 9.37 % ([F], not held) | <= 15 % each at tt (project rows beside model_agreement) | [S], [F] model and ext |
+| model's g1 at -10 dBm / linearised half-width g1 / (4 w C_s) | 2.916 mS / 10.67 % | 2.709 mS / 10.38 % ([F]) | 2.848 mS / 10.73 % ([F]) | >= 2.4 mS / >= 6 % at tt (project rows) | [S], [F] block runs on ext |
 | logic bench failures / unknown outputs in reset / BOOST width slow-fast | 0 / 0 / 5.39-2.76 ns | - | - | 0 / 0 / 2-6 ns | [S] routed cells with SDF |
 | stock flow: violations / worst slack slow / fast (5 % derate) | 0 / 1.871 / 2.042 ns | - | - | 0 / >= 0 / >= 0 | [S] |
 
@@ -215,8 +223,8 @@ ff_hot they are recorded, not held.
 
 At tt the last locked and first unlocked trials were 4.3363 / 4.3314 GHz (lower edge) and
 5.4733 / 5.4778 GHz (upper edge). Each was run again over 200 ns with the same judgement (the
-bench's centre amplitude, 520.2 mV; build/lead-style script calling benches/edgetrial.py,
-2026-12-23): 4.3363 GHz locked (tank 0.51 of the centre, spread 0.2 %), 4.3314 GHz not locked
+bench's centre amplitude, 520.2 mV: `EDGE_CODE=1 EDGE_T_NS=200 EDGE_A_REF_MV=520.2
+EDGE_CONFIRM=4.3363,4.3314,5.4733,5.4778 make edges`, 2026-12-23): 4.3363 GHz locked (tank 0.51 of the centre, spread 0.2 %), 4.3314 GHz not locked
 (the output locks by 200 ns, but the tank holds 0.49 of the centre's amplitude, under the
 half-amplitude floor; at 30 ns it still slipped), 5.4733 GHz locked (0.84, spread 0.3 %),
 5.4778 GHz not locked (the output drifts 228 deg across the window). The verdicts stand; at the
@@ -231,7 +239,10 @@ model's 10.4 us, both in the width bench side by side on the same loaded machine
 - Locking edges against injection power, tt, code 1 (sweep-edges):
   ![lock range](lock_range.png)
   These are static edges: 100 ns runs started at full amplitude with injection from t = 0,
-  bisected to 0.15 % of f (results/edges_tt.csv, -16 to -4 dBm, complete). The half-width grows
+  bisected to 0.15 % of f (results/edges_tt.csv, -16 to -4 dBm, complete; its trials were
+  judged on the output alone, before the tank check of R23, and the sweep was not run again:
+  at -10 dBm, tt, make edges with the tank check gives 4.3346-5.4781 GHz against its
+  4.332-5.477 GHz). The half-width grows
   nearly in proportion to the injection amplitude (4.28 % per 100 mV of differential
   open-circuit amplitude at -16 dBm, 3.67 % at -4 dBm): 6.07 % at -16 dBm (4.636-5.235 GHz),
   11.67 % at -10 dBm (4.332-5.477 GHz), 20.7 % at -4 dBm (3.822-5.819 GHz). At -10 dBm it is
@@ -240,12 +251,21 @@ model's 10.4 us, both in the width bench side by side on the same loaded machine
   40 ns, judge the narrower figure. At -16 dBm the static range covers the stretch band
   4.82-4.96 GHz with 3.8 % to spare on the low side and 5.5 % on the high side.
 - Wake-up: the output phase against time after EN, one noise draw at each corner and band
-  edge (sweep-wake):
+  edge (the earlier sweep over 16 noise draws, commit 5c7975f, EN at 1 ns; not redrawn):
   ![wake-up phase](wake_phase.png)
-  Over the 16 draws (results/wake.csv, all 96 runs locked) the wake-up lies within 5.40-6.02 ns
-  at tt (4.76 GHz) and 5.71-5.91 ns (5.00 GHz), 4.42-4.60 / 6.99-7.99 ns at ss_cold and
-  5.35 / 4.87-5.27 ns at ff_hot: the injection, not the seed noise, sets the start. The worst,
-  7.99 ns (ss_cold, 5.00 GHz), is 40 % of the specification's 20 ns.
+  The sweep now steps EN over one output period, 16 phases per band edge (results/wake.csv,
+  2026-12-23, complete, on the tree of commit c5929dd: a first run stopped after tt and
+  ss_cold, the rest resumed, 93 of 96 runs taken from the stopped run's files; all 96 locked):
+  6.13-6.52 ns (4.76 GHz) and 6.03-6.41 ns (5.00 GHz) at tt, 4.79-6.25 ns and 7.74-8.43 ns at
+  ss_cold, at most 5.79 / 5.66 ns at ff_hot, the wake time now taken at the first crossing
+  after the last out-of-band one. The phases spread the wake time by up to 1.5 ns; the earlier
+  sweep's 16 noise draws at one phase spread it by 0-1.0 ns. The output period spans two input
+  periods, so phases k and k + 8 meet the injection alike (at tt their wake times agree within
+  0.1 ps): eight distinct injection phases. The worst, 8.43 ns (ss_cold, 5.00 GHz), is 42 % of
+  the specification's 20 ns. Wake-up with mismatch at ss_cold, eight samples, two EN phases
+  each (results/wake_mismatch_ss_cold.csv, complete): all 32 runs locked, worst 8.42 / 10.00 ns
+  at 4.76 / 5.00 GHz (sample 5), median 5.78 / 8.09 ns; no slow settling (the largest phase
+  error after 15 ns is 2.1 deg, against a 10 deg band).
 - The output locked at 4.88 GHz, tt (sweep-duty's run):
   ![output waveform](output_waveform.png)
 - H and the worse-edge margin over the mismatch samples (sweep-mismatch):
@@ -300,36 +320,35 @@ C is read where the small-signal tank resonates, not at the large-signal frequen
 |---|---|---|---|
 | `make sweep-mismatch` | benches/sweeps/mismatch.py | results/mismatch_tt.csv | 100 mismatch samples at tt, code 1: locked and wake-up at 4.76 / 4.88 / 5.00 GHz, three-phase fc, H, margins (complete, 58 min) |
 | `make sweep-edges` | benches/sweeps/edges_power.py | results/edges_tt.csv | bisected locking edges, -16 to -4 dBm, tt, code 1 (complete, 31 min) |
-| `make sweep-wake` | benches/sweeps/wake.py | results/wake.csv | wake-up over 16 noise draws, both band edges, three corners (complete, 34 min) |
+| `make sweep-wake` | benches/sweeps/wake.py | results/wake.csv, results/wake_mismatch_ss_cold.csv | wake-up over 16 EN phases, both band edges, three corners; 8 mismatch samples at ss_cold, two EN phases each (complete: 169 min, stopped to leave the machine to sign-off, then 24 min resumed, at three slots on the slower machine) |
 | `make sweep-duty` | benches/sweeps/duty.py | results/duty.csv | output duty at three corners, locked at 4.88 GHz (complete, 3 min) |
-| `make budget` | benches/sweeps/budget.py | results/centre_budget.csv | start-up f0 one factor at a time (section 1; complete, 41 min) |
+| `make budget` | benches/sweeps/budget.py | results/centre_budget.csv | start-up f0 one factor at a time (section 1; complete, 69 min) |
 | `make pnoise` | benches/sweeps/pnoise.py | results/phase_noise.csv | the phase-noise estimate (section 7; complete, 6 min) |
 
 The sweeps share a pool of ngspice slots (benches/sweeps/sweeplib.py: file locks in
 build/sweeps/slots/, across processes; five by default, SWEEP_SLOTS or the file
 build/sweeps/slots/count), each worker in its own run folder under build/sweeps/. A CSV is
-rewritten after each point; its `state:` line says whether the sweep completed. All but the
-budget ran on 2026-12-23 from commit 5c7975f (the edge sweep from 92c973c, which mends how its
-chain steps a bracket inward), seven or eight slots at once on the 8-core machine: a 41 ns lock
-run about 31 s alone, a 100 ns edge trial about 75 s. The budget ran on 2026-12-22 (commit
-00959ec); it runs the start-up bench only, which the later changes to the lock bench's noise
-and time step leave alone. None of them runs in CI.
+rewritten after each point; its `state:` line says whether the sweep completed. The mismatch,
+duty and phase-noise sweeps ran on 2026-12-23 from commit 5c7975f, the edge sweep from 92c973c
+(which mends how its chain steps a bracket inward), seven or eight slots at once on the 8-core
+machine: a 41 ns lock run about 31 s alone, a 100 ns edge trial about 75 s that day. The budget
+and the wake sweep ran later on 2026-12-23 on the tree of the amplitude-and-phase model's change
+(on top of d8ee2a2), when the same 41 ns run took 105 s alone. None of them runs in CI.
 
 ## 9. Not run, and open
 
-- Not run: the locking edges at ss_cold and ff_hot (sweep-edges is at tt only); the schematic
-  at ss_cold and ff_hot; the duty at the crossings; wake-up with mismatch beyond one noise draw
-  a sample; phase noise by a periodic-steady-state analysis (section 7 is an estimate); the
-  buffer's jitter.
-- The timed model reads the -10 dBm locking width 17.2 % narrow (17.6 % in [F]; limit 15 %): the divider's
-  locked phase is not Adler's sine and its range is lopsided about 2 f0; three pair placements
-  are recorded in doc/failures.md, and the row is open (signoff/pending).
+- Not run: the locking edges against power at ss_cold and ff_hot (sweep-edges is at tt only;
+  make edges at -10 dBm at each corner, [X]); the edge sweep with the tank check; the
+  schematic at ss_cold and ff_hot; the duty at the crossings; phase noise by a periodic-steady-state analysis (section 7 is an
+  estimate); the buffer's jitter.
+- The timed model's edges at ss_cold sit 16.6 % and 30.0 % of the half-width from the
+  transistors' (section 5a): the rows hold the model at tt, where it is within 7 %.
 - Output duty at ss_cold, 35.8 %, outside the buffer's own 45-55 % aim (signoff/pending
   buffer_duty_ss, doc/failures.md); the differential duty is 50 % at every corner.
 - The tail current over corners and the mirror headroom at ss_cold (R12), and the tail current
   2 ns after EN (R11), as in README.md and signoff/pending.
 - The static locking edges of sweep-edges come from 100 ns runs judged over their last 32 output
-  cycles; just outside the lock range the phase slips slowly, and a window between two slips
-  can read as locked. The three-phase H (the sign-off rows) is the conservative figure.
+  cycles on the output alone; just outside the lock range the phase slips slowly, and a window
+  between two slips can read as locked. Edge trials now also judge the tank (R23).
 
 
