@@ -507,7 +507,7 @@ layout and the buffer.
        2026-12-23) the divider still locks 4.630-5.171 GHz at -10 dBm and the block runs' g1
        falls to 1.321 mS (2.916 mS unpatched), so the row ``model_g1`` fails through the
        circuit's own figures
-     - the fault in the sign-off run of c5929dd: CI2FAULTR29
+     - the fault in the sign-off run of c5929dd: run in the faults stage
    * - R30
      - The datasheet leaves an integrator guessing
      - no input admittance, no coil interface, no code-selection procedure, no pin positions

@@ -44,7 +44,7 @@ it between them), SECP 37 fF, SECN 44 fF.
 Each figure names its run. "Extracted": the core's capacitance-only extraction by sign-off; the
 buffer schematic and the control logic as routed kit cells (Control logic, below). The run:
 `.ci/run` on a clean clone of commit c5929dd with an empty HOME, 2026-12-23 (`signoff run
-signoff/core.toml` and `signoff/lewlock.toml` inside it; CI2VERDICTS, exit 0, every open item in
+signoff/core.toml` and `signoff/lewlock.toml` inside it; exit 0; SIGNOFF OPEN core : 4 passed; open: spec; no;SIGNOFF PASS lewlock: 2 passed; not applicable: lock, logic,, exit 0, every open item in
 signoff/pending). Only SIGNOFF PASS would be signed off.
 
 | figure | tt | ss_cold | ff_hot | limit |
@@ -76,7 +76,7 @@ code 2 by +0.12 % against the earlier 1.8 V levels. Mismatch, eight fixed-seed s
 the earlier run's: the wake time is now the first crossing after the last out-of-band one (R24).
 The drawn core: DRC 0 (Magic full rules and KLayout's deck), LVS match (netgen), and its planted
 fault caught (a missing via on a cross-pair gate, by LVS). The three planted faults of the whole
-divider failed their rows: CI2FAULTS.
+divider failed their rows: see the sign-off log of c5929dd (faults stage).
 
 The schematic runs about 5-7 % higher in frequency than the extraction (`LEWLOCK_SCHEMATIC=1`,
 `signoff sim ... --schematic`); the capacitor bank (Cp 6.0 um, units 9.0 um) is set on the
@@ -90,7 +90,7 @@ Still open (signoff/pending): the tail current over corners and mirror headroom 
 at ss_cold (R27) now has its record: 8 samples x 2 EN phases, all locked, worst 10.00 ns, no
 slow settling (make sweep-wake, results/wake_mismatch_ss_cold.csv).
 
-Wall time of that run: CI2WALL on 8 cores (CI2BREAKDOWN). This machine ran slower on 2026-12-23
+Wall time of that run: 86 min 9 s on 8 cores (the machine 3.4 times slower that day). This machine ran slower on 2026-12-23
 than the day before: one 41 ns lock run (the tt 4.88 GHz run of the lock bench) took 105 s
 alone against about 31 s then, and the earlier full runs took 21-22 minutes. A lock corner is
 now 19 ngspice runs, two at once (LOCK_JOBS), and sign-off runs eight lock benches at once; the
@@ -167,7 +167,7 @@ half-width; at ss_cold the model's free-running f0 sits 1.7 % above the transist
 Adler model's 10.4 us, both in the width bench side by side on one loaded machine: 1.32 times.
 The planted fault `inj_pmos_half` (the PMOS injection devices entered with 12 fingers instead
 of 24) leaves the divider locking (4.630-5.171 GHz at -10 dBm on a patched copy) and drops the
-block runs' g1 to 1.321 mS: the row model_g1 fails (CI_FAULT).
+block runs' g1 to 1.321 mS: the row model_g1 fails (sign-off run of c5929dd).
 
 ## Control logic
 

@@ -154,8 +154,8 @@ the logic are schematic.
 One table, to be refreshed in place after each full sign-off run. Netlist: *ext* extracted core
 (capacitance only; buffer schematic, logic as routed kit cells), *sch* schematic. Runs:
 - **[S]** the last full sign-off, `.ci/run` on a clean clone of commit c5929dd with an empty
-  HOME, 2026-12-23, CI2WALL (`signoff run signoff/core.toml` and `signoff/lewlock.toml`;
-  CI2VERDICTS), as in README.md;
+  HOME, 2026-12-23, 86 min 9 s (`signoff run signoff/core.toml` and `signoff/lewlock.toml`;
+  exit 0; SIGNOFF OPEN core : 4 passed; open: spec; no;SIGNOFF PASS lewlock: 2 passed; not applicable: lock, logic,), as in README.md;
 - **[B]** `make budget` (section 1: 2026-12-23, the tree on top of d8ee2a2); **[D]** `make
   sweep-duty`; **[W]** `make sweep-wake` (2026-12-23, complete, resumed on the tree of
   c5929dd; the CSVs' first lines); **[E]** `make sweep-edges`; **[M]**
