@@ -43,12 +43,16 @@ Runs, all from the project's own circuit, with the logic at transistor level:
      the DC point, the 7 mA kick, injection from t = 0), judged on the output and on the tank's
      envelope against the envelope of the 4.88 GHz run of step 4 (its TP-TN over the last
      32 output cycles, where it is locked; no run of its own). Mismatch samples too.
-  5. -16 dBm at 4.82, 4.89, 4.96 GHz with the kept code, unless SIGNOFF_SEED is set (a
-     mismatch sample).
+  5. -16 dBm at 4.82, 4.89, 4.96 GHz, unless SIGNOFF_SEED is set (a mismatch sample), with
+     each of the two codes whose 2 f0 bracket 4.89 GHz: the -16 dBm band's code is picked on
+     its own, as a radio would calibrate it. band16_code is a code that locks all three points
+     (the -10 dBm code first), else the one that locks most; band16_locked is 1 when it locks
+     all three.
 Runs that do not wait on each other go to a pool of LOCK_JOBS threads (default 2), each
 waiting on one single-threaded ngspice: the four code picks, the bracketing codes' edge runs,
-their 4.88 GHz runs, and the kept code's further EN phases with its -16 dBm runs and its two
-edge trials. A result is printed in the order above whatever order the runs end in.
+their 4.88 GHz runs, the kept code's further EN phases, the -16 dBm runs of both bracketing
+codes and the two edge trials. A result is printed in the order above whatever order the
+runs end in.
 Margins (percent of the band edge; R5, R32): what the runs show, never more. margin_low_pct is
 1.0 when the edge trial at 4.76 GHz / 1.01 locks and every 4.76 GHz run of step 3/4b locks;
 0.0 when those 4.76 GHz runs lock and the trial does not; -100 when a 4.76 GHz run does not
@@ -168,7 +172,13 @@ def includes(e):
                 else "build/extracted/core.spice")
         for f in (core, "build/xschem/buf.spice"):
             lines.append(".include %s/%s" % (ROOT, f))
-    for f in ("spice/coils.spice", "spice/lewlock.spice", "build/ctrl/lewlock_ctrl.spice"):
+    # the coil model; a design run outside CI may name a crossing's copy of it in
+    # LEWLOCK_COILS (benches/design/coil_variant.py writes them; doc/crossings.md)
+    coils = os.environ.get("LEWLOCK_COILS") or os.path.join(ROOT, "spice", "coils.spice")
+    if not os.path.isfile(coils):
+        raise SystemExit("lock: no coil model %s" % coils)
+    lines.append(".include %s" % coils)
+    for f in ("spice/lewlock.spice", "build/ctrl/lewlock_ctrl.spice"):
         lines.append(".include %s/%s" % (ROOT, f))
     lines.append(".param vdd=%g" % e["vdd"])
     return "\n".join(lines)
@@ -236,6 +246,18 @@ class TankNoise:
 
     def __init__(self, density, f0):
         self.density, self.f0 = density, f0
+
+
+def bracket(f0, f_in):
+    """The two codes whose 2 f0 bracket f_in (code 0 is the highest), or the nearest code and
+    its neighbour towards f_in when none do."""
+    for k in range(3):
+        if k in f0 and k + 1 in f0 and 2 * f0[k] >= f_in >= 2 * f0[k + 1]:
+            return [k, k + 1]
+    if not f0:
+        return []
+    k = min(f0, key=lambda c: abs(2 * f0[c] - f_in))
+    return sorted({k, min(3, k + 1) if 2 * f0[k] > f_in else max(0, k - 1)})
 
 
 def tank_noise(e, code, f0):
@@ -479,13 +501,7 @@ def measure(e, ex):
                 f0[code] = f
                 out.append("fosc_c%d_ghz = %.4f" % (code, f * 1e-9))
         # the two codes whose 2 f0 bracket 4.88 GHz (code 0 is the highest)
-        cand = []
-        for k in range(3):
-            if k in f0 and k + 1 in f0 and 2 * f0[k] >= F_MID >= 2 * f0[k + 1]:
-                cand = [k, k + 1]
-        if not cand and f0:
-            k = min(f0, key=lambda c: abs(2 * f0[c] - F_MID))
-            cand = sorted({k, min(3, k + 1) if 2 * f0[k] > F_MID else max(0, k - 1)})
+        cand = bracket(f0, F_MID)
         results = {}
         for code in cand:
             results[code] = dict(noise=tank_noise(e, code, f0[code]), mid=None, a3=None)
@@ -537,8 +553,17 @@ def measure(e, ex):
                 # draw: an edge's wake is the worst (R6, R13, R24); the -16 dBm runs go to the
                 # pool at once
                 more_runs = start_edges(ex, e, code, noise, list(range(1, N_DRAWS)))
-                runs16 = [ex.submit(wake_run, e, code, f, A16, noise, "c%d_16_%d" % (code, i))
-                          for i, f in enumerate(F16)]
+                # the -16 dBm band's code is picked on its own, as a radio would calibrate it:
+                # both codes whose 2 f0 bracket its centre are tried
+                runs16 = {}
+                for c16 in bracket(f0, F16[1]):
+                    if c16 in results:
+                        n16 = results[c16]["noise"]
+                    else:
+                        n16 = tank_noise(e, c16, f0[c16])
+                    runs16[c16] = [ex.submit(wake_run, e, c16, f, A16, n16,
+                                             "c%d_16_%d" % (c16, i))
+                                   for i, f in enumerate(F16)]
             # the edge trials 1 % beyond each band edge, against the 4.88 GHz run's tank (R32)
             a_ref, why = centre_envelope(e, "c%d_mid" % code, mid)
             trials = start_trials(ex, e, code, a_ref) if a_ref else []
@@ -591,13 +616,26 @@ def measure(e, ex):
                 print("no three-phase fit for code %d (an edge or 4.88 GHz not locked, or no "
                       "stable Adler solution)" % code)
             if not mismatch:
-                ok = True
-                for f, fut in zip(F16, runs16):
-                    res = fut.result()[0]
-                    ok = ok and res["locked"]
-                    print("-16 dBm %.2f GHz: %s" % (f * 1e-9, "locked" if res["locked"]
-                                                    else "not locked"))
-                out.append("band16_locked = %d" % (1 if ok else 0))
+                # the code kept for -16 dBm: one that locks all three points (the -10 dBm
+                # code first when both do), else the one that locks more of them
+                best16 = None
+                for c16, futs in sorted(runs16.items(), key=lambda kv: kv[0] != code):
+                    nl = 0
+                    for f, fut in zip(F16, futs):
+                        res = fut.result()[0]
+                        nl += 1 if res["locked"] else 0
+                        print("-16 dBm code %d %.2f GHz: %s" % (c16, f * 1e-9, "locked"
+                                                               if res["locked"] else
+                                                               "not locked"))
+                    out.append("band16_points_c%d = %d" % (c16, nl))
+                    if best16 is None or nl > best16[0]:
+                        best16 = (nl, c16)
+                if best16 is None:
+                    out.append("band16_locked = 0")
+                    print("no code for the -16 dBm band")
+                else:
+                    out.append("band16_code = %d" % best16[1])
+                    out.append("band16_locked = %d" % (1 if best16[0] == len(F16) else 0))
     except SimError as err:
         print("\n".join(out))
         print("lock: simulation failed: %s" % err, file=sys.stderr)

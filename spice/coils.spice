@@ -18,24 +18,30 @@
 * Q = 8 at 2.44 GHz, lower on either side (the series R dominates below, the shunt R above),
 * so the upper mode gets no high-Q coil (DR3).
 
+* Crossings of the coil (doc/crossings.md, outside the specification's rows, which keep Q = 8 and
+* these L): ls scales both inductances (Q unchanged); rt scales every loss as the coil's metal
+* resistance with temperature (series R times rt, shunt R over rt, so Q = 8 / rt).
+* benches/design/coil_variant.py writes copies with other values; nothing else changes them.
 .subckt coils TP TN SECP SECN SECC
+.param ls = 1
+.param rt = 1
 .param w0 = '2*3.14159265*2.44e9'
-.param l1v = 10n
-.param l2v = 8n
+.param l1v = '10n*ls'
+.param l2v = '8n*ls'
 .param kc = 0.7
 .param ch = 0.6
 .param lh = 'l2v/(2*(1+ch))'
 .param kh = 'kc*sqrt((1+ch)/2)'
 * primary: series R in line with L1, shunt R across the whole branch
 L1   TP  t1  {l1v}
-Rs1  t1  TN  {w0*l1v/16}
-Rp1  TP  TN  {16*w0*l1v}
+Rs1  t1  TN  {rt*w0*l1v/16}
+Rp1  TP  TN  {16*w0*l1v/rt}
 * secondary: two halves around the centre tap, series R split between them
 L2a  SECP sa {lh}
-Rs2a sa  SECC {w0*l2v/32}
+Rs2a sa  SECC {rt*w0*l2v/32}
 L2b  SECC sb {lh}
-Rs2b sb  SECN {w0*l2v/32}
-Rp2  SECP SECN {16*w0*l2v}
+Rs2b sb  SECN {rt*w0*l2v/32}
+Rp2  SECP SECN {16*w0*l2v/rt}
 K1a  L1  L2a {kh}
 K1b  L1  L2b {kh}
 Kab  L2a L2b {ch}

@@ -15,7 +15,9 @@ exported by the Makefile; set here when it is missing). With --extracted, the co
 (build/layout/core_lvs.spice) is replaced by its capacitance-only extraction,
 build/extracted/core.spice (`signoff extract signoff/core.toml` writes it), whose inner nets are
 flat (xbank_a0 for xbank.a0), so probes xcore.xNAME.net become xcore.xNAME_net; the run folder
-is then build/at/CORNER_ext/. Prints the run's output; exits with
+is then build/at/CORNER_ext/. With LEWLOCK_COILS naming a copy of the coil model (a crossing of the
+coil, benches/design/coil_variant.py), the deck's include of spice/coils.spice reads it instead
+and the run folder takes its name as a suffix. Prints the run's output; exits with
 ngspice's exit code, or 1 when the log holds an error line.
 """
 
@@ -49,6 +51,9 @@ def rewrite(deck_path, header, extracted=False):
             if re.match(r"\s*\.include\s+\S*build/layout/core_lvs\.spice", ln, re.I):
                 ln = ".include %s" % os.path.join(ROOT, "build", "extracted", "core.spice")
             ln = re.sub(r"(xcore\.x[a-z0-9]+)\.", r"\1_", ln, flags=re.I)
+        coils = os.environ.get("LEWLOCK_COILS")
+        if coils and re.match(r"\s*\.include\s+\S*spice/coils\.spice\s*$", ln, re.I):
+            ln = ".include %s" % os.path.abspath(coils)
         m = re.match(r"(\s*\.include\s+)(\S+)(.*)$", ln, re.I)
         if m and not os.path.isabs(m.group(2)):
             ln = m.group(1) + os.path.normpath(os.path.join(here, m.group(2))) + m.group(3)
@@ -77,7 +82,10 @@ def main(argv):
     env.setdefault("SPICE_USERINIT_DIR", os.path.join(ROOT, "build", "spiceinit"))
     rc = 0
     for deck in decks:
-        rundir = os.path.join(ROOT, "build", "at", corner + ("_ext" if extracted else ""))
+        rundir = os.path.join(ROOT, "build", "at", corner + ("_ext" if extracted else "")
+                              + ("_" + os.path.splitext(os.path.basename(
+                                  os.environ["LEWLOCK_COILS"]))[0]
+                                 if os.environ.get("LEWLOCK_COILS") else ""))
         os.makedirs(rundir, exist_ok=True)
         name = os.path.splitext(os.path.basename(deck))[0]
         path = os.path.join(rundir, name + ".sp")
