@@ -25,7 +25,7 @@ SPICEINIT   := build/spiceinit/.spiceinit
 # every recipe's ngspice reads the project's start-up file (below)
 export SPICE_USERINIT_DIR := $(abspath build/spiceinit)
 
-.PHONY: all netlists ctrl models crossing-models main test tank dcop tailwake ctrl-tran buf-check clean layout netcap \
+.PHONY: all netlists ctrl models crossing-models main test tank dcop tailwake tailsupply ctrl-tran buf-check clean layout netcap \
         flow logic model model-params model-width
 
 all: netlists ctrl models layout model
@@ -168,6 +168,14 @@ ctrl-tran: $(CTRL) build/models_tt.spice $(SPICEINIT)
 	cd benches/design && ngspice -b ctrl_tran.sp
 dcop: all $(TOP_READS) models crossing-models
 	cd benches/design && ngspice -b dcop.sp
+tailsupply: $(NETLISTS) models
+	@for c in tt ss_cold ff_hot; do echo "corner $$c"; \
+	  $(PYTHON) benches/design/at_corner.py $$c benches/design/tail_supply.sp | grep ' = ' || exit 1; done
+# injport: both injection pins' input impedance and admittance at 4.88 GHz and their ratio
+# (benches/inj_port.sp, the row inj_yratio's deck; R19) at tt, ss_cold and ff_hot, extracted core.
+.PHONY: injport
+injport: all $(EXTRACTED) $(TOP_READS) models
+	set -o pipefail; for c in tt ss_cold ff_hot; do python3 benches/design/at_corner.py --extracted $$c benches/inj_port.sp | grep -E '^(zin|yin|yratio|ydratio|y12)' | sed "s/^/$$c: /" || exit 1; done
 
 # ---------------------------------------------------------------------------------------------
 # layout: the drawn core (layout/core.tcl, Magic with the kit's device generators) and the

@@ -315,8 +315,9 @@ Review of the whole divider
 
 The review of the core as drawn and extracted, the model, the logic and the datasheet. Rows
 R21-R24, R29 and R32 have their fix planned: the last column says what will cover them, and
-none of it has run yet. R16-R20 and R25 wait on the work on the bias, the injection port, the
-layout and the buffer.
+none of it has run yet. R19 and R20 are built (the injection port and the drawn core of
+2026-12-23); R16, R17 and R25 have their runs named and stay open in signoff/pending; R18 waits
+on the buffer work.
 
 .. list-table::
    :header-rows: 1
@@ -337,8 +338,13 @@ layout and the buffer.
      - asked: a reference that sees the tail's own drain voltage (a replica branch held at VT,
        by a small amplifier or a cascode), longer L for output resistance, VT decoupled; not
        built (waits on the bias work)
-     - not yet: the core row ``itail`` at every corner and at both supply ends, and a design
-       bench sweeping the tail current over supply, once the bias is redesigned. Run so far:
+     - not yet: the core row ``itail`` at every corner and at both supply ends. The design
+       bench over supply is built (``make tailsupply``, benches/design/tail_supply.sp; this
+       tail, schematic core, 2026-12-23): -5.5 / +4.8 % at tt, -15.3 / +9.1 % at ss_cold,
+       -4.2 / +4.1 % at ff_hot at 1.71 / 1.89 V against 1.80 V. An attempt with a replica held
+       at VT met ``itail`` at the three corners (schematic) but moved the tank inside the edge
+       trials, settled in 65 ns once slowed and leaked 1.19 uA asleep: not taken
+       (doc/failures.md, Tail with a replica held at VT; signoff/pending core:spec:itail). Run so far:
        ``itail`` 1.233 / 1.836 / 2.179 mA at ss_cold / tt / ff_hot (the sign-off run of
        ca8c9c7; missed at ss_cold and ff_hot, signoff/pending core:spec:itail); core_dc with
        the tail devices' operating points over 1.71-1.89 V (schematic core, 2026-12-23):
@@ -351,8 +357,9 @@ layout and the buffer.
      - asked: R1 a few kOhm, a real precharge of the tail and injection-bias gates to a
        replica's voltage for a short time after EN, the bypass removed; not built (waits on
        the bias work)
-     - not yet: ``make tailwake`` (R11: 87-124 %, 2026-12-22) and the wake rows, and a wake
-       sweep with mismatch at ss_cold, once the bias is redesigned
+     - not yet: ``make tailwake`` (R11: 87-124 %, 2026-12-22; this tail is unchanged) and the
+       wake rows. The replica attempt's followers gave 40-51 % 2 ns after EN (doc/failures.md);
+       signoff/pending review_R11_tail_2ns
    * - R18
      - The output duty is not fit for a mixer at ss_cold
      - OUTP / OUTN 35.8 / 35.5 % at ss_cold, 53.6 % at ff_hot (``make sweep-duty``,
@@ -370,10 +377,15 @@ layout and the buffer.
      - tt, code 1, 4.88 GHz: Zin(INJP) = 282 - j503 Ohm, Zin(INJN) = 59 - j84 Ohm (0.5 pF
        against 1.3 pF of gates): a 5.6:1 load imbalance for a real VCO buffer
      - medium
-     - asked: balance the two gate loads (NMOS and PMOS g1, a dummy load or an input stage);
-       the datasheet gives both pins' admittance; not built (waits on the port work)
-     - not yet: a design bench printing both pins' admittance and a project row on their
-       ratio. No project run of the pins' admittance yet
+     - CCP 0.6 pF (was 1.3 pF), CCN 0.8 pF (was 0.5 pF) and a 0.17 pF dummy CBAL from INJP
+       to VSS; no transistor changed, so the tank's f0 and the drain loads stay (make tank:
+       f0 identical to the printed digit; g1 -6.3 % in its block runs). Trading NMOS for PMOS
+       width cost 26 % of g1 (doc/failures.md, Injection port)
+     - the project row ``inj_yratio`` (benches/inj_port.sp, at most 1.5, every corner,
+       extracted): ``make injport`` on the extracted core of this revision (2026-12-23) 1.02 /
+       1.24 / 1.03 at tt / ss_cold / ff_hot (3.61 / 2.97 / 3.61 on the earlier core); the
+       cost in g1 shown affordable by ``model_g1``, ``halfwidth`` and ``margin`` in the
+       sign-off run named in the README
    * - R20
      - Layout matching stops at the cross pairs
      - injection pairs at the two ends of their rows with no common centroid and an edge
@@ -381,11 +393,17 @@ layout and the buffer.
        turns the same plate to the same side (SECN 44 fF against SECP 37 fF, TN 69 fF
        against TP 72.5 fF)
      - medium
-     - asked: injection pairs interleaved about the core's axis with dummies, replicas beside
-       what they copy, anti-parallel halves for Cp and the units; not built (waits on the
-       layout work)
-     - not yet: LVS, ``make netcap`` per side within 5 % and a gradient stated in
-       ``doc/crossings.md``. Run so far: LVS match and ``make netcap`` (the figures above)
+     - each injection pair in two units, A B | cross pairs | B A, with dummies at the outer
+       ends (centroids 0.01 um from the cross pairs' axis, core.tcl prints it); the injection
+       bias diodes beside the injection devices, the cross-pair replica beside the cross
+       pairs; Cp and every bank unit as two halves with their plates swapped
+       (xschem/capbank.sch); tank buses 1.0 um of metal 4, secondary tracks 4 um of metal 3
+     - DRC 0 and LVS match (``signoff run signoff/core.toml --only drc,lvs``, 2026-12-23);
+       ``make netcap``: TP 92.6 / TN 89.9 fF (3.0 %), SECP 67.9 / SECN 67.5 fF (0.6 %); the
+       layout picture with a scale bar and the blocks named (doc/core_layout.png). Open: the
+       secondary tracks in series are 15 % of the bank switch, not a tenth (signoff/pending
+       review_R20_sec_tracks); every code's f0 fell 2.3-2.8 % at tt (start-up bench, extracted)
+       and stays inside its window; no gradient statement in ``doc/crossings.md`` yet
    * - R21
      - The model-agreement row judges width only
      - with H moved to read the width right, the model locks 4.43-5.59 GHz against the
@@ -444,9 +462,11 @@ layout and the buffer.
      - Q 8 at -40 and 85 C alike; a copper-like TCR gives about 10.8 at -40 C and 6.5 at 85 C
      - medium
      - asked: the specification's Q 8 stays in every row; crossings with Q from the coil's
-       metal at -40 and 85 C, and +-10 % L; not built (waits with the bias, port, layout and
-       buffer work)
-     - not yet: those crossings in ``doc/crossings.md``. None run
+       metal at -40 and 85 C, and +-10 % L: the coil model takes ``ls`` and ``rt``
+       (spice/coils.spice, 1 in every row) and benches/design/coil_variant.py writes a
+       crossing's copy for the lock bench and at_corner.py (LEWLOCK_COILS)
+     - not yet: those crossings in ``doc/crossings.md`` (signoff/pending
+       review_R25_coil_crossings)
    * - R26
      - Documents hold stale or false statements
      - the budget ran before the routed logic; the edge sweep from an uncommitted tree; this

@@ -6,20 +6,20 @@
 # a schematic needs no edit here; placement is computed from the generated devices' boxes.
 #
 # Floor plan, bottom to top: tail NMOS row, tail PMOS row, resistor row, core PMOS row, core
-# NMOS row (Cp, cross pairs, injection pairs, injection bias), the injection MIMs' row, the
-# bank row (each switch between its bias resistors), the bank units' row. Above each row lies a
-# routing channel: every terminal rises on metal 2 to a metal-3 track of its net; a MIM row's
-# terminals fall on metal 4 into the channel below it (the injection MIMs into the core NMOS
-# channel, the bank units into the bank's), so a unit's bottom plate, switch and resistors
-# share short tracks.
-# The tank nets TP and TN never use the tracks: the tank cluster (the cross pairs and the
-# injection pairs at the left end of the core rows, Cp at the left end of the NMOS one) joins
-# each tank net on one metal-4 bus per row, right over the tank devices' straps (TP's band
-# TANK_BAND above the devices' centre line, TN's as far below, so each strap meets its bus by a
-# via stack), and the two rows on one metal-5 join per net at the cluster's left edge, where TP
-# and TN are labelled (the coils come in at that edge). Cp's bottom plate (TN) meets the NMOS
-# row's TN bus at the kit's via3 strip; its top plate (TP) meets the TP join, which hops over
-# the MIM on metal 5 to the row's TP bus.
+# NMOS row (cross pairs, injection pairs, injection bias), the MIM row of the injection MIMs and
+# Cp, the bank row (each switch between its bias resistors, under its unit), the bank units'
+# row. Above each row lies a routing channel: every terminal rises on metal 2 to a metal-3
+# track of its net; a MIM row's terminals fall on metal 4 into the channel below it (the
+# injection MIMs into the core NMOS channel, the bank units into the bank's), so a unit's
+# bottom plate, switch and resistors share short tracks.
+# The tank nets TP and TN never use the tracks: the tank cluster of each core row (its cross
+# pairs and injection pairs) joins each tank net on one metal-4 bus per row, right over the tank
+# devices' straps (TP's band TANK_BAND above the devices' centre line, TN's as far below, so
+# each strap meets its bus by a via stack). Cp is two anti-parallel halves in the MIM row
+# (CP1's top plate on TP, CP2's on TN), centred over the cross pairs' axis; from each plate a
+# metal-5 column falls across the core NMOS row's buses to the core PMOS row's, with a via4 on
+# each bus of its net: two columns per tank net, which join the rows, where TP and TN are
+# labelled.
 # Tank devices are centred on one line, carry metal 1 on half of each source and drain column
 # (li1 the rest; less sidewall capacitance between drain and source), and with an even finger
 # count keep their drains off the outer columns. Other nets in more than one channel, and
@@ -30,36 +30,65 @@
 # taps on the body net around PMOS, so the wells of VT, XA, XB, XR and VDD stay apart). An NMOS
 # whose body is not VSS (the injection pairs and the injection bias diodes, body on their own
 # source) sits in an isolated p-well of its own: deep n-well under an n-well ring tapped on VDD,
-# its guard ring tapping the p-well on its body net; neighbouring tubs share their ring. The
-# cross pairs are split into two units each, ABBA, between dummies, and the injection pairs
-# flank them, pair A on one side and pair B on the other, mirrored about the
-# pairs' centre line (the TP-TN axis). The tail mirror is common-centroid: the tail device and
-# the boost mirror are split in halves around their reference diode (PMOS), the boost reference
-# in halves around the IREF diode and its mirror (NMOS). Wide fingers join their drains and
-# sources on metal-3 straps across the fingers and rise by one stub each, or by one every
-# STUB_EVERY columns (the supplies and VT, on wide tracks), or meet their tank bus (TP, TN).
+# its guard ring tapping the p-well on its body net; neighbouring tubs share their ring.
+# Matching (R20 in doc/design_review.rst). The cross pairs are split into two units each, ABBA,
+# between dummies. The injection pairs are split in two units each and interleaved about the
+# cross pairs' axis (the TP-TN axis), A B | cross pairs | B A, with a dummy of their own at each
+# outer end, so no unit sits at a row edge without a neighbour; SPACE items balance the two
+# sides, so that the centroids of A and B lie on the cross pairs' axis (the log prints them:
+# 0.01 um off in both rows). The bias replicas sit beside what they copy: inj's M1 (the
+# injection NMOS's bias diode) in the tub next to the first B unit, M2 (the replica of the NMOS
+# cross pair) with its mirror M5 next to the cross pairs' dummy on the other side, M3 (the
+# injection PMOS's bias diode) next to the first B unit of the PMOS row. Cp and every bank unit
+# are anti-parallel halves (xschem/capbank.sch), so each side of the tank and of the secondary
+# carries half of the bottom plates: `make netcap` gives TP 93.2 fF against TN 90.3 fF (3.2 %),
+# SECP 67.9 fF against SECN 67.5 fF (0.6 %), against 72.5 / 69.3 and 36.9 / 44.1 fF before.
+# The tail mirror is common-centroid: the tail device and the boost mirror are split in halves
+# around their reference diode (PMOS), the boost reference in halves around the IREF diode and
+# its mirror (NMOS). Wide fingers join their drains and sources on metal-3 straps across the
+# fingers and rise by one stub each, or by one every STUB_EVERY columns (the supplies and VT, on
+# wide tracks), or meet their tank bus (TP, TN).
+# Bus resistance against the bank switch (MSk: nfet_01v8 25/0.15, nf = 5): its on-resistance is
+# 25.4 Ohm at tt (ngspice DC, gate at 1.8 V, drain and source near 0 V, as when on), a tenth of
+# it 2.5 Ohm. The kit's sheet resistances (tt): metal 3 and metal 4 0.047 Ohm/sq, metal 5
+# 0.0285. A tank bus (metal 4, BUS_W = 1.0 um) reaches at most 38 um from its nearest column (the
+# core PMOS row's TN bus): 1.8 Ohm to its far end, lumped (about a third of it for the devices
+# spread along it); a column between the rows (metal 5, 1.6 um, 20 um) 0.4 Ohm. The secondary's
+# tracks (metal 3, TRACK_W_SEC = 4.0 um) run 146 um (SECP) and 168 um (SECN) from their port
+# column to the farthest unit half: 1.7 and 2.0 Ohm, each below the tenth (the farthest unit has
+# both in series, 3.7 Ohm at most, about 15 % of its switch).
 
 # ---------------------------------------------------------------------------------------------
 # The table: rows and the order of devices in each. LEAFINST.DEV is a device of a leaf instance
 # in spice/core.spice; DEV/k is unit k of a device split into equal units (fingers shared out);
-# DUM:LEAFINST.DEV is a dummy of that device's type and finger size, every terminal on its body.
+# DUM:LEAFINST.DEV is a dummy of that device's type and finger size, every terminal on its body;
+# SPACE:um leaves that much empty row (it balances a row about its axis, or sets a unit under
+# its MIMs).
 # A device of the netlists that no row names is appended to the row of its kind (DEFAULT_ROW).
+# The spaces: in the core rows, SPACE:3.9 and SPACE:3.32 put the injection pairs' centroids on
+# the cross pairs' axis (the log prints them), SPACE:9.0 aligns the NMOS row's axis with the
+# PMOS row's; SPACE:2.14 centres Cp's halves (and their columns) on that axis, SPACE:2.6 keeps
+# their metal-5 columns 1.6 um apart; in the bank row each unit's switch sits under its four
+# MIM halves (a unit's four halves are 40.7 um long).
 set ROWS {
     tailn {Xtail.XM3/1 Xtail.XM0 Xtail.XM1 Xtail.XM3/2 Xtail.XM22 Xtail.XM2 Xtail.XM4 Xtail.XM7
            Xtail.XM10 Xtail.XM19 Xtail.XM12 Xtail.XM14 Xtail.XM20}
     tailp {Xtail.XM16/1 Xtail.XM6/1 Xtail.XM5 Xtail.XM17 Xtail.XM6/2 Xtail.XM16/2 Xtail.XM18
            Xtail.XM8 Xtail.XM9 Xtail.XM11 Xtail.XM13 Xtail.XM15 Xtail.XM21}
     res   {Xinj.XRGN Xinj.XRGP Xtail.XR1}
-    corep {Xinj.XMPA DUM:Xneg.XMP1 Xneg.XMP1/1 Xneg.XMP2/1 Xneg.XMP2/2 Xneg.XMP1/2
-           DUM:Xneg.XMP1 Xinj.XMPB Xinj.XM3}
-    coren {Xbank.XCP Xinj.XMNA DUM:Xneg.XMN1 Xneg.XMN1/1 Xneg.XMN2/1 Xneg.XMN2/2 Xneg.XMN1/2
-           DUM:Xneg.XMN1 Xinj.XMNB Xinj.XM1 Xinj.XM2 Xinj.XM5
+    corep {DUM:Xinj.XMPA Xinj.XMPA/1 Xinj.XMPB/1 Xinj.XM3 DUM:Xneg.XMP1
+           Xneg.XMP1/1 Xneg.XMP2/1 Xneg.XMP2/2 Xneg.XMP1/2
+           DUM:Xneg.XMP1 SPACE:3.9 Xinj.XMPB/2 Xinj.XMPA/2 DUM:Xinj.XMPB}
+    coren {SPACE:9.0 DUM:Xinj.XMNA Xinj.XMNA/1 Xinj.XMNB/1 Xinj.XM1 SPACE:3.32 DUM:Xneg.XMN1
+           Xneg.XMN1/1 Xneg.XMN2/1 Xneg.XMN2/2 Xneg.XMN1/2
+           DUM:Xneg.XMN1 Xinj.XM2 Xinj.XM5 Xinj.XMNB/2 Xinj.XMNA/2 DUM:Xinj.XMNB
            Xinj.XM1B Xinj.XMSB1 Xinj.XM2B Xinj.XMSB2 Xinj.XMOFFN Xinj.XMOFFP}
-    injcaps {Xinj.XCCN Xinj.XCCP Xinj.XCDN Xinj.XCDP}
-    bank  {Xbank.XRAH0 Xbank.XRAL0 Xbank.XMS0 Xbank.XRBH0 Xbank.XRBL0
-           Xbank.XRAH1 Xbank.XRAL1 Xbank.XMS1 Xbank.XRBH1 Xbank.XRBL1
-           Xbank.XRAH2 Xbank.XRAL2 Xbank.XMS2 Xbank.XRBH2 Xbank.XRBL2}
-    caps  {Xbank.XCA0 Xbank.XCB0 Xbank.XCA1 Xbank.XCB1 Xbank.XCA2 Xbank.XCB2}
+    injcaps {Xinj.XCBAL Xinj.XCCN Xinj.XCDN SPACE:2.14 Xbank.XCP1 SPACE:2.6 Xbank.XCP2 Xinj.XCCP Xinj.XCDP}
+    bank  {SPACE:10.3 Xbank.XRAH0 Xbank.XRAL0 Xbank.XMS0 Xbank.XRBH0 Xbank.XRBL0
+           SPACE:20.6 Xbank.XRAH1 Xbank.XRAL1 Xbank.XMS1 Xbank.XRBH1 Xbank.XRBL1
+           SPACE:20.6 Xbank.XRAH2 Xbank.XRAL2 Xbank.XMS2 Xbank.XRBH2 Xbank.XRBL2}
+    caps  {Xbank.XCA01 Xbank.XCA02 Xbank.XCB01 Xbank.XCB02 Xbank.XCA11 Xbank.XCA12 Xbank.XCB11
+           Xbank.XCB12 Xbank.XCA21 Xbank.XCA22 Xbank.XCB21 Xbank.XCB22}
 }
 set DEFAULT_ROW {nmos tailn pmos tailp res res cap caps}
 # rows whose terminals fall to the channel below them (the MIMs share the core NMOS channel)
@@ -70,8 +99,9 @@ set FIRST_NETS {TP TN}
 set TANK_NETS {TP TN}
 # the tank bands' distance (um) from the tank devices' centre line
 set TANK_BAND 1.0
-# widths (um) of a tank bus (metal 4) and a join (metal 5, at least 1.6)
-set BUS_W 0.4
+# widths (um) of a tank bus (metal 4: below a tenth of the bank switch's on-resistance, header)
+# and a join column (metal 5, at least 1.6)
+set BUS_W 1.0
 # nets whose tracks and spine columns keep SPREAD_SPACE (um) from their neighbours: the
 # secondary, the injection gates and their bias
 set SPREAD_NETS {SECP SECN Xinj_GN Xinj_GP IBN}
@@ -101,6 +131,11 @@ set WIDE_NETS {VDD VSS VT}
 set TRACK_W_WIDE 1.2
 set SPINE_W_WIDE 2.0
 set STUB_EVERY 4
+# the secondary's tracks and spine columns (the bank units' feed, in series with each unit and
+# its switch): wide enough for less than a tenth of the switch's on-resistance (header)
+set SEC_NETS {SECP SECN}
+set TRACK_W_SEC 4.0
+set SPINE_W_SEC 4.0
 # spine order: the coil ports outermost, at the left edge
 set EDGE_PORTS {SECP SECN}
 
@@ -202,7 +237,7 @@ foreach ci [dict get $CORE inst] {
 set placed {}
 foreach {row items} $ROWS {
     foreach it $items {
-        if {[string match "DUM:*" $it]} continue
+        if {[string match "DUM:*" $it] || [string match "SPACE:*" $it]} continue
         set base [lindex [split $it /] 0]
         if {![info exists DEVS($base)]} { error "table names $base, which the netlists lack" }
         lappend placed $base
@@ -219,6 +254,7 @@ foreach key $DEVORDER {
 array set NUNITS {}
 foreach {row items} $ROWS {
     foreach it $items {
+        if {[string match "SPACE:*" $it]} continue
         set parts [split $it /]
         if {[llength $parts] == 2} {
             set b [lindex $parts 0]; set k [lindex $parts 1]
@@ -288,14 +324,14 @@ set STUBS {}
 proc stub {net layer x y} { global STUBS; lappend STUBS [list $net $layer $x $y] }
 array set GATEVIA {}
 # The tank cluster: a tank net (TP, TN) joins its devices' straps and gates in a row on a
-# metal-4 bus over the row (BUSTAP: net x y), and the rows and Cp on a metal-5 join at the
-# cluster's left edge (JOINTAP: net x y, Cp's plates), where its port is labelled.
+# metal-4 bus over the row (BUSTAP: net x y), and the rows on the metal-5 columns that fall from
+# Cp's halves (TANKCAPS), where its port is labelled. PLACED: every unit's box (the picture's
+# block names, the centroids).
 set BUSTAP {}
-set JOINTAP {}
-set CPREC {}
+set TANKCAPS {}
+set PLACED {}
 set TANK_W 0
 proc bustap {net x y} { global BUSTAP; lappend BUSTAP [list $net $x $y] }
-proc jointap {net x y} { global JOINTAP; lappend JOINTAP [list $net $x $y] }
 # the two bands of a row's tank devices (centred on one line): TP at TANK_BAND above their
 # centre, TN at TANK_BAND below
 proc tank_bands {yc} {
@@ -478,8 +514,6 @@ proc draw_device {inst d nf nets x y} {
                     # same heights for every tank device of the row), a tank net's strap under its
                     # metal-4 bus
                     set bands [tank_bands $yc]
-                    global ROW_YC
-                    set ROW_YC $yc
                     set sh [expr {max(80, min(300, 2 * [U $TANK_BAND] - 100))}]
                     set yst {}
                     set free [dict values $bands]
@@ -618,11 +652,10 @@ proc draw_device {inst d nf nets x y} {
                 set vy1 [expr {min($vy1,[lindex $r 1])}]; set vy2 [expr {max($vy2,[lindex $r 3])}]
             }
             if {[lsearch -exact $TANK_NETS $ntop] >= 0 && [lsearch -exact $TANK_NETS $nbot] >= 0} {
-                # Cp between the tank nets, in a tank row: centred on the row's centre line and
-                # joined after the row (tank_cap)
-                global CPREC
-                if {$ntop ne "TP" || $nbot ne "TN"} { error "$inst: Cp's plates are TP (top), TN" }
-                set CPREC [dict create inst $inst ox $ox oy $oy mc $mc \
+                # a tank MIM (a half of Cp): its plates drop on metal 5 to the tank buses (tank
+                # joins), never to the tracks
+                global TANKCAPS
+                lappend TANKCAPS [dict create inst $inst ox $ox oy $oy mc $mc ntop $ntop nbot $nbot \
                     strip [list [expr {int($vx1) - 16}] [expr {int($vy1) - 16}] [expr {int($vx2) + 16}] [expr {int($vy2) + 16}]] \
                     e $e]
             } else {
@@ -646,6 +679,7 @@ proc draw_row {items y} {
     # the widest finger of the row's tank devices: the others are centred on its centre line
     set TANK_W 0
     foreach it $items {
+        if {[string match "SPACE:*" $it]} continue
         lassign [item_dev $it] inst d nf nets
         if {[dict get $d kind] in {nmos pmos} && ([lindex $nets 0] in $TANK_NETS || [lindex $nets 2] in $TANK_NETS)} {
             set TANK_W [expr {max($TANK_W, [U [dict get $d w]])}]
@@ -654,6 +688,7 @@ proc draw_row {items y} {
     # a row with a tub (an isolated p-well) is raised by the tub's ring around the devices
     set hastub 0
     foreach it $items {
+        if {[string match "SPACE:*" $it]} continue
         lassign [item_dev $it] inst d nf nets
         if {[dict get $d kind] eq "nmos" && [lindex $nets 3] ne "VSS"} { set hastub 1 }
     }
@@ -666,6 +701,7 @@ proc draw_row {items y} {
     # a row with PMOS keeps its n-wells 4.5 um from the deep n-wells of the rows below
     global DNW_TOP
     foreach it $items {
+        if {[string match "SPACE:*" $it]} continue
         lassign [item_dev $it] inst d nf nets
         if {[dict get $d kind] eq "pmos"} {
             if {$hastub} { error "$inst: a PMOS in a row with an isolated p-well" }
@@ -677,6 +713,12 @@ proc draw_row {items y} {
     set ytop $y
     set prevtub 0
     foreach it $items {
+        # SPACE:um: an empty stretch (it balances a row about its axis)
+        if {[string match "SPACE:*" $it]} {
+            set x [expr {$x + [U [string range $it 6 end]]}]
+            set prevtub 0
+            continue
+        }
         foreach u [item_units $it] {
             lassign $u inst d nf nets
             set tub [expr {[dict get $d kind] eq "nmos" && [lindex $nets 3] ne "VSS"}]
@@ -689,6 +731,8 @@ proc draw_row {items y} {
                 set x [expr {max($x, $dx2 + [U $TUB_DNW_SPACE] - [U $TUB_RING] + [U $TUB_DNW])}]
             }
             lassign [draw_device $inst $d $nf $nets $x $y] xr yt
+            global PLACED
+            lappend PLACED [list $inst $x $y $xr $yt]
             set x [expr {$xr + [U $GAP]}]
             set ytop [expr {max($ytop, $yt)}]
             set prevtub $tub
@@ -706,35 +750,12 @@ proc draw_row {items y} {
         set DNW_TOP [expr {$ty2 + [U $TUB_IN] + [U $TUB_DNW]}]
     }
     set TUBS {}
-    global CPREC ROW_YC
-    if {[dict exists $CPREC inst] && ![dict exists $CPREC yc]} {
-        set ytop [expr {max($ytop, [tank_cap $y])}]
-    }
     return $ytop
-}
-# Cp in a tank row (bottom at ybot): moved up onto the row's centre line, or only as far as
-# the row's bottom where it is taller than the row's devices; returns its top. Its TN plate joins the
-# row's TN bus at the kit's via3 strip (the plate's right side); its TP plate reaches the TP
-# join left of the MIM, which hops over the MIM on metal 5 to the row's TP bus (tank joins).
-proc tank_cap {ybot} {
-    global CPREC ROW_YC
-    if {![info exists ROW_YC]} { error "Cp is in a row without tank devices" }
-    dict with CPREC {
-        set dy [expr {$ROW_YC - ([cy $mc] + $oy)}]
-        set dy [expr {max($dy, $ybot - ([lindex $e 1] + $oy))}]
-        select cell $inst
-        lassign [box values] bx by
-        move to $bx [expr {$by + $dy}]
-        select clear
-        set oy [expr {$oy + $dy}]
-        set top [expr {[lindex $e 3] + $oy}]
-    }
-    dict set CPREC yc $ROW_YC
-    return $top
 }
 # a resistor longer than RES_SEG: equal straight pieces in series (LVS merges them)
 proc item_units {it} {
     global RES_SEG
+    if {[string match "SPACE:*" $it]} { return {} }
     lassign [item_dev $it] inst d nf nets
     if {[dict get $d kind] ne "res" || [dict get $d l] <= $RES_SEG} {
         return [list [list $inst $d $nf $nets]]
@@ -773,15 +794,18 @@ proc item_dev {it} {
 
 # half width (internal units) of a net's track or spine column
 proc half_w {net what} {
-    global WIDE_NETS TRACK_W SPINE_W TRACK_W_WIDE SPINE_W_WIDE
+    global WIDE_NETS TRACK_W SPINE_W TRACK_W_WIDE SPINE_W_WIDE SEC_NETS TRACK_W_SEC SPINE_W_SEC
     set wide [expr {[lsearch -exact $WIDE_NETS $net] >= 0}]
     if {$what eq "track"} { set w [expr {$wide ? $TRACK_W_WIDE : $TRACK_W}] } \
     else { set w [expr {$wide ? $SPINE_W_WIDE : $SPINE_W}] }
+    if {[lsearch -exact $SEC_NETS $net] >= 0} {
+        set w [expr {$what eq "track" ? $TRACK_W_SEC : $SPINE_W_SEC}]
+    }
     return [expr {[U $w] / 2}]
 }
 # via3 array over the crossing of a track and a spine column
 proc via3_array {x y hx hy} {
-    set nx [expr {max(1, int(($hx * 2 - 64) / 120) + 1)}]
+    set nx [expr {max(1, int(($hx * 2 - 84) / 120) + 1)}]
     set ny [expr {max(1, int(($hy * 2 - 64) / 120) + 1)}]
     for {set i 0} {$i < $nx} {incr i} {
         for {set j 0} {$j < $ny} {incr j} {
@@ -907,6 +931,9 @@ foreach chan $CHANNELS {
         }
         set h [half_w $n track]
         rect [expr {$xa - 40}] [expr {$yt - $h}] [expr {$xb + 40}] [expr {$yt + $h}] metal3
+        if {[lsearch -exact $SEC_NETS $n] >= 0} {
+            puts "core.tcl: $n track [expr {($xb - $xa) / 200.0}] um long, [expr {2 * $h / 200.0}] um wide"
+        }
     }
 }
 foreach n $spine {
@@ -928,63 +955,86 @@ proc via4 {x y} {
     rect [expr {$x-118}] [expr {$y-118}] [expr {$x+118}] [expr {$y+118}] metal4
     rect [expr {$x-160}] [expr {$y-160}] [expr {$x+160}] [expr {$y+160}] metal5
 }
-# Cp: TP's via4 pad left of the MIM at the TP band; TN's via4 pad beside the strip's lower end
-if {![dict exists $CPREC yc]} { error "Cp (TP to TN) is not in a tank row" }
-dict with CPREC {
-    # (no via4 on the top plate: a via may not partly overlap a subcell's contact; metal 4 out
-    # past the MIM's left edge instead)
-    set ytp [expr {[dict get $CPREC yc] + [U $TANK_BAND]}]
-    set xtp [expr {[lindex $e 0] + $ox - 118 - 40}]
-    rect [expr {$xtp - 118}] [expr {$ytp - 118}] [expr {[lindex $mc 0] + $ox + 20}] [expr {$ytp + 118}] metal4
-    lassign $strip s1 s2 s3 s4
-    # (the pad overlaps the strip's metal 4 right of its via3, not the via3: a contact of a subcell
-    # may not be partly overlapped)
-    set xtn [expr {$s3 - 16 + $ox + 118}]
-    # (low enough for 1.6 um of metal 5 below TP's hop)
-    set ytn [expr {min($s2 + $oy + 118, $ytp - [U $JOIN_W] / 2 - 160 - [U 1.6])}]
-    set xstrip [expr {($s1 + $s3) / 2 + $ox}]
-    # the TP bus of Cp's row ends right of the strip (0.3 um from it), with a via4 for the hop
-    set xhop [expr {$s3 + $ox + 60 + 118}]
+# the placed units, for the picture's block names (layout/png.py) and the centroids
+set f [open [file join $OUT core_blocks.txt] w]
+foreach p $PLACED {
+    lassign $p inst x1 y1 x2 y2
+    puts $f "$inst [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]"
 }
-set ycap [dict get $CPREC yc]
-rect [expr {$xtn - 118}] [expr {$ytn - 118}] [expr {$xtn + 118}] [expr {max($ytn, [lindex [dict get $CPREC strip] 1] + [dict get $CPREC oy]) + 118}] metal4
+close $f
+# centroids of the split pairs against the cross pairs' axis (x, um)
+proc centroid {pat} {
+    global PLACED
+    set sum 0.0; set n 0
+    foreach p $PLACED {
+        if {[string match $pat [lindex $p 0]]} {
+            set sum [expr {$sum + ([lindex $p 1] + [lindex $p 3]) / 400.0}]; incr n
+        }
+    }
+    return [expr {$n ? $sum / $n : "nan"}]
+}
+foreach {what pats} {NMOS {Xneg_XMN* Xinj_XMNA_* Xinj_XMNB_*} PMOS {Xneg_XMP* Xinj_XMPA_* Xinj_XMPB_*}} {
+    set axis [centroid [lindex $pats 0]]
+    puts [format "core.tcl: %s centroids, x from the cross pairs' axis (%.2f um): A %+.2f um, B %+.2f um" \
+        $what $axis [expr {[centroid [lindex $pats 1]] - $axis}] [expr {[centroid [lindex $pats 2]] - $axis}]]
+}
+
+# The tank MIMs (Cp's anti-parallel halves, in a MIM row above the core NMOS row): a top plate
+# reaches a via4 pad left of its MIM on metal 4 (no via4 on the top plate: a via may not partly
+# overlap a subcell's contact), a bottom plate one right of the kit's via3 strip (overlapping
+# the strip's metal 4 right of its via3, not the via3). From each pad a metal-5 column of its
+# net falls across the rows below to the lowest bus of that net, with a via4 on every bus of
+# the net it crosses: the columns are the joins of the tank rows, two per tank net, one from
+# each half, so TP and TN are joined alike (R20).
+if {[llength $TANKCAPS] == 0} { error "no MIM between TP and TN (Cp) in the table" }
 set hj [expr {[U $JOIN_W] / 2}]
 set hb [expr {[U $BUS_W] / 2}]
+set COLS {}
+foreach c $TANKCAPS {
+    dict with c {
+        set xl [expr {[lindex $e 0] + $ox - 118 - 40}]
+        set yl [expr {[cy $mc] + $oy}]
+        rect [expr {$xl - 118}] [expr {$yl - 118}] [expr {[lindex $mc 0] + $ox + 20}] [expr {$yl + 118}] metal4
+        lassign $strip s1 s2 s3 s4
+        set xr [expr {$s3 - 16 + $ox + 118}]
+        set yr [expr {$s2 + $oy + 118}]
+        rect [expr {$xr - 118}] [expr {$yr - 118}] [expr {$xr + 118}] [expr {$yr + 118}] metal4
+        lappend COLS [list $ntop $xl $yl] [list $nbot $xr $yr]
+    }
+}
 foreach n $TANK_NETS {
-    if {$n eq "TP"} { set xj $xtp; set yj $ytp } else { set xj $xtn; set yj $ytn }
-    set ycapbus [dict get [tank_bands $ycap] $n]
     array unset BX1; array unset BX2
     foreach t [lsearch -all -inline -exact -index 0 $BUSTAP $n] {
         lassign $t - x y
         if {![info exists BX1($y)]} { set BX1($y) $x; set BX2($y) $x }
         set BX1($y) [expr {min($BX1($y), $x)}]; set BX2($y) [expr {max($BX2($y), $x)}]
     }
-    if {![info exists BX1($ycapbus)]} { error "tank net $n has no bus in Cp's row" }
-    set ylo $yj; set yhi $yj
-    foreach y [array names BX1] {
-        if {$y == $ycapbus} {
-            # Cp's row: TN runs into the strip; TP stops short of it, at the hop's via4
-            if {$n eq "TN"} { set BX1($y) [expr {min($BX1($y), $xstrip)}] } \
-            else { set BX1($y) [expr {min($BX1($y), $xhop)}]; via4 $xhop $y }
-        } else {
-            # another row: the bus reaches its join
+    if {[array size BX1] == 0} { error "tank net $n has no bus" }
+    set ylow [tcl::mathfunc::min {*}[array names BX1]]
+    set len 0
+    set labelled 0
+    foreach col [lsearch -all -inline -exact -index 0 $COLS $n] {
+        lassign $col - xj yj
+        foreach y [array names BX1] {
+            if {$y > $yj} { error "tank net $n: a bus above its MIM's pad" }
             set BX1($y) [expr {min($BX1($y), $xj)}]; set BX2($y) [expr {max($BX2($y), $xj)}]
             via4 $xj $y
-            set ylo [expr {min($ylo, $y)}]; set yhi [expr {max($yhi, $y)}]
         }
+        via4 $xj $yj
+        rect [expr {$xj - $hj}] [expr {$ylow - 160}] [expr {$xj + $hj}] [expr {$yj + 160}] metal5
+        set len [expr {$len + $yj - $ylow}]
+        if {!$labelled} {
+            box values [expr {$xj - $hj}] [expr {$ylow - 160}] [expr {$xj + $hj}] [expr {$yj + 160}]
+            label $n c metal5
+            set labelled 1
+        }
+        puts "core.tcl: $n column at x = [expr {$xj / 200.0}] um"
+    }
+    foreach y [lsort -integer [array names BX1]] {
         rect [expr {$BX1($y) - 40}] [expr {$y - $hb}] [expr {$BX2($y) + 40}] [expr {$y + $hb}] metal4
-        puts "core.tcl: $n bus at y = [expr {$y / 200.0}] um, [expr {($BX2($y) - $BX1($y)) / 200.0}] um long"
+        set BUSLEN($n,$y) [expr {($BX2($y) - $BX1($y)) / 200.0}]
+        puts "core.tcl: $n bus at y = [expr {$y / 200.0}] um, $BUSLEN($n,$y) um long, x [expr {$BX1($y) / 200.0}] to [expr {$BX2($y) / 200.0}]"
     }
-    via4 $xj $yj
-    rect [expr {$xj - $hj}] [expr {$ylo - 160}] [expr {$xj + $hj}] [expr {$yhi + 160}] metal5
-    set len [expr {$yhi - $ylo}]
-    if {$n eq "TP"} {
-        # the hop over the strip to the TP bus of Cp's row
-        rect [expr {$xj - 160}] [expr {$ytp - $hj}] [expr {$xhop + 160}] [expr {$ytp + $hj}] metal5
-        set len [expr {$len + $xhop - $xj}]
-    }
-    box values [expr {$xj - $hj}] [expr {$ylo - 160}] [expr {$xj + $hj}] [expr {$yhi + 160}]
-    label $n c metal5
     puts "core.tcl: $n join [expr {$len / 200.0}] um on metal 5"
 }
 

@@ -9,8 +9,10 @@ models, not here) to ground and to every other net, and prints the tank nets and
 load them: TP, TN (with their TP-TN coupling), SECP, SECN, the bank units' inner nodes A0, B0
 (in series with a unit and an off switch: they set the code-0 frequency), the injection gates
 GN and GP, IBN. A MIM unit's top plate (metal 4) over its own bottom plate comes out as a
-coupling of its two nets, in parallel with the unit: SECP-A and SECN-B 8.3 fF per 9.2 um unit.
--a prints every net. A coupling capacitance counts in full on each of its two nets.
+coupling of its two nets, in parallel with the unit: SECP-A and SECN-B 10.2 fF per unit (two
+anti-parallel halves of 6.32 x 6.31 um; 8.3 fF for the single 9.2 um plate it replaced).
+-a prints every net. A coupling capacitance counts in full on each of its two nets. Each side's
+total (TP against TN, SECP against SECN) should agree within 5 % (R20 in doc/design_review.rst).
 """
 import re
 import sys

@@ -5,10 +5,12 @@ V {}
 S {}
 E {}
 T {inj: two series NMOS/PMOS injection pairs across TP-TN (A: TP-MNA-XA-MPA-TN, B mirrored), driven at 2w.} -300 -500 0 0 0.3 0.3 {}
-T {Both NMOS gates (GN) take INJP and both PMOS gates (GP) take INJN through Cc, so the two pairs' conductances} -300 -470 0 0 0.2 0.2 {}
+T {Both NMOS gates (GN) take INJP through CCN and both PMOS gates (GP) take INJN through CCP, so the two pairs' conductances} -300 -470 0 0 0.2 0.2 {}
 T {move together at the input frequency (g1); bias referred to the tank common mode (DR2):} -300 -450 0 0 0.2 0.2 {}
 T {VBN (the IBN net) = V_CM + Vgs(M1), VBP = V_CM - Vsg(M3), V_CM from M2, a replica of the NMOS cross pair at its density.} -300 -430 0 0 0.2 0.2 {}
 T {EN = 0: IBN is 0 and MOFFN/MOFFP hold VBN, VBP at VSS: no device conducts. BOOST: M1B/M2B add 7x at 8x IBN.} -300 -410 0 0 0.2 0.2 {}
+T {Balanced port (R19): CCP smaller (the PMOS gates' 0.57 pF behind ~0.6 pF) and CBAL on INJP bring INJP to ~7.1 mS, INJN to ~7.5 mS at 4.88 GHz (tt, divider at its DC point,} -300 -390 0 0 0.2 0.2 {}
+T {code 1; make injport): within 1.2:1 at tt, ss_cold, ff_hot, where 0.5 pF to the NMOS gates against 1.3 pF to the PMOS gates gave 2.0 against 9.7 mS. g1 2.87 -> 2.69 mS, f0 unmoved (make tank).} -300 -370 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -350 0 0 {name=p1 lab=INJP}
 C {ipin.sym} -300 -320 0 0 {name=p2 lab=INJN}
 C {iopin.sym} -300 -290 0 0 {name=p3 lab=TP}
@@ -20,32 +22,38 @@ C {ipin.sym} -300 -140 0 0 {name=p8 lab=ENB}
 C {iopin.sym} -300 -110 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -300 -80 0 0 {name=p10 lab=VSS}
 T {ENA and VDD: no device needs them (pins kept for the drawn core's routing).} -300 -50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=CCN model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
-T {CCN ~ 0.5 pF: >= 10 x the two NMOS gates (~ 35 fF) so GN keeps > 85% of the input.} 30 -320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=CCN model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+T {CCN ~ 0.8 pF: ~ 12 x the two NMOS gates (~ 65 fF at 4.88 GHz) so GN keeps > 90% of the input; the NMOS give 2/3 of g1 (+2% g1 against 0.5 pF); RGN x CCN = 0.65 ns.} 30 -320 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 -330 0 0 {name=l1 lab=INJP}
 C {lab_pin.sym} 0 -270 0 0 {name=l2 lab=GN}
 C {sky130_fd_pr/res_high_po.sym} 0 -150 0 0 {name=RGN W=1.41 L=3.2 model=res_high_po spiceprefix=X mult=1}
-T {RGN ~ 0.8 kOhm: RGN x CCN = 0.4 ns, the bias settles with the rest of the wake-up; 16x the 50 Ohm source.} 30 -170 0 0 0.15 0.15 {}
+T {RGN ~ 0.8 kOhm: RGN x CCN = 0.65 ns, the bias settles with the rest of the wake-up; 16x the 50 Ohm source (a lower RGN shunts GN and costs g1).} 30 -170 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 -180 0 0 {name=l3 lab=GN}
 C {lab_pin.sym} 0 -120 0 0 {name=l4 lab=IBN}
 C {lab_pin.sym} -20 -150 0 0 {name=l5 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -300 0 0 {name=CCP model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
-T {CCP ~ 1.3 pF: ~2.3 x the two PMOS gates (~ 0.57 pF); a 2.5 pF CCP added only 1% to g1 (tank bench).} 630 -320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -300 0 0 {name=CBAL model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
+T {CBAL ~ 0.17 pF: INJP's dummy load, raises its 2 mS of NMOS gates to ~ 7.1 mS, near INJN's 7.5 mS (the drawn INJP wiring adds ~ 1-2 mS); costs g1 ~ 3% (the pin's drop on 50 Ohm).} 1530 -320 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1500 -330 0 0 {name=l71 lab=INJP}
+C {lab_pin.sym} 1500 -270 0 0 {name=l72 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -300 0 0 {name=CCP model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+T {CCP ~ 0.6 pF: in series with the two PMOS gates (~ 0.57 pF) it sets INJN's load to ~ 8 mS at 4.88 GHz (1.3 pF gave 9.7 mS); GP keeps ~ 1/2 of the input;} 630 -320 0 0 0.15 0.15 {}
+T {the PMOS give 1/4 of g1 at tt, 40% at ss_cold; 0.25 pF (5 mS) left H at ss_cold 6.1% (lock bench), 0.53 pF 6.9% against 7.6% before (schematic core); 0.6 pF keeps the block-fit g1 of the drawn core above 2.4 mS (2.40 mS at 0.53 pF).} 630 -305 0 0 0.15 0.15 {}
 C {lab_pin.sym} 600 -330 0 0 {name=l6 lab=INJN}
 C {lab_pin.sym} 600 -270 0 0 {name=l7 lab=GP}
 C {sky130_fd_pr/res_high_po.sym} 600 -150 0 0 {name=RGP W=2.85 L=2.5 model=res_high_po spiceprefix=X mult=1}
-T {RGP ~ 0.3 kOhm: RGP x CCP = 0.4 ns.} 630 -170 0 0 0.15 0.15 {}
+T {RGP ~ 0.3 kOhm: RGP x CCP = 0.2 ns (a 1.6 kOhm RGP gave g1 no more).} 630 -170 0 0 0.15 0.15 {}
 C {lab_pin.sym} 600 -180 0 0 {name=l8 lab=GP}
 C {lab_pin.sym} 600 -120 0 0 {name=l9 lab=VBP}
 C {lab_pin.sym} 580 -150 0 0 {name=l10 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 50 0 0 {name=MNA W=20 L=0.15 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {MNA/MNB: lvt, minimum L; W = 20 um (4 x 5 um), body on the mid node XA/XB (own p-well in a deep n-well): no body effect, so VBN sits lower (R12); 2.1 mS each against 4.5 mS for the PMOS (tt).} 30 20 0 0 0.15 0.15 {}
+T {Sizes kept for R19: the drains set the tank's capacitance and g0 its loss; NMOS 40 um with PMOS 60 um (same g0, lighter INJN) gave g1 2.1 mS, so the port is balanced at Cc instead.} 30 35 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 20 0 0 {name=l11 lab=TP}
 C {lab_pin.sym} -20 50 0 0 {name=l12 lab=GN}
 C {lab_pin.sym} 20 80 0 0 {name=l13 lab=XA}
 C {lab_pin.sym} 20 50 0 1 {name=l14 lab=XA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MPA W=120 L=0.35 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {MPA/MPB: pfet_01v8_lvt (DR2), L = 0.35 um the kit minimum; W = 120 um (24 x 5 um): g1 grows with W; with M3 and M1 the pairs give g1 2.9 mS, g0 3.1 mS (tank bench, tt);} 30 170 0 0 0.15 0.15 {}
+T {MPA/MPB: pfet_01v8_lvt (DR2), L = 0.35 um the kit minimum; W = 120 um (24 x 5 um): g1 grows with W; with M3 and M1 the pairs give g1 2.69 mS, g0 3.2 mS (tank bench, tt);} 30 170 0 0 0.15 0.15 {}
 T {n-well on the mid node XA/XB so no body effect and no well-to-tank junction.} 30 185 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 170 0 0 {name=l15 lab=XA}
 C {lab_pin.sym} -20 200 0 0 {name=l16 lab=GP}

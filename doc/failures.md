@@ -441,3 +441,86 @@ Each note: what failed, its cause, and the fix. Newest last within each block.
   (SWEEP_RESUME=1 keeps the samples done; SWEEP_WORKERS=2 for the rest) and ended at 36
   samples. The lock bench's runs then became 2.5 times shorter (tone noise, 5 ps step cap:
   Benches and flow), and the sweep ran all 100 samples again in 58 minutes (2026-12-23).
+
+## Layout (core), fourth round: interleaved injection pairs, anti-parallel MIM halves (R20)
+
+- **Two Cp columns too close.** Cp's two halves put a TN column (one half's strip pad) and a
+  TN column (the other's top pad) 3.12 um apart: metal-5 spacing 1.52 um against 1.6 um (Magic,
+  2 errors). Fix: 2.6 um of space between the halves in the table (3.32 um pitch).
+- **Via array on the 4 um secondary tracks.** The via3 array over the spine crossing counted
+  its vias by the via (0.32 um), not by its metal-3 pad (0.42 um): 7 vias with pads 0.01 um past
+  the track (24 errors). Fix: the array counts by the pad.
+- **Bank halves doubled the caps row.** Splitting each unit into two halves made the caps row
+  122 um long over a 60 um switch row: long switch-node tracks. Fix: space items in the bank
+  row put each switch under its four halves.
+- **Injection centroids off the axis.** The two sides of the core rows are not mirror images
+  (M1 in a tub on one side, M2 and M5 on the other, M3 on one side of the PMOS row): the A and B
+  centroids sat 1.7 um (NMOS) and 2.0 um (PMOS) off the cross pairs' axis. Fix: space items
+  (3.32 and 3.9 um) on the lighter side; 0.01 um now (core.tcl prints it).
+- **The balanced layout costs frequency.** The halves have 1.4x the plate perimeter, the caps
+  row is longer, the secondary tracks are 4 um wide (their resistance) and the tank buses
+  reach both sides of the cross pairs: TP 93.2 / TN 90.1 fF (72.5 / 69.3 before), SECP 70.1 /
+  SECN 70.7 fF (36.9 / 44.1). Every code's f0 fell 2.3-2.8 % at tt (start-up bench, extracted
+  core). Each code stays inside its window; the bank was not retuned (the lock bench keeps the
+  code that covers the band).
+- **Open: the secondary tracks in series.** Each tank bus (metal 4, 1.0 um) is 1.8 Ohm at its
+  farthest reach and each secondary track 1.7 / 2.0 Ohm, under a tenth of the bank switch's
+  25.4 Ohm; the farthest bank unit sees both secondary tracks in series, 3.7 Ohm (15 %).
+  Meeting a tenth there too takes tracks about 6 um wide and more capacitance.
+
+## Injection port (R19)
+
+- **More NMOS for less PMOS did not balance the port cheaply.** NMOS 40 um with PMOS 60 um at
+  the same g0 cost 26 % of g1 and still left the pins 2.6:1 (block bench, tt): the series pair's
+  conductance is set by both devices, and a narrower PMOS loses its share of g1 faster than a
+  wider NMOS wins it; it also moves the drain capacitance the bank is tuned against. A wider
+  NMOS alone raised g0 (the pairs are most of the tank's loss) and would cut the start-up loop
+  gain from 1.69 to 1.3-1.45. Fix: the transistors stay; the coupling capacitors and a dummy
+  balance the port (below).
+- **A small CCP cost the lock at ss_cold.** The first cut (CCP 11 um, 0.25 pF, against the PMOS
+  gates' 0.57 pF; CBAL 7 um on INJP) balanced the pins to 1.03-1.10 and cost 8 % of g1 at tt in
+  the tank bench, but the lock bench at ss_cold (schematic) fell from H 7.65 to 6.08 % (row
+  >= 6 %): at ss_cold the PMOS give about 40 % of g1, and a small CCP divides their gate drive
+  down. Fix: CCP 16 um with CBAL 9 um: H 6.92 % at ss_cold, schematic.
+- **The drawn core lost more g1 than the schematic.** On the extracted core (this revision's
+  layout) the model's block runs gave g1 2.111 mS with CCP 11 um and 2.403-2.426 mS with CCP
+  16 um (make model-params, 2026-12-23; the row ``model_g1`` wants 2.4): GP's and GN's wiring
+  (about 90 fF each) divide the gate drive further, and a CBAL far from INJP lengthens its
+  wire. Fix: CCP 17 um (0.6 pF), CBAL beside CCN in the injection MIMs' row.
+- **A bench linearised one copy.** In the first port bench, a loop with `linearize` inside gave
+  every copy the first copy's g1 (linearize makes a new plot, which the next copy's vectors are
+  not in). Fix: every vector first, one linearize.
+
+## Tail with a replica held at VT (R16, R17): an attempt, not taken into the product
+
+The tail of this revision is unchanged (xschem/tail.sch); the attempt below was run on the
+schematic core only (2026-12-23) and kept out because it made the wake and the power-down worse.
+Its circuit: a replica M6 (2 of the tail's 5/0.25 fingers, tail = 32 replicas) fed 56 uA from
+IREF, its drain held at VT by a cascode (56/1) whose gate sits a matched Vsg (8/1, same density)
+below VT; the replica's gate reaches the tail gate through R1; while BOOST, unity-gain followers
+drive the tail gate and the IBN mirror's gate to their replicas' nodes, with R1 and R2 opened.
+
+- **It held the ratio.** core_dc's itail 1.862 / 1.688 / 1.911 mA at tt / ss_cold / ff_hot
+  (row 1.53-2.07: met; 1.844 / 1.242 / 2.171 with this revision's tail, schematic core); over
+  VDD 1.71-1.89 V -0.7/+1.1 % (tt), -8.7/-0.4 % (ss_cold), -1.1/+1.1 % (ff_hot), against +11,
+  +29 and +9 % across the span before.
+- **The replica loop moved the tank.** With R1 2.8 kOhm (a loop of ~6 ns) the lock bench at
+  ss_cold refused both edge trials 1 % beyond the band: the tank envelope fell 6-8 % across the
+  trial's window. Cause: in triode the tail current follows VT, which follows the amplitude, and
+  the replica corrected it inside the window. A test copy with the tail gate frozen: spread
+  0.2 %. A 25 ns filter on the VT the replica sees was not enough (trend -6.4 %); R1 100 kOhm
+  (65 ns) plus the filter locked (margin_pct 1.0, h_pct 7.70).
+- **And then the wake was slow.** With R1 at 100 kOhm the tail rests 10-20 % low after BOOST and
+  takes ~65 ns to settle: 82-91 % of its DC value 40 ns after EN (make tailwake), 40-51 % of it
+  2 ns after EN (87-124 % with this revision's tail).
+- **The followers leak.** pd at ff_hot: 1.193 uA (0.090 uA with this revision's tail), from the
+  followers' switches at 85 C.
+- **Smaller faults met on the way**: the replica's NMOS sink moved 1:1 with VDD at L 0.25 (fixed
+  at L 0.5); cascode and level shift differed by 5 mV of DIBL at L 0.25 (7 % of the tail in
+  triode; fixed at L 1); the replica's sink runs near triode at ss_cold 1.71 V (-4.5 %, open); a
+  standard-Vt follower input pair had no headroom just after EN (lvt pair); an NMOS-only output
+  switch could not pass the tail gate above ~1 V (transmission gates); the follower fed the
+  replica through R1 (R1 opened while BOOST); 5-transistor followers had 27-60 mV of offset.
+- **Next**: keep the replica for DC, but take the amplitude out of its loop (a replica of the
+  core's DC point rather than the running VT, or a loop slower than lock with a precharge that
+  lands on the final value), and a precharge that draws nothing when asleep.
