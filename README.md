@@ -43,60 +43,61 @@ it between them), SECP 37 fF, SECN 44 fF.
 
 Each figure names its run. "Extracted": the core's capacitance-only extraction by sign-off; the
 buffer schematic and the control logic as routed kit cells (Control logic, below). The run:
-`.ci/run` on a clean clone of commit c5929dd with an empty HOME, 2026-12-23 (`signoff run
-signoff/core.toml` and `signoff/lewlock.toml` inside it; exit 0; SIGNOFF OPEN core : 4 passed; open: spec; no;SIGNOFF PASS lewlock: 2 passed; not applicable: lock, logic,, exit 0, every open item in
-signoff/pending). Only SIGNOFF PASS would be signed off.
+`.ci/run` on a clean clone of commit 0cb17c7 with an empty HOME, 2026-12-23 (`signoff run
+signoff/core.toml` and `signoff/lewlock.toml` inside it); the figures below were read from its
+bench logs (build/signoff/lewlock/spec) while its model bench and faults stage were still
+running, so its verdict and wall time are not given here. SIGNOFF OPEN core: 4 passed; open:
+spec (itail, in signoff/pending). Only SIGNOFF PASS would be signed off. The model's figures
+are from `make model-params` on the tree of 04b7b81 (the same core), which wrote the committed
+tables.
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| lock, one code covers 4.76 / 4.88 / 5.00 GHz at -10 dBm | 1 (code 1) | 1 (code 2) | 1 (code 1) | 1 |
+| lock, one code covers 4.76 / 4.88 / 5.00 GHz at -10 dBm | 1 (code 0) | 1 (code 1) | 1 (code 0) | 1 |
 | lock margin shown by runs: edge trials 1 % beyond each band edge (4.7129, 5.0500 GHz) lock | 1.0 % | 1.0 % | 1.0 % | >= 1.0 % (project row) |
-| half-width H of the kept code (three locked phases) | 8.75 % | 7.41 % | 9.31 % | >= 6 % (project row) |
-| the three-phase fit's centre and worse-edge margin (chooses the code; no row) | 4.885 GHz, 6.24 % | 4.856 GHz, 4.30 % | 4.846 GHz, 5.93 % | - |
-| wake-up at 4.76 / 5.00 GHz, worst of three EN phases over one output period | 6.51 / 6.37 ns | 6.01 / 8.38 ns | 5.77 / 5.67 ns | <= 20 ns |
-| output swing, differential | 3811 mVpp | 3157 mVpp | 3953 mVpp | >= 600 mVpp |
-| supply power, locked at 4.88 GHz | 5.54 mW | 3.63 mW | 7.63 mW | <= 9 mW (tt) |
-| lock at -16 dBm, 4.82 / 4.89 / 4.96 GHz | 1 | 0 | 1 | 1 (stretch, missed at ss_cold) |
-| free-running f0, codes 0-3 (GHz) | 2.587 / 2.472 / 2.367 / 2.267 | 2.579 / 2.454 / 2.336 / 2.222 | 2.568 / 2.472 / 2.378 / 2.293 | windows of the limits |
-| code steps | 4.67 / 4.44 / 4.38 % | 5.06 / 5.08 / 5.11 % | 3.88 / 3.93 / 3.71 % | 3.0-6.0 % (project rows) |
-| stress_v (largest voltage across a device) | 1.814 V | 1.731 V | 1.911 V | <= 1.95 V (project row) |
-| power-down, VDD / VDD plus IREF | - | - | 0.090 / 0.090 uA | <= 2 uA (ff_hot) |
-| outputs' highest level, EN low, injection on | 0.001 mV | 0.001 mV | 0.004 mV | <= 50 mV (project row) |
-| tail current of the core alone | 1.836 mA | 1.233 mA | 2.179 mA | 1.8 mA +-15 % (project row; missed at ss_cold and ff_hot, signoff/pending) |
-| model's -10 dBm width / lower edge / upper edge against the transistors' (model bench) | 4.49 / 2.11 / 6.87 % | - | - | <= 15 % each (model_agreement, model_edge_low, model_edge_high) |
-| model's g1 at -10 dBm / linearised half-width g1 / (4 w C_s) | 2.916 mS / 10.67 % | - | - | >= 2.4 mS / >= 6 % (project rows) |
-| logic bench failures / unknown outputs in reset | 0 / 0 | - | - | 0 / 0 |
-| flow: violations / worst slack slow / fast (5 % derate) | 0 / 1.871 / 2.042 ns | - | - | 0 / >= 0 / >= 0 |
+| half-width H of the kept code (three locked phases) | 8.64 % | 7.31 % | 8.96 % | >= 6 % (project row) |
+| the three-phase fit's centre and worse-edge margin (chooses the code; no row) | 4.909 GHz, 5.79 % | 4.903 GHz, 4.54 % | 4.879 GHz, 6.32 % | - |
+| wake-up at 4.76 / 5.00 GHz, worst of three EN phases over one output period | 4.67 / 4.22 ns | 7.75 / 6.36 ns | 3.58 / 3.72 ns | <= 20 ns |
+| output swing, differential | 3807 mVpp | 3073 mVpp | 3947 mVpp | >= 600 mVpp |
+| supply power, locked at 4.88 GHz | 5.62 mW | 3.59 mW | 7.77 mW | <= 9 mW (tt) |
+| lock at -16 dBm, 4.82 / 4.89 / 4.96 GHz, code picked on its own (both bracketing codes tried) | 1 (code 0; code 1 too) | 1 (code 1; code 0 too) | 1 (code 0; code 1 too) | 1 (stretch) |
+| injection pins' admittance ratio at 4.88 GHz (R19) | 1.02 | 1.24 | 1.03 | <= 1.5 (project row inj_yratio) |
+| free-running f0, codes 0-3 (GHz) | 2.519 / 2.411 / 2.314 / 2.220 | 2.503 / 2.387 / 2.277 / 2.171 | 2.503 / 2.411 / 2.327 / 2.247 | windows of the limits |
+| code steps | 4.49 / 4.20 / 4.24 % | 4.84 / 4.85 / 4.85 % | 3.80 / 3.63 / 3.56 % | 3.0-6.0 % (project rows) |
+| stress_v (largest voltage across a device) | 1.814 V | 1.730 V | 1.909 V | <= 1.95 V (project row) |
+| power-down, VDD / VDD plus IREF | - | - | 0.068 / 0.068 uA | <= 2 uA (ff_hot) |
+| tail current of the core alone | - | 1.233 mA (lowest) | 2.179 mA (highest) | 1.8 mA +-15 % (project row; missed at ss_cold and ff_hot, signoff/pending) |
+| model's -10 dBm width / lower edge / upper edge against the transistors' (model bench) | 4.57 / 1.57 / 10.72 % | - | - | <= 15 % each (model_agreement, model_edge_low, model_edge_high) |
+| model's g1 at -10 dBm / linearised half-width g1 / (4 w C_s) | 2.482 mS / 8.83 % | - | - | >= 2.4 mS / >= 6 % (project rows) |
 
-The start-up bench now drives the code pins at the corner's supply (R28); at ss_cold this moves
-code 2 by +0.12 % against the earlier 1.8 V levels. Mismatch, eight fixed-seed samples at tt
-(same run): all lock with code 1 and both edge trials 1 % beyond the band lock (margin_pct
-1.0); H 8.13-9.23 %, the fit's margin 5.29-6.43 %, wake-up 5.81-7.07 ns (4.76 GHz) and
-5.91-6.51 ns (5.00 GHz), one run each. The wake-up times are about a period (0.4 ns) later than
-the earlier run's: the wake time is now the first crossing after the last out-of-band one (R24).
-The drawn core: DRC 0 (Magic full rules and KLayout's deck), LVS match (netgen), and its planted
-fault caught (a missing via on a cross-pair gate, by LVS). The three planted faults of the whole
-divider failed their rows: see the sign-off log of c5929dd (faults stage).
+Mismatch, eight fixed-seed samples at tt (same run): every band edge locks with code 0, H
+8.24-9.10 %, wake-up 3.91-6.22 ns (4.76 GHz) and 3.89-4.90 ns (5.00 GHz); the margin row
+misses in samples 1, 4 and 8, where the lock bench ran no edge trials because its 4.88 GHz
+reference run's tank envelope was still rising (+3.1 % across the window against +-3.0 %):
+listed in signoff/pending (lewlock:spec:lock_margin_mc). The drawn core: DRC 0 (Magic full
+rules and KLayout's deck), LVS match (netgen), netcap TP 92.6 / TN 89.9 fF and SECP 67.9 /
+SECN 67.5 fF (make netcap), injection pairs interleaved about the cross pairs' axis, Cp and
+the bank units as anti-parallel halves (R20).
 
 The schematic runs about 5-7 % higher in frequency than the extraction (`LEWLOCK_SCHEMATIC=1`,
-`signoff sim ... --schematic`); the capacitor bank (Cp 6.0 um, units 9.0 um) is set on the
-extracted core, so that code 1 sits at 2.47 GHz at tt. Crossings of process, supply,
+`signoff sim ... --schematic`); the capacitor bank (Cp two 4.2 um halves, units two 6.32 um halves
+per MIM) is set on the extracted core; code 0 sits at 2.52 GHz at tt. Crossings of process, supply,
 temperature and passives are recorded in `doc/crossings.md`; the review findings and what
 covers each in `doc/design_review.rst`; design failures in `doc/failures.md`; the datasheet,
 with the error budget and the recorded sweeps, in `doc/datasheet.md`.
 
 Still open (signoff/pending): the tail current over corners and mirror headroom at ss_cold
-(R12), the tail current 2 ns after EN (R11) and the buffer's duty at ss. Wake-up in mismatch
-at ss_cold (R27) now has its record: 8 samples x 2 EN phases, all locked, worst 10.00 ns, no
-slow settling (make sweep-wake, results/wake_mismatch_ss_cold.csv).
+(R12; a replica tail was tried and not taken, doc/failures.md), the tail current 2 ns after EN
+(R11), the margin in three mismatch samples, the secondary tracks' resistance (R20), the coil
+crossings' lock runs (R25) and the buffer's duty at ss. Wake-up in mismatch at ss_cold (R27)
+has its record on the earlier core (8 samples x 2 EN phases, all locked, worst 10.00 ns; make
+sweep-wake, results/wake_mismatch_ss_cold.csv); it was not run again on this core.
 
-Wall time of that run: 86 min 9 s on 8 cores (the machine 3.4 times slower that day). This machine ran slower on 2026-12-23
-than the day before: one 41 ns lock run (the tt 4.88 GHz run of the lock bench) took 105 s
-alone against about 31 s then, and the earlier full runs took 21-22 minutes. A lock corner is
-now 19 ngspice runs, two at once (LOCK_JOBS), and sign-off runs eight lock benches at once; the
-model bench is 118 runs, four at once. A red run before it (the same code but the start-up
-bench's 10 min time-out, which two of its three corners overran in a 54 min run) gave the same
-lock and model figures.
+Wall time: the last full run with a recorded wall time, on a clean clone of c5929dd (the
+earlier core), took 86 min 9 s on 8 cores on a machine 3.4 times slower that day; a later
+clean-clone run of ef2fc96 took 55 min. A lock corner is 22 ngspice runs (the -16 dBm points with
+both bracketing codes), two at once (LOCK_JOBS); sign-off runs eight lock benches at once; the
+model bench is 120 runs, four at once.
 
 ## Model
 

@@ -81,6 +81,35 @@ Every code started in the lower (intended) tank mode at every crossing.
 | ss_rclow | 4.41 | 292 | as above | works (no passives in the logic) |
 | ff_rchigh | 2.59 | 180 | as above | works |
 
+## The coil (R25): Q from its metal at -40 and 85 C, and L +-10 %
+
+Every row of the specification keeps the coil model's Q = 8 and its L (spice/coils.spice, `ls`
+and `rt` at 1). These crossings take copies of it from benches/design/coil_variant.py: `rt` =
+1 + 0.0039 / K x (T - 27 C) scales every loss as a copper-like metal (series R times rt, shunt
+R over rt: Q = 10.83 at -40 C, 6.52 at 85 C at 2.44 GHz), `ls` scales both inductances (Q
+unchanged). Runs on commit 0cb17c7's design (the drawn core with its anti-parallel MIM halves
+and the balanced injection port), extracted core, 2026-12-23, with LEWLOCK_COILS naming the
+copy: `python3 benches/design/at_corner.py --extracted CORNER benches/startup.sp` and the lock
+bench `LEWLOCK_CORNER=CORNER python3 benches/lock.py`.
+
+| crossing | f0 codes 0-3 (GHz) | steps (%) | stress_v (V) | lock bench | verdict |
+|---|---|---|---|---|---|
+| coil at -40 C (Q 10.83), ss_cold | 2.502 / 2.386 / 2.276 / 2.170 | 4.85 / 4.85 / 4.87 | 1.735 | not run | every code in its window, steps in 3.0-6.0 %, stress under 1.95 V |
+| coil at 85 C (Q 6.52), ff_hot | 2.490 / 2.401 / 2.318 / 2.239 | 3.69 / 3.59 / 3.53 | 1.907 | code 0, band locked, margin_pct 1.0, H 9.33 %, wake 3.59 / 4.07 ns, -16 dBm locked | as above |
+| L +10 %, tt | 2.406 / 2.301 / 2.209 / 2.118 | 4.53 / 4.21 / 4.25 | 1.808 | not run | as above; code 0's 2 f0 4.81 GHz, the band's lower end within 1.1 % |
+| L -10 %, tt | 2.651 / 2.538 / 2.436 / 2.337 | 4.44 / 4.19 / 4.23 | 1.814 | not run | as above; code 3's 2 f0 4.67 GHz, code 2's 4.87 GHz |
+
+Windows (limits): code 0 2.36-2.88, code 1 2.26-2.76, code 2 2.16-2.64, code 3 2.07-2.53 GHz.
+
+## Gradients in the drawn core (R20)
+
+No gradient was simulated. By construction: each injection pair is two units placed A B |
+cross pairs | B A, whose centroids sit 0.01 um from the cross pairs' axis in both core rows
+(core.tcl prints them), and the cross pairs are ABBA; a linear gradient of threshold or
+oxide across a row therefore moves both halves of each pair alike to first order. Cp and every
+bank unit are anti-parallel halves side by side, so a gradient across the caps row moves both
+sides' plates alike; `make netcap` gives TP 92.6 / TN 89.9 fF and SECP 67.9 / SECN 67.5 fF.
+
 ## What stands open from the crossings
 
 - Mirror headroom (R12): M16 and M17 out of saturation at ss (ss_cold, ss_rclow); the tail

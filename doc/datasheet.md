@@ -89,16 +89,18 @@ Reading the budget:
 ## 2. The design
 
 Five blocks and the control logic; the core (negative resistance, capacitor bank, injection
-pairs and bias, tail) is drawn in Magic (layout/core.tcl, 167.7 x 232.9 um), the buffer and
+pairs and bias, tail) is drawn in Magic (layout/core.tcl, 174.8 x 238.6 um), the buffer and
 the logic are schematic.
 
 ![layout of the core](core_layout.png)
 
 - **Coupled dual tank** (spice/coils.spice, model; capbank, drawn). Primary L1 = 10 nH across
   TP-TN, secondary L2 = 8 nH with its centre tap on VSS (the secondary's DC path), k = 0.7,
-  each coil Q = 8 at 2.44 GHz (series and shunt loss). A fixed MIM Cp (6.0 x 6.0 um) on the
-  primary keeps the upper mode from winning; the secondary carries three equal units, each two
-  9.0 x 9.0 um MIMs in series through a 25 um NMOS switch, whose off nodes sit at VDD/2
+  each coil Q = 8 at 2.44 GHz (series and shunt loss). A fixed MIM Cp (two 4.2 x 4.19 um
+  halves, anti-parallel: one half's top plate on TP, the other's on TN, 75.9 fF) on the primary
+  keeps the upper mode from winning; the secondary carries three equal units, each two MIMs in
+  series through a 25 um NMOS switch, each MIM two anti-parallel 6.32 x 6.31 um halves
+  (168 fF), so the two tank sides and the two secondary sides load alike (R20), whose off nodes sit at VDD/2
   through 20 kOhm resistor pairs, so that the secondary's swing cannot turn an off switch on.
   A thermometer code adds units: code 0 is the highest frequency. The coils are not drawn
   (Magic extracts no inductance).
@@ -106,7 +108,10 @@ the logic are schematic.
   to VSS, PMOS lvt 70/0.35 um (8 fingers) to the tail node VT. The complementary pair doubles
   the conductance for the tail current and sets the tank's common mode near the NMOS Vgs.
 - **Injection pairs and bias** (inj). Two series NMOS/PMOS pairs across TP-TN (NMOS lvt 20 um,
-  PMOS lvt 120 um), their gates AC-coupled to INJP and INJN through MIM capacitors. The gate
+  PMOS lvt 120 um), their gates AC-coupled to INJP (CCN, 0.8 pF, to the NMOS gates) and INJN
+  (CCP, 0.6 pF, to the PMOS gates); a 0.17 pF dummy MIM from INJP to VSS (CBAL) loads INJP like
+  INJN (R19: section 3). Each pair is drawn as two units interleaved about the cross pairs' axis
+  (A B | cross pairs | B A) with dummies at the row ends, its bias diodes beside it. The gate
   bias is referred to the tank's common mode by replica diodes (VBN = V_CM + Vgs, VBP =
   V_CM - Vsg), so the pairs conduct at every corner; the injection NMOS sit in isolated p-wells
   with the body on their own source (no body effect). A boost copy of the replica (BOOST)
@@ -130,12 +135,25 @@ the logic are schematic.
 | pin | dir | what |
 |---|---|---|
 | VDD, VSS | supply | 1.71-1.89 V; one ground (the substrate) |
-| INJP, INJN | in | 100 Ohm differential source, AC-coupled inside; -10 dBm = 283 mV peak open-circuit |
+| INJP, INJN | in | 100 Ohm differential source, AC-coupled inside; -10 dBm = 283 mV peak open-circuit; input admittance below |
 | IREF | in | 20 uA sourced into the pin, returned to VSS while EN = 1; no current with EN = 0 |
 | EN | in | 1 run; 0 power-down with both outputs at VSS |
 | CODE0, CODE1 | in | tank code, 0 = highest frequency |
 | OUTP, OUTN | out | CMOS, 50 fF per side |
 | TP, TN | probe | tank nodes, brought out for the benches' probes and seed noise only |
+
+Input admittance of the injection pins at 4.88 GHz (benches/inj_port.sp, `make injport`: EN = 1
+at the DC point, code 1, small signal, each pin with the other on AC ground; extracted core of
+commit 0cb17c7, 2026-12-23). The project's row `inj_yratio` holds the ratio to at most 1.5.
+
+| corner | Zin(INJP) (Ohm) | Zin(INJN) (Ohm) | \|Y\| INJP / INJN (mS) | ratio |
+|---|---|---|---|---|
+| tt | 15.3 - j111.1 | 33.3 - j109.4 | 8.92 / 8.75 | 1.02 |
+| ss_cold | 13.2 - j102.8 | 39.8 - j122.4 | 9.65 / 7.77 | 1.24 |
+| ff_hot | 18.0 - j120.0 | 34.9 - j112.6 | 8.24 / 8.49 | 1.03 |
+
+The earlier port (coupling capacitors 0.5 / 1.3 pF, no dummy) read 2.99 / 10.78 mS at tt
+(ratio 3.61) on the earlier drawn core.
 
 ## 4. Operating conditions
 
@@ -166,6 +184,10 @@ One table, to be refreshed in place after each full sign-off run. Netlist: *ext*
   ss_cold and ff_hot, 2026-12-23, section 5a (the tt run wrote the committed parameters);
 - **[X]** `make edges` at each corner with the code sign-off keeps (tt 1, ss_cold 2, ff_hot 1),
   2026-12-23, on the tree of this change before it was committed.
+
+[B], [D], [W], [E], [M], [P], [F] and [X] ran on the earlier drawn core and injection port
+(before commit 04b7b81: coupling capacitors 0.5 / 1.3 pF, no dummy, MIMs one-sided); they were
+not run again on this revision.
 
 | figure | tt | ss_cold | ff_hot | limit | run, netlist |
 |---|---|---|---|---|---|
@@ -338,7 +360,8 @@ and the wake sweep ran later on 2026-12-23 on the tree of the amplitude-and-phas
 ## 9. Not run, and open
 
 - Not run: the locking edges against power at ss_cold and ff_hot (sweep-edges is at tt only;
-  make edges at -10 dBm at each corner, [X]); the edge sweep with the tank check; the
+  make edges at -10 dBm at each corner, run [X] of section 5, is of the earlier core); the edge
+  sweep with the tank check; the
   schematic at ss_cold and ff_hot; the duty at the crossings; phase noise by a periodic-steady-state analysis (section 7 is an
   estimate); the buffer's jitter.
 - The timed model's edges at ss_cold sit 16.6 % and 30.0 % of the half-width from the
@@ -346,7 +369,14 @@ and the wake sweep ran later on 2026-12-23 on the tree of the amplitude-and-phas
 - Output duty at ss_cold, 35.8 %, outside the buffer's own 45-55 % aim (signoff/pending
   buffer_duty_ss, doc/failures.md); the differential duty is 50 % at every corner.
 - The tail current over corners and the mirror headroom at ss_cold (R12), and the tail current
-  2 ns after EN (R11), as in README.md and signoff/pending.
+  2 ns after EN (R11), as in README.md and signoff/pending; over supply (`make tailsupply`,
+  schematic core, 2026-12-23): -5.5 / +4.8 % at tt, -15.3 / +9.1 % at ss_cold, -4.2 / +4.1 % at
+  ff_hot at 1.71 / 1.89 V against 1.80 V. A replica tail held at VT was tried and not taken
+  (doc/failures.md).
+- The secondary tracks in series are 15 % of the bank switch's resistance, not a tenth
+  (signoff/pending review_R20_sec_tracks).
+- The coil's crossings (doc/crossings.md): start-ups at the four run; lock benches only where
+  that file says.
 - The static locking edges of sweep-edges come from 100 ns runs judged over their last 32 output
   cycles on the output alone; just outside the lock range the phase slips slowly, and a window
   between two slips can read as locked. Edge trials now also judge the tank (R23).
