@@ -169,7 +169,9 @@ The earlier port (coupling capacitors 0.5 / 1.3 pF, no dummy) read 2.99 / 10.78 
 
 ## 5. Results
 
-One table, to be refreshed in place after each full sign-off run. Netlist: *ext* extracted core
+One table, to be refreshed in place after each full sign-off run. Not yet refreshed for this revision (the
+redrawn core and the balanced injection port, commits 04b7b81-0cb17c7): its figures are in
+README.md's results table; the table below is of commit c5929dd's earlier core. Netlist: *ext* extracted core
 (capacitance only; buffer schematic, logic as routed kit cells), *sch* schematic. Runs:
 - **[S]** the last full sign-off, `.ci/run` on a clean clone of commit c5929dd with an empty
   HOME, 2026-12-23, 86 min 9 s (`signoff run signoff/core.toml` and `signoff/lewlock.toml`;
