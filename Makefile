@@ -247,10 +247,10 @@ comma := ,
 SWEEP_CORNER_LIST := $(subst $(comma), ,$(or $(SWEEP_CORNERS),tt$(comma)ss_cold$(comma)ff_hot))
 SWEEP_DEPS := all $(TOP_READS) $(EXTRACTED) models
 sweeps: sweep-mismatch sweep-edges sweep-wake sweep-duty budget
-# 100 fixed-seed mismatch samples at tt: band runs of code 1, three-phase H and margins
+# 100 fixed-seed mismatch samples at tt: band runs of the code kept at tt, three-phase H and margins
 sweep-mismatch: $(SWEEP_DEPS)
 	$(PYTHON) benches/sweeps/mismatch.py
-# locking edges against injection power, -16 to -4 dBm, tt, code 1, bisected to 0.15 %
+# locking edges against injection power, -16 to -4 dBm, tt, the code kept there, bisected to 0.15 %
 sweep-edges: $(SWEEP_DEPS)
 	SWEEP_POLL=0.2 $(PYTHON) benches/sweeps/edges_power.py
 # wake-up over 16 EN phases at tt, ss_cold, ff_hot, both band edges, the kept code per corner,

@@ -42,7 +42,9 @@ Runs, all from the project's own circuit, with the logic at transistor level:
      and 5.00 GHz x 1.01; R32): benches/edgetrial.py, 30 ns from full amplitude (EN = 1 from
      the DC point, the 7 mA kick, injection from t = 0), judged on the output and on the tank's
      envelope against the envelope of the 4.88 GHz run of step 4 (its TP-TN over the last
-     32 output cycles, where it is locked; no run of its own). Mismatch samples too.
+     32 output cycles, where it is locked; no run of its own), or, when that envelope is still
+     settling at the run's end (lockfit.tank_check), of one 80 ns run of the same code, noise
+     and draw (a_ref_run_ns says which). Mismatch samples too.
   5. -16 dBm at 4.82, 4.89, 4.96 GHz, unless SIGNOFF_SEED is set (a mismatch sample), with
      each of the two codes whose 2 f0 bracket 4.89 GHz: the -16 dBm band's code is picked on
      its own, as a radio would calibrate it. band16_code is a code that locks all three points
@@ -56,10 +58,10 @@ runs end in.
 Margins (percent of the band edge; R5, R32): what the runs show, never more. margin_low_pct is
 1.0 when the edge trial at 4.76 GHz / 1.01 locks and every 4.76 GHz run of step 3/4b locks;
 0.0 when those 4.76 GHz runs lock and the trial does not; -100 when a 4.76 GHz run does not
-lock, or when the 4.88 GHz run does not lock or its tank envelope is not steady over the
-window (lockfit.tank_check: no reference envelope, so no trials are run). The same for
-margin_high_pct at 5.00 GHz x 1.01. margin_pct is the worse of the two: the lock_margin rows
-ask for 1.0, i.e. both trials locked.
+lock, or when the 4.88 GHz run does not lock or neither its tank envelope nor the 80 ns
+run's is steady over the window (lockfit.tank_check: no reference envelope, so no trials are
+run). The same for margin_high_pct at 5.00 GHz x 1.01. margin_pct is the worse of the two:
+the lock_margin rows ask for 1.0, i.e. both trials locked.
 The three-phase fit (printed with the prefix fit_, and h_pct): the locked phases at 4.76, 4.88
 and 5.00 GHz (theta_i, twice the tank's phase against half the input, from TP-TN so that the
 buffer's delay does not tilt them; the phase-0 runs) give the centre fc, the half-width H and
@@ -75,7 +77,8 @@ Prints "name = number": band_locked, code, noise_draws, en_phases, wake_ns_low, 
 (worst of the EN phases), wake_ns_low_phK, wake_ns_high_phK (each phase's run, from its own EN
 rise; 40 when not locked), swing_mvpp, supply_mw, margin_pct, margin_low_pct, margin_high_pct
 (edge trials), trial_low_locked, trial_high_locked, trial_low_ghz, trial_high_ghz,
-trial_low_a_mean_v, trial_high_a_mean_v, a_ref_v (the 4.88 GHz run's tank envelope), h_pct,
+trial_low_a_mean_v, trial_high_a_mean_v, a_ref_v (the reference tank envelope), a_ref_run_ns
+(that run's length after EN), h_pct,
 fit_fc_ghz, fit_h_pct, fit_margin_low_pct, fit_margin_high_pct, fit_margin_pct (three-phase,
 kept code), band16_locked (not in mismatch samples), fosc_cK_ghz, h_pct_cK, margin_low_pct_cK,
 margin_high_pct_cK. margin_pct = -100 also when no code oscillates; h_pct is left out when the
@@ -104,6 +107,8 @@ A10 = 0.2830 / 2          # -10 dBm: 283 mV peak open-circuit differential, 141.
 A16 = A10 * 10 ** (-6 / 20)
 T_EN = 1e-9               # EN rises at 1 ns (50 ps edge)
 T_RUN = 40e-9             # each wake-up run lasts 40 ns after EN
+T_REF = 80e-9             # the edge trials' reference run when the 4.88 GHz run's tank is still
+                          # settling at its end (step 4c)
 T_PICK = 10e-9
 TMAX = 5e-12              # largest time step of every transient here, as in the start-up bench
 NOISE_BAND = (0.5, 1.5)   # seed-noise tones from 0.5 f0 to 1.5 f0 of the code
@@ -297,15 +302,15 @@ def en_time(fin, k, n):
     return T_EN + float(k) / n * 2.0 / fin
 
 
-def wake_run(e, code, fin, amp, noise, tag, draw=0, t_en=T_EN):
+def wake_run(e, code, fin, amp, noise, tag, draw=0, t_en=T_EN, t_run=T_RUN):
     """EN rises at t_en (default T_EN; en_time for another EN phase) with injection present and
-    the run lasts T_RUN after it; returns lockfit's result on the output (wake_ns from t_en),
-    the run's figures, and the tank's locked phase (deg, mod 180, from TP-TN; None if not
-    locked)."""
+    the run lasts t_run (default T_RUN) after it; returns lockfit's result on the output
+    (wake_ns from t_en), the run's figures, and the tank's locked phase (deg, mod 180, from
+    TP-TN; None if not locked)."""
     name = "run_%s" % tag
     data = os.path.join(e["rundir"], name + ".txt")
     tank = os.path.join(e["rundir"], name + "_tank.txt")
-    tstop = t_en + T_RUN
+    tstop = t_en + t_run
     en = "pwl(0 0 %.8g 0 %.8g {vdd})" % (t_en, t_en + 50e-12)
     seed = int(e["seed"]) if e["seed"] else 0
     deck = """lock run %s
@@ -566,6 +571,14 @@ def measure(e, ex):
                                    for i, f in enumerate(F16)]
             # the edge trials 1 % beyond each band edge, against the 4.88 GHz run's tank (R32)
             a_ref, why = centre_envelope(e, "c%d_mid" % code, mid)
+            ref_ns = T_RUN * 1e9
+            if a_ref is None and mid["locked"]:
+                # the tank still settling at the end of the 4.88 GHz run: one longer run of the
+                # same code, noise and draw (T_REF) gives the reference instead, judged alike
+                print("reference: %s; a %g ns run of code %d instead" % (why, T_REF * 1e9, code))
+                ref = wake_run(e, code, F_MID, A10, noise, "c%d_ref" % code, t_run=T_REF)[0]
+                a_ref, why = centre_envelope(e, "c%d_ref" % code, ref)
+                ref_ns = T_REF * 1e9
             trials = start_trials(ex, e, code, a_ref) if a_ref else []
             if not mismatch:
                 edge_results(code, more_runs, edges=edges)
@@ -589,6 +602,7 @@ def measure(e, ex):
                 print("no edge trials for code %d: %s" % (code, why))
             else:
                 out.append("a_ref_v = %.4f" % a_ref)
+                out.append("a_ref_run_ns = %g" % ref_ns)
             for side, f, fut in trials:
                 tr = fut.result()
                 edge = edges[F_LO if side == "low" else F_HI]["locked"]

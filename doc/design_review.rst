@@ -465,8 +465,11 @@ on the buffer work.
        metal at -40 and 85 C, and +-10 % L: the coil model takes ``ls`` and ``rt``
        (spice/coils.spice, 1 in every row) and benches/design/coil_variant.py writes a
        crossing's copy for the lock bench and at_corner.py (LEWLOCK_COILS)
-     - not yet: those crossings in ``doc/crossings.md`` (signoff/pending
-       review_R25_coil_crossings)
+     - ``doc/crossings.md``, extracted core of 0cb17c7's design (2026-12-23): start-up at
+       every crossing (Q 10.83 at ss_cold, Q 6.52 at ff_hot, L +-10 % at tt: every code in
+       its window, steps 3.5-4.9 %, stress at most 1.907 V) and the lock bench at each: band
+       locked, margin_pct 1.0 and -16 dBm locked at all four; H 7.03 % (-40 C coil, ss_cold),
+       9.33 % (85 C coil, ff_hot), 8.49 / 7.48 % (L +10 / -10 %, tt); wake at most 8.10 ns
    * - R26
      - Documents hold stale or false statements
      - the budget ran before the routed logic; the edge sweep from an uncommitted tree; this
@@ -503,8 +506,10 @@ on the buffer work.
        attempts (none at the buffer since the miss; the one duty fix inside the first cut)
      - signoff/pending, reading; ``make sweep-wake`` (results/wake_mismatch_ss_cold.csv,
        2026-12-23, complete): 8 mismatch samples at ss_cold on the extracted core, two EN
-       phases each, all 32 runs locked, worst 8.42 / 10.00 ns at 4.76 / 5.00 GHz, the largest
-       phase error after 15 ns 2.1 deg: no slow settling, so no pending row for it
+       phases each; on the earlier core all 32 runs locked (worst 10.00 ns); on the fourth
+       drawing (0a6cf7f) sample 4 is not locked at either edge in either phase (phase drift
+       4.2-7.2 deg as its tank envelope settles with the tail after BOOST), the other seven
+       lock (worst 10.06 ns): signoff/pending review_R27_wake_mc_ss_cold
    * - R28
      - The start-up bench drives the code pins at 1.8 V at every corner
      - ``let vh = 1.8`` with VDD 1.71 V at ss_cold (90 mV above the rail) and 1.89 V at ff_hot

@@ -2,13 +2,14 @@
 """duty: output duty cycle at each corner, locked at 4.88 GHz (make sweep-duty).
 
 At tt, ss_cold and ff_hot, on the core's extraction, with the code that sign-off's lock bench
-keeps at that corner (tt 1, ss_cold 2, ff_hot 1; the code pick is left out): one 10 ns
-free-running run (lock.pick_f0) for the noise density's frequency (lock.tank_noise), then
-lock.wake_run at 4.88 GHz, -10 dBm, noise draw 0. Over the last 10 ns of the run (whole output
-periods between the first and the last rising crossing in that span): the duty of OUTP (time
-above VDD/2 over the period), of OUTN, and of the differential v(OUTP) - v(OUTN) (time above
-0). Crossing times are interpolated between samples. The last 2 ns of OUTP, OUTN at tt are kept
-for the datasheet's waveform plot in build/sweeps/duty/wave_tt.csv (not committed).
+keeps at that corner (sweeplib.KEPT_CODE: tt 0, ss_cold 1, ff_hot 0; the code pick is left
+out): one 10 ns free-running run (lock.pick_f0) for the noise density's frequency
+(lock.tank_noise), then lock.wake_run at 4.88 GHz, -10 dBm, noise draw 0. Over the last 10 ns
+of the run (whole output periods between the first and the last rising crossing in that span):
+the duty of OUTP (time above VDD/2 over the period), of OUTN, and of the differential v(OUTP) -
+v(OUTN) (time above 0). Crossing times are interpolated between samples. The last 2 ns of OUTP,
+OUTN at tt are kept for the datasheet's waveform plot in build/sweeps/duty/wave_tt.csv (not
+committed).
 Results: results/duty.csv; runs in build/sweeps/duty/wN/.
 """
 

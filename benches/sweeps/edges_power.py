@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """edges_power: locking edges against injection power (make sweep-edges).
 
-At tt, on the core's extraction, code 1 (the code sign-off's lock bench keeps at tt), for
--16 to -4 dBm in 2 dB steps (SWEEP_DBM overrides, e.g. "-16,-10"): the lower and the upper
+At tt, on the core's extraction, the code sign-off's lock bench keeps at tt (sweeplib.KEPT_CODE),
+for -16 to -4 dBm in 2 dB steps (SWEEP_DBM overrides, e.g. "-16,-10"): the lower and the upper
 locking edge bisected by benches/design/edges.py (trial: a 100 ns run started at full
 amplitude by the 7 mA kick, EN = 1 from the DC point, injection from t = 0, locked when lockfit
 judges the last 32 output cycles locked and the tank's envelope there is steady and at least

@@ -3,8 +3,8 @@
 
 At tt, on the core's extraction, for sample K = 1..SWEEP_SAMPLES (default 100): the kit's
 mismatch as sign-off's sample headers set it (MC_MM_SWITCH=1, `.option seed=K`; sweeplib), the
-code that sign-off's lock bench keeps at tt (code 1). The code pick is left out: per sample one
-10 ns free-running run of code 1 (lock.pick_f0) gives f0 for the noise density
+code that sign-off's lock bench keeps at tt (sweeplib.KEPT_CODE). The code pick is left out:
+per sample one 10 ns free-running run of that code (lock.pick_f0) gives f0 for the noise density
 (lock.tank_noise), then the lock bench's EN-rise runs (lock.wake_run) at 4.76, 4.88 and
 5.00 GHz, -10 dBm, one noise draw (numpy seed (4242, 0, K), as sign-off's sample K). Per
 sample: locked and wake-up at each point, and the three-phase fc, H and margins (lock.adler3).

@@ -2,9 +2,9 @@
 """pnoise: an estimate of the phase noise that the divider adds (make pnoise).
 
 An estimate, not a phase-noise simulation (no periodic-steady-state noise analysis here). At tt,
-on the core's extraction, code 1 (the code sign-off keeps at tt):
+on the core's extraction, the code sign-off keeps at tt (sweeplib.KEPT_CODE):
 
-  1. f0: lock.pick_f0, a 10 ns free-running run of code 1;
+  1. f0: lock.pick_f0, a 10 ns free-running run of that code;
   2. i_n: the tank's input-referred current noise density across TP-TN at f0, from a .noise run
      at the DC point (lock.tank_noise, the density the lock bench's seed noise is made of);
   3. C: the tank's effective differential capacitance, from an AC run at the same DC point: the

@@ -41,12 +41,14 @@ import lock      # noqa: E402
 import lockfit   # noqa: E402
 
 SLOT_DIR = os.path.join(ROOT, "build", "sweeps", "slots")
-KEPT_CODE = {"tt": 1, "ss_cold": 2, "ff_hot": 1}     # the code sign-off's lock bench keeps
+KEPT_CODE = {"tt": 0, "ss_cold": 1, "ff_hot": 0}     # the code sign-off's lock bench keeps
+# (its bench logs in .ci/run on a clean clone of 0cb17c7; tt 1, ss_cold 2, ff_hot 1 before the
+# core's fourth drawing)
 CORNERS = ("tt", "ss_cold", "ff_hot")                # the sign-off corners, for the corner sweeps
 CORNERS_TEXT = ("tt (1.8 V, 27 C), ss_cold (ss, res/cap high, 1.71 V, -40 C), ff_hot (ff, "
                 "res/cap low, 1.89 V, 85 C)")
-KEPT_CODE_TEXT = ("code per corner: the one sign-off's lock bench keeps (tt 1, ss_cold 2, "
-                  "ff_hot 1); the code pick is left out")
+KEPT_CODE_TEXT = ("code per corner: the one sign-off's lock bench keeps (tt 0, ss_cold 1, "
+                  "ff_hot 0); the code pick is left out")
 # what every sweep simulates (the netlist line of each CSV)
 NETLIST_TEXT = "core extracted (capacitance only), buffer schematic, logic as routed kit cells"
 

@@ -3,16 +3,16 @@
 R27 in the review table).
 
 1. Corners. At tt, ss_cold and ff_hot, on the core's extraction, with the code that sign-off's
-   lock bench keeps at that corner (tt 1, ss_cold 2, ff_hot 1; the code pick is left out): one
-   10 ns free-running run of that code (lock.pick_f0) gives f0 for the noise density
-   (lock.tank_noise), then lock.wake_run at 4.76 and 5.00 GHz, -10 dBm, for EN phases
+   lock bench keeps at that corner (sweeplib.KEPT_CODE: tt 0, ss_cold 1, ff_hot 0; the code
+   pick is left out): one 10 ns free-running run of that code (lock.pick_f0) gives f0 for the
+   noise density (lock.tank_noise), then lock.wake_run at 4.76 and 5.00 GHz, -10 dBm, for EN phases
    k = 0..15: EN rises at T_EN + k / 16 x (2 / f_in) (lock.en_time; the injection starts at
    phase 0 at t = 0), each with noise draw k (numpy seed (4242, k, 0), as the lock bench draws
    it at a corner). Phase 0 is the lock bench's run 0 exactly; its runs 1 and 2 sit at 1/3 and
    2/3 of the period, between the sweep's phases, with the sweep's draws 1 and 2.
 2. Mismatch at ss_cold (R27). Samples K = 1..8 (as sign-off's: the kit's mismatch on,
-   `.option seed=K`, sweeplib.sample_env on the ss_cold header), code 2 (kept at ss_cold),
-   each with its own code-2 f0 and noise density, at both band edges and SWEEP_MM_PHASES EN
+   `.option seed=K`, sweeplib.sample_env on the ss_cold header), code 1 (kept at ss_cold),
+   each with its own code-1 f0 and noise density, at both band edges and SWEEP_MM_PHASES EN
    phases (default 2: EN at T_EN and T_EN + 1/2 x (2 / f_in), the two phases furthest apart,
    noise draw j with the sample's seed, (4242, j, K)). Cost: a 41 ns wake run takes 80-105 s
    of one core on this machine, so the corners' 96 runs alone take about 50 minutes with three

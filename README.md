@@ -71,11 +71,11 @@ tables.
 | model's g1 at -10 dBm / linearised half-width g1 / (4 w C_s) | 2.482 mS / 8.83 % | - | - | >= 2.4 mS / >= 6 % (project rows) |
 
 Mismatch, eight fixed-seed samples at tt (same run): every band edge locks with code 0, H
-8.24-9.10 %, wake-up 3.91-6.22 ns (4.76 GHz) and 3.89-4.90 ns (5.00 GHz); the margin row
-misses in samples 1, 4 and 8, where the lock bench ran no edge trials because its 4.88 GHz
-reference run's tank envelope was still rising (+3.1 % across the window against +-3.0 %):
-listed in signoff/pending (lewlock:spec:lock_margin_mc). The drawn core: DRC 0 (Magic full
-rules and KLayout's deck), LVS match (netgen), netcap TP 92.6 / TN 89.9 fF and SECP 67.9 /
+8.24-9.10 %, wake-up 3.91-6.22 ns (4.76 GHz) and 3.89-4.90 ns (5.00 GHz); in samples 1, 4
+and 8 the lock bench ran no edge trials (its 4.88 GHz reference run's tank envelope still
+rising, +3.1 % across the window against +-3.0 %), fixed since by an 80 ns reference run
+(doc/failures.md, Benches and flow; those three samples alone then read margin_pct 1.0).
+The drawn core: DRC 0 (Magic full rules and KLayout's deck), LVS match (netgen), netcap TP 92.6 / TN 89.9 fF and SECP 67.9 /
 SECN 67.5 fF (make netcap), injection pairs interleaved about the cross pairs' axis, Cp and
 the bank units as anti-parallel halves (R20).
 
@@ -88,10 +88,11 @@ with the error budget and the recorded sweeps, in `doc/datasheet.md`.
 
 Still open (signoff/pending): the tail current over corners and mirror headroom at ss_cold
 (R12; a replica tail was tried and not taken, doc/failures.md), the tail current 2 ns after EN
-(R11), the margin in three mismatch samples, the secondary tracks' resistance (R20), the coil
-crossings' lock runs (R25) and the buffer's duty at ss. Wake-up in mismatch at ss_cold (R27)
-has its record on the earlier core (8 samples x 2 EN phases, all locked, worst 10.00 ns; make
-sweep-wake, results/wake_mismatch_ss_cold.csv); it was not run again on this core.
+(R11), the secondary tracks' resistance (R20), the buffer's duty at ss, and wake-up in
+mismatch at ss_cold (R27): on this core one of eight samples (sample 4, code 1) does not lock
+at either band edge as its tank envelope settles with the tail after BOOST (make sweep-wake,
+results/wake_mismatch_ss_cold.csv; the other seven lock, worst 10.06 ns). The coil crossings'
+lock runs (R25) are in doc/crossings.md: locked with margin_pct 1.0 and -16 dBm at all four.
 
 Wall time: the last full run with a recorded wall time, on a clean clone of c5929dd (the
 earlier core), took 86 min 9 s on 8 cores on a machine 3.4 times slower that day; a later

@@ -90,14 +90,16 @@ R over rt: Q = 10.83 at -40 C, 6.52 at 85 C at 2.44 GHz), `ls` scales both induc
 unchanged). Runs on commit 0cb17c7's design (the drawn core with its anti-parallel MIM halves
 and the balanced injection port), extracted core, 2026-12-23, with LEWLOCK_COILS naming the
 copy: `python3 benches/design/at_corner.py --extracted CORNER benches/startup.sp` and the lock
-bench `LEWLOCK_CORNER=CORNER python3 benches/lock.py`.
+bench `LEWLOCK_CORNER=CORNER python3 benches/lock.py` (the 85 C coil's lock run on 0cb17c7; the
+-40 C coil's and L +-10 %'s on 0a6cf7f, whose circuit and layout are 0cb17c7's, with its lock
+bench, 2026-12-23). Wake is the worst of three EN phases at 4.76 / 5.00 GHz.
 
 | crossing | f0 codes 0-3 (GHz) | steps (%) | stress_v (V) | lock bench | verdict |
 |---|---|---|---|---|---|
-| coil at -40 C (Q 10.83), ss_cold | 2.502 / 2.386 / 2.276 / 2.170 | 4.85 / 4.85 / 4.87 | 1.735 | not run | every code in its window, steps in 3.0-6.0 %, stress under 1.95 V |
+| coil at -40 C (Q 10.83), ss_cold | 2.502 / 2.386 / 2.276 / 2.170 | 4.85 / 4.85 / 4.87 | 1.735 | code 1, band locked, margin_pct 1.0, H 7.03 %, wake 8.10 / 6.36 ns, -16 dBm locked (code 1) | every code in its window, steps in 3.0-6.0 %, stress under 1.95 V |
 | coil at 85 C (Q 6.52), ff_hot | 2.490 / 2.401 / 2.318 / 2.239 | 3.69 / 3.59 / 3.53 | 1.907 | code 0, band locked, margin_pct 1.0, H 9.33 %, wake 3.59 / 4.07 ns, -16 dBm locked | as above |
-| L +10 %, tt | 2.406 / 2.301 / 2.209 / 2.118 | 4.53 / 4.21 / 4.25 | 1.808 | not run | as above; code 0's 2 f0 4.81 GHz, the band's lower end within 1.1 % |
-| L -10 %, tt | 2.651 / 2.538 / 2.436 / 2.337 | 4.44 / 4.19 / 4.23 | 1.814 | not run | as above; code 3's 2 f0 4.67 GHz, code 2's 4.87 GHz |
+| L +10 %, tt | 2.406 / 2.301 / 2.209 / 2.118 | 4.53 / 4.21 / 4.25 | 1.808 | code 0, band locked, margin_pct 1.0, H 8.49 %, wake 5.26 / 4.04 ns, -16 dBm locked (code 0) | as above; code 0's 2 f0 4.81 GHz, the band's lower end within 1.1 % |
+| L -10 %, tt | 2.651 / 2.538 / 2.436 / 2.337 | 4.44 / 4.19 / 4.23 | 1.814 | code 1, band locked, margin_pct 1.0, H 7.48 %, wake 5.17 / 5.02 ns, -16 dBm locked (code 1) | as above; code 3's 2 f0 4.67 GHz, code 2's 4.87 GHz |
 
 Windows (limits): code 0 2.36-2.88, code 1 2.26-2.76, code 2 2.16-2.64, code 3 2.07-2.53 GHz.
 

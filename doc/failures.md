@@ -71,7 +71,14 @@ Each note: what failed, its cause, and the fix. Newest last within each block.
   fully 7 ns after EN, but its locked phase drifts by about 50 degrees until 35 ns as the tail
   and IBN settle after the boost, and the lock row misses it. That run was at ss_cold with
   mismatch (`signoff sim` with samples); sign-off's mismatch rows run at tt, where every sample
-  locked on the schematic. Not checked at ss_cold on the extracted core.
+  locked on the schematic. On the extracted core (make sweep-wake, 8 samples at ss_cold, code 1,
+  two EN phases): on the earlier core all 32 runs locked; on the fourth drawing (0a6cf7f,
+  results/wake_mismatch_ss_cold.csv) sample 4 is not locked at either band edge in either
+  phase (drift 4.2-7.2 deg across the last window against 2.0), the other seven lock (worst
+  10.06 ns). Cause: sample 4's tank envelope falls from 566 mV 5 ns after EN to 334 mV at about
+  22 ns and creeps back to 354 mV by 38 ns, the tail settling through its 100 kOhm filter after
+  BOOST; the amplitude's drift moves the phase. Open (signoff/pending
+  review_R27_wake_mc_ss_cold); the fix is the precharge of R17.
 
 ## Tail (first cut notes)
 
@@ -177,6 +184,17 @@ Each note: what failed, its cause, and the fix. Newest last within each block.
   (make edges at ss_cold, code 2: bisected upper margin 2.69 % where the fit printed 4.30 %).
   Fix: margin_pct comes from two edge trials 1 % beyond the band edges (1.0 when both lock);
   the fit is kept, as fit_*, to choose between the bracketing codes.
+- **No edge trials in three mismatch samples at tt (lock_margin_mc).** Cause: on the fourth
+  drawing of the core tt keeps code 0, and in samples 1, 4 and 8 its tank was still growing at
+  the end of the 40 ns run at 4.88 GHz (sample 1: envelope trend +3.1 % across the last 32
+  output cycles against +-3.0 %), so the bench had no reference envelope, ran no trials and
+  printed margin_pct -100 (.ci/run on a clean clone of 0cb17c7), although every band edge
+  locked. Fix: when that envelope is not steady, one 80 ns run of the same code, noise and
+  draw gives the reference, judged by the same check (a_ref_run_ns prints which run). Sample 1
+  (lock bench alone, SIGNOFF_HEADER as sign-off's sample 1, extracted core of 0a6cf7f): the
+  80 ns reference is steady, 430.1 mV; both trials lock (1.02 and 1.20 of it); margin_pct 1.0.
+  Samples 4 and 8 the same way: both needed the 80 ns reference (trend +3.1 / +3.2 % in the
+  40 ns run), both trials lock, margin_pct 1.0 (H 9.095 / 9.081 %).
 
 ## Layout (core)
 
