@@ -4,7 +4,8 @@
 #   make main       the whole divider at tt: locked at 4.88 GHz, waking at both band edges
 #   make test       build, pytest, and `signoff run` whole on each configuration in signoff/
 #   make layout     the drawn core: build/layout/core.gds and its LVS schematic (signoff/core.toml);
-#                   make netcap prints its wiring capacitance per net (extracting it first)
+#                   make netcap prints its wiring capacitance per net (extracting it first),
+#                   make secres the secondary's wiring resistance to each bank unit
 #   make flow       the control logic's stock ORFS flow alone (flow/run.sh, the flow row's bench)
 #   make logic      the logic bench (benches/logic.py: Icarus, the logic in front of the model)
 #   make model      compiles the timed model with its width bench (Icarus); make model-width runs
@@ -204,6 +205,13 @@ build/layout/core_lvs.spice: spice/core.spice $(CORE_LEAVES:%=build/xschem/%.spi
 # secondary, the injection gates and IBN, from the extraction rule above.
 netcap: $(EXTRACTED)
 	$(PYTHON) layout/netcap.py $(EXTRACTED)
+
+# The secondary's wiring resistance, port columns to each bank unit (layout/secres.py: Magic's
+# resistance extraction of the drawn core's cells, which core.tcl writes with core.gds; runs in
+# build/secres). R20's aim: the farthest unit below a tenth of its switch (core.tcl's header).
+.PHONY: secres
+secres: build/layout/core.gds
+	$(PYTHON) layout/secres.py build/layout
 
 # Locking edges of one code at one corner, bisected to 0.15 %, against the lock bench's
 # three-phase figure (R5). LEWLOCK_CORNER=tt|ss_cold|ff_hot, EDGE_CODE=0..3 (default tt, 2).

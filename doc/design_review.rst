@@ -344,7 +344,11 @@ on the buffer work.
        -4.2 / +4.1 % at ff_hot at 1.71 / 1.89 V against 1.80 V. An attempt with a replica held
        at VT met ``itail`` at the three corners (schematic) but moved the tank inside the edge
        trials, settled in 65 ns once slowed and leaked 1.19 uA asleep: not taken
-       (doc/failures.md, Tail with a replica held at VT; signoff/pending core:spec:itail). Run so far:
+       (doc/failures.md, Tail with a replica held at VT; signoff/pending core:spec:itail). A
+       second attempt, a DC replica of the core's stack held by an OTA (schematic core,
+       2026-12-23; doc/failures.md, Tail, attempt 2), met ``itail`` at the three corners and
+       left the tank still in the edge trials, but at ss_cold its tail runs 66 % over its DC
+       point once the tank swings (a resistor across 54 mV: R12), H 6.10 %: not drawn. Run so far:
        ``itail`` 1.233 / 1.836 / 2.179 mA at ss_cold / tt / ff_hot (the sign-off run of
        ca8c9c7; missed at ss_cold and ff_hot, signoff/pending core:spec:itail); core_dc with
        the tail devices' operating points over 1.71-1.89 V (schematic core, 2026-12-23):
@@ -356,7 +360,9 @@ on the buffer work.
      - medium
      - asked: R1 a few kOhm, a real precharge of the tail and injection-bias gates to a
        replica's voltage for a short time after EN, the bypass removed; not built (waits on
-       the bias work)
+       the bias work). R1 at 4.9 kOhm alone was drawn and run, and not taken: it cleared the
+       ss_cold mismatch sample of R27 but moved the model bench's code pick at tt to code 0,
+       where the model's upper edge misses its row (doc/failures.md, Tail wake)
      - not yet: ``make tailwake`` (R11: 87-124 %, 2026-12-22; this tail is unchanged) and the
        wake rows. The replica attempt's followers gave 40-51 % 2 ns after EN (doc/failures.md);
        signoff/pending review_R11_tail_2ns
@@ -397,13 +403,17 @@ on the buffer work.
        ends (centroids 0.01 um from the cross pairs' axis, core.tcl prints it); the injection
        bias diodes beside the injection devices, the cross-pair replica beside the cross
        pairs; Cp and every bank unit as two halves with their plates swapped
-       (xschem/capbank.sch); tank buses 1.0 um of metal 4, secondary tracks 4 um of metal 3
+       (xschem/capbank.sch); tank buses 1.0 um of metal 4, secondary tracks 7 um of metal 3
+       with 2 um stubs on via3 arrays
      - DRC 0 and LVS match (``signoff run signoff/core.toml --only drc,lvs``, 2026-12-23);
-       ``make netcap``: TP 92.6 / TN 89.9 fF (3.0 %), SECP 67.9 / SECN 67.5 fF (0.6 %); the
-       layout picture with a scale bar and the blocks named (doc/core_layout.png). Open: the
-       secondary tracks in series are 15 % of the bank switch, not a tenth (signoff/pending
-       review_R20_sec_tracks); every code's f0 fell 2.3-2.8 % at tt (start-up bench, extracted)
-       and stays inside its window; no gradient statement in ``doc/crossings.md`` yet
+       ``make netcap``: TP 92.6 / TN 89.9 fF (3.0 %), SECP 91.0 / SECN 90.0 fF (1.1 %); the
+       layout picture with a scale bar and the blocks named (doc/core_layout.png). The
+       secondary's wiring to the farthest bank unit 2.49 Ohm, 9.8 % of its switch (``make
+       secres``, Magic's resistance extraction, up to the MIMs' own metal; 2.78 Ohm, 10.9 %,
+       to the plates' centres through the kit MIM cell; 8.19 Ohm with the 4 um tracks), at a
+       cost of about 1 % of every f0 (doc/failures.md, fourth round); the tank buses 1.8 Ohm
+       at their farthest (estimate in layout/core.tcl's header). Gradients by construction
+       only, in ``doc/crossings.md``
    * - R21
      - The model-agreement row judges width only
      - with H moved to read the width right, the model locks 4.43-5.59 GHz against the
@@ -509,7 +519,10 @@ on the buffer work.
        phases each; on the earlier core all 32 runs locked (worst 10.00 ns); on the fourth
        drawing (0a6cf7f) sample 4 is not locked at either edge in either phase (phase drift
        4.2-7.2 deg as its tank envelope settles with the tail after BOOST), the other seven
-       lock (worst 10.06 ns): signoff/pending review_R27_wake_mc_ss_cold
+       lock (worst 10.06 ns); with the 7 um secondary tracks sample 4 locks and samples 3 and
+       7 miss at 5.00 GHz (12 of 16 runs there, 16 of 16 at 4.76 GHz, worst 11.75 ns):
+       signoff/pending review_R27_wake_mc_ss_cold. A 4.9 kOhm R1 cleared all eight and was
+       not taken (the model bench's code, review_model_code0_edge)
    * - R28
      - The start-up bench drives the code pins at 1.8 V at every corner
      - ``let vh = 1.8`` with VDD 1.71 V at ss_cold (90 mV above the rail) and 1.89 V at ff_hot

@@ -41,8 +41,9 @@
 # cross pair) with its mirror M5 next to the cross pairs' dummy on the other side, M3 (the
 # injection PMOS's bias diode) next to the first B unit of the PMOS row. Cp and every bank unit
 # are anti-parallel halves (xschem/capbank.sch), so each side of the tank and of the secondary
-# carries half of the bottom plates: `make netcap` gives TP 93.2 fF against TN 90.3 fF (3.2 %),
-# SECP 67.9 fF against SECN 67.5 fF (0.6 %), against 72.5 / 69.3 and 36.9 / 44.1 fF before.
+# carries half of the bottom plates: `make netcap` gives TP 92.6 fF against TN 89.9 fF (3.0 %),
+# SECP 91.0 fF against SECN 90.0 fF (1.1 %; 67.9 / 67.5 fF with the narrower secondary wiring
+# of the previous drawing, below), against 72.5 / 69.3 and 36.9 / 44.1 fF before the halves.
 # The tail mirror is common-centroid: the tail device and the boost mirror are split in halves
 # around their reference diode (PMOS), the boost reference in halves around the IREF diode and
 # its mirror (NMOS). Wide fingers join their drains and sources on metal-3 straps across the
@@ -50,13 +51,30 @@
 # wide tracks), or meet their tank bus (TP, TN).
 # Bus resistance against the bank switch (MSk: nfet_01v8 25/0.15, nf = 5): its on-resistance is
 # 25.4 Ohm at tt (ngspice DC, gate at 1.8 V, drain and source near 0 V, as when on), a tenth of
-# it 2.5 Ohm. The kit's sheet resistances (tt): metal 3 and metal 4 0.047 Ohm/sq, metal 5
+# it 2.54 Ohm. The kit's sheet resistances (tt): metal 3 and metal 4 0.047 Ohm/sq, metal 5
 # 0.0285. A tank bus (metal 4, BUS_W = 1.0 um) reaches at most 38 um from its nearest column (the
 # core PMOS row's TN bus): 1.8 Ohm to its far end, lumped (about a third of it for the devices
 # spread along it); a column between the rows (metal 5, 1.6 um, 20 um) 0.4 Ohm. The secondary's
-# tracks (metal 3, TRACK_W_SEC = 4.0 um) run 146 um (SECP) and 168 um (SECN) from their port
-# column to the farthest unit half: 1.7 and 2.0 Ohm, each below the tenth (the farthest unit has
-# both in series, 3.7 Ohm at most, about 15 % of its switch).
+# tracks (metal 3, TRACK_W_SEC = 7.0 um) run 146.4 um (SECP) and 168.2 um (SECN) from their
+# port column's outer edge to the farthest unit half: 0.98 and 1.13 Ohm, 2.11 Ohm in series for
+# the farthest unit (8.3 % of its switch; 3.7 Ohm, 15 %, with the 4.0 um tracks of the previous
+# drawing). A unit half joins its track by a metal-4 stub, STUB_W_SEC = 2.0 um wide for 13.6 um
+# (SECP, across the SECN track) and 4.6 um (SECN) from the track's centre, 0.32 and 0.11 Ohm,
+# then 1.0 um wide for 0.95 um into its MIM's plate or strip metal, 0.05 Ohm, through a via3
+# array of 36 cuts (3.41 Ohm a cut in the kit's Magic extraction rules): 0.09 Ohm; the port
+# column's pad joins its track through 72 cuts, 0.05 Ohm. (The previous drawing's single via3
+# and 0.4 um stub were 3.4 Ohm and up to 1.5 Ohm a half, more than the tracks.) Summed as lumps,
+# each track over its whole length and a unit's two halves on one side in parallel at its end,
+# the farthest unit sees at most 1.26 Ohm (SECP) + 1.30 Ohm (SECN) = 2.56 Ohm. As drawn, by
+# Magic's resistance extraction (`make secres`, layout/secres.py: extresist of the flattened
+# core, from the port labels, each half's stub as drawn up to its MIM's own metal, a unit's two
+# halves on equal currents): 1.20 Ohm (SECP) + 1.29 Ohm (SECN) = 2.49 Ohm for the farthest unit,
+# 9.8 % of its switch, 0.05 Ohm below the tenth (2.54 Ohm); the nearer units 0.64-1.01 Ohm a
+# side. Tracks narrower than about 6.85 um lose the tenth. To the plates' centres, through the
+# kit MIM cell's own metal (a bottom plate's 0.48 um metal-4 strip and via3 column, about 0.5
+# Ohm as Magic lumps it), the farthest unit sees 1.35 + 1.43 = 2.78 Ohm (10.9 %); the tenth
+# counts the wiring up to the MIM, not the kit cell (the previous drawing: 8.19 Ohm to the
+# plates' centres). The stubs and vias inside a unit (its switch nodes' tracks) are not counted.
 
 # ---------------------------------------------------------------------------------------------
 # The table: rows and the order of devices in each. LEAFINST.DEV is a device of a leaf instance
@@ -132,10 +150,14 @@ set TRACK_W_WIDE 1.2
 set SPINE_W_WIDE 2.0
 set STUB_EVERY 4
 # the secondary's tracks and spine columns (the bank units' feed, in series with each unit and
-# its switch): wide enough for less than a tenth of the switch's on-resistance (header)
+# its switch): with their stubs, less than a tenth of the switch's on-resistance (header); the
+# spine columns of SECP and SECN are pads at their tracks' ends, 4.0 um is enough there
 set SEC_NETS {SECP SECN}
-set TRACK_W_SEC 4.0
+set TRACK_W_SEC 7.0
 set SPINE_W_SEC 4.0
+# the bank units' stubs on these nets (metal 4, in the channel; header), each joined to its
+# track by a via3 array across the track
+set STUB_W_SEC 2.0
 # spine order: the coil ports outermost, at the left edge
 set EDGE_PORTS {SECP SECN}
 
@@ -803,6 +825,12 @@ proc half_w {net what} {
     }
     return [expr {[U $w] / 2}]
 }
+# the number of cuts of a via3 array over a crossing of half sizes hx hy
+proc via3_count {hx hy} {
+    set nx [expr {max(1, int(($hx * 2 - 84) / 120) + 1)}]
+    set ny [expr {max(1, int(($hy * 2 - 64) / 120) + 1)}]
+    return [expr {$nx * $ny}]
+}
 # via3 array over the crossing of a track and a spine column
 proc via3_array {x y hx hy} {
     set nx [expr {max(1, int(($hx * 2 - 84) / 120) + 1)}]
@@ -863,6 +891,7 @@ for {set r 0} {$r < [llength $rowlist]} {incr r} {
     }
     set y [expr {$yb - [U $TRACK_SPACE] + [U $CH_MARGIN]}]
     # a row that comes down: drawn above the channel, its terminals fall to the tracks
+    set ROWBASE $y
     if {$down} {
         set PREV_TOP [draw_row [dict get $ROWS $next] $y]
         set y [expr {$PREV_TOP + [U $CH_MARGIN]}]
@@ -878,6 +907,20 @@ for {set r 0} {$r < [llength $rowlist]} {incr r} {
             if {$layer eq "metal2"} {
                 rect [expr {$sx - 20}] $sy [expr {$sx + 20}] $yt metal2
                 via2 $sx $yt
+            } elseif {[lsearch -exact $SEC_NETS $n] >= 0} {
+                # a secondary stub: STUB_W_SEC wide from under its track to 0.5 um below the MIM
+                # row (0.4 um from a MIM's plate metal, met4.5b), 1.0 um wide on to 0.45 um into
+                # the row (into the plate's or the strip's metal 4), joined to the track by a via3
+                # array (a single via3 is 3.4 Ohm); the 0.4 um stub to the terminal as the others
+                set hs [expr {[U $STUB_W_SEC] / 2}]
+                set ht [half_w $n track]
+                set yw [expr {$ROWBASE - [U 0.5]}]
+                rect [expr {$sx - 40}] $sy [expr {$sx + 40}] $yt metal4
+                rect [expr {$sx - $hs}] [expr {$yt - $ht}] [expr {$sx + $hs}] $yw metal4
+                rect [expr {$sx - 100}] $yw [expr {$sx + 100}] [expr {$ROWBASE + [U 0.45]}] metal4
+                via3_array $sx $yt $hs $ht
+                set SECSTUB($n) [expr {max([info exists SECSTUB($n)] ? $SECSTUB($n) : 0, $yw - $yt)}]
+                set SECVIAS($n) [via3_count $hs $ht]
             } else {
                 rect [expr {$sx - 40}] $sy [expr {$sx + 40}] $yt metal4
                 via3 $sx $yt
@@ -930,9 +973,11 @@ foreach chan $CHANNELS {
             set YLO($n) [expr {min($YLO($n), $yt)}]; set YHI($n) [expr {max($YHI($n), $yt)}]
         }
         set h [half_w $n track]
-        rect [expr {$xa - 40}] [expr {$yt - $h}] [expr {$xb + 40}] [expr {$yt + $h}] metal3
+        # a secondary track reaches past its last stub's via array
+        set e [expr {[lsearch -exact $SEC_NETS $n] >= 0 ? max(40, [U $STUB_W_SEC] / 2) : 40}]
+        rect [expr {$xa - 40}] [expr {$yt - $h}] [expr {$xb + $e}] [expr {$yt + $h}] metal3
         if {[lsearch -exact $SEC_NETS $n] >= 0} {
-            puts "core.tcl: $n track [expr {($xb - $xa) / 200.0}] um long, [expr {2 * $h / 200.0}] um wide"
+            puts "core.tcl: $n track [expr {($xb - $xa) / 200.0}] um long, [expr {2 * $h / 200.0}] um wide; stubs $STUB_W_SEC um wide for [expr {$SECSTUB($n) / 200.0}] um from the track's centre, 1.0 um wide for 0.95 um into the MIM row, $SECVIAS($n) via3 cuts each"
         }
     }
 }

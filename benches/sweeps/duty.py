@@ -89,8 +89,9 @@ def one(folder, corner):
     if corner == "tt":
         keep = t >= tstop - 2e-9
         with open(os.path.join(os.path.dirname(folder), "wave_tt.csv"), "w") as fh:
-            fh.write("# OUTP, OUTN, last 2 ns of the 4.88 GHz run at tt (code 1, -10 dBm, "
-                     "extracted core); written by benches/sweeps/duty.py\nt_ns,outp_v,outn_v\n")
+            fh.write("# OUTP, OUTN, last 2 ns of the 4.88 GHz run at tt (code %d, -10 dBm, "
+                     "extracted core); written by benches/sweeps/duty.py\nt_ns,outp_v,outn_v\n"
+                     % sl.KEPT_CODE["tt"])
             for a, b, c in zip(t[keep], vp[keep], vn[keep]):
                 fh.write("%.5f,%.4f,%.4f\n" % (a * 1e9, b, c))
     return row

@@ -41,9 +41,10 @@ import lock      # noqa: E402
 import lockfit   # noqa: E402
 
 SLOT_DIR = os.path.join(ROOT, "build", "sweeps", "slots")
-KEPT_CODE = {"tt": 0, "ss_cold": 1, "ff_hot": 0}     # the code sign-off's lock bench keeps
-# (its bench logs in .ci/run on a clean clone of 0cb17c7; tt 1, ss_cold 2, ff_hot 1 before the
-# core's fourth drawing)
+KEPT_CODE = {"tt": 0, "ss_cold": 1, "ff_hot": 0}     # the code the lock bench keeps
+# (the lock bench at each corner on the extracted core with the 7 um secondary tracks,
+# 2026-12-23, as with the 4 um tracks in .ci/run on a clean clone of 0cb17c7; tt 1, ss_cold 2,
+# ff_hot 1 before the core's fourth drawing)
 CORNERS = ("tt", "ss_cold", "ff_hot")                # the sign-off corners, for the corner sweeps
 CORNERS_TEXT = ("tt (1.8 V, 27 C), ss_cold (ss, res/cap high, 1.71 V, -40 C), ff_hot (ff, "
                 "res/cap low, 1.89 V, 85 C)")

@@ -12,9 +12,10 @@ R27 in the review table).
    2/3 of the period, between the sweep's phases, with the sweep's draws 1 and 2.
 2. Mismatch at ss_cold (R27). Samples K = 1..8 (as sign-off's: the kit's mismatch on,
    `.option seed=K`, sweeplib.sample_env on the ss_cold header), code 1 (kept at ss_cold),
-   each with its own code-1 f0 and noise density, at both band edges and SWEEP_MM_PHASES EN
-   phases (default 2: EN at T_EN and T_EN + 1/2 x (2 / f_in), the two phases furthest apart,
-   noise draw j with the sample's seed, (4242, j, K)). Cost: a 41 ns wake run takes 80-105 s
+   each with its own f0 of that code and its noise density, at both band edges and
+   SWEEP_MM_PHASES EN phases (default 2: EN at T_EN and T_EN + 1/2 x (2 / f_in), the two
+   phases furthest apart, noise draw j with the sample's seed, (4242, j, K)). Cost: a 41 ns
+   wake run takes 80-105 s
    of one core on this machine, so the corners' 96 runs alone take about 50 minutes with three
    at once (SWEEP_SLOTS=3); two phases add 32 runs and 16 short ones, about 20 minutes. Each
    further phase adds about 9 minutes.

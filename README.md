@@ -35,9 +35,9 @@ datasheet, doc/datasheet.md, opens with the centre-frequency error budget.
 
 ![layout of the core](doc/core_layout.png)
 
-The core, 167.7 x 232.9 um (39031 um2), as `make doc/core_layout.png` draws it from the GDS.
-Wiring on the tank nodes (capacitance only, `make netcap`): TP 72.5 fF, TN 69.3 fF (14 fF of
-it between them), SECP 37 fF, SECN 44 fF.
+The core, 174.8 x 244.6 um (42762 um2), as `make doc/core_layout.png` draws it from the GDS.
+Wiring on the tank nodes (capacitance only, `make netcap`): TP 92.6 fF, TN 89.9 fF (22.1 fF of
+it between them), SECP 91.0 fF, SECN 90.0 fF (19.9 fF between them).
 
 ## Results, extracted core
 
@@ -75,9 +75,10 @@ Mismatch, eight fixed-seed samples at tt (same run): every band edge locks with 
 and 8 the lock bench ran no edge trials (its 4.88 GHz reference run's tank envelope still
 rising, +3.1 % across the window against +-3.0 %), fixed since by an 80 ns reference run
 (doc/failures.md, Benches and flow; those three samples alone then read margin_pct 1.0).
-The drawn core: DRC 0 (Magic full rules and KLayout's deck), LVS match (netgen), netcap TP 92.6 / TN 89.9 fF and SECP 67.9 /
-SECN 67.5 fF (make netcap), injection pairs interleaved about the cross pairs' axis, Cp and
-the bank units as anti-parallel halves (R20).
+The drawn core: DRC 0 (Magic full rules and KLayout's deck), LVS match (netgen), netcap TP 92.6 / TN 89.9 fF and SECP 91.0 /
+SECN 90.0 fF (make netcap), injection pairs interleaved about the cross pairs' axis, Cp and
+the bank units as anti-parallel halves, the secondary's wiring 2.49 Ohm to the farthest bank
+unit, 9.8 % of its switch (make secres; R20).
 
 The schematic runs about 5-7 % higher in frequency than the extraction (`LEWLOCK_SCHEMATIC=1`,
 `signoff sim ... --schematic`); the capacitor bank (Cp two 4.2 um halves, units two 6.32 um halves
@@ -87,12 +88,13 @@ covers each in `doc/design_review.rst`; design failures in `doc/failures.md`; th
 with the error budget and the recorded sweeps, in `doc/datasheet.md`.
 
 Still open (signoff/pending): the tail current over corners and mirror headroom at ss_cold
-(R12; a replica tail was tried and not taken, doc/failures.md), the tail current 2 ns after EN
-(R11), the secondary tracks' resistance (R20), the buffer's duty at ss, and wake-up in
-mismatch at ss_cold (R27): on this core one of eight samples (sample 4, code 1) does not lock
-at either band edge as its tank envelope settles with the tail after BOOST (make sweep-wake,
-results/wake_mismatch_ss_cold.csv; the other seven lock, worst 10.06 ns). The coil crossings'
-lock runs (R25) are in doc/crossings.md: locked with margin_pct 1.0 and -16 dBm at all four.
+(R12; two replica tails tried on the schematic and not drawn, doc/failures.md), the tail
+current 2 ns after EN (R11), the buffer's duty at ss, wake-up in mismatch at ss_cold (R27: two
+of eight samples, 3 and 7, not locked at 5.00 GHz with code 1; make sweep-wake,
+results/wake_mismatch_ss_cold.csv), and the timed model at code 0, whose upper edge misses by
+0.66 points (the model bench picks code 1 on this core). The coil crossings' lock runs (R25)
+are in doc/crossings.md (on the previous drawing): locked with margin_pct 1.0 and -16 dBm at all
+four.
 
 Wall time: the last full run with a recorded wall time, on a clean clone of c5929dd (the
 earlier core), took 86 min 9 s on 8 cores on a machine 3.4 times slower that day; a later

@@ -103,6 +103,10 @@ bench, 2026-12-23). Wake is the worst of three EN phases at 4.76 / 5.00 GHz.
 
 Windows (limits): code 0 2.36-2.88, code 1 2.26-2.76, code 2 2.16-2.64, code 3 2.07-2.53 GHz.
 
+Not run again on the 7 um secondary tracks (R20, the next drawing), which lower every f0 by
+about 1.0 % at the three sign-off corners (doc/failures.md, fourth round); the L +10 % crossing
+has the least room (code 0's 2 f0 at 4.81 GHz, about 4.76 GHz with that shift).
+
 ## Gradients in the drawn core (R20)
 
 No gradient was simulated. By construction: each injection pair is two units placed A B |
@@ -110,7 +114,7 @@ cross pairs | B A, whose centroids sit 0.01 um from the cross pairs' axis in bot
 (core.tcl prints them), and the cross pairs are ABBA; a linear gradient of threshold or
 oxide across a row therefore moves both halves of each pair alike to first order. Cp and every
 bank unit are anti-parallel halves side by side, so a gradient across the caps row moves both
-sides' plates alike; `make netcap` gives TP 92.6 / TN 89.9 fF and SECP 67.9 / SECN 67.5 fF.
+sides' plates alike; `make netcap` gives TP 92.6 / TN 89.9 fF and SECP 91.0 / SECN 90.0 fF.
 
 ## What stands open from the crossings
 

@@ -89,7 +89,7 @@ Reading the budget:
 ## 2. The design
 
 Five blocks and the control logic; the core (negative resistance, capacitor bank, injection
-pairs and bias, tail) is drawn in Magic (layout/core.tcl, 174.8 x 238.6 um), the buffer and
+pairs and bias, tail) is drawn in Magic (layout/core.tcl, 174.8 x 244.6 um), the buffer and
 the logic are schematic.
 
 ![layout of the core](core_layout.png)

@@ -77,8 +77,10 @@ Each note: what failed, its cause, and the fix. Newest last within each block.
   phase (drift 4.2-7.2 deg across the last window against 2.0), the other seven lock (worst
   10.06 ns). Cause: sample 4's tank envelope falls from 566 mV 5 ns after EN to 334 mV at about
   22 ns and creeps back to 354 mV by 38 ns, the tail settling through its 100 kOhm filter after
-  BOOST; the amplitude's drift moves the phase. Open (signoff/pending
-  review_R27_wake_mc_ss_cold); the fix is the precharge of R17.
+  BOOST; the amplitude's drift moves the phase. With the 7 um secondary tracks (the next
+  drawing, same sweep, 2026-12-23) sample 4 locks, and samples 3 and 7 miss at 5.00 GHz in both
+  phases (2 f0 4.72 / 4.70 GHz with code 1; 4.76 GHz all locked, worst 11.75 ns). Open
+  (signoff/pending review_R27_wake_mc_ss_cold; a short R1 tried, Tail wake).
 
 ## Tail (first cut notes)
 
@@ -299,6 +301,32 @@ Each note: what failed, its cause, and the fix. Newest last within each block.
   107 % but moves the final tail current by -12 % (tt) and -15 % (ss_cold) through M1's
   channel-length modulation, so it was not taken. Next: a slew phase whose level does not rest
   on the IREF node (a short strong pull-down of PG), then the ratioed diode for the level.
+- **The tank still settling 40 ns after EN in an ss_cold mismatch sample (R27, R17): a short R1,
+  drawn and run, not taken.** Cause: R1, 100 kOhm on the tail gate's ~0.7 pF (70 ns): after
+  BOOST the tail gate settles through it for tens of ns, the tank's envelope with it (sample 4
+  of `make sweep-wake`, extracted core of 0a6cf7f: 566 mV 5 ns after EN, 334 mV at about 22 ns,
+  354 mV at 38 ns), and the amplitude's drift moves the phase: not locked at either band edge.
+  A diagnostic copy of that extraction with R1's five pieces at 0.2 um instead of 20 um (not a
+  bench; sample 4's header, code 1, phase 0, 2026-12-23): locked at 4.76 and 5.00 GHz, 8.80 /
+  8.56 ns, 3.93 mW against 3.11 mW. The change tried: R1 0.35 x 4 um, 4.9 kOhm at tt (ngspice
+  DC), about 3.5 ns with the tail gate, the boost and bypass kept; drawn (DRC 0, LVS match) with
+  the 7 um secondary tracks. What it did (extracted core, 2026-12-23): `make sweep-wake` all
+  16 runs of the 8 ss_cold samples locked, worst 10.26 / 8.94 ns at 4.76 / 5.00 GHz (sample 4
+  10.26 / 8.94 ns), every corner's 16 EN phases locked, worst 6.02 / 4.97 (tt), 7.11 / 6.82
+  (ss_cold), 4.96 / 5.20 ns (ff_hot), with code 0 at ss_cold, which the lock bench kept there
+  with this R1; the lock bench (LOCK_JOBS=2) band locked with margin_pct 1.0 at tt / ss_cold /
+  ff_hot, H 8.17 / 7.52 / 8.77 %, -16 dBm locked at all three; `make tailwake` (schematic core)
+  128 / 94 / 136 % 2 ns after EN (R11 unchanged: BOOST bypasses R1 then). Why not taken: R1
+  sets the tail during the 10 ns code-pick runs, so it moved every free-running f0 by a few
+  tenths of a MHz, and the model bench's code at tt (the code whose 2 f0 lies nearest 4.88 GHz)
+  went from 1 to 0: its codes 0 and 1 sit 106.1 MHz either side with this R1 (2.4931 / 2.3869
+  GHz), and at code 0 the model's upper -10 dBm edge misses its row, 15.66 % of the
+  transistors' half-width (edges 4.433-5.469 GHz against the model's 4.445-5.388; width 9.02 %,
+  lower edge 2.39 %; `make model-params`). With R1 at 100 kOhm on the same drawing the bench
+  picks code 1 (2.4940 / 2.3875 GHz, 108.0 against 105.1 MHz) and reads 4.61 / 1.59 / 10.81 %
+  (a diagnostic copy of the extraction with R1 back at 100 um). Open: signoff/pending
+  review_R27_wake_mc_ss_cold and review_model_code0_edge; the fix of R27 waits on the model at
+  code 0 or on the precharge of R17.
 
 ## Layout (core), third round: isolated p-wells
 
@@ -485,6 +513,33 @@ Each note: what failed, its cause, and the fix. Newest last within each block.
   farthest reach and each secondary track 1.7 / 2.0 Ohm, under a tenth of the bank switch's
   25.4 Ohm; the farthest bank unit sees both secondary tracks in series, 3.7 Ohm (15 %).
   Meeting a tenth there too takes tracks about 6 um wide and more capacitance.
+- **The secondary's feed to a tenth of the switch (R20).** Cause: besides the 4 um tracks
+  (3.7 Ohm in series), each bank unit half met its track by a 0.4 um metal-4 stub and a single
+  via3 (3.4 Ohm): 8.19 Ohm from the port labels to the farthest unit's plates (Magic's
+  resistance extraction of that drawing, `make secres`). Fix: tracks of 7.0 um (TRACK_W_SEC),
+  each half on a 2.0 um stub (STUB_W_SEC) with a via3 array of 36 cuts across its track, the
+  port pads on 72 cuts. `make secres` (layout/secres.py, new: extresist of the flattened core,
+  each stub as drawn up to its MIM's own metal): 1.20 Ohm (SECP) + 1.29 Ohm (SECN) = 2.49 Ohm
+  for the farthest unit, 9.8 % of the switch's 25.4 Ohm, 0.05 Ohm inside the tenth (tracks below
+  about 6.85 um lose it); 2.78 Ohm (10.9 %) counted on to the plates' centres through the kit
+  MIM cell's own strip, which the tenth does not count. DRC 0, LVS match (`signoff run
+  signoff/core.toml --only drc,lvs`); `make netcap` SECP 91.0 / SECN 90.0 fF (1.1 %; 67.9 /
+  67.5 before, SECP-SECN 19.9 fF of it against 10.7), TP 92.6 / TN 89.9 fF unchanged; core
+  174.8 x 244.6 um (6 um taller). Cost, on the
+  extracted core (start-up bench by benches/design/at_corner.py, `LEWLOCK_CORNER=...
+  LOCK_JOBS=2 benches/lock.py`, this change on ce67888 with R1 still 100 kOhm, 2026-12-23
+  22:15-22:50 UTC): every f0 about 1.0 % lower (tt
+  2.494 / 2.387 / 2.292 / 2.199 GHz, ss_cold 2.478 / 2.364 / 2.255 / 2.152, ff_hot 2.479 /
+  2.386 / 2.305 / 2.226), steps 4.48 / 4.15 / 4.23 % (tt), 4.82 / 4.81 / 4.82 % (ss_cold),
+  3.90 / 3.51 / 3.55 % (ff_hot). The lock bench keeps the same codes (0 / 1 / 0 at tt /
+  ss_cold / ff_hot), band locked with margin_pct 1.0 at all three, H 8.29 / 7.11 / 8.57 %
+  (8.64 / 7.31 / 8.96 before), wake-up 4.54 / 4.30, 7.34 / 6.37, 3.58 / 4.12 ns, -16 dBm band
+  locked at all three (at ss_cold now by code 0 only: code 1 misses 4.96 GHz). Tried and not
+  taken: a metal-5 strap over 4.0 um metal-3 tracks, joined by via4 arrays at every stub and at
+  the port pads: 1.75 Ohm with a 4.0 um strap, but SECP 102.3 fF (31.5 fF of it to SECN), and
+  2.40 Ohm with a 2.0 um strap at 93.4 fF (25.7 fF to SECN), more capacitance across the
+  secondary than the 7 um metal 3 for the same resistance (the straps' fringe onto the other
+  net's track and stubs).
 
 ## Injection port (R19)
 
@@ -542,3 +597,91 @@ drive the tail gate and the IBN mirror's gate to their replicas' nodes, with R1 
 - **Next**: keep the replica for DC, but take the amplitude out of its loop (a replica of the
   core's DC point rather than the running VT, or a loop slower than lock with a precharge that
   lands on the final value), and a precharge that draws nothing when asleep.
+
+## Tail, attempt 2: a DC replica of the core's stack (R16, R17, R11), schematic only
+
+The drawn core (layout/core.tcl) keeps the tail of this revision; the attempt below changes
+xschem/tail.sch in a separate working tree (not committed) and was run on the schematic core only
+(every run 2026-12-23, LEWLOCK_SCHEMATIC=1 or the decks that read build/layout/core_lvs.spice, the
+concatenated schematic). Its circuit: a replica of the core's DC stack at 1/32 (M23, two of the
+tail's 5/0.25 fingers; M24, a 4.375/0.35 lvt PMOS with its gate on its drain, as the pair is at DC
+with TP = TN; M25, a 2.5/0.15 lvt NMOS diode), so its top node XR sits at the core's DC VT and never
+sees the tank; a reference lvt NMOS diode M27 at M25's density, fed 58.5 uA from PG (M26, 3 units of
+M5), sets YF, the common mode at which the replica carries 56.25 uA (1.8 mA / 32); an OTA (lvt NMOS
+pair 16/1 on YC and YF, PMOS load 6/1 referred to VDD, 4 units of M0 as its tail) drives the tail
+gate TG, which M16 (unchanged, 320/0.25) and M23 share. No filter resistor, no bypass switches, no
+dummies (R1, M10-M13 removed). The precharge (R17): while BOOST, a quarter-scale replica M37 (16
+fingers) is made a diode whose drain a cascode M38 (8 x M24, gate on YF) holds at the replica's VT,
+sunk by 22 units of M0 (M39, 440 uA, switched by M40); a transmission gate M41/M42 (BOOSTB from the
+kept M14/M15) ties TG to its gate. The PG boost (M3, M4, M6, M7) and the IBN path (M17-M21) are
+kept; the ports and spice/core.spice are unchanged.
+
+- **DC: the row met at the three corners, the supply aim at tt and ff_hot.** core_dc's itail
+  (benches/design/at_corner.py per corner): 1.881 / 1.716 / 2.026 mA at tt / ss_cold / ff_hot
+  (row 1.53-2.07; 1.844 / 1.242 / 2.171 with this revision's tail, schematic core). make
+  tailsupply, 1.71 / 1.89 V against 1.80 V: -2.3 / +2.8 % (tt), -6.7 / +0.0 % (ss_cold),
+  -3.0 / +3.0 % (ff_hot), aim +-5 % (-5.5 / +4.8, -15.3 / +9.1, -4.2 / +4.1 before). What is
+  left: the feed's M26 and M1 have Vds that move with VDD (+-3.3 % of the feed), and at
+  ss_cold, 1.71 V the OTA is at its floor (TG 0.245 V over a tail node at 0.13 V), so YC sits
+  1 mV under YF and the replica 4 % under its share. XR follows VT within +6 / +10 / -18 mV
+  (tt / ss_cold / ff_hot, 1.80 V); an offset of +4 mV of YC over YF puts tt 4 % above 1.8 mA.
+- **The tank does not move with the loop.** Lock bench on the schematic (LOCK_JOBS=2), code
+  2 kept at each corner: ss_cold band_locked 1, margin_pct 1.0, h_pct 6.10, the edge trials'
+  envelope spread 0.3 %, trend -0.3 / -0.2 % (attempt 1 had -6 to -8 % with a 6 ns loop); tt
+  1, 1.0, 8.92 % (spread 0.1 %); ff_hot 1, 1.0, 10.05 % (0.1 %); the -16 dBm band locked at
+  all three. This revision's tail on the schematic core, same bench and day: h_pct 7.05 /
+  8.85 / 9.51 % at ss_cold / tt / ff_hot, all locked with margin_pct 1.0.
+- **ss_cold: a DC replica raises the running current by 80 %.** At 1.71 V the pair puts VT 54 mV
+  under VDD at 1.7 mA, so the tail there is a resistor whose current follows the mean of VT, which
+  falls once the tank swings: in the wake bench (tail_wake.sp, -10 dBm at 4.88 GHz, 38-40 ns) the
+  tail is 2.85 mA at ss_cold (66 % over its DC 1.716 mA) against 1.56 mA with this revision's tail
+  (DC 1.24 mA, VT 1.585 V, 125 mV of Vsd); 1.93 / 2.08 mA at tt / ff_hot (2.02 / 2.47 before). The
+  lock bench at ss_cold shows the cost: h_pct 6.10 against 7.05, swing 3484 against 3246 mVpp, 6.81
+  against 4.17 mW, wake-up 4.84 / 4.39 against 5.83 / 5.20 ns (this revision's tail on the schematic
+  core, same bench and day). The row is met by 0.1 point of H.
+- **The wake at 2 ns is no better (R11 open).** Tail 2 ns after EN (tail_wake.sp, the deck of
+  make tailwake, run from benches/design; the make target itself would first redraw the core
+  from the changed netlist): 128.6 / 57.5 / 131.5 % at tt / ss_cold / ff_hot, 117.8 / 63.3 /
+  131.4 % at ff_hot_lv / ss_rclow / ff_rchigh (this revision's tail, same bench and day: 119.8 /
+  87.7 / 123.8 %). Causes: at tt and ff_hot the precharge lands TG about 45 mV low (0.646
+  against 0.691 V at tt, 0.865 against 0.910 V at ff_hot, 2 ns after EN): the IREF node,
+  which starts at the source's compliance, is still at 0.940 V against 0.892 V (0.897 against
+  0.840 V), so M39 sinks about 30 % over its share (the overshoot behind the old tail's 120 %
+  too), and the OTA, which sees the replica short of its current, pulls TG a further few mV;
+  at ss_cold no precharge to the DC point can be within 10 % of a final that the swing puts
+  66 % above it (above).
+- **After the pulse: no filter to settle through, but no better settled.** Tail as a mean over
+  0.4 ns at 3 / 4 / 6 / 10 / 15 ns after EN (tail_wake.sp's circuit, waveforms written at tt,
+  ss_cold and ff_hot): tt 102 / 95 / 91 / 101 / 101 %, ff_hot 111 / 113 / 110 / 106 / 102 %,
+  ss_cold 58 / 55 / 86 / 90 / 94 % (99 % at 30 ns, the tail following the envelope's growth);
+  this revision's tail 102 / 100 / 103 / 104 / 103 %, 106 / 105 / 107 / 106 / 105 %, 83 / 81 /
+  105 / 103 / 102 %. Wake-up in the lock bench: 7.34 / 7.43 ns at tt, 6.39 / 6.26 ns at ff_hot,
+  4.84 / 4.39 ns at ss_cold (limit 20 ns), against 5.52 / 5.49, 5.33 / 5.25 and 5.83 / 5.20 ns
+  with this revision's tail: 1-2 ns slower at tt and ff_hot, where the tail overshoots to
+  129-131 % in the pulse and dips to 91 % after it.
+- **Headroom (R12) is worse by construction.** make dcop's deck (run from benches/design):
+  M16's Vds - Vdsat -0.313 V at ss_cold (-0.055 V before), 0.119 V at tt, 0.359 V at ff_hot;
+  the loop drives the tail gate to 0.25-0.29 V at ss_cold, 1.71 V to force its current
+  through 54 mV.
+- **Power-down**: pd at ff_hot (benches/pd.sp through at_corner.py): 0.045 uA, VDD plus IREF
+  (<= 2 uA); the OTA has no enable switch, its input gates YC and YF sit at VSS while asleep.
+- **Smaller faults met on the way**: a PMOS-input OTA with an NMOS load (its output referred to
+  VSS) had to move TG 1:1 with VDD through an input step, which the sensing node YC (an NMOS
+  diode, about 1.4 % of current a mV) turned into -9 / +9 % (tt) and -14 / +20 % (ff_hot) over
+  the supply; the PMOS load referred to VDD fixed it. Without a precharge the OTA (then 20 uA)
+  slewed TG at 40 mV/ns: no tail for 18 ns after EN. A precharge sink on YF (an lvt copy of
+  M27) waited about 1 ns for YF and left TG at 1.16 V 2 ns after EN: moved to IREF. A
+  precharge at half scale (8 fingers, 11 units): 134 / 146 % at tt / ff_hot 2 ns after EN. The
+  OTA switched off during BOOST (a BOOSTB switch in its tail) read 120 / 119 % at 2 ns, but its
+  restart pulled TG 45 mV low: 126 / 139 % at 6 ns after EN; not kept. An OTA tail of lvt
+  (gate on YF; run with that BOOSTB switch) took ss_cold at 1.71 V from -6.7 to -5.9 % only:
+  the floor is the output's.
+- **Next**: the 2 ns aim at tt and ff_hot needs the boost currents off the IREF node (60 units
+  of M0's gate on it: M3 32, M39 22, M32 4, settling through M0 alone) or a reference that
+  settles in well under 1 ns; the feed wants a cascode or a long L against VDD; at ss_cold
+  the running current belongs to the pair's headroom (R12: VT 1.66 V of 1.71 V), which no tail
+  can give back: the tail there is a resistor, and a DC replica sets its DC point only.
+- **Not run** on this tail: the drawn core and its extraction (layout/core.tcl names the
+  removed R1 and M10-M13, so `make all` and `make layout` are not for this branch; the
+  netlists and build/layout/core_lvs.spice were made by their own targets), sign-off, the
+  mismatch samples (R27's sample 4 included), the lock bench at the crossings, make model-params.
