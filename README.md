@@ -43,42 +43,40 @@ it between them), SECP 91.0 fF, SECN 90.0 fF (19.9 fF between them).
 
 Each figure names its run. "Extracted": the core's capacitance-only extraction by sign-off; the
 buffer schematic and the control logic as routed kit cells (Control logic, below). The run:
-`.ci/run` on a clean clone of commit 0cb17c7 with an empty HOME, 2026-12-23 (`signoff run
-signoff/core.toml` and `signoff/lewlock.toml` inside it); the figures below were read from its
-bench logs (build/signoff/lewlock/spec) while its model bench and faults stage were still
-running, so its verdict and wall time are not given here. SIGNOFF OPEN core: 4 passed; open:
-spec (itail, in signoff/pending). Only SIGNOFF PASS would be signed off. The model's figures
-are from `make model-params` on the tree of 04b7b81 (the same core), which wrote the committed
-tables.
+`.ci/run` on a clean clone of commit c75a918 with an empty HOME, 2026-12-23 (`signoff run
+signoff/core.toml` and `signoff/lewlock.toml` inside it; exit 0 in 2007 s); the figures below
+were read from its bench logs (build/signoff/lewlock/spec, build/signoff/core/spec). SIGNOFF
+PASS lewlock: 2 passed. SIGNOFF OPEN core: 4 passed; open: spec (itail, in signoff/pending).
+Only SIGNOFF PASS is signed off. The model's committed tables are from `make model-params` on
+the same tree before its commit (width / lower / upper 4.62 / 1.59 / 10.83 %, as in the run).
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
 | lock, one code covers 4.76 / 4.88 / 5.00 GHz at -10 dBm | 1 (code 0) | 1 (code 1) | 1 (code 0) | 1 |
 | lock margin shown by runs: edge trials 1 % beyond each band edge (4.7129, 5.0500 GHz) lock | 1.0 % | 1.0 % | 1.0 % | >= 1.0 % (project row) |
-| half-width H of the kept code (three locked phases) | 8.64 % | 7.31 % | 8.96 % | >= 6 % (project row) |
-| the three-phase fit's centre and worse-edge margin (chooses the code; no row) | 4.909 GHz, 5.79 % | 4.903 GHz, 4.54 % | 4.879 GHz, 6.32 % | - |
-| wake-up at 4.76 / 5.00 GHz, worst of three EN phases over one output period | 4.67 / 4.22 ns | 7.75 / 6.36 ns | 3.58 / 3.72 ns | <= 20 ns |
-| output swing, differential | 3807 mVpp | 3073 mVpp | 3947 mVpp | >= 600 mVpp |
-| supply power, locked at 4.88 GHz | 5.62 mW | 3.59 mW | 7.77 mW | <= 9 mW (tt) |
-| lock at -16 dBm, 4.82 / 4.89 / 4.96 GHz, code picked on its own (both bracketing codes tried) | 1 (code 0; code 1 too) | 1 (code 1; code 0 too) | 1 (code 0; code 1 too) | 1 (stretch) |
+| half-width H of the kept code (three locked phases) | 8.29 % | 7.11 % | 8.57 % | >= 6 % (project row) |
+| the three-phase fit's centre and worse-edge margin (chooses the code; no row) | 4.887 GHz, 5.84 % | 4.867 GHz, 4.27 % | 4.854 GHz, 5.39 % | - |
+| wake-up at 4.76 / 5.00 GHz, worst of three EN phases over one output period | 4.54 / 4.30 ns | 7.34 / 6.37 ns | 3.58 / 4.12 ns | <= 20 ns |
+| output swing, differential | 3806 mVpp | 3061 mVpp | 3942 mVpp | >= 600 mVpp |
+| supply power, locked at 4.88 GHz | 5.62 mW | 3.58 mW | 7.76 mW | <= 9 mW (tt) |
+| lock at -16 dBm, 4.82 / 4.89 / 4.96 GHz, code picked on its own (both bracketing codes tried) | 1 (code 0; code 1 too) | 1 (code 0; code 1 misses 4.96 GHz) | 1 (code 0; code 1 too) | 1 (stretch) |
 | injection pins' admittance ratio at 4.88 GHz (R19) | 1.02 | 1.24 | 1.03 | <= 1.5 (project row inj_yratio) |
-| free-running f0, codes 0-3 (GHz) | 2.519 / 2.411 / 2.314 / 2.220 | 2.503 / 2.387 / 2.277 / 2.171 | 2.503 / 2.411 / 2.327 / 2.247 | windows of the limits |
-| code steps | 4.49 / 4.20 / 4.24 % | 4.84 / 4.85 / 4.85 % | 3.80 / 3.63 / 3.56 % | 3.0-6.0 % (project rows) |
-| stress_v (largest voltage across a device) | 1.814 V | 1.730 V | 1.909 V | <= 1.95 V (project row) |
+| free-running f0, codes 0-3 (GHz) | 2.494 / 2.387 / 2.292 / 2.199 | 2.478 / 2.364 / 2.255 / 2.152 | 2.479 / 2.386 / 2.305 / 2.226 | windows of the limits |
+| code steps | 4.48 / 4.15 / 4.23 % | 4.82 / 4.81 / 4.82 % | 3.90 / 3.51 / 3.55 % | 3.0-6.0 % (project rows) |
+| stress_v (largest voltage across a device) | 1.813 V | 1.729 V | 1.908 V | <= 1.95 V (project row) |
 | power-down, VDD / VDD plus IREF | - | - | 0.068 / 0.068 uA | <= 2 uA (ff_hot) |
-| tail current of the core alone | - | 1.233 mA (lowest) | 2.179 mA (highest) | 1.8 mA +-15 % (project row; missed at ss_cold and ff_hot, signoff/pending) |
-| model's -10 dBm width / lower edge / upper edge against the transistors' (model bench) | 4.57 / 1.57 / 10.72 % | - | - | <= 15 % each (model_agreement, model_edge_low, model_edge_high) |
-| model's g1 at -10 dBm / linearised half-width g1 / (4 w C_s) | 2.482 mS / 8.83 % | - | - | >= 2.4 mS / >= 6 % (project rows) |
+| tail current of the core alone | 1.836 mA | 1.233 mA | 2.179 mA | 1.8 mA +-15 % (project row; missed at ss_cold and ff_hot, signoff/pending) |
+| model's -10 dBm width / lower edge / upper edge against the transistors' (model bench, code 1) | 4.62 / 1.59 / 10.83 % | - | - | <= 15 % each (model_agreement, model_edge_low, model_edge_high) |
+| model's g1 at -10 dBm / linearised half-width g1 / (4 w C_s) | 2.485 mS / 8.72 % | - | - | >= 2.4 mS / >= 6 % (project rows) |
 
-Mismatch, eight fixed-seed samples at tt (same run): every band edge locks with code 0, H
-8.24-9.10 %, wake-up 3.91-6.22 ns (4.76 GHz) and 3.89-4.90 ns (5.00 GHz); in samples 1, 4
-and 8 the lock bench ran no edge trials (its 4.88 GHz reference run's tank envelope still
-rising, +3.1 % across the window against +-3.0 %), fixed since by an 80 ns reference run
-(doc/failures.md, Benches and flow; those three samples alone then read margin_pct 1.0).
-The drawn core: DRC 0 (Magic full rules and KLayout's deck), LVS match (netgen), netcap TP 92.6 / TN 89.9 fF and SECP 91.0 /
-SECN 90.0 fF (make netcap), injection pairs interleaved about the cross pairs' axis, Cp and
-the bank units as anti-parallel halves, the secondary's wiring 2.49 Ohm to the farthest bank
-unit, 9.8 % of its switch (make secres; R20).
+Mismatch, eight fixed-seed samples at tt (same run): every sample locks its band with code 0,
+margin_pct 1.0 in all eight (sample 7 took its reference from the 80 ns run), H 7.54-8.51 %,
+wake-up 3.50-5.16 ns (4.76 GHz) and 2.71-4.69 ns (5.00 GHz).
+
+The drawn core: DRC 0 (Magic full rules and KLayout's deck), LVS match (netgen), netcap TP 92.6
+/ TN 89.9 fF and SECP 91.0 / SECN 90.0 fF (make netcap), injection pairs interleaved about the
+cross pairs' axis, Cp and the bank units as anti-parallel halves, the secondary's wiring 2.49
+Ohm to the farthest bank unit, 9.8 % of its switch (make secres; R20).
 
 The schematic runs about 5-7 % higher in frequency than the extraction (`LEWLOCK_SCHEMATIC=1`,
 `signoff sim ... --schematic`); the capacitor bank (Cp two 4.2 um halves, units two 6.32 um halves
@@ -96,11 +94,12 @@ results/wake_mismatch_ss_cold.csv), and the timed model at code 0, whose upper e
 are in doc/crossings.md (on the previous drawing): locked with margin_pct 1.0 and -16 dBm at all
 four.
 
-Wall time: the last full run with a recorded wall time, on a clean clone of c5929dd (the
-earlier core), took 86 min 9 s on 8 cores on a machine 3.4 times slower that day; a later
-clean-clone run of ef2fc96 took 55 min. A lock corner is 22 ngspice runs (the -16 dBm points with
-both bracketing codes), two at once (LOCK_JOBS); sign-off runs eight lock benches at once; the
-model bench is 120 runs, four at once.
+Wall time: `.ci/run` on a clean clone of c75a918 took 33 min 27 s (make test 2005 s) on 8
+cores with nothing else running, 2026-12-23; the project's aim is 25 min. Earlier clean-clone
+runs took 56 min (CI's landing run of 0a6cf7f) and 86 min (c5929dd, a machine 3.4 times slower
+that day). A lock corner is 22 ngspice runs (the -16 dBm points with both bracketing codes), two
+at once (LOCK_JOBS); sign-off runs eight lock benches at once; the model bench is 120 runs, four
+at once.
 
 ## Model
 

@@ -169,55 +169,51 @@ The earlier port (coupling capacitors 0.5 / 1.3 pF, no dummy) read 2.99 / 10.78 
 
 ## 5. Results
 
-One table, to be refreshed in place after each full sign-off run. Not yet refreshed for this revision (the
-redrawn core and the balanced injection port, commits 04b7b81-0cb17c7): its figures are in
-README.md's results table; the table below is of commit c5929dd's earlier core. Netlist: *ext* extracted core
+One table, to be refreshed in place after each full sign-off run. Netlist: *ext* extracted core
 (capacitance only; buffer schematic, logic as routed kit cells), *sch* schematic. Runs:
-- **[S]** the last full sign-off, `.ci/run` on a clean clone of commit c5929dd with an empty
-  HOME, 2026-12-23, 86 min 9 s (`signoff run signoff/core.toml` and `signoff/lewlock.toml`;
-  exit 0; SIGNOFF OPEN core : 4 passed; open: spec; no;SIGNOFF PASS lewlock: 2 passed; not applicable: lock, logic,), as in README.md;
-- **[B]** `make budget` (section 1: 2026-12-23, the tree on top of d8ee2a2); **[D]** `make
-  sweep-duty`; **[W]** `make sweep-wake` (2026-12-23, complete, resumed on the tree of
-  c5929dd; the CSVs' first lines); **[E]** `make sweep-edges`; **[M]**
-  `make sweep-mismatch`; **[P]** `make pnoise` (results/*.csv; [D], [M], [P] 2026-12-23 from
-  commit 5c7975f, [E] from 92c973c with uncommitted changes, its trials judged on the output
-  alone, before R23; each CSV's first lines name its commit and state);
-- **[F]** the model bench standalone (benches/model.py, as `make model-params` runs it) at tt,
-  ss_cold and ff_hot, 2026-12-23, section 5a (the tt run wrote the committed parameters);
-- **[X]** `make edges` at each corner with the code sign-off keeps (tt 1, ss_cold 2, ff_hot 1),
-  2026-12-23, on the tree of this change before it was committed.
-
-[B], [D], [W], [E], [M], [P], [F] and [X] ran on the earlier drawn core and injection port
-(before commit 04b7b81: coupling capacitors 0.5 / 1.3 pF, no dummy, MIMs one-sided); they were
-not run again on this revision.
+- **[S]** the last full sign-off, `.ci/run` on a clean clone of commit c75a918 (the core with
+  the 7 um secondary tracks) with an empty HOME, 2026-12-23, 33 min 27 s (`signoff run
+  signoff/core.toml` and `signoff/lewlock.toml`; exit 0; SIGNOFF OPEN core: 4 passed, open:
+  spec (itail); SIGNOFF PASS lewlock: 2 passed), as in README.md;
+- **[W]** `make sweep-wake` and **[D]** `make sweep-duty`, on the tree of c75a918 before its
+  commit, 2026-12-23 (results/wake.csv, results/wake_mismatch_ss_cold.csv, results/duty.csv;
+  each CSV's first lines name its commit and state);
+- runs of earlier drawings, not repeated on this one: **[B]** `make budget` (section 1, the
+  tree on top of d8ee2a2); **[E]** `make sweep-edges` (92c973c with uncommitted changes, its
+  trials judged on the output alone, before R23); **[M]** `make sweep-mismatch` and **[P]**
+  `make pnoise` (commit 5c7975f); **[F]** the model bench standalone at tt, ss_cold and ff_hot
+  (section 5a); **[X]** `make edges` at each corner with the code sign-off kept then (tt 1,
+  ss_cold 2, ff_hot 1). [B], [E], [M], [P], [F] and [X] ran before commit 04b7b81 (coupling
+  capacitors 0.5 / 1.3 pF, no dummy, MIMs one-sided, 4 um secondary tracks).
 
 | figure | tt | ss_cold | ff_hot | limit | run, netlist |
 |---|---|---|---|---|---|
-| one code locks 4.76 / 4.88 / 5.00 GHz at -10 dBm (code kept) | 1 (code 1) | 1 (code 2) | 1 (code 1) | 1 | [S] ext |
-| half-width H of the kept code, three locked phases | 8.75 % | 7.41 % | 9.31 % | >= 6 % (project row) | [S] ext |
+| one code locks 4.76 / 4.88 / 5.00 GHz at -10 dBm (code kept) | 1 (code 0) | 1 (code 1) | 1 (code 0) | 1 | [S] ext |
+| half-width H of the kept code, three locked phases | 8.29 % | 7.11 % | 8.57 % | >= 6 % (project row) | [S] ext |
 | lock margin shown by runs: both edge trials 1 % beyond the band edges lock | 1.0 % | 1.0 % | 1.0 % | >= 1.0 % (project row) | [S] ext |
-| the three-phase fit's centre / worse-edge margin (chooses the code; over-reads, no row) | 4.885 GHz / 6.24 % | 4.856 GHz / 4.30 % | 4.846 GHz / 5.93 % | - | [S] ext |
-| locking edges of the kept code bisected (100 ns trials, output and tank): margins low / high | 8.94 / 9.56 % (code 1: 4.3346-5.4781 GHz) | 11.94 / 2.69 % (code 2: 4.1918-5.1344 GHz) | 8.56 / 9.06 % (code 1: 4.3524-5.4531 GHz) | - | [X] ext |
-| wake-up at 4.76 / 5.00 GHz, worst of three EN phases | 6.51 / 6.37 ns | 6.01 / 8.38 ns | 5.77 / 5.67 ns | <= 20 ns | [S] ext |
-| wake-up at 4.76 / 5.00 GHz over 16 EN phases (all locked; the kept code) | 6.13-6.52 / 6.03-6.41 ns | 4.79-6.25 / 7.74-8.43 ns | 5.69-5.79 / 5.58-5.66 ns (median-worst) | <= 20 ns | [W] ext |
-| wake-up with mismatch, 8 samples x 2 EN phases: worst 4.76 / 5.00 GHz | - | 8.42 / 10.00 ns, all locked, no slow settling | - | <= 20 ns | [W] ext |
-| output swing, differential | 3811 mVpp | 3157 mVpp | 3953 mVpp | >= 600 mVpp | [S] ext |
-| supply power, locked at 4.88 GHz | 5.54 mW | 3.63 mW | 7.63 mW | <= 9 mW (tt) | [S] ext |
-| lock at -16 dBm, 4.82 / 4.89 / 4.96 GHz | 1 | 0 | 1 | 1 (stretch) | [S] ext |
-| locking edges (static, from full amplitude), half-width: -16 / -10 / -4 dBm | 4.636-5.235 GHz, 6.07 % / 4.332-5.477 GHz, 11.67 % / 3.822-5.819 GHz, 20.7 % | not run | not run | - | [E] ext |
-| free-running f0, codes 0-3 (GHz) | 2.587 / 2.472 / 2.367 / 2.267 | 2.579 / 2.454 / 2.336 / 2.222 | 2.568 / 2.472 / 2.378 / 2.293 | windows | [S] ext |
-| free-running f0, codes 0-3, schematic core (GHz) | 2.811 / 2.667 / 2.523 / 2.393 | not run | not run | windows | [B] sch |
-| code steps | 4.67 / 4.44 / 4.38 % | 5.06 / 5.08 / 5.11 % | 3.88 / 3.93 / 3.71 % | 3.0-6.0 % (project rows) | [S] ext |
-| output duty OUTP / OUTN / differential, locked at 4.88 GHz | 49.6 / 49.6 / 50.0 % | 35.8 / 35.5 / 50.1 % | 53.6 / 53.6 / 50.0 % | 45-55 % (the buffer's own aim; no row) | [D] ext |
-| stress (largest voltage across a device) | 1.814 V | 1.731 V | 1.911 V | <= 1.95 V (project row) | [S] ext |
-| power-down, VDD / VDD plus IREF | - | - | 0.090 / 0.090 uA | <= 2 uA (ff_hot) | [S] ext |
-| outputs' highest level, EN low, injection on | 0.001 mV | 0.001 mV | 0.004 mV | <= 50 mV (project row) | [S] ext |
+| the three-phase fit's centre / worse-edge margin (chooses the code; over-reads, no row) | 4.887 GHz / 5.84 % | 4.867 GHz / 4.27 % | 4.854 GHz / 5.39 % | - | [S] ext |
+| locking edges of the kept code bisected (100 ns trials, output and tank): margins low / high | 8.94 / 9.56 % (code 1: 4.3346-5.4781 GHz) | 11.94 / 2.69 % (code 2: 4.1918-5.1344 GHz) | 8.56 / 9.06 % (code 1: 4.3524-5.4531 GHz) | - | [X] ext, earlier drawing |
+| wake-up at 4.76 / 5.00 GHz, worst of three EN phases | 4.54 / 4.30 ns | 7.34 / 6.37 ns | 3.58 / 4.12 ns | <= 20 ns | [S] ext |
+| wake-up at 4.76 / 5.00 GHz over 16 EN phases (all locked; the kept code), worst | 5.42 / 4.97 ns | 7.36 / 7.04 ns | 4.90 / 4.45 ns | <= 20 ns | [W] ext |
+| wake-up with mismatch, 8 samples x 2 EN phases, code 1: worst 4.76 / 5.00 GHz | - | 11.75 ns, 16 of 16 locked / 12 of 16 locked (samples 3 and 7 not, signoff/pending) | - | <= 20 ns | [W] ext |
+| output swing, differential | 3806 mVpp | 3061 mVpp | 3942 mVpp | >= 600 mVpp | [S] ext |
+| supply power, locked at 4.88 GHz | 5.62 mW | 3.58 mW | 7.76 mW | <= 9 mW (tt) | [S] ext |
+| lock at -16 dBm, 4.82 / 4.89 / 4.96 GHz, code picked on its own | 1 (code 0) | 1 (code 0; code 1 misses 4.96 GHz) | 1 (code 0) | 1 (stretch) | [S] ext |
+| locking edges (static, from full amplitude), half-width: -16 / -10 / -4 dBm | 4.636-5.235 GHz, 6.07 % / 4.332-5.477 GHz, 11.67 % / 3.822-5.819 GHz, 20.7 % | not run | not run | - | [E] ext, earlier drawing |
+| free-running f0, codes 0-3 (GHz) | 2.494 / 2.387 / 2.292 / 2.199 | 2.478 / 2.364 / 2.255 / 2.152 | 2.479 / 2.386 / 2.305 / 2.226 | windows | [S] ext |
+| free-running f0, codes 0-3, schematic core (GHz) | 2.811 / 2.667 / 2.523 / 2.393 | not run | not run | windows | [B] sch, earlier drawing |
+| code steps | 4.48 / 4.15 / 4.23 % | 4.82 / 4.81 / 4.82 % | 3.90 / 3.51 / 3.55 % | 3.0-6.0 % (project rows) | [S] ext |
+| output duty OUTP / OUTN / differential, locked at 4.88 GHz | 49.6 / 49.6 / 50.0 % | 33.3 / 33.3 / 50.0 % | 53.9 / 53.9 / 50.0 % | 45-55 % (the buffer's own aim; no row) | [D] ext |
+| stress (largest voltage across a device) | 1.813 V | 1.729 V | 1.908 V | <= 1.95 V (project row) | [S] ext |
+| injection pins' admittance ratio at 4.88 GHz | 1.02 | 1.24 | 1.03 | <= 1.5 (project row) | [S] ext |
+| power-down, VDD / VDD plus IREF | - | - | 0.068 / 0.068 uA | <= 2 uA (ff_hot) | [S] ext |
+| outputs' highest level, EN low, injection on | 0.004 mV | 0.004 mV | 0.006 mV | <= 50 mV (project row) | [S] ext |
 | tail current of the core alone | 1.836 mA | 1.233 mA | 2.179 mA | 1.8 mA +-15 % (project row; missed at ss_cold and ff_hot) | [S] ext |
-| mismatch, 8 samples at tt: H / margin shown by runs / the fit's margin / wake 4.76 / wake 5.00 GHz | 8.13-9.23 % / 1.0 % in every sample / 5.29-6.43 % / 5.81-7.07 ns / 5.91-6.51 ns | - | - | as the rows above | [S] ext |
-| mismatch, 100 samples at tt: band locked / H / margin / wake 4.76 / 5.00 GHz | 100 of 100 / 7.45-9.78 % / 3.71-6.58 % / 4.76-6.86 ns / 5.11-6.32 ns | - | - | as the rows above | [M] ext |
-| added phase noise at 2.44 GHz, locked, 100 kHz-10 MHz offset (estimate) | about -151.5 dBc/Hz (free-running: -105 dBc/Hz at 1 MHz) | not run | not run | - | [P] ext |
-| model's -10 dBm width / lower edge / upper edge against the transistors' (code 1) | 4.49 / 2.11 / 6.87 % ([F]: 4.43 / 2.12 / 6.75 %) | 6.70 / 16.55 / 29.95 % ([F], not held) | 0.81 / 10.99 / 9.37 % ([F], not held) | <= 15 % each at tt (project rows beside model_agreement) | [S], [F] model and ext |
-| model's g1 at -10 dBm / linearised half-width g1 / (4 w C_s) | 2.916 mS / 10.67 % | 2.709 mS / 10.38 % ([F]) | 2.848 mS / 10.73 % ([F]) | >= 2.4 mS / >= 6 % at tt (project rows) | [S], [F] block runs on ext |
+| mismatch, 8 samples at tt: H / margin shown by runs / wake 4.76 / wake 5.00 GHz | 7.54-8.51 % / 1.0 % in every sample / 3.50-5.16 ns / 2.71-4.69 ns | - | - | as the rows above | [S] ext |
+| mismatch, 100 samples at tt: band locked / H / margin / wake 4.76 / 5.00 GHz | 100 of 100 / 7.45-9.78 % / 3.71-6.58 % / 4.76-6.86 ns / 5.11-6.32 ns | - | - | as the rows above | [M] ext, earlier drawing |
+| added phase noise at 2.44 GHz, locked, 100 kHz-10 MHz offset (estimate) | about -151.5 dBc/Hz (free-running: -105 dBc/Hz at 1 MHz) | not run | not run | - | [P] ext, earlier drawing |
+| model's -10 dBm width / lower edge / upper edge against the transistors' (code 1) | 4.62 / 1.59 / 10.83 % | 6.70 / 16.55 / 29.95 % ([F], not held) | 0.81 / 10.99 / 9.37 % ([F], not held) | <= 15 % each at tt (project rows beside model_agreement) | [S] at tt; [F] earlier drawing |
+| model's g1 at -10 dBm / linearised half-width g1 / (4 w C_s) | 2.485 mS / 8.72 % | 2.709 mS / 10.38 % ([F]) | 2.848 mS / 10.73 % ([F]) | >= 2.4 mS / >= 6 % at tt (project rows) | [S] at tt; [F] earlier drawing |
 | logic bench failures / unknown outputs in reset / BOOST width slow-fast | 0 / 0 / 5.39-2.76 ns | - | - | 0 / 0 / 2-6 ns | [S] routed cells with SDF |
 | stock flow: violations / worst slack slow / fast (5 % derate) | 0 / 1.871 / 2.042 ns | - | - | 0 / >= 0 / >= 0 | [S] |
 
@@ -278,19 +274,17 @@ model's 10.4 us, both in the width bench side by side on the same loaded machine
   edge (the earlier sweep over 16 noise draws, commit 5c7975f, EN at 1 ns; not redrawn):
   ![wake-up phase](wake_phase.png)
   The sweep now steps EN over one output period, 16 phases per band edge (results/wake.csv,
-  2026-12-23, complete, on the tree of commit c5929dd: a first run stopped after tt and
-  ss_cold, the rest resumed, 93 of 96 runs taken from the stopped run's files; all 96 locked):
-  6.13-6.52 ns (4.76 GHz) and 6.03-6.41 ns (5.00 GHz) at tt, 4.79-6.25 ns and 7.74-8.43 ns at
-  ss_cold, at most 5.79 / 5.66 ns at ff_hot, the wake time now taken at the first crossing
-  after the last out-of-band one. The phases spread the wake time by up to 1.5 ns; the earlier
-  sweep's 16 noise draws at one phase spread it by 0-1.0 ns. The output period spans two input
-  periods, so phases k and k + 8 meet the injection alike (at tt their wake times agree within
-  0.1 ps): eight distinct injection phases. The worst, 8.43 ns (ss_cold, 5.00 GHz), is 42 % of
-  the specification's 20 ns. Wake-up with mismatch at ss_cold, eight samples, two EN phases
-  each (results/wake_mismatch_ss_cold.csv, complete): all 32 runs locked, worst 8.42 / 10.00 ns
-  at 4.76 / 5.00 GHz (sample 5), median 5.78 / 8.09 ns; no slow settling (the largest phase
-  error after 15 ns is 2.1 deg, against a 10 deg band).
-- The output locked at 4.88 GHz, tt (sweep-duty's run):
+  2026-12-23, complete, on the tree of c75a918 before its commit, the 7 um secondary tracks;
+  all 96 locked, codes 0 / 1 / 0 at tt / ss_cold / ff_hot): worst 5.42 / 4.97 ns at 4.76 /
+  5.00 GHz at tt, 7.36 / 7.04 ns at ss_cold, 4.90 / 4.45 ns at ff_hot, the wake time taken at
+  the first crossing after the last out-of-band one. The output period spans two input
+  periods, so phases k and k + 8 meet the injection alike: eight distinct injection phases.
+  The worst, 7.36 ns (ss_cold, 4.76 GHz), is 37 % of the specification's 20 ns. Wake-up with
+  mismatch at ss_cold, eight samples, two EN phases each, code 1 (results/wake_mismatch_ss_cold.csv,
+  same tree, complete): at 4.76 GHz all 16 runs locked, worst 11.75 ns; at 5.00 GHz samples 3
+  and 7 are not locked in either phase (12 of 16; signoff/pending review_R27_wake_mc_ss_cold).
+- The output locked at 4.88 GHz, tt (sweep-duty's run of commit 5c7975f; not redrawn, as
+  doc/plots.py needs matplotlib, which this machine's Python lacks):
   ![output waveform](output_waveform.png)
 - H and the worse-edge margin over the mismatch samples (sweep-mismatch):
   ![mismatch](mismatch.png)
@@ -342,22 +336,24 @@ C is read where the small-signal tank resonates, not at the large-signal frequen
 
 | make target | script | CSV | what |
 |---|---|---|---|
-| `make sweep-mismatch` | benches/sweeps/mismatch.py | results/mismatch_tt.csv | 100 mismatch samples at tt, code 1: locked and wake-up at 4.76 / 4.88 / 5.00 GHz, three-phase fc, H, margins (complete, 58 min) |
-| `make sweep-edges` | benches/sweeps/edges_power.py | results/edges_tt.csv | bisected locking edges, -16 to -4 dBm, tt, code 1 (complete, 31 min) |
-| `make sweep-wake` | benches/sweeps/wake.py | results/wake.csv, results/wake_mismatch_ss_cold.csv | wake-up over 16 EN phases, both band edges, three corners; 8 mismatch samples at ss_cold, two EN phases each (complete: 169 min, stopped to leave the machine to sign-off, then 24 min resumed, at three slots on the slower machine) |
-| `make sweep-duty` | benches/sweeps/duty.py | results/duty.csv | output duty at three corners, locked at 4.88 GHz (complete, 3 min) |
+| `make sweep-mismatch` | benches/sweeps/mismatch.py | results/mismatch_tt.csv | 100 mismatch samples at tt, code 1 (earlier drawing): locked and wake-up at 4.76 / 4.88 / 5.00 GHz, three-phase fc, H, margins (complete, 58 min) |
+| `make sweep-edges` | benches/sweeps/edges_power.py | results/edges_tt.csv | bisected locking edges, -16 to -4 dBm, tt, code 1 (earlier drawing; complete, 31 min) |
+| `make sweep-wake` | benches/sweeps/wake.py | results/wake.csv, results/wake_mismatch_ss_cold.csv | wake-up over 16 EN phases, both band edges, three corners; 8 mismatch samples at ss_cold, two EN phases each (this drawing; complete, 22 min at five slots) |
+| `make sweep-duty` | benches/sweeps/duty.py | results/duty.csv | output duty at three corners, locked at 4.88 GHz (this drawing; complete, 1 min) |
 | `make budget` | benches/sweeps/budget.py | results/centre_budget.csv | start-up f0 one factor at a time (section 1; complete, 69 min) |
 | `make pnoise` | benches/sweeps/pnoise.py | results/phase_noise.csv | the phase-noise estimate (section 7; complete, 6 min) |
 
 The sweeps share a pool of ngspice slots (benches/sweeps/sweeplib.py: file locks in
 build/sweeps/slots/, across processes; five by default, SWEEP_SLOTS or the file
 build/sweeps/slots/count), each worker in its own run folder under build/sweeps/. A CSV is
-rewritten after each point; its `state:` line says whether the sweep completed. The mismatch,
-duty and phase-noise sweeps ran on 2026-12-23 from commit 5c7975f, the edge sweep from 92c973c
+rewritten after each point; its `state:` line says whether the sweep completed. The mismatch
+and phase-noise sweeps ran on 2026-12-23 from commit 5c7975f, the edge sweep from 92c973c
 (which mends how its chain steps a bracket inward), seven or eight slots at once on the 8-core
 machine: a 41 ns lock run about 31 s alone, a 100 ns edge trial about 75 s that day. The budget
-and the wake sweep ran later on 2026-12-23 on the tree of the amplitude-and-phase model's change
-(on top of d8ee2a2), when the same 41 ns run took 105 s alone. None of them runs in CI.
+ran later on 2026-12-23 on the tree of the amplitude-and-phase model's change (on top of
+d8ee2a2), when the same 41 ns run took 105 s alone; the wake and duty sweeps on the tree of
+c75a918 before its commit (the 7 um secondary tracks), beside a model-parameter run. None of
+them runs in CI.
 
 ## 9. Not run, and open
 
@@ -368,17 +364,22 @@ and the wake sweep ran later on 2026-12-23 on the tree of the amplitude-and-phas
   estimate); the buffer's jitter.
 - The timed model's edges at ss_cold sit 16.6 % and 30.0 % of the half-width from the
   transistors' (section 5a): the rows hold the model at tt, where it is within 7 %.
-- Output duty at ss_cold, 35.8 %, outside the buffer's own 45-55 % aim (signoff/pending
-  buffer_duty_ss, doc/failures.md); the differential duty is 50 % at every corner.
+- Output duty at ss_cold, 33.3 % (make sweep-duty on the 7 um secondary tracks, 2026-12-23),
+  outside the buffer's own 45-55 % aim (signoff/pending buffer_duty_ss, doc/failures.md); the
+  differential duty is 50 % at every corner.
 - The tail current over corners and the mirror headroom at ss_cold (R12), and the tail current
   2 ns after EN (R11), as in README.md and signoff/pending; over supply (`make tailsupply`,
   schematic core, 2026-12-23): -5.5 / +4.8 % at tt, -15.3 / +9.1 % at ss_cold, -4.2 / +4.1 % at
-  ff_hot at 1.71 / 1.89 V against 1.80 V. A replica tail held at VT was tried and not taken
-  (doc/failures.md).
-- The secondary tracks in series are 15 % of the bank switch's resistance, not a tenth
-  (signoff/pending review_R20_sec_tracks).
-- The coil's crossings (doc/crossings.md): start-ups at the four run; lock benches only where
-  that file says.
+  ff_hot at 1.71 / 1.89 V against 1.80 V. Two replica tails were tried on the schematic and not
+  drawn (doc/failures.md).
+- Wake-up in mismatch at ss_cold: samples 3 and 7 of eight not locked at 5.00 GHz with code 1
+  (make sweep-wake, results/wake_mismatch_ss_cold.csv; signoff/pending
+  review_R27_wake_mc_ss_cold).
+- The timed model at tt with code 0 (the code the lock bench keeps at tt): its upper edge
+  15.66 % of the half-width from the transistors' (signoff/pending review_model_code0_edge);
+  the model bench picks code 1 on this core.
+- The coil's crossings (doc/crossings.md): start-ups and lock benches at the four, on the
+  previous drawing (4 um secondary tracks).
 - The static locking edges of sweep-edges come from 100 ns runs judged over their last 32 output
   cycles on the output alone; just outside the lock range the phase slips slowly, and a window
   between two slips can read as locked. Edge trials now also judge the tank (R23).
