@@ -85,14 +85,14 @@ temperature and passives are recorded in `doc/crossings.md`; the review findings
 covers each in `doc/design_review.rst`; design failures in `doc/failures.md`; the datasheet,
 with the error budget and the recorded sweeps, in `doc/datasheet.md`.
 
-Still open (signoff/pending): the tail current over corners and mirror headroom at ss_cold
-(R12; two replica tails tried on the schematic and not drawn, doc/failures.md), the tail
-current 2 ns after EN (R11), the buffer's duty at ss, wake-up in mismatch at ss_cold (R27: two
-of eight samples, 3 and 7, not locked at 5.00 GHz with code 1; make sweep-wake,
-results/wake_mismatch_ss_cold.csv), and the timed model at code 0, whose upper edge misses by
-0.66 points (the model bench picks code 1 on this core). The coil crossings' lock runs (R25)
-are in doc/crossings.md (on the previous drawing): locked with margin_pct 1.0 and -16 dBm at all
-four.
+Still open (signoff/pending): the tail current over corners and mirror headroom at ss_cold (R12;
+two replica tails tried on the schematic and not drawn, doc/failures.md), the tail current 2 ns
+after EN (R11), the buffer's duty at ss, wake-up in mismatch at ss_cold (R27: two of eight
+samples, 3 and 7, not locked at 5.00 GHz with code 1, nor clear of the lock and margin rows with
+their own code pick; make sweep-wake, results/wake_mismatch_ss_cold.csv; a 4.9 kOhm R1 cleared
+all eight), and the timed model at code 0, whose upper edge misses by 0.66 points (the model
+bench picks code 1 on this core). The coil crossings' lock runs (R25) are in doc/crossings.md
+(on the previous drawing): locked with margin_pct 1.0 and -16 dBm at all four.
 
 Wall time: `.ci/run` on a clean clone of c75a918 took 33 min 27 s (make test 2005 s) on 8
 cores with nothing else running, 2026-12-23; the project's aim is 25 min. Earlier clean-clone

@@ -79,7 +79,10 @@ Each note: what failed, its cause, and the fix. Newest last within each block.
   22 ns and creeps back to 354 mV by 38 ns, the tail settling through its 100 kOhm filter after
   BOOST; the amplitude's drift moves the phase. With the 7 um secondary tracks (the next
   drawing, same sweep, 2026-12-23) sample 4 locks, and samples 3 and 7 miss at 5.00 GHz in both
-  phases (2 f0 4.72 / 4.70 GHz with code 1; 4.76 GHz all locked, worst 11.75 ns). Open
+  phases (2 f0 4.72 / 4.70 GHz with code 1; 4.76 GHz all locked, worst 11.75 ns). The lock
+  bench on their headers with their own code pick does not clear them either (sample 3: code
+  0, band locked, but its tank still rising at 80 ns, so no edge trials; sample 7: neither
+  code locks the band, drift 2.1-4.5 deg): the tail's slow settling again. Open
   (signoff/pending review_R27_wake_mc_ss_cold; a short R1 tried, Tail wake).
 
 ## Tail (first cut notes)
