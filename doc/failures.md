@@ -327,7 +327,9 @@ Each note: what failed, its cause, and the fix. Newest last within each block.
   transistors' half-width (edges 4.433-5.469 GHz against the model's 4.445-5.388; width 9.02 %,
   lower edge 2.39 %; `make model-params`). With R1 at 100 kOhm on the same drawing the bench
   picks code 1 (2.4940 / 2.3875 GHz, 108.0 against 105.1 MHz) and reads 4.61 / 1.59 / 10.81 %
-  (a diagnostic copy of the extraction with R1 back at 100 um). Open: signoff/pending
+  (a diagnostic copy of the extraction with R1 back at 100 um); with code 0 forced on the
+  drawing as committed (R1 100 kOhm, a diagnostic copy of the bench) it reads 9.07 / 2.40 /
+  15.75 %: the miss is the model's at code 0. Open: signoff/pending
   review_R27_wake_mc_ss_cold and review_model_code0_edge; the fix of R27 waits on the model at
   code 0 or on the precharge of R17.
 
