@@ -2,12 +2,13 @@ Design review table
 ===================
 
 Every finding of the design reviews of lewlock-divider: the review of the plan (DR1-DR12), the
-case of the second review of the plan (S1), the review of the first cut (R1-R15) and the review
-of the whole divider (R16-R32). Each row gives the failing case, its severity, the fix (or the
-reason for none) and the test or run that covers it. A row is called covered only where a run
-did the check in full on the design it describes; otherwise it says what was run, or what is
-planned and not yet run. Severity: *high* stops a binding row or voids a measurement; *medium*
-costs margin or hides a fault; *low* is a matter of record.
+case of the second review of the plan (S1), the review of the first cut (R1-R15), the review of
+the whole divider (R16-R32) and the reading of the documents against their use (U1). Each row
+gives the failing case, its severity, the fix (or the reason for none) and the test or run that
+covers it. A row is called covered only where a run did the check in full on the design it
+describes; otherwise it says what was run, or what is planned and not yet run. Severity: *high*
+stops a binding row or voids a measurement; *medium* costs margin or hides a fault; *low* is a
+matter of record.
 
 Row names are the ``[[spec]]`` names of ``signoff/lewlock.toml``, ``signoff/core.toml`` and
 their limits files (``lock_margin``, ``pd_total``, ``startup_code0`` ...); a name such as
@@ -594,3 +595,24 @@ on the buffer work.
        corners (2026-12-23): bisected margins 8.94 / 9.56 % (tt), 11.94 / 2.69 % (ss_cold,
        where the fit read 4.30 % above), 8.56 / 9.06 % (ff_hot), each above the 1.0 % that
        margin_pct reads
+
+Reading of the documents against their use
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 25 7 25 18
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - Documents omit the figures' conditions
+     - 1 pF on IREF fails wake-up; EN high at power-up starts late; stale code; stress scope;
+       power and wake read at 40 ns
+     - medium
+     - stated in pins, conditions, results
+     - datasheet, section 5b, run [G]

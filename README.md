@@ -56,14 +56,14 @@ the same tree before its commit (width / lower / upper 4.62 / 1.59 / 10.83 %, as
 | lock margin shown by runs: edge trials 1 % beyond each band edge (4.7129, 5.0500 GHz) lock | 1.0 % | 1.0 % | 1.0 % | >= 1.0 % (project row) |
 | half-width H of the kept code (three locked phases) | 8.29 % | 7.11 % | 8.57 % | >= 6 % (project row) |
 | the three-phase fit's centre and worse-edge margin (chooses the code; no row) | 4.887 GHz, 5.84 % | 4.867 GHz, 4.27 % | 4.854 GHz, 5.39 % | - |
-| wake-up at 4.76 / 5.00 GHz, worst of three EN phases over one output period | 4.54 / 4.30 ns | 7.34 / 6.37 ns | 3.58 / 4.12 ns | <= 20 ns |
+| wake-up at 4.76 / 5.00 GHz, worst of three EN phases over one output period, against the output phase 40 ns after EN | 4.54 / 4.30 ns | 7.34 / 6.37 ns | 3.58 / 4.12 ns | <= 20 ns |
 | output swing, differential | 3806 mVpp | 3061 mVpp | 3942 mVpp | >= 600 mVpp |
-| supply power, locked at 4.88 GHz | 5.62 mW | 3.58 mW | 7.76 mW | <= 9 mW (tt) |
+| supply power, locked at 4.88 GHz, read 30-40 ns after EN (at ss_cold the settled power is higher: below) | 5.62 mW | 3.58 mW | 7.76 mW | <= 9 mW (tt) |
 | lock at -16 dBm, 4.82 / 4.89 / 4.96 GHz, code picked on its own (both bracketing codes tried) | 1 (code 0; code 1 too) | 1 (code 0; code 1 misses 4.96 GHz) | 1 (code 0; code 1 too) | 1 (stretch) |
 | injection pins' admittance ratio at 4.88 GHz (R19) | 1.02 | 1.24 | 1.03 | <= 1.5 (project row inj_yratio) |
 | free-running f0, codes 0-3 (GHz) | 2.494 / 2.387 / 2.292 / 2.199 | 2.478 / 2.364 / 2.255 / 2.152 | 2.479 / 2.386 / 2.305 / 2.226 | windows of the limits |
 | code steps | 4.48 / 4.15 / 4.23 % | 4.82 / 4.81 / 4.82 % | 3.90 / 3.51 / 3.55 % | 3.0-6.0 % (project rows) |
-| stress_v (largest voltage across a device) | 1.813 V | 1.729 V | 1.908 V | <= 1.95 V (project row) |
+| stress_v: largest voltage between two terminals of the bank switches, the cross pairs and the injection devices, in the start-up bench's free-running runs (not the buffer, whose devices exceed 1.95 V at a 1.89 V supply: below) | 1.813 V | 1.729 V | 1.908 V | <= 1.95 V (project row) |
 | power-down, VDD / VDD plus IREF | - | - | 0.068 / 0.068 uA | <= 2 uA (ff_hot) |
 | tail current of the core alone | 1.836 mA | 1.233 mA | 2.179 mA | 1.8 mA +-15 % (project row; missed at ss_cold and ff_hot, signoff/pending) |
 | model's -10 dBm width / lower edge / upper edge against the transistors' (model bench, code 1) | 4.62 / 1.59 / 10.83 % | - | - | <= 15 % each (model_agreement, model_edge_low, model_edge_high) |
@@ -72,6 +72,18 @@ the same tree before its commit (width / lower / upper 4.62 / 1.59 / 10.83 %, as
 Mismatch, eight fixed-seed samples at tt (same run): every sample locks its band with code 0,
 margin_pct 1.0 in all eight (sample 7 took its reference from the 80 ns run), H 7.54-8.51 %,
 wake-up 3.50-5.16 ns (4.76 GHz) and 2.71-4.69 ns (5.00 GHz).
+
+What these figures hold for: the lock bench's own conditions, that is VDD settled before EN
+rises, and IREF from a PMOS current mirror (W 8 / L 2 um) with no capacitance added on the pin.
+Each wake-up and power figure comes from a run of 40 ns after EN. The supply power is read 30-40
+ns after EN. At ss_cold the tail is still settling then, and a locked divider started from its
+DC point draws about a fifth more. Wake-up times are taken against the output phase 40 ns after
+EN, which at ss_cold still lies about 2 deg from the settled one. Capacitance on the IREF pin
+slows wake-up: with 1 pF on it the wake-up row fails at ff_hot, 5.00 GHz. With EN high while VDD
+ramps, the divider starts late. The stress row leaves out the output buffer, whose standard-Vt
+output devices reach 2.02 V at ff_hot (1.89 V). The runs behind these statements are run [G] of
+the datasheet, section 5b (2026-12-24): diagnostic copies of the lock bench's run, made outside
+sign-off and not committed as benches.
 
 The drawn core: DRC 0 (Magic full rules and KLayout's deck), LVS match (netgen), netcap TP 92.6
 / TN 89.9 fF and SECP 91.0 / SECN 90.0 fF (make netcap), injection pairs interleaved about the
@@ -87,12 +99,14 @@ with the error budget and the recorded sweeps, in `doc/datasheet.md`.
 
 Still open (signoff/pending): the tail current over corners and mirror headroom at ss_cold (R12;
 two replica tails tried on the schematic and not drawn, doc/failures.md), the tail current 2 ns
-after EN (R11), the buffer's duty at ss, wake-up in mismatch at ss_cold (R27: two of eight
-samples, 3 and 7, not locked at 5.00 GHz with code 1, nor clear of the lock and margin rows with
-their own code pick; make sweep-wake, results/wake_mismatch_ss_cold.csv; a 4.9 kOhm R1 cleared
-all eight), and the timed model at code 0, whose upper edge misses by 0.66 points (the model
-bench picks code 1 on this core). The coil crossings' lock runs (R25) are in doc/crossings.md
-(on the previous drawing): locked with margin_pct 1.0 and -16 dBm at all four.
+after EN (R11), the buffer's duty at ss, the buffer's output devices at a 1.89 V supply
+(2.02-2.05 V against the stress row's 1.95 V, which does not cover the buffer), wake-up in
+mismatch at ss_cold (R27: two of eight samples, 3 and 7, not locked at 5.00 GHz with code 1, nor
+clear of the lock and margin rows with their own code pick; make sweep-wake,
+results/wake_mismatch_ss_cold.csv; a 4.9 kOhm R1 cleared all eight), and the timed model at code
+0, whose upper edge misses by 0.66 points (the model bench picks code 1 on this core). The coil
+crossings' lock runs (R25) are in doc/crossings.md (on the previous drawing): locked with
+margin_pct 1.0 and -16 dBm at all four.
 
 Wall time: `.ci/run` on a clean clone of c75a918 took 33 min 27 s (make test 2005 s) on 8
 cores with nothing else running, 2026-12-23; the project's aim is 25 min. Earlier clean-clone
@@ -252,8 +266,8 @@ sample of the sign-off run above simulates the routed cells.
 |---|---|---|
 | VDD, VSS | supply | 1.71-1.89 V; one ground (the substrate) |
 | INJP, INJN | in | 100 Ohm differential source, AC-coupled inside; -10 dBm = 283 mV peak open-circuit |
-| IREF | in | 20 uA sourced into the pin, returned to VSS while EN = 1; no current with EN = 0 (the pin rises to the source's compliance) |
-| EN | in | 1 run; 0 power-down with both outputs at VSS |
+| IREF | in | 20 uA sourced into the pin, returned to VSS while EN = 1; no current with EN = 0 (the pin rises to the source's compliance). The wake-up figures hold for 20 uA from a PMOS current mirror (W 8 / L 2 um) with no capacitance added on the pin, as the lock bench feeds it. Capacitance added on the pin slows wake-up, because while BOOST is high the boost copies the pin's fall after EN rises; with 1 pF on the pin the wake-up row fails (datasheet, section 5b) |
+| EN | in | 1 run; 0 power-down with both outputs at VSS. Raise EN only once VDD is within 1.71-1.89 V: with EN high while VDD ramps, the divider starts late: at ss_cold it locked more than 20 ns after a 1 ns ramp ended, and on a 100 ns ramp the BOOST pulse does not fire (datasheet, section 5b) |
 | CODE0, CODE1 | in | tank code, 0 = highest frequency |
 | OUTP, OUTN | out | CMOS, 50 fF per side |
 | TP, TN | probe | tank nodes, brought out of the top subcircuit for the benches' probes and seed noise only |

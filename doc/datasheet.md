@@ -136,8 +136,8 @@ the logic are schematic.
 |---|---|---|
 | VDD, VSS | supply | 1.71-1.89 V; one ground (the substrate) |
 | INJP, INJN | in | 100 Ohm differential source, AC-coupled inside; -10 dBm = 283 mV peak open-circuit; input admittance below |
-| IREF | in | 20 uA sourced into the pin, returned to VSS while EN = 1; no current with EN = 0 |
-| EN | in | 1 run; 0 power-down with both outputs at VSS |
+| IREF | in | 20 uA sourced into the pin, returned to VSS while EN = 1; no current with EN = 0. The wake-up figures hold for 20 uA from a PMOS current mirror (W 8 / L 2 um) with no capacitance added on the pin, as the lock bench feeds it. Capacitance added on the pin slows wake-up, because while BOOST is high the boost copies the pin's fall after EN rises; with 1 pF on the pin the wake-up row fails (section 5b) |
+| EN | in | 1 run; 0 power-down with both outputs at VSS. Raise EN only once VDD is within 1.71-1.89 V: with EN high while VDD ramps, the divider starts late: at ss_cold it locked more than 20 ns after a 1 ns ramp ended, and on a 100 ns ramp the BOOST pulse does not fire (section 5b) |
 | CODE0, CODE1 | in | tank code, 0 = highest frequency |
 | OUTP, OUTN | out | CMOS, 50 fF per side |
 | TP, TN | probe | tank nodes, brought out for the benches' probes and seed noise only |
@@ -163,9 +163,10 @@ The earlier port (coupling capacitors 0.5 / 1.3 pF, no dummy) read 2.99 / 10.78 
 | temperature | -40 to 85 C |
 | process corners simulated | tt (27 C, 1.8 V); ss_cold (ss, res/cap high, -40 C, 1.71 V); ff_hot (ff, res/cap low, 85 C, 1.89 V); mismatch at tt |
 | input | 4.76-5.00 GHz, -10 dBm available from 100 Ohm differential (stretch: 4.82-4.96 GHz at -16 dBm) |
-| reference | 20 uA into IREF, compliance up to VDD |
+| reference | 20 uA into IREF, compliance up to VDD, from a PMOS current mirror (W 8 / L 2 um) with no capacitance added on the pin: the source that the wake-up figures hold for. Capacitance added on the pin slows wake-up, because the boost copies the pin's fall after EN rises; with 1 pF on the pin the wake-up row fails (section 5b) |
+| power-up | EN raised only once VDD is within 1.71-1.89 V; with EN high while VDD ramps, the divider starts late (section 5b) |
 | load | 50 fF per output |
-| code | set per corner; sign-off's lock bench keeps code 1 at tt and ff_hot, code 2 at ss_cold |
+| code | set per corner; the codes of the results table (section 5): the lock bench of run [S] keeps code 0 at tt, code 1 at ss_cold, code 0 at ff_hot |
 
 ## 5. Results
 
@@ -178,6 +179,8 @@ One table, to be refreshed in place after each full sign-off run. Netlist: *ext*
 - **[W]** `make sweep-wake` and **[D]** `make sweep-duty`, on the tree of c75a918 before its
   commit, 2026-12-23 (results/wake.csv, results/wake_mismatch_ss_cold.csv, results/duty.csv;
   each CSV's first lines name its commit and state);
+- **[G]** diagnostic runs of the conditions behind the wake-up, power and stress figures,
+  2026-12-24, on the circuit of commit 20939c1 (section 5b);
 - runs of earlier drawings, not repeated on this one: **[B]** `make budget` (section 1, the
   tree on top of d8ee2a2); **[E]** `make sweep-edges` (92c973c with uncommitted changes, its
   trials judged on the output alone, before R23); **[M]** `make sweep-mismatch` and **[P]**
@@ -193,18 +196,18 @@ One table, to be refreshed in place after each full sign-off run. Netlist: *ext*
 | lock margin shown by runs: both edge trials 1 % beyond the band edges lock | 1.0 % | 1.0 % | 1.0 % | >= 1.0 % (project row) | [S] ext |
 | the three-phase fit's centre / worse-edge margin (chooses the code; over-reads, no row) | 4.887 GHz / 5.84 % | 4.867 GHz / 4.27 % | 4.854 GHz / 5.39 % | - | [S] ext |
 | locking edges of the kept code bisected (100 ns trials, output and tank): margins low / high | 8.94 / 9.56 % (code 1: 4.3346-5.4781 GHz) | 11.94 / 2.69 % (code 2: 4.1918-5.1344 GHz) | 8.56 / 9.06 % (code 1: 4.3524-5.4531 GHz) | - | [X] ext, earlier drawing |
-| wake-up at 4.76 / 5.00 GHz, worst of three EN phases | 4.54 / 4.30 ns | 7.34 / 6.37 ns | 3.58 / 4.12 ns | <= 20 ns | [S] ext |
-| wake-up at 4.76 / 5.00 GHz over 16 EN phases (all locked; the kept code), worst | 5.42 / 4.97 ns | 7.36 / 7.04 ns | 4.90 / 4.45 ns | <= 20 ns | [W] ext |
+| wake-up at 4.76 / 5.00 GHz, worst of three EN phases, against the output phase 40 ns after EN (section 5b) | 4.54 / 4.30 ns | 7.34 / 6.37 ns | 3.58 / 4.12 ns | <= 20 ns | [S] ext |
+| wake-up at 4.76 / 5.00 GHz over 16 EN phases (all locked; the kept code), worst, against the output phase 40 ns after EN | 5.42 / 4.97 ns | 7.36 / 7.04 ns | 4.90 / 4.45 ns | <= 20 ns | [W] ext |
 | wake-up with mismatch, 8 samples x 2 EN phases, code 1: worst 4.76 / 5.00 GHz | - | 11.75 ns, 16 of 16 locked / 12 of 16 locked (samples 3 and 7 not, signoff/pending) | - | <= 20 ns | [W] ext |
 | output swing, differential | 3806 mVpp | 3061 mVpp | 3942 mVpp | >= 600 mVpp | [S] ext |
-| supply power, locked at 4.88 GHz | 5.62 mW | 3.58 mW | 7.76 mW | <= 9 mW (tt) | [S] ext |
+| supply power, locked at 4.88 GHz, read 30-40 ns after EN (at ss_cold the settled power is higher: section 5b) | 5.62 mW | 3.58 mW | 7.76 mW | <= 9 mW (tt) | [S] ext |
 | lock at -16 dBm, 4.82 / 4.89 / 4.96 GHz, code picked on its own | 1 (code 0) | 1 (code 0; code 1 misses 4.96 GHz) | 1 (code 0) | 1 (stretch) | [S] ext |
 | locking edges (static, from full amplitude), half-width: -16 / -10 / -4 dBm | 4.636-5.235 GHz, 6.07 % / 4.332-5.477 GHz, 11.67 % / 3.822-5.819 GHz, 20.7 % | not run | not run | - | [E] ext, earlier drawing |
 | free-running f0, codes 0-3 (GHz) | 2.494 / 2.387 / 2.292 / 2.199 | 2.478 / 2.364 / 2.255 / 2.152 | 2.479 / 2.386 / 2.305 / 2.226 | windows | [S] ext |
 | free-running f0, codes 0-3, schematic core (GHz) | 2.811 / 2.667 / 2.523 / 2.393 | not run | not run | windows | [B] sch, earlier drawing |
 | code steps | 4.48 / 4.15 / 4.23 % | 4.82 / 4.81 / 4.82 % | 3.90 / 3.51 / 3.55 % | 3.0-6.0 % (project rows) | [S] ext |
 | output duty OUTP / OUTN / differential, locked at 4.88 GHz | 49.6 / 49.6 / 50.0 % | 33.3 / 33.3 / 50.0 % | 53.9 / 53.9 / 50.0 % | 45-55 % (the buffer's own aim; no row) | [D] ext |
-| stress (largest voltage across a device) | 1.813 V | 1.729 V | 1.908 V | <= 1.95 V (project row) | [S] ext |
+| stress: largest voltage between two terminals of the bank switches, the cross pairs and the injection devices, in the start-up bench's four free-running runs (the buffer, the tail and the logic not covered; the buffer's devices exceed 1.95 V at a 1.89 V supply: section 5b) | 1.813 V | 1.729 V | 1.908 V | <= 1.95 V (project row) | [S] ext |
 | injection pins' admittance ratio at 4.88 GHz | 1.02 | 1.24 | 1.03 | <= 1.5 (project row) | [S] ext |
 | power-down, VDD / VDD plus IREF | - | - | 0.068 / 0.068 uA | <= 2 uA (ff_hot) | [S] ext |
 | outputs' highest level, EN low, injection on | 0.004 mV | 0.004 mV | 0.006 mV | <= 50 mV (project row) | [S] ext |
@@ -253,6 +256,34 @@ At ss_cold the model's range sits high: its free-running f0 is 1.7 % above the t
 (1.1 % below at tt), so both edges move up, the upper one by 30 % of the half-width
 (doc/failures.md, Model). Icarus runs the model at 13.7 us of CPU a 1 ps step against the Adler
 model's 10.4 us, both in the width bench side by side on the same loaded machine (1.32 times).
+
+## 5b. Conditions behind the figures
+
+The wake-up and supply-power figures of section 5 come from the lock bench's EN-rise runs and
+hold for its conditions: VDD at its level before EN rises (at 1 ns, a 50 ps edge); IREF fed
+20 uA by a PMOS current mirror (two pfet_01v8, W 8 / L 2 um, on a supply of their own at VDD)
+with no capacitance added on the pin; -10 dBm from 100 Ohm differential; 50 fF per output. Each
+run lasts 40 ns after EN. The supply power is the mean over 30-40 ns after EN. The wake-up time
+is taken against the output phase that the fit over the run's last 32 output cycles gives, the
+phase 40 ns after EN, not a settled one. The wake sweep [W] reads its runs the same way.
+
+Run [G], 2026-12-24: copies of the lock bench's EN-rise run with one condition changed and a
+longer run, each with one noise draw and the bench's EN phase 0 unless named, saving the tail
+gate TG and BOOST. The netlist is the core's capacitance-only extraction, the buffer schematic
+and the logic as routed cells, on the circuit of commit 20939c1 (model headers of `make models`;
+ss, res/cap high, -40 C, 1.89 V from the same rule). They are not committed benches and did not
+run in sign-off. Phases are against the phase that the same fit gives at the end of the longer
+run (the settled phase).
+
+| case | condition | what the run shows |
+|---|---|---|
+| capacitance on IREF | ff_hot, 5.00 GHz, code 0, 1 pF from IREF to VSS, 100 ns after EN | IREF at 1.16 V 5 ns after EN, settling to 0.84 V; TG down to 0.50 V 2 ns after EN (0.81 V without the capacitor, 0.90 V settled), 0.78 V at 100 ns. The output phase is 10.9 deg off at 20 ns, 17.1 deg at 30 ns, last more than 10 deg off at 63.5 ns, so the wake-up row fails, and it still drifts 2.95 deg across the last 32 cycles at 100 ns. Supply 14.1 mW at 30-40 ns (7.79 mW without). Read as the lock bench reads it (against its phase 40 ns after EN), the same run gives 17.1 ns, a pass. Without the capacitor: 3.26 ns |
+| | tt, 4.76 GHz, code 0, 1 pF, 100 ns | 12.1 ns (5.37 ns without): slower, within 20 ns in this run |
+| EN high during power-up | VDD and the mirror's supply ramp from 0 in 1 ns, EN tied to VDD (and, a second run, EN at its level from t = 0), code 0, 4.88 GHz, -10 dBm; times from the ramp's end | BOOST fires (tt 1.0-3.9 ns, ss_cold 2.1-4.3 ns). Locked 14.4 ns after the ramp at tt, 21.9 ns at ss_cold (20.7 ns with code 1, the code kept there): past 20 ns at ss_cold |
+| | the same with a 100 ns ramp, EN tied to VDD | BOOST never fires (the delay chain follows the supply), so TG follows PG through R1 alone: 100 ns after the ramp the tank holds 1.7 mVpp at ss_cold (not started) and 419 mVpp at tt (starting, not locked) |
+| supply power at ss_cold | code 1, 4.88 GHz, 150 ns after EN | 3.63 mW at 30-40 ns, 3.89 mW at 90-100 ns, 4.00 mW at 140-150 ns, still rising. Locked from the DC point (EN high at the DC point, the bench's 7 mA kick, 40 ns): 4.30 mW, 20 % over [S]'s 3.58 mW. At tt the same DC-point run (code 0) gives 5.92 mW against [S]'s 5.62 mW |
+| wake-up against the settled phase, ss_cold | code 1, 4.76 and 5.00 GHz, the bench's EN phases 0-2, 120 ns after EN | the phase 40 ns after EN lies 2.0-2.3 deg from the phase at 120 ns; the worst wake-up is 6.77 / 7.30 ns against the settled phase and 6.92 / 7.30 ns against the 40 ns phase in the same runs (these draws, not [S]'s: 7.34 / 6.37 ns there) |
+| the buffer's device voltages | 40 ns EN-rise run, locked at 4.88 GHz; the largest voltage between two terminals of every buffer device, while EN rises (first 10 ns) / locked (last 10 ns) | ff_hot (1.89 V, code 0): 2.024 / 1.982 V; ss, res/cap high, -40 C, 1.89 V (code 1): 2.047 / 1.959 V; tt: 1.915 / 1.869 V. The highest are the standard-Vt output stage (the driver NMOS, the EN pull-down and the ENB header): the output overshoots the rail |
 
 ## 6. Curves
 
@@ -364,6 +395,10 @@ them runs in CI.
   estimate); the buffer's jitter.
 - The timed model's edges at ss_cold sit 16.6 % and 30.0 % of the half-width from the
   transistors' (section 5a): the rows hold the model at tt, where it is within 7 %.
+- The buffer's device voltages at a 1.89 V supply: its standard-Vt output stage reaches
+  2.024 V at ff_hot and 2.047 V at ss, -40 C, 1.89 V while EN rises (section 5b; signoff/pending
+  buffer_stress_1v89); the stress row covers the bank switches, the cross pairs and the
+  injection devices only.
 - Output duty at ss_cold, 33.3 % (make sweep-duty on the 7 um secondary tracks, 2026-12-23),
   outside the buffer's own 45-55 % aim (signoff/pending buffer_duty_ss, doc/failures.md); the
   differential duty is 50 % at every corner.

@@ -690,3 +690,28 @@ kept; the ports and spice/core.spice are unchanged.
   removed R1 and M10-M13, so `make all` and `make layout` are not for this branch; the
   netlists and build/layout/core_lvs.spice were made by their own targets), sign-off, the
   mismatch samples (R27's sample 4 included), the lock bench at the crossings, make model-params.
+
+## Conditions of use: the IREF source, power-up, the buffer's overshoot
+
+Found by diagnostic copies of the lock bench's EN-rise run (datasheet, section 5b, run [G],
+2026-12-24, extracted core).
+- **Wake-up fails with 1 pF on IREF.** Cause: while EN is low the pin sits at its source's
+  compliance; after EN rises its capacitance discharges slowly, and while BOOST is high the 32x
+  boost sink copies the pin's excess and pulls the tail gate TG down to 0.50 V (0.90 V settled),
+  from where it recovers through R1 (100 kOhm). At ff_hot, 5.00 GHz, code 0 the output phase
+  stayed more than 10 deg off its settled value until 63.5 ns, and the supply drew 14.1 mW at
+  30-40 ns against 7.79 mW. Fix: the pin table and the operating conditions name the source
+  that the wake-up figures hold for (a PMOS mirror, W 8 / L 2 um, no capacitance added on the
+  pin). No circuit fix yet: the boost sinks off the IREF node are R11's next step.
+- **Late start with EN high while VDD ramps.** Cause: BOOST fires on EN's rise only. On a 100 ns
+  ramp the delay chain follows the supply and no pulse fires, so TG follows PG through R1 alone
+  (tank not started 100 ns after the ramp at ss_cold). After a 1 ns ramp the pulse fires, but
+  the divider locked 20.7-21.9 ns after the ramp at ss_cold. Fix: the EN row says to raise EN
+  only once VDD is within 1.71-1.89 V; no power-on detector is built.
+- **The lock bench's wake time passes a slow landing.** Cause: the wake time is taken against
+  the phase 40 ns after EN. In the 1 pF case above that phase is itself 17.5 deg off the phase
+  at 100 ns, and the bench's reading gives 17.1 ns, a pass. Fix: none in the bench yet; the
+  datasheet (section 5b) says how the wake-up figures are read.
+- **The buffer's output devices over 1.95 V at 1.89 V.** Cause: the output rises above the rail
+  (OUTP up to 1.985 V at ff_hot), and the start-up bench's stress row does not cover the
+  buffer. Fix: none yet (signoff/pending buffer_stress_1v89).
